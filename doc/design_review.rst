@@ -3,9 +3,10 @@ Design review
 
 The design review of the plan, held before any design work, gave findings R1
 to R11, and a second reading of the plan and the specification was filed as
-issue 7 (cases 7.1 to 7.6). Each row below gives the failing case in short,
-the change we made and the test or run that covers it. The severities of R1 to
-R11 are the review's own. Issue 7 gave none, so those of 7.1 to 7.6 are ours.
+issue 7 (cases 7.1 to 7.6). The review of the revised constraint design gave
+findings C1 to C4. Each row below gives the failing case in short, the change
+we made and the test or run that covers it. The severities of R1 to R11 and C1
+to C4 are the reviews' own. Issue 7 gave none, so those of 7.1 to 7.6 are ours.
 
 A finding whose part is not built yet names that part and stands on
 ``signoff/pending`` under the key given, until a test or run covers it.
@@ -35,11 +36,14 @@ A finding whose part is not built yet names that part and stands on
        no candidates.
      - high
      - Constraints are fitted in linear space of the value, on the kit grid
-       plus midpoints, from the cross through the centre, with three kit
-       corners held out and the 5 ps bound.
-     - ``tests/test_sampler.py`` (``test_constraint_candidates_add_geometric_midpoints``,
-       ``test_constraint_holdout_is_three_corners``), ``tests/test_constraints.py``,
-       and ``tests/test_characterise.py::test_negative_hold_fit``.
+       refined once with midpoints, from the whole kit grid as start design,
+       with three refined points that are not kit points held out and the
+       5 ps bound.
+     - ``tests/test_sampler.py`` (``test_constraint_candidates_are_the_refined_grid_less_holdout``,
+       ``test_constraint_holdout_is_refined_but_never_kit``,
+       ``test_constraint_start_design_is_the_whole_kit_grid``),
+       ``tests/test_constraints.py``, and
+       ``tests/test_characterise.py::test_negative_hold_fit``.
    * - R3
      - At ss_100C_1v60 the kit's setup and removal values reach 2 to 3 ns, so
        a reference run with data 2 ns away fails to capture or is already
@@ -184,13 +188,12 @@ A finding whose part is not built yet names that part and stands on
        the written corners missed direct ngspice by up to 14 ps (sdfxtp_1 D
        hold, D slew 1.5 ns, CLK slew 0.01 ns).
      - high
-     - Each held-out corner gets three more candidates a quarter interval in
-       along its edges, and the cubic in log slew joins the GP and the
-       quadratic, the winner still chosen by leave-one-out error. Arcs that
-       still miss are left out and listed by name with their error.
-     - ``tests/test_sampler.py::test_constraint_candidates_close_in_on_held_corners``
-       and the holdout of ``nodeshift run``. Three arcs still miss and stand
-       on ``signoff/pending`` (``arc:...`` rows).
+     - Superseded by the revised constraint design (rows C1 to C4 and the
+       issue that gave them): the kit corners are now part of the start
+       design, and the holdout is three refined points that are not kit
+       points.
+     - The holdout of ``nodeshift run``, reported in
+       ``reports/characterisation.md``.
    * - N2
      - Leakage read over a 1 ns window after the state was set gave 8 nW
        for dlxtp_1, where signoff's operating point gives 33 pW, because
@@ -219,3 +222,54 @@ A finding whose part is not built yet names that part and stands on
      - Each pulse width is bisected for both captured values and the wider
        one is written.
      - signoff's arcs check on ``signoff/seq_sample.toml``.
+   * - C1
+     - dlxtp_1 setup_falling times D-to-Q from the D edge, so its relaxed
+       value depends on D's slew (0.211 ns at 0.01 ns, 0.592 ns at 1.5 ns).
+       Shared along a row measured at one D slew, the relaxed trial at the
+       other end fails or an optimistic setup passes.
+     - high
+     - The relaxed value is measured once per side state, edge and slew of
+       the pin that the rule times from (the clock for flip-flops, D for
+       latch setup) and shared along the other axis. It is run at the least
+       slew of the other pin with the edges as far apart as the largest
+       needs.
+     - ``tests/test_characterise.py`` (the shared relaxed reference against
+       a second simulation at a constrained slew of 1.5 ns, for sdfxtp_1 and
+       for dlxtp_1 setup_falling).
+   * - C2
+     - Two side states per table, nine start points bracketed without a
+       surrogate and a finer step could take the characterisation stage to
+       25 to 60 minutes on 2 cores, against its 22.
+     - high
+     - The second side is bracketed from the first side's fit, the kit
+       corners and centre are searched from zero and the rest of the start
+       design from their fit, the pool refinement adds at most 8 points, the
+       state of a flip-flop trial is loaded with the kit's fastest edges, and
+       the stage is recomputed from one timed trial deck at the chosen step.
+     - ``benchmarks/trial_deck.py`` and ``reports/ci_budget.md``.
+   * - C3
+     - Side states in which the pin is not sensitised (sdlclkp_2 with SCE
+       high, dfrtp_4 recovery with D low) can never bracket, so "no bracket
+       is an error" would drop required arcs.
+     - medium-high
+     - Side states are the states the ``when`` allows in which next_state
+       depends on the pin, stored value included
+       (``Characteriser.constraint_sides``). A missing bracket in a true side
+       state stays an error for its arc.
+     - ``tests/test_characterise.py::test_constraint_sides_sdfxtp`` and the
+       tests of a side state that fails to bracket. sdlclkp_2 and dfrtp_4
+       are not built yet (``nodeshift:cells:sdlclkp_2``,
+       ``nodeshift:cells:dfrtp_4``).
+   * - C4
+     - At ss the kit grid reaches 5 ns slews (8.3 ns ramps), so a start
+       bracket of plus or minus two ramps needs 15 or 16 bisection steps
+       against the limit of 14.
+     - medium
+     - Before a surrogate exists the bracket is found by searching outward
+       from zero in steps of 50 ps that double each time, at most nine steps
+       (25.55 ns), and the first bracket found is bisected.
+     - ``tests/test_constraints.py`` (``test_outward_search_reaches_25_55_ns``,
+       ``test_bracket_found_on_the_last_step``,
+       ``test_bracket_one_step_further_raises``,
+       ``test_bisect_outward_on_the_last_bracket_needs_every_step``). The ss
+       corner itself is not built yet (``nodeshift:corners:ss_100C_1v60``).

@@ -1,6 +1,6 @@
 import json
 import threading
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -10,17 +10,58 @@ from nodeshift import constraints as rules
 from nodeshift import sampler, tables
 from nodeshift.bench import GAP, QUIET, START, Bench, BenchError, Drive
 from nodeshift.ngspice import RunFailed, Service
+from nodeshift.sampler import SamplerError
+from nodeshift.surrogate import SurrogateError
 from nodeshift.surrogate import fit as fit_surrogate
+from nodeshift.surrogate import fit_best
+from nodeshift.surrogate import minimum_points as surrogate_points
 
 CONSTRAINT_LOAD_INDEX = 0  # constraints are timed at the smallest load of the output's delay grid
 TAIL = 0.1e-9  # s run past the last measured instant
-CONSTRAINT_STEP = 20e-12  # s, pass or fail needs less than the tables' 5 ps
+# Largest maximum step (s) of constraint and pulse decks at which a bisected value moves less
+# than 0.5 ps against half the step, by cell kind (doc/step_study.md)
+CONSTRAINT_STEPS = {"ff": 20e-12, "latch": 10e-12}
+STEP_AGREEMENT = 0.5e-12  # s
+BRACKET_SPREADS = 3  # leave-one-out errors on each side of a prediction
+# The worst-side surface has a crease where the worst side changes, which a third halving of the
+# intervals around it can leave a fraction of a picosecond past the 2 ps limit
+CONSTRAINT_ROUNDS = 4
+DOMINATED_MARGIN = 2  # bounds by which a side must stay below the worst to stop sampling
 LEAKAGE_HOLD = 10e-6  # s
 LEAKAGE_STEP = 20e-9  # s
 
 
 class CharacteriseError(Exception):
     pass
+
+
+ARC_ERRORS = (CharacteriseError, rules.ConstraintError, tables.TableError, SamplerError, SurrogateError, RunFailed)
+
+
+def side_label(side: dict) -> str:
+    return " ".join(f"{pin}={value}" for pin, value in sorted(side.items())) or "none"
+
+
+def bracket_half_width(fit) -> float:
+    """Half width (s) of a bracket around a prediction: a few leave-one-out errors, at least 5 ps."""
+    residuals = np.asarray(fit.winner_loo.residuals, dtype=float)
+    spread = float(np.sqrt(np.mean(residuals[np.isfinite(residuals)] ** 2))) if np.isfinite(residuals).any() else 0.0
+    return max(BRACKET_SPREADS * spread * 1e-9, rules.HALF_WIDTH_MINIMUM)
+
+
+def constant_bound(values: np.ndarray) -> np.ndarray:
+    return np.full(len(values), sampler.CONSTRAINT_BOUND)
+
+
+def surrogate_minimum() -> int:
+    return surrogate_points(sampler.space_for("constraint")[0])
+
+
+def dense_points(index_1, index_2) -> np.ndarray:
+    """The table refined twice, over which one side is compared with another."""
+    first, second = sampler.refined(index_1, index_2)
+    first, second = sampler.refined(first, second)
+    return np.array([(a, b) for a in first for b in second])
 
 
 def _edge_name(value: int) -> str:
@@ -51,6 +92,9 @@ class Characteriser:
         self.service = service
         self.grids = grids or {}
         self.log = log
+        self.step = CONSTRAINT_STEPS[cell.storage["group"]]
+        self.relaxed_values: dict = {}
+        self.relaxed_runs: dict = {}
         self.lock = threading.Lock()
         self.report: dict = {"tables": {}, "side_states": {}}
         self.fits: dict = {}
@@ -188,6 +232,9 @@ class Characteriser:
     def _grid(self, name, index_1, index_2, kind, sample, targets):
         saved = self.grids.get(name)
         if saved is not None:
+            for target in targets:
+                fit = sample.fits[target]
+                tables.check_grid(saved["index_1"], saved["index_2"], lambda p, f=fit: f.predict(p)[0], kind)
             return saved["index_1"], saved["index_2"]
         first, second = list(index_1), list(index_2)
         inserted = []
@@ -288,14 +335,14 @@ class Characteriser:
             if measure == "delay":
                 settings = {"input": arc.pin.lower(), "input_edge": edge, "output": output.lower(),
                             "output_edge": _edge_name(new), "window": [data_time - r_data, end]}
-                return bench.job(drives, {output: load}, end + TAIL, "delay", settings, step=CONSTRAINT_STEP)
+                return bench.job(drives, {output: load}, end + TAIL, "delay", settings, step=self.step)
             if setup:
                 settings = {"rule": "latch_setup", "new": new, "relaxed": relaxed}
             else:
                 settings = {"rule": "latch_hold", "old": old}
             settings.update({"data": arc.pin.lower(), "reference": clock.lower(), "output": output.lower(),
                              "threshold": bench.threshold(), "end": end, "after": START})
-            return bench.job(drives, {output: load}, end + TAIL, measure, settings, vectors, step=CONSTRAINT_STEP)
+            return bench.job(drives, {output: load}, end + TAIL, measure, settings, vectors, step=self.step)
 
         # Flip-flop: load the value Q must leave, then the timed clock edge
         if setup:
@@ -304,133 +351,255 @@ class Characteriser:
         else:
             first_state = {**side, arc.pin: after}
             start_value = new
-        drives, ready = bench.prepare({**first_state, "IQ": start_value, clock: 0}, related_slew)
+        # The state is loaded with the kit's fastest edges, because only the timed edges need the table's
+        # slews and a slow loading pulse would double the length of every trial
+        fast = self.kit_slew()
+        drives, ready = bench.prepare({**first_state, "IQ": start_value, clock: 0}, fast)
         if not setup:
-            drives[arc.pin].to(ready + r_data, before, constrained_slew)
-            ready += 2 * r_data
+            drives[arc.pin].to(ready + bench.ramp(fast), before, fast)
+            ready += 2 * bench.ramp(fast)
         lead = max(offset, 0.0) if setup else max(-offset, 0.0)
         edge_time = ready + lead + r_data + r_clock + GAP
         data_time = edge_time - offset if setup else edge_time + offset
         drives[arc.pin].to(data_time, after, constrained_slew)
         drives[clock].to(edge_time, 1, related_slew)
         end = max(edge_time, data_time) + r_data + settle
-        drives[clock].to(end + r_clock, 0, related_slew)
-        stop = end + 2 * r_clock
+        stop = end + TAIL
         if measure == "delay":
             value = new if setup else old
             settings = {"input": clock.lower(), "input_edge": "rise", "output": output.lower(),
                         "output_edge": _edge_name(value), "window": [edge_time - r_clock, end]}
-            return bench.job(drives, {output: load}, stop, "delay", settings, step=CONSTRAINT_STEP)
+            return bench.job(drives, {output: load}, stop, "delay", settings, step=self.step)
         if setup:
             settings = {"rule": "flop_setup", "new": new, "relaxed": relaxed}
         else:
             settings = {"rule": "flop_hold", "old": old, "relaxed": relaxed}
         settings.update({"reference": clock.lower(), "output": output.lower(), "threshold": bench.threshold(),
                          "end": end, "after": edge_time - r_clock})
-        return bench.job(drives, {output: load}, stop, measure, settings, step=CONSTRAINT_STEP)
+        return bench.job(drives, {output: load}, stop, measure, settings, step=self.step)
 
-    def expected_delay(self, arc, related_slew) -> float:
+    def timed_from_constrained(self, kind: str) -> bool:
+        """The latch setup rule times D-to-Q from the D edge, every other rule from the related pin."""
+        return self.cell.storage["group"] == "latch" and kind.startswith("setup")
+
+    def expected_delay(self, arc, kind, slew) -> float:
         """Largest delay of the arc that the check's relaxed run times, from this cell's own tables (s)."""
         cell = self.cell
-        related = arc.pin if cell.storage["group"] == "latch" else arc.related_pin
+        related = arc.pin if self.timed_from_constrained(kind) else arc.related_pin
         entry = next((e for e in self.delay_entries if e["related_pin"] == related), None)
         if entry is None:
             raise CharacteriseError(f"{cell.short_name}: no delay table of {related} to time the relaxed reference")
         load = self._constraint_load()
         worst = max(float(tables.bilinear(entry["tables"][name]["index_1"], entry["tables"][name]["index_2"],
-                                          entry["tables"][name]["values"], related_slew, load))
+                                          entry["tables"][name]["values"], slew, load))
                     for name in ("cell_rise", "cell_fall"))
         return worst * 1e-9
 
     def restore_fits(self, result: dict) -> None:
         self.delay_entries = [entry for entry in result["timing"] if "cell_rise" in entry["tables"]]
 
-    def relaxed(self, arc, kind, edge, side, related_slew, constrained_slew) -> float | None:
+    def relaxed(self, arc, kind, edge, side, related_slew, constrained_slew, other_span) -> float | None:
+        """Relaxed delay, measured once per side, edge and slew of the pin the rule times from.
+
+        other_span holds the least and the largest slew of the other pin in the table. The run is
+        made at the least, with the edges as far apart as the largest needs, so the value serves
+        the whole axis."""
         if kind.startswith("hold") and self.cell.storage["group"] == "latch":
             return None
-        distance = rules.relaxed_distance(related_slew * 1e-9, constrained_slew * 1e-9,
-                                          self.expected_delay(arc, related_slew))
+        own_constrained = self.timed_from_constrained(kind)
+        own = constrained_slew if own_constrained else related_slew
+        low, high = other_span
+        key = (arc.pin, arc.related_pin, kind, edge, tuple(sorted(side.items())), float(own), float(low),
+               float(high), self.step)
+        with self.lock:
+            waiting = self.relaxed_values.get(key)
+            owner = waiting is None
+            if owner:
+                waiting = self.relaxed_values[key] = Future()
+        if not owner:
+            return waiting.result()
 
-        def measure(offset):
-            return self.run_one(self.constraint_job(arc, kind, edge, side, related_slew, constrained_slew,
-                                                    offset, None, measure="delay"))["delay"]
+        try:
+            if own_constrained:
+                distance = rules.relaxed_distance(high * 1e-9, own * 1e-9, self.expected_delay(arc, kind, own))
+                slews = (low, own)
+            else:
+                distance = rules.relaxed_distance(own * 1e-9, high * 1e-9, self.expected_delay(arc, kind, own))
+                slews = (own, low)
 
-        return rules.confirm_relaxed(measure, distance)
+            def measure(offset):
+                return self.run_one(self.constraint_job(arc, kind, edge, side, *slews, offset, None,
+                                                        measure="delay"))["delay"]
 
-    def bisect_point(self, arc, kind, edge, side, related_slew, constrained_slew, predicted=None) -> dict:
-        relaxed = self.relaxed(arc, kind, edge, side, related_slew, constrained_slew)
+            value = rules.confirm_relaxed(measure, distance)
+        except BaseException as error:
+            waiting.set_exception(error)
+            raise
+        with self.lock:
+            self.relaxed_runs[(arc.pin, kind, edge)] = self.relaxed_runs.get((arc.pin, kind, edge), 0) + 2
+        waiting.set_result(value)
+        return value
+
+    def bisect_point(self, arc, kind, edge, side, related_slew, constrained_slew, other_span,
+                     predicted=None, half_width=None) -> dict:
+        """Bisected constraint (s) at one point; brackets come from a prediction where there is one."""
+        relaxed = self.relaxed(arc, kind, edge, side, related_slew, constrained_slew, other_span)
 
         def trial(offset):
             result = self.run_one(self.constraint_job(arc, kind, edge, side, related_slew, constrained_slew,
                                                       offset, relaxed))
             return rules.Trial(result["passed"], result["figures"], result["reason"])
 
-        span = max(2e-9, 2 * self.bench.ramp(max(related_slew, constrained_slew)))
-        if predicted is None:
-            found = rules.bisect(trial, span, -span)
-        else:
-            try:
-                found = rules.bisect_from_prediction(trial, predicted)
-            except rules.BracketError:
-                # The prediction was too far off to bracket within 400 ps, so the whole span is searched
-                found = rules.bisect(trial, span, -span)
-        transients = found.trials + (0 if relaxed is None else 2)
-        return {"value": found.value, "trials": found.trials, "relaxed": relaxed, "transients": transients}
+        where = (f"{self.cell.short_name} {arc.pin} {kind} {edge} side {side_label(side)} at "
+                 f"({related_slew:g}, {constrained_slew:g})")
+        try:
+            if predicted is None:
+                found = rules.bisect_outward(trial)
+            else:
+                try:
+                    found = rules.bisect_from_prediction(trial, predicted, half_width=half_width or rules.HALF_WIDTH)
+                except rules.BracketError:
+                    # The prediction was too far off, so the search starts again from zero
+                    found = rules.bisect_outward(trial)
+        except rules.ConstraintError as error:
+            raise type(error)(f"{where}: {error}") from None
+        return {"value": found.value, "trials": found.trials, "relaxed": relaxed, "transients": found.trials}
+
+    def other_span(self, kind, index_1, index_2) -> tuple[float, float]:
+        other = index_1 if self.timed_from_constrained(kind) else index_2
+        return float(min(other)), float(max(other))
+
+    def sample_side(self, arc, kind, edge, side, index_1, index_2, table_name, guide=None, leaders=()):
+        """Adaptive sampling of one side state; guide brackets the start design, leaders may dominate it."""
+        candidates = sampler.candidates(index_1, index_2, "constraint")
+        start = sampler.start_design(index_1, index_2, "constraint")
+        excluded = sampler.excluded_points(index_1, index_2, "constraint")
+        span = self.other_span(kind, index_1, index_2)
+        holder = {"fit": None, "points": [], "values": [], "transients": 0}
+
+        # Without a fit, the kit corners and centre are searched from zero first, and the rest of the
+        # start design is bracketed from their fit
+        first_cells = sampler.start_cells(len(index_1), len(index_2), "delay")
+        first_points = {(float(index_1[i]), float(index_2[j])) for i, j in first_cells}
+
+        def run(points):
+            fit = holder["fit"] or guide
+
+            def one(point):
+                predicted = half = None
+                if fit is not None:
+                    predicted = float(fit.predict([point])[0][0]) * 1e-9
+                    half = bracket_half_width(fit)
+                return self.bisect_point(arc, kind, edge, side, point[0], point[1], span, predicted, half)
+
+            with ThreadPoolExecutor(len(points)) as pool:
+                rows = list(pool.map(one, points))
+            holder["points"] += points
+            holder["values"] += [row["value"] * 1e9 for row in rows]
+            holder["transients"] += sum(row["transients"] for row in rows)
+            return dict(zip(points, rows))
+
+        def simulate(points):
+            points = [tuple(map(float, p)) for p in points]
+            found = {}
+            if holder["fit"] is None and guide is None:
+                found.update(run([p for p in points if p in first_points]))
+                holder["fit"] = fit_best(np.array(holder["points"]), np.array(holder["values"]),
+                                         sampler.space_for("constraint"), constant_bound)
+            rest = [p for p in points if p not in found]
+            if rest:
+                found.update(run(rest))
+            return [{"value": found[p]["value"] * 1e9} for p in points]
+
+        dominated = None
+        if leaders:
+            table = dense_points(index_1, index_2)
+
+            def dominated(fits):
+                mine = fits["value"].predict(table)[0]
+                best = np.max([leader.predict(table)[0] for leader in leaders], axis=0)
+                return bool(np.all(mine < best - DOMINATED_MARGIN * sampler.CONSTRAINT_BOUND))
+
+        result = sampler.adaptive_sample(
+            candidates, start, simulate, sampler.constraint_bound, sampler.space_for("constraint"),
+            excluded=excluded, refine=lambda worst: sampler.pool_refinement(index_1, index_2, worst),
+            dominated=dominated, fitted=lambda fits: holder.update(fit=fits["value"]))
+        self.log(f"  {self.cell.short_name} {table_name} side {side_label(side)}: {result.simulated} points "
+                 f"of {result.candidates}, {result.stop_reason}")
+        checks = excluded
+        predicted = result.fits["value"].predict(checks)[0]
+        summary = {"side": side, "simulated": result.simulated, "candidates": result.candidates,
+                   "refined": result.refined, "winners": result.winners, "warps": result.warps,
+                   "stop": result.stop_reason,
+                   "rounds": result.rounds, "transients": holder["transients"],
+                   "points": result.points.tolist(), "values": result.values["value"].tolist(),
+                   "loo_ps": float(result.fits["value"].winner_loo.max_abs * 1000),
+                   "checks": [[float(x), float(y), float(v)] for (x, y), v in zip(checks, predicted)]}
+        return result, summary
 
     def constraint_table(self, arc: logic.ConstraintArc, kind: str) -> dict:
         name = f"{arc.pin}->{arc.related_pin} {kind}"
         kit = kit_tables(self.kit, self.cell, arc.pin, arc.related_pin, kind)
-        out = {}
         sides = self.constraint_sides(arc)
+        out = {}
         for table, edge in (("rise_constraint", "rise"), ("fall_constraint", "fall")):
             index_1, index_2 = kit[table]["index_1"], kit[table]["index_2"]
-            centre = (index_1[len(index_1) // 2], index_2[len(index_2) // 2])
-
-            # Worst side state at the centre of the grid
-            with ThreadPoolExecutor(len(sides)) as pool:
-                found = list(pool.map(lambda s: self.bisect_point(arc, kind, edge, s, *centre), sides))
-            worst = max(range(len(sides)), key=lambda k: (found[k]["value"], -k))
-            side = sides[worst]
-            centre_value = found[worst]["value"]
-            side_transients = sum(item["transients"] for item in found)
-            with self.lock:
-                self.report["side_states"][f"{name} {table}"] = side
             table_name = f"{name} {table}"
-            holder = {}
 
-            def simulate(points, side=side, edge=edge, table_name=table_name, centre_value=centre_value):
-                fit = self.fits.get(table_name + " partial")
+            # The first side is bracketed by searching from zero, the others from its fit
+            first = self.sample_side(arc, kind, edge, sides[0], index_1, index_2, table_name)
+            samples = [first]
+            if len(sides) > 1:
+                guide = first[0].fits["value"]
+                with ThreadPoolExecutor(len(sides) - 1) as pool:
+                    samples += list(pool.map(
+                        lambda side: self.sample_side(arc, kind, edge, side, index_1, index_2, table_name,
+                                                      guide=guide, leaders=(guide,)), sides[1:]))
 
-                def one(point):
-                    # The start design is bracketed around the centre's value until a fit exists
-                    predicted = centre_value
-                    if fit is not None:
-                        predicted = float(fit.predict([point])[0][0]) * 1e-9
-                    result = self.bisect_point(arc, kind, edge, side, point[0], point[1], predicted)
-                    return {"value": result["value"] * 1e9, "transients": result["transients"]}
+            fits = [result.fits["value"] for result, _ in samples]
 
-                with ThreadPoolExecutor(len(points)) as pool:
-                    rows = list(pool.map(one, [tuple(p) for p in points]))
-                holder.setdefault("points", []).extend(tuple(p) for p in points)
-                holder.setdefault("values", []).extend(row["value"] for row in rows)
-                holder["transients"] = holder.get("transients", 0) + sum(row["transients"] for row in rows)
-                if len(holder["points"]) >= 5:
-                    partial = fit_surrogate(np.array(holder["points"]), np.array(holder["values"]),
-                                            sampler.space_for("constraint"))
-                    with self.lock:
-                        self.fits[table_name + " partial"] = partial
-                return rows
+            def worst(points, fits=fits):
+                return np.max([fit.predict(points)[0] for fit in fits], axis=0)
 
-            sample = self._sample(table_name, index_1, index_2, "constraint", simulate, ("value",))
-            grid = self._grid(table_name, index_1, index_2, "constraint", sample, ("value",))
-            out[table] = self._table(sample, "value", grid, "constraint")
+            grid = self._constraint_grid(table_name, index_1, index_2, worst)
+            out[table] = self._worst_table([result for result, _ in samples], grid)
             with self.lock:
-                self.fits.pop(table_name + " partial", None)
-                self.report["tables"][table_name]["side"] = side
-                self.report["tables"][table_name]["transients"] = holder["transients"] + side_transients
-                self.report["tables"][table_name]["written"] = [len(grid[0]), len(grid[1])]
+                relaxed_runs = self.relaxed_runs.get((arc.pin, kind, edge), 0)
+                self.report["side_states"][table_name] = sides
+                self.report["tables"][table_name] = {
+                    "kind": "constraint", "sides": [summary for _, summary in samples],
+                    "relaxed_transients": relaxed_runs,
+                    "transients": sum(summary["transients"] for _, summary in samples) + relaxed_runs,
+                    "written": [len(grid[0]), len(grid[1])], "step_ps": self.step * 1e12}
         return {"pin": arc.pin, "related_pin": arc.related_pin, "timing_type": kind, "when": arc.when,
                 "tables": out}
+
+    def _constraint_grid(self, name, index_1, index_2, predict):
+        saved = self.grids.get(name)
+        if saved is not None:
+            tables.check_grid(saved["index_1"], saved["index_2"], predict, "constraint", CONSTRAINT_ROUNDS + 1)
+            return saved["index_1"], saved["index_2"]
+        start_1, start_2 = sampler.refined(index_1, index_2)
+        first, second, report = tables.densify(start_1, start_2, predict, "constraint", CONSTRAINT_ROUNDS)
+        with self.lock:
+            self.grids[name] = {"index_1": list(map(float, first)), "index_2": list(map(float, second)),
+                                "inserted": [str(item) for item in report]}
+        return first, second
+
+    def _worst_table(self, results, grid):
+        """Worst side at every grid point, each side's simulated value standing where it was sampled."""
+        index_1, index_2 = grid
+        points = np.array([(a, b) for a in index_1 for b in index_2])
+        columns = []
+        for result in results:
+            predicted = result.fits["value"].predict(points)[0]
+            for point, value in zip(result.points, result.values["value"]):
+                match = np.all(np.isclose(points, point, rtol=1e-9, atol=0), axis=1)
+                predicted[match] = value
+            columns.append(predicted)
+        values = np.max(columns, axis=0).reshape(len(index_1), len(index_2))
+        return {"index_1": list(map(float, index_1)), "index_2": list(map(float, index_2)),
+                "values": values.tolist()}
 
     # PULSE WIDTH
 
@@ -467,11 +636,11 @@ class Characteriser:
         if measure == "delay":
             settings = {"input": pin.lower(), "input_edge": "rise", "output": output.lower(),
                         "output_edge": _edge_name(new), "window": [edge_time - ramp, end]}
-            return bench.job(drives, {output: load}, stop, "delay", settings, step=CONSTRAINT_STEP)
+            return bench.job(drives, {output: load}, stop, "delay", settings, step=self.step)
         settings = {"rule": "flop_setup", "new": new, "relaxed": relaxed, "reference": pin.lower(),
                     "output": output.lower(), "threshold": bench.threshold(), "end": end,
                     "after": edge_time - ramp}
-        return bench.job(drives, {output: load}, stop, "trial", settings, step=CONSTRAINT_STEP)
+        return bench.job(drives, {output: load}, stop, "trial", settings, step=self.step)
 
     def pulse_table(self, pulse: logic.PulseWidth) -> dict:
         kit = kit_tables(self.kit, self.cell, pulse.pin, pulse.pin, "min_pulse_width")
@@ -584,7 +753,7 @@ class Characteriser:
         cell = self.cell
         logic.check_cell(cell)
         result = {"cell": cell.name, "corner": self.kit["corner"], "pins": {}, "leakage": [], "timing": [],
-                  "internal_power": []}
+                  "internal_power": [], "failed": []}
 
         with ThreadPoolExecutor(16) as pool:
             delays = list(pool.map(self.delay_table, cell.delays))
@@ -594,7 +763,21 @@ class Characteriser:
             pulses = [pool.submit(self.pulse_table, pulse) for pulse in cell.pulse_widths]
             pins = {pin: pool.submit(self.input_pin, pin) for pin in cell.inputs}
             leakage = pool.submit(self.leakage)
-            constraint_results = [future.result() for future in futures]
+            constraint_results = []
+            for (arc, kind), future in zip(constraint_jobs, futures):
+                try:
+                    constraint_results.append(future.result())
+                except ARC_ERRORS as error:
+                    # The arc is left out of the Liberty and must stand on the pending list, and a
+                    # table of it that was finished leaves no trace in the report or the grids
+                    prefix = f"{arc.pin}->{arc.related_pin} {kind} "
+                    with self.lock:
+                        for store in (self.report["tables"], self.report["side_states"], self.grids):
+                            for name in [name for name in store if name.startswith(prefix)]:
+                                del store[name]
+                    result["failed"].append(
+                        {"arc": f"{arc.pin}<-{arc.related_pin}:{kind}", "reason": f"{type(error).__name__}: {error}"})
+                    self.log(f"  {cell.short_name} {arc.pin} {kind} left out: {error}")
             pulse_results = [future.result() for future in pulses]
             pin_results = {pin: future.result() for pin, future in pins.items()}
             result["leakage"] = leakage.result()

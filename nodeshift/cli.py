@@ -14,7 +14,9 @@ from nodeshift import holdout as held
 from nodeshift import kit as kits
 from nodeshift import liberty
 from nodeshift import pending as pending_list
+from nodeshift import families
 from nodeshift import report as reports
+from nodeshift import study
 from nodeshift.bench import BenchError
 from nodeshift.characterise import CharacteriseError, Characteriser, save_json
 from nodeshift.constraints import ConstraintError
@@ -149,7 +151,8 @@ def characterise_cell(cell_name: str, corner: str, runner: Service, regrid: bool
     save_json(out / "result.json", result)
     save_json(out / "report.json", report)
     if grids is None:
-        tables = {name: {"index_1": grid["index_1"], "index_2": grid["index_2"]}
+        tables = {name: {"index_1": grid["index_1"], "index_2": grid["index_2"],
+                         "inserted": grid.get("inserted", [])}
                   for name, grid in characteriser.grids.items()}
         save_json(path, {"generated_by": f"{command_line()} at commit {commit()}; do not edit",
                          "cell": cell.name, "corner": corner, "tables": tables})
@@ -170,6 +173,13 @@ def characterise(corner, workers, regrid, cells):
     click.echo(f"ngspice: {runner.runs} runs, {runner.hits} from the cache")
 
 
+def read_result(corner: str, cell_name: str) -> dict:
+    path = fit_dir(corner, cell_name) / "result.json"
+    if not path.is_file():
+        raise Failure(f"{path} not found; run nodeshift characterise first")
+    return json.loads(path.read_text())
+
+
 def holdout_cell(cell_name: str, corner: str, runner: Service) -> list[dict]:
     cell = logic.load_cell(cell_name)
     out = fit_dir(corner, cell_name)
@@ -183,6 +193,7 @@ def holdout_cell(cell_name: str, corner: str, runner: Service) -> list[dict]:
     characteriser.restore_fits(result)
     rows = held.run_holdout(characteriser, result, report)
     held.write_rows(out / "holdout.csv", rows)
+    save_json(out / "holdout_sides.json", held.side_values(rows))
     return rows
 
 
@@ -195,7 +206,7 @@ def holdout(corner, workers, check, cells):
     """Run ngspice at the fixed holdout and off-grid points and compare with the written tables."""
     if check:
         pending = read_pending()
-        problems = []
+        problems, failures = [], []
         for cell in cell_list(cells):
             try:
                 rows = held.read_rows(fit_dir(corner, cell) / "holdout.csv")
@@ -205,10 +216,14 @@ def holdout(corner, workers, check, cells):
                 click.echo(f"{cell} {arc}: worst {row['table']} {row['where']} error "
                            f"{row['error'] * 1000:.2f} ps, bound {row['bound'] * 1000:.2f} ps, {row['verdict']}")
             problems += held.unlisted(rows, corner, pending)
-        if problems:
-            for problem in problems:
-                click.echo(f"missed its bound and not on signoff/pending: {problem}", err=True)
-            raise Failure(f"{len(problems)} arcs missed their bound")
+            failures += held.unlisted_failures(read_result(corner, cell), corner, pending)
+        for failure in failures:
+            click.echo(f"could not be characterised and not on signoff/pending: {failure}", err=True)
+        for problem in problems:
+            click.echo(f"missed its bound and not on signoff/pending: {problem}", err=True)
+        if problems or failures:
+            raise Failure(f"{len(problems)} arcs missed their bound and {len(failures)} arcs failed, "
+                          f"none of them on signoff/pending")
         click.echo("holdout check: every arc meets its bound or stands on signoff/pending")
         return
     runner, bar = service(workers)
@@ -234,6 +249,8 @@ def write_library(cell_name: str, corner: str, out_root: Path) -> Path:
     kept = [entry for entry in result["timing"] if held.arc_name(entry) not in missed]
     for arc in missed:
         click.echo(f"{cell_name} {arc} left out: it missed its holdout bound")
+    for failure in result.get("failed", []):
+        click.echo(f"{cell_name} {failure['arc']} left out: {failure['reason']}")
     result = {**result, "timing": kept}
     path = out_root / corner / f"{full_name(cell_name)}.lib"
     try:
@@ -321,12 +338,18 @@ def when_check(corner, lib_root, cells):
 @click.option("--signoff-command", default="signoff run signoff/seq_sample.toml", show_default=True)
 @click.option("--fit-command", default="nodeshift run", show_default=True,
               help="the command that made the fits, as the report names it")
+@click.option("--step-study", default="doc/step_study.json", show_default=True,
+              help="the figures that nodeshift step-study wrote")
 @click.option("--out", default="reports/characterisation.md", show_default=True)
 @click.argument("cells", nargs=-1)
-def report_command(corner, signoff_report, signoff_command, fit_command, out, cells):
+def report_command(corner, signoff_report, signoff_command, fit_command, step_study, out, cells):
     """Write the characterisation report from the fits, the holdout and signoff's figures."""
     text = reports.characterisation(corner, cell_list(cells), Path("build/fit") / corner, Path(signoff_report),
-                                    command_line(), commit(), signoff_command, fit_command)
+                                    command_line(), commit(), signoff_command, fit_command, Path(step_study))
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text(text)
     click.echo(f"report: {out}")
+
+
+main.add_command(study.step_study)
+main.add_command(families.families_command)

@@ -13,7 +13,10 @@ RELAXED_MINIMUM = 3e-9  # s
 RESOLUTION = 1e-12  # s
 MAX_STEPS = 14
 HALF_WIDTH = 25e-12  # s, first bracket around a prediction
+HALF_WIDTH_MINIMUM = 5e-12  # s
 WIDEN = 4
+OUTWARD_STEP = 50e-12  # s, first step of the search from zero
+OUTWARD_STEPS = 9  # steps, so the search reaches 25.55 ns and its last bracket bisects in 14
 
 
 class ConstraintError(Exception):
@@ -479,6 +482,52 @@ def bracket_from_prediction(
     raise BracketError(
         f"every trial within {_ps(half_width * 2**widen)} of the prediction {_ps(predicted)} {outcome}"
     )
+
+
+def bracket_outward(
+    trial: Callable[[float], Trial],
+    start: float = 0.0,
+    step: float = OUTWARD_STEP,
+    max_steps: int = OUTWARD_STEPS,
+    passing_side: int = 1,
+) -> Bracket:
+    """Bracket found by stepping away from start, each step twice the last, toward the other outcome."""
+    start = _offset(start, "start")
+    if passing_side not in (1, -1):
+        raise ValueError(f"passing_side must be +1 or -1, got {passing_side!r}")
+    if not (math.isfinite(step) and step > 0):
+        raise ValueError(f"step must be a positive time, got {step!r}")
+    if max_steps < 1:
+        raise ValueError(f"max_steps must be at least 1, got {max_steps!r}")
+
+    trail = [(start, _run(trial, start))]
+
+    # A passing start moves toward failing offsets, a failing one toward passing offsets
+    direction = -passing_side if trail[0][1] else passing_side
+    offset, width = start, step
+    for _ in range(max_steps):
+        offset += direction * width
+        trail.append((offset, _run(trial, offset)))
+        if trail[-1][1] != trail[-2][1]:
+            ends = {outcome: place for place, outcome in trail[-2:]}
+            return Bracket(ends[True], ends[False], tuple(trail))
+        width *= 2
+    outcome = "passed" if trail[0][1] else "failed"
+    raise BracketError(f"every trial from {_ps(start)} to {_ps(offset)} {outcome}")
+
+
+def bisect_outward(
+    trial: Callable[[float], Trial],
+    start: float = 0.0,
+    step: float = OUTWARD_STEP,
+    max_steps: int = OUTWARD_STEPS,
+    passing_side: int = 1,
+    resolution: float = RESOLUTION,
+    bisect_steps: int = MAX_STEPS,
+) -> Bisection:
+    """Outward search from start, then bisection of the first bracket found."""
+    bracket = bracket_outward(trial, start, step, max_steps, passing_side)
+    return bisect(trial, bracket.passing, bracket.failing, resolution, bisect_steps, known=bracket.trail)
 
 
 def bisect_from_prediction(

@@ -3,10 +3,12 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from nodeshift import cells as logic
+from nodeshift import constraints as rules
 from nodeshift import sampler, tables
-from nodeshift.characterise import Characteriser, kit_tables
+from nodeshift.characterise import Characteriser, kit_tables, side_label
 
-COLUMNS = ("cell", "arc", "table", "where", "index_1", "index_2", "simulated", "written", "error", "bound", "verdict")
+COLUMNS = ("cell", "arc", "table", "where", "side", "index_1", "index_2", "simulated", "written", "error", "bound",
+           "verdict")
 DELAY_TARGETS = {"cell_rise": ("rise", "delay"), "rise_transition": ("rise", "transition"),
                  "cell_fall": ("fall", "delay"), "fall_transition": ("fall", "transition")}
 
@@ -23,9 +25,10 @@ def constraint_bound(simulated: float) -> float:
     return sampler.CONSTRAINT_BOUND
 
 
-def _row(cell, arc, table, where, point, simulated, written, bound) -> dict:
+def _row(cell, arc, table, where, point, simulated, written, bound, side="-") -> dict:
     error = abs(written - simulated)
-    return {"cell": cell, "arc": arc, "table": table, "where": where, "index_1": point[0], "index_2": point[1],
+    return {"cell": cell, "arc": arc, "table": table, "where": where, "side": side,
+            "index_1": point[0], "index_2": point[1],
             "simulated": simulated, "written": written, "error": error, "bound": bound,
             "verdict": "pass" if error <= bound else "miss"}
 
@@ -58,27 +61,62 @@ def delay_rows(characteriser: Characteriser, entry: dict, states: dict) -> list[
     return rows
 
 
-def constraint_rows(characteriser: Characteriser, entry: dict, sides: dict) -> list[dict]:
+def worst_side(values: list[tuple[str, float]]) -> tuple[str, float]:
+    """The side with the largest constraint, the first one on a tie."""
+    if not values:
+        raise HoldoutError("no side state was bisected")
+    best = values[0]
+    for label, value in values[1:]:
+        if value > best[1]:
+            best = (label, value)
+    return best
+
+
+def _side_prediction(summary: dict, point) -> tuple[float, float]:
+    """The side's own surrogate at a check point (ns) and a bracket half width (s)."""
+    for x, y, value in summary["checks"]:
+        if abs(x - point[0]) <= 1e-9 * abs(x) and abs(y - point[1]) <= 1e-9 * abs(y):
+            return value, max(2 * summary["loo_ps"] * 1e-12, rules.HALF_WIDTH_MINIMUM)
+    raise HoldoutError(f"the fit of side {side_label(summary['side'])} gave no prediction at {point}")
+
+
+def constraint_rows(characteriser: Characteriser, entry: dict, report: dict) -> list[dict]:
     cell = characteriser.cell
     arc = next(a for a in cell.constraints if a.pin == entry["pin"] and a.related_pin == entry["related_pin"]
                and entry["timing_type"] in a.types)
     kind = entry["timing_type"]
     kit = kit_tables(characteriser.kit, cell, arc.pin, arc.related_pin, kind)
+    name = f"{entry['pin']}->{entry['related_pin']} {kind}"
     rows = []
     for table, edge in (("rise_constraint", "rise"), ("fall_constraint", "fall")):
-        side = sides[table]
+        table_name = f"{name} {table}"
+        if table_name not in report["tables"]:
+            raise HoldoutError(f"{cell.short_name} {table_name}: the report has no sides")
+        summaries = report["tables"][table_name]["sides"]
         written = entry["tables"][table]
-        points = _points(kit[table]["index_1"], kit[table]["index_2"], "constraint")
+        index_1, index_2 = kit[table]["index_1"], kit[table]["index_2"]
+        points = _points(index_1, index_2, "constraint")
+        span = characteriser.other_span(kind, index_1, index_2)
 
+        # Every side state is bisected at every point, and the worst is compared with the table
         def one(item):
-            where, point = item
-            value = float(tables.bilinear(written["index_1"], written["index_2"], written["values"], *point))
-            found = characteriser.bisect_point(arc, kind, edge, side, point[0], point[1], value * 1e-9)
-            return _row(cell.short_name, arc_name(entry), table, where, point, found["value"] * 1e9, value,
-                        constraint_bound(0.0))
+            (where, point), summary = item
+            predicted, half = _side_prediction(summary, point)
+            found = characteriser.bisect_point(arc, kind, edge, summary["side"], point[0], point[1], span,
+                                               predicted * 1e-9, half)
+            return side_label(summary["side"]), found["value"] * 1e9
 
-        with ThreadPoolExecutor(len(points)) as pool:
-            rows += list(pool.map(one, points))
+        work = [(item, summary) for item in points for summary in summaries]
+        with ThreadPoolExecutor(len(work)) as pool:
+            found = list(pool.map(one, work))
+        for number, (where, point) in enumerate(points):
+            values = found[number * len(summaries):(number + 1) * len(summaries)]
+            label, simulated = worst_side(values)
+            value = float(tables.bilinear(written["index_1"], written["index_2"], written["values"], *point))
+            row = _row(cell.short_name, arc_name(entry), table, where, point, simulated, value,
+                       constraint_bound(0.0), label)
+            row["sides"] = dict(values)
+            rows.append(row)
     return rows
 
 
@@ -92,10 +130,7 @@ def run_holdout(characteriser: Characteriser, result: dict, report: dict) -> lis
                 states = report["side_states"][f"{entry['related_pin']}->{entry['pin']} {entry['timing_type']}"]
                 jobs.append(pool.submit(delay_rows, characteriser, entry, states))
             else:
-                name = f"{entry['pin']}->{entry['related_pin']} {entry['timing_type']}"
-                sides = {table: report["side_states"][f"{name} {table}"]
-                         for table in ("rise_constraint", "fall_constraint")}
-                jobs.append(pool.submit(constraint_rows, characteriser, entry, sides))
+                jobs.append(pool.submit(constraint_rows, characteriser, entry, report))
         rows = [row for job in jobs for row in job.result()]
     return rows
 
@@ -103,10 +138,17 @@ def run_holdout(characteriser: Characteriser, result: dict, report: dict) -> lis
 def write_rows(path: Path, rows: list[dict]) -> None:
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=COLUMNS)
+        writer = csv.DictWriter(handle, fieldnames=COLUMNS, extrasaction="ignore")
         writer.writeheader()
         for row in rows:
             writer.writerow({key: (f"{value:.6g}" if isinstance(value, float) else value) for key, value in row.items()})
+
+
+def side_values(rows: list[dict]) -> list[dict]:
+    """Every side state's bisected value at the constraint holdout and off-grid points (ns)."""
+    return [{"cell": row["cell"], "arc": row["arc"], "table": row["table"], "where": row["where"],
+             "point": [row["index_1"], row["index_2"]], "sides": row["sides"]}
+            for row in rows if "sides" in row]
 
 
 def read_rows(path: Path) -> list[dict]:
@@ -124,6 +166,8 @@ def read_rows(path: Path) -> list[dict]:
                     row[key] = float(row[key])
             except (TypeError, ValueError):
                 raise HoldoutError(f"{path} line {number}: a figure is not a number") from None
+            if not row["side"]:
+                raise HoldoutError(f"{path} line {number}: no side state")
             if row["verdict"] not in ("pass", "miss"):
                 raise HoldoutError(f"{path} line {number}: verdict {row['verdict']!r}")
             if (row["error"] <= row["bound"]) != (row["verdict"] == "pass"):
@@ -162,3 +206,10 @@ def unlisted(rows: list[dict], corner: str, pending: dict[str, str]) -> list[str
     return [f"{row['cell']} {arc}: {row['table']} {row['where']} error {row['error'] * 1000:.2f} ps "
             f"against {row['bound'] * 1000:.2f} ps"
             for arc, row in misses(rows).items() if pending_key(row["cell"], corner, arc) not in pending]
+
+
+def unlisted_failures(result: dict, corner: str, pending: dict[str, str]) -> list[str]:
+    """Arcs that could not be characterised and do not stand on the pending list."""
+    cell = result["cell"].removeprefix("sky130_fd_sc_hd__")
+    return [f"{cell} {failure['arc']}: {failure['reason']}" for failure in result.get("failed", [])
+            if pending_key(cell, corner, failure["arc"]) not in pending]

@@ -1,12 +1,16 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from typing import Callable, Mapping, Sequence
 
 import numpy as np
 
-from nodeshift.surrogate import Fit, Space, as_points, fit
+from nodeshift.surrogate import Fit, Space, as_points, fit_best
 
 KINDS = ("delay", "constraint")
-AXES = {"delay": ("log", "linear"), "constraint": ("log", "log")}
+AXES = {"delay": ("log", "linear"), "constraint": ("log", "log")}  # of the grids and their midpoints
+MODEL_AXES = {"delay": ("log", "linear")}
+# Each table keeps the warp with the least leave-one-out error (doc/constraint_families.md). Log slews
+# lose on most tables but are the only warp within 5 ps on dlxtp_1 hold_falling fall_constraint.
+CONSTRAINT_WARPS = (("log_shift", "log_shift"), ("linear", "linear"), ("log", "log"))  # first wins a tie
 
 BATCH = 4
 HOLDOUT_SEED = 0
@@ -20,10 +24,15 @@ ERROR_SIGMAS = 2.0
 STOP_CONVERGED = "converged"
 STOP_EXHAUSTED = "candidates exhausted"
 STOP_LIMIT = "point limit"
+STOP_DOMINATED = "dominated by another side"
+REFINE_COUNT = 8  # points added to an exhausted constraint pool, once
 
 Point = tuple[float, ...]
 Simulate = Callable[[list[Point]], Sequence[Mapping[str, float]]]
 Bound = Callable[[str, float], float]
+Refine = Callable[[list[Point]], list[Point]]
+Dominated = Callable[[dict], bool]
+Fitted = Callable[[dict], None]
 
 
 class SamplerError(ValueError):
@@ -45,9 +54,12 @@ def bound_for(kind: str) -> Bound:
     return delay_bound if kind == "delay" else constraint_bound
 
 
-def space_for(kind: str) -> Space:
+def space_for(kind: str) -> Space | tuple[Space, ...]:
+    """The model's space; constraints try several warps and keep the one with the least leave-one-out error."""
     check_kind(kind)
-    return Space(AXES[kind])
+    if kind == "constraint":
+        return tuple(Space(axes) for axes in CONSTRAINT_WARPS)
+    return Space(MODEL_AXES[kind])
 
 
 # GRIDS
@@ -88,21 +100,35 @@ def corners(size_1: int, size_2: int) -> list[tuple[int, int]]:
 
 
 def start_cells(size_1: int, size_2: int, kind: str) -> list[tuple[int, int]]:
-    middle_1, middle_2 = centre(size_1), centre(size_2)
     if kind == "delay":
-        return corners(size_1, size_2) + [(middle_1, middle_2)]
-    row = [(middle_1, j) for j in range(size_2)]
-    column = [(i, middle_2) for i in range(size_1) if i != middle_1]
-    return sorted(row + column)
+        return corners(size_1, size_2) + [(centre(size_1), centre(size_2))]
+    return [(i, j) for i in range(size_1) for j in range(size_2)]
+
+
+def refined(index_1, index_2, kind: str = "constraint") -> tuple[np.ndarray, np.ndarray]:
+    """The kit grid with a midpoint in every interval; kit point (i, j) is refined point (2i, 2j)."""
+    axis_1, axis_2 = AXES[kind]
+    return (refine(check_index(index_1, "index_1"), axis_1),
+            refine(check_index(index_2, "index_2"), axis_2))
+
+
+def table_grid(index_1, index_2, kind: str) -> tuple[np.ndarray, np.ndarray]:
+    """The grid that candidates, holdout and written tables start from."""
+    check_kind(kind)
+    if kind == "constraint":
+        return refined(index_1, index_2)
+    return check_index(index_1, "index_1"), check_index(index_2, "index_2")
 
 
 def holdout_points(index_1, index_2, kind: str, seed: int = HOLDOUT_SEED,
                    count: int = HOLDOUT_COUNT) -> list[tuple[int, int]]:
+    """Cells of table_grid() held out of every fit."""
     check_kind(kind)
-    size_1 = len(check_index(index_1, "index_1"))
-    size_2 = len(check_index(index_2, "index_2"))
+    first, second = table_grid(index_1, index_2, kind)
+    size_1, size_2 = len(first), len(second)
     if kind == "constraint":
-        return [(0, size_2 - 1), (size_1 - 1, 0), (size_1 - 1, size_2 - 1)]
+        # Refined sizes are odd, so each of these has an odd index and is never a kit point
+        return sorted([(1, size_2 - 1), (size_1 - 1, 1), (size_1 - 2, size_2 - 2)])
 
     excluded = set(start_cells(size_1, size_2, kind))
     eligible = [(i, j) for i in range(size_1) for j in range(size_2) if (i, j) not in excluded]
@@ -114,47 +140,38 @@ def holdout_points(index_1, index_2, kind: str, seed: int = HOLDOUT_SEED,
 
 def holdout_coordinates(index_1, index_2, kind: str, seed: int = HOLDOUT_SEED,
                         count: int = HOLDOUT_COUNT) -> list[Point]:
-    first, second = check_index(index_1, "index_1"), check_index(index_2, "index_2")
-    cells = holdout_points(first, second, kind, seed, count)
+    first, second = table_grid(index_1, index_2, kind)
+    cells = holdout_points(index_1, index_2, kind, seed, count)
     return [(float(first[i]), float(second[j])) for i, j in cells]
+
+
+def third_in(index: np.ndarray, interval: int) -> float:
+    return float(index[interval] + (index[interval + 1] - index[interval]) / 3.0)
 
 
 def offgrid_points(index_1, index_2, kind: str) -> list[Point]:
     check_kind(kind)
-    first, second = check_index(index_1, "index_1"), check_index(index_2, "index_2")
-    axis_1, axis_2 = AXES[kind]
+    first, second = table_grid(index_1, index_2, kind)
+    if kind == "delay":
+        # Centres of the two off-diagonal corner cells, so both ends of both axes are crossed
+        axis_1, axis_2 = AXES[kind]
+        last_1, last_2 = len(first) - 2, len(second) - 2
+        return [(midpoint(first[i], first[i + 1], axis_1), midpoint(second[j], second[j + 1], axis_2))
+                for i, j in ((0, last_2), (last_1, 0))]
 
-    # Centres of the two off-diagonal corner cells, so both ends of both axes are crossed
+    # A third of an interval in from a line of the refined grid, in the index values. That is a
+    # geometric midpoint only where an interval spans a ratio of 4, and pool_refinement skips it there.
     last_1, last_2 = len(first) - 2, len(second) - 2
-    return [(midpoint(first[i], first[i + 1], axis_1), midpoint(second[j], second[j + 1], axis_2))
-            for i, j in ((0, last_2), (last_1, 0))]
+    return [(third_in(first, 0), third_in(second, centre(len(second) - 1))),
+            (third_in(first, last_1), third_in(second, last_2))]
 
 
 def candidates(index_1, index_2, kind: str, seed: int = HOLDOUT_SEED) -> list[Point]:
     check_kind(kind)
-    first, second = check_index(index_1, "index_1"), check_index(index_2, "index_2")
-    held = set(holdout_points(first, second, kind, seed))
-    if kind == "delay":
-        return [(float(first[i]), float(second[j]))
-                for i in range(len(first)) for j in range(len(second)) if (i, j) not in held]
-
-    # Kit point (i, j) sits at (2i, 2j) of the grid refined with midpoints
-    axis_1, axis_2 = AXES[kind]
-    fine_1, fine_2 = refine(first, axis_1), refine(second, axis_2)
-    held_fine = {(2 * i, 2 * j) for i, j in held}
-    points = [(float(fine_1[i]), float(fine_2[j]))
-              for i in range(len(fine_1)) for j in range(len(fine_2)) if (i, j) not in held_fine]
-
-    # The held-out corners are only reached by extrapolation, which missed 5 ps by half an
-    # interval, so each gets three more candidates a quarter interval in along the edges
-    for i, j in sorted(held_fine):
-        inner_1 = i + 1 if i == 0 else i - 1
-        inner_2 = j + 1 if j == 0 else j - 1
-        near_1 = midpoint(fine_1[i], fine_1[inner_1], axis_1)
-        near_2 = midpoint(fine_2[j], fine_2[inner_2], axis_2)
-        points += [(float(near_1), float(fine_2[j])), (float(fine_1[i]), float(near_2)),
-                   (float(near_1), float(near_2))]
-    return points
+    first, second = table_grid(index_1, index_2, kind)
+    held = set(holdout_points(index_1, index_2, kind, seed))
+    return [(float(first[i]), float(second[j]))
+            for i in range(len(first)) for j in range(len(second)) if (i, j) not in held]
 
 
 def start_design(index_1, index_2, kind: str) -> list[Point]:
@@ -162,6 +179,46 @@ def start_design(index_1, index_2, kind: str) -> list[Point]:
     first, second = check_index(index_1, "index_1"), check_index(index_2, "index_2")
     return [(float(first[i]), float(second[j]))
             for i, j in start_cells(len(first), len(second), kind)]
+
+
+def excluded_points(index_1, index_2, kind: str) -> list[Point]:
+    """Points that are judged against the written table and so are never candidates."""
+    return holdout_coordinates(index_1, index_2, kind) + offgrid_points(index_1, index_2, kind)
+
+
+def pool_refinement(index_1, index_2, worst: Sequence[Point], count: int = REFINE_COUNT,
+                    kind: str = "constraint") -> list[Point]:
+    """Up to count points a quarter interval from each worst point toward its refined-grid neighbours."""
+    check_kind(kind)
+    first, second = table_grid(index_1, index_2, kind)
+    axis_1, axis_2 = AXES[kind]
+    excluded = as_points(excluded_points(index_1, index_2, kind), 2)
+    grid = {(float(x), float(y)) for x in first for y in second}
+    added: list[Point] = []
+    for point in worst:
+        i = int(np.argmin(np.abs(first - point[0])))
+        j = int(np.argmin(np.abs(second - point[1])))
+        if not (np.isclose(first[i], point[0], rtol=1e-9) and np.isclose(second[j], point[1], rtol=1e-9)):
+            continue
+        for di, dj in ((-1, 0), (1, 0), (0, -1), (0, 1), (-1, -1), (-1, 1), (1, -1), (1, 1)):
+            if not (0 <= i + di < len(first) and 0 <= j + dj < len(second)):
+                continue
+            x = midpoint(first[i], first[i + di], axis_1) if di else float(first[i])
+            y = midpoint(second[j], second[j + dj], axis_2) if dj else float(second[j])
+            new = (float(x), float(y))
+            if new in grid or new in added or near_any(new, excluded):
+                continue
+            added.append(new)
+            if len(added) == count:
+                return added
+    return added
+
+
+def near_any(point: Point, others: np.ndarray, tolerance: float = 1e-6) -> bool:
+    if len(others) == 0:
+        return False
+    scale = np.maximum(np.abs(others), 1e-12)
+    return bool(np.any(np.all(np.abs(others - np.asarray(point)) <= tolerance * scale, axis=1)))
 
 
 # ADAPTIVE SAMPLING
@@ -176,6 +233,9 @@ class SampleResult:
     stop_reason: str
     rounds: int
     worst: dict[str, float]  # error over half the bound, at the last fit
+    warps: dict[str, str] = field(default_factory=dict)  # axis warp of each winning fit
+    refined: int = 0  # points added to the pool after it ran out
+    candidates: int = 0  # pool size at the end
 
 
 def position_of(pool: np.ndarray, point) -> int:
@@ -200,6 +260,12 @@ def number(value, target: str, point: Point) -> float:
     if not np.isfinite(result):
         raise SamplerError(f"simulate returned no value of {target} at {point}: {value!r}")
     return result
+
+
+def check_excluded(pool: np.ndarray, excluded: np.ndarray) -> None:
+    for point in pool:
+        if near_any(tuple(point), excluded):
+            raise SamplerError(f"candidate {tuple(map(float, point))} is a holdout or off-grid point")
 
 
 class Recorder:
@@ -229,6 +295,13 @@ class Recorder:
                 self.values[target].append(number(result[target], target, point))
         self.order.extend(chosen)
 
+    def extend(self, points: np.ndarray, excluded: np.ndarray) -> None:
+        check_excluded(points, excluded)
+        pool = np.vstack([self.pool, points])
+        if len(np.unique(pool, axis=0)) != len(pool):
+            raise SamplerError("refined pool holds a duplicate point")
+        self.pool = pool
+
 
 def rank(scores: np.ndarray, take: int) -> list[int]:
     # Largest first, ties in candidate order
@@ -237,12 +310,22 @@ def rank(scores: np.ndarray, take: int) -> list[int]:
 
 def adaptive_sample(candidates: Sequence[Point], start: Sequence[Point], simulate: Simulate,
                     bound: Bound, space: Space, batch: int = BATCH,
-                    max_points: int | None = None) -> SampleResult:
-    pool = as_points(candidates, space.dimension)
+                    max_points: int | None = None, excluded: Sequence[Point] = (),
+                    refine: Refine | None = None, dominated: Dominated | None = None,
+                    fitted: Fitted | None = None) -> SampleResult:
+    """Sample candidates by predicted error; refine() may add points once when they run out,
+    dominated() may end the sampling of a side that can't decide the written value, and fitted()
+    is handed every round's fits."""
+    spaces = (space,) if isinstance(space, Space) else tuple(space)
+    if not spaces or len({item.dimension for item in spaces}) != 1:
+        raise SamplerError("the model spaces must be one or more of the same dimension")
+    dimension = spaces[0].dimension
+    pool = as_points(candidates, dimension)
     if len(np.unique(pool, axis=0)) != len(pool):
         raise SamplerError("candidates hold a duplicate point")
-    if space.lower is None:
-        space = space.spanning(pool)
+    held = as_points(excluded, dimension) if len(excluded) else np.empty((0, dimension))
+    check_excluded(pool, held)
+    spaces = tuple(item.spanning(pool) if item.lower is None else item for item in spaces)
     first = [position_of(pool, point) for point in start]
     if len(set(first)) != len(first):
         raise SamplerError("start design holds a duplicate point")
@@ -254,8 +337,10 @@ def adaptive_sample(candidates: Sequence[Point], start: Sequence[Point], simulat
     recorder = Recorder(pool, simulate)
     recorder.run(first)
     rounds = 0
+    refined_count = 0
     while True:
         rounds += 1
+        pool = recorder.pool
         points = pool[recorder.order]
         used = set(recorder.order)
         remaining = [k for k in range(len(pool)) if k not in used]
@@ -263,12 +348,14 @@ def adaptive_sample(candidates: Sequence[Point], start: Sequence[Point], simulat
         fits: dict[str, Fit] = {}
         scores = np.zeros(len(remaining))
         worst: dict[str, float] = {}
+        loo_ratio = np.zeros(len(points))
         for target in recorder.targets:
             values = np.asarray(recorder.values[target])
-            fits[target] = fit(points, values, space,
-                               bound=lambda v, t=target: bound_array(bound, t, v))
+            fits[target] = fit_best(points, values, spaces,
+                                    bound=lambda v, t=target: bound_array(bound, t, v))
             result = fits[target]
             sampled_ratio = np.abs(result.winner_loo.residuals) / bound_array(bound, target, values)
+            loo_ratio = np.maximum(loo_ratio, sampled_ratio)
             worst[target] = float(sampled_ratio.max()) / STOP_FRACTION
 
             # Candidate error is two GP standard deviations whichever model won, because
@@ -280,10 +367,25 @@ def adaptive_sample(candidates: Sequence[Point], start: Sequence[Point], simulat
                 scores = np.maximum(scores, ratio)
                 worst[target] = max(worst[target], float(ratio.max()) / STOP_FRACTION)
 
-        # The start design alone never stops the loop, because five points leave the GP
+        if fitted is not None:
+            fitted(fits)
+
+        # The start design alone never stops the loop, because its fit leaves the GP
         # hyperparameters loose and its standard deviation overconfident
         if rounds > 1 and all(value < 1.0 for value in worst.values()):
             reason = STOP_CONVERGED
+        elif rounds > 1 and dominated is not None and dominated(fits):
+            reason = STOP_DOMINATED
+        elif not remaining and refine is not None and refined_count == 0:
+            order = np.argsort(-loo_ratio, kind="stable")
+            added = as_points(refine([tuple(map(float, points[k])) for k in order]) or np.empty((0, dimension)),
+                              dimension)
+            refined_count = len(added)
+            if refined_count == 0:
+                reason = STOP_EXHAUSTED
+            else:
+                recorder.extend(added, held)
+                continue
         elif not remaining:
             reason = STOP_EXHAUSTED
         elif max_points is not None and len(recorder.order) >= max_points:
@@ -301,7 +403,10 @@ def adaptive_sample(candidates: Sequence[Point], start: Sequence[Point], simulat
             fits=fits,
             simulated=len(recorder.order),
             winners={target: result.model_name for target, result in fits.items()},
+            warps={target: "/".join(sorted(set(result.space.axes))) for target, result in fits.items()},
             stop_reason=reason,
             rounds=rounds,
             worst=worst,
+            refined=refined_count,
+            candidates=len(recorder.pool),
         )

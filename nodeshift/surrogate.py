@@ -15,7 +15,12 @@ from sklearn.gaussian_process.kernels import (
 )
 from threadpoolctl import threadpool_limits
 
-AXIS_KINDS = ("log", "linear")
+# Hyperparameters at a bound (noise at its floor) are expected on clean simulation data, and
+# warning filters set inside a fit are not safe across the characteriser's threads
+warnings.filterwarnings("ignore", category=ConvergenceWarning)
+
+AXIS_KINDS = ("log", "linear", "log_shift")
+SLEW_SHIFT = 0.3  # ns added before the log of a log_shift axis
 MODEL_NAMES = ("gp", "poly", "cubic")
 
 GP_RESTARTS = 1
@@ -64,6 +69,11 @@ class Space:
                 column = array[:, axis]
                 if np.any(column <= 0.0):
                     raise SurrogateError(f"log axis {axis} holds a value <= 0: {column.min()}")
+                warped[:, axis] = np.log(column)
+            elif kind == "log_shift":
+                column = array[:, axis] + SLEW_SHIFT
+                if np.any(column <= 0.0):
+                    raise SurrogateError(f"log_shift axis {axis} holds a value <= -{SLEW_SHIFT}: {column.min()}")
                 warped[:, axis] = np.log(column)
         return warped
 
@@ -283,3 +293,12 @@ def fit(points, values, space: Space,
     scores = {name: result.score(y, bound) for name, result in loo.items()}
     return Fit(space, as_points(points, space.dimension), y, models, loo, pick_winner(scores), scores)
 
+
+
+def fit_best(points, values, spaces, bound: Callable[[np.ndarray], np.ndarray] | None = None) -> Fit:
+    """Fit in each space and keep the fit whose winning model has the least leave-one-out score."""
+    spaces = (spaces,) if isinstance(spaces, Space) else tuple(spaces)
+    if not spaces:
+        raise SurrogateError("no space to fit in")
+    fits = [fit(points, values, space, bound) for space in spaces]
+    return min(fits, key=lambda item: (item.scores[item.model_name], fits.index(item)))

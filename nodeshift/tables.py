@@ -202,12 +202,25 @@ def densify(index_1, index_2, predict: Predict, kind: str,
     for round_number in range(1, max_rounds + 1):
         inserted = check_round(first, second, predict, kind, round_number)
         if not inserted:
-            break
+            return first, second, report
         report.extend(inserted)
         first = np.union1d(first, [item.value for item in inserted if item.axis == 1])
         second = np.union1d(second, [item.value for item in inserted if item.axis == 2])
 
+    check_grid(first, second, predict, kind, max_rounds + 1)
     return first, second, report
+
+
+def check_grid(index_1, index_2, predict: Predict, kind: str, round_number: int = 1) -> None:
+    """A grid that interpolation can't serve within the limit is an error, never a silent pass."""
+    first = check_index(index_1, "index_1")
+    second = check_index(index_2, "index_2")
+    check_kind(kind)
+    missed = check_round(first, second, predict, kind, round_number)
+    if missed:
+        worst = max(missed, key=lambda item: (item.error, -item.axis))
+        raise TableError(f"{len(missed)} intervals still miss the interpolation limit on a "
+                         f"{len(first)}x{len(second)} grid; worst: {worst}")
 
 
 def densify_1d(index_1, predict: Predict, kind: str,
@@ -217,7 +230,7 @@ def densify_1d(index_1, predict: Predict, kind: str,
     check_rounds(max_rounds)
     report: list[Insertion] = []
 
-    for round_number in range(1, max_rounds + 1):
+    for round_number in range(1, max_rounds + 2):
         table = evaluate(predict, index.reshape(-1, 1))
         middle = midpoints(index)
         predicted = evaluate(predict, middle.reshape(-1, 1))
@@ -227,8 +240,10 @@ def densify_1d(index_1, predict: Predict, kind: str,
                               float(interpolated[k]), float(predicted[k]), float(limit[k]))
                     for k in np.flatnonzero(np.abs(interpolated - predicted) > limit)]
         if not inserted:
-            break
+            return index, report
+        if round_number > max_rounds:
+            worst = max(inserted, key=lambda item: item.error)
+            raise TableError(f"{len(inserted)} intervals still miss the interpolation limit on "
+                             f"{len(index)} points; worst: {worst}")
         report.extend(inserted)
         index = np.union1d(index, [item.value for item in inserted])
-
-    return index, report

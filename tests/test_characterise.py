@@ -1,16 +1,18 @@
 import json
 import math
 import shutil
+from dataclasses import dataclass
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
 from nodeshift import constraints as rules
-from nodeshift import sampler, surrogate
+from nodeshift import holdout, sampler, surrogate
 from nodeshift.bench import START
 from nodeshift.cells import load_cell, side_states
-from nodeshift.characterise import Characteriser
+from nodeshift.characterise import Characteriser, side_label
 from nodeshift.extract import extract_cell
 from nodeshift.kit import load_kit, read_kit, write_kit
 from nodeshift.ngspice import RunFailed, Service
@@ -105,6 +107,33 @@ def synthetic_hold(related: float, constrained: float) -> float:
     return 0.05 - 0.65 * bend - 0.04 * x * (1 - bend)
 
 
+def sample_synthetic_hold(simulated: list) -> sampler.SampleResult:
+    """The synthetic surface sampled as the characteriser samples one side state."""
+    grid = KIT_CONSTRAINT_GRID
+
+    def simulate(points):
+        simulated.extend(points)
+        return [{"value": synthetic_hold(*point)} for point in points]
+
+    return sampler.adaptive_sample(
+        sampler.candidates(grid, grid, "constraint"), sampler.start_design(grid, grid, "constraint"), simulate,
+        sampler.constraint_bound, sampler.space_for("constraint"),
+        excluded=sampler.excluded_points(grid, grid, "constraint"),
+        refine=lambda worst: sampler.pool_refinement(grid, grid, worst))
+
+
+def synthetic_errors(sample: sampler.SampleResult, points) -> list[float]:
+    fit = surrogate.fit_best(sample.points, sample.values["value"], sampler.space_for("constraint"),
+                             lambda values: np.full(len(values), sampler.CONSTRAINT_BOUND))
+    errors = []
+    for point in points:
+        for model in (fit, sample.fits["value"]):
+            predicted = float(model.predict([point])[0][0])
+            assert math.isfinite(predicted)
+            errors.append(abs(predicted - synthetic_hold(*point)))
+    return errors
+
+
 def test_negative_hold_fit(monkeypatch):
     grid = KIT_CONSTRAINT_GRID
     corners = [synthetic_hold(a, b) for a in grid for b in grid]
@@ -122,75 +151,135 @@ def test_negative_hold_fit(monkeypatch):
 
     monkeypatch.setattr(np, "log", recorded_log)
 
-    candidates = sampler.candidates(grid, grid, "constraint")
-    start = sampler.start_design(grid, grid, "constraint")
-    simulated = []
-
-    def simulate(points):
-        simulated.extend(points)
-        return [{"value": synthetic_hold(*point)} for point in points]
-
-    sample = sampler.adaptive_sample(candidates, start, simulate, sampler.bound_for("constraint"),
-                                     sampler.space_for("constraint"))
+    simulated: list = []
+    sample = sample_synthetic_hold(simulated)
     values = sample.values["value"]
     assert values.min() < -0.3 and values.max() > 0.0
-    fit = surrogate.fit(sample.points, values, sampler.space_for("constraint"))
 
     held = sampler.holdout_coordinates(grid, grid, "constraint")
     offgrid = sampler.offgrid_points(grid, grid, "constraint")
     assert len(held) == 3 and len(offgrid) == 2
-    assert not set(held) & set(simulated)
-    for point in held + offgrid:
-        for model in (fit, sample.fits["value"]):
-            predicted = float(model.predict([point])[0][0])
-            assert math.isfinite(predicted)
-            assert abs(predicted - synthetic_hold(*point)) <= sampler.CONSTRAINT_BOUND, point
+    assert not set(held + offgrid) & set(simulated)
+    assert max(synthetic_errors(sample, held)) <= sampler.CONSTRAINT_BOUND
 
     assert logged, "the slew axes were never put on a log scale"
     assert min(logged) > 0.0
 
 
+def test_negative_hold_fit_offgrid():
+    grid = KIT_CONSTRAINT_GRID
+    sample = sample_synthetic_hold([])
+    assert max(synthetic_errors(sample, sampler.offgrid_points(grid, grid, "constraint"))) <= \
+        sampler.CONSTRAINT_BOUND
+
+
 # RELAXED REFERENCE AT SS
 
-def test_relaxed_reference_ss(tree):
+def test_relaxed_reference_ss(tree, tmp_path):
     kit_path = tree / "build/kit" / f"{SS}.json"
     kit_path.write_text(json.dumps(read_kit(SS, [SDFXTP]), sort_keys=True, indent=1) + "\n")
     kit = load_kit(kit_path)
     setup = next(entry for entry in kit["cells"][SDFXTP]["pins"]["D"]["timing"]
                  if entry["timing_type"] == "setup_rising")
     related_slew = max(setup["tables"]["rise_constraint"]["index_1"])
-    constrained_slew = max(setup["tables"]["rise_constraint"]["index_2"])
+    data_slews = setup["tables"]["rise_constraint"]["index_2"]
+    constrained_slew = max(data_slews)
     assert (related_slew, constrained_slew) == (5.0, 5.0)
 
-    with Service(build=tree / "build", workers=2) as service:
+    with Service(build=tmp_path, workers=2) as service:
         characteriser = make_characteriser(tree, "sdfxtp_1", service, SS)
 
         # Made-up ss CLK-to-Q table of about 1 ns, standing in for the cell's own delay fit
         characteriser.delay_entries = [json.loads((CASES / "ss_clock_to_q.json").read_text())]
         arc = next(a for a in characteriser.cell.constraints if a.pin == "D")
         side = characteriser.constraint_sides(arc)[0]
-        expected = characteriser.expected_delay(arc, related_slew)
+        expected = characteriser.expected_delay(arc, "setup_rising", related_slew)
         assert 1.0e-9 < expected < 1.2e-9
 
         distance = rules.relaxed_distance(related_slew * 1e-9, constrained_slew * 1e-9, expected)
         assert distance > 3e-9
         assert distance == pytest.approx(2 * 5e-9 / 0.6 + 3 * expected)
 
-        def measure(offset: float) -> float:
-            job = characteriser.constraint_job(arc, "setup_rising", "rise", side, related_slew, constrained_slew,
-                                               offset, None, measure="delay")
+        def measure(offset: float, slew: float) -> float:
+            job = characteriser.constraint_job(arc, "setup_rising", "rise", side, related_slew, slew, offset, None,
+                                               measure="delay")
             return service.run([job])[0]["delay"]
 
-        relaxed = rules.confirm_relaxed(measure, distance)
+        # The shared run is made at the fastest data slew, as far away as the slowest needs
+        relaxed = rules.confirm_relaxed(lambda offset: measure(offset, min(data_slews)), distance)
         assert 0 < relaxed < distance
-        assert characteriser.relaxed(arc, "setup_rising", "rise", side, related_slew, constrained_slew) == relaxed
+        span = (min(data_slews), constrained_slew)
+        assert characteriser.relaxed(arc, "setup_rising", "rise", side, related_slew, constrained_slew,
+                                     span) == relaxed
 
         # Data 2 ns ahead of the clock either misses the capture or pushes CLK-to-Q out
         try:
-            near = measure(2e-9)
+            near = measure(2e-9, constrained_slew)
         except RunFailed:
             near = None
         assert near is None or abs(near - relaxed) > rules.RELAXED_AGREEMENT, (near, relaxed)
+
+
+# SHARED RELAXED REFERENCE
+
+def delay_entry(pin: str, related: str, timing_type: str, fast: float, slow: float) -> dict:
+    """Made-up delay tables (ns) from fast at the least slew to slow at the largest, standing in for a fit."""
+    values = [[fast + (slow - fast) * k / 2 + 0.4 * load for load in (0.0005, 0.01, 0.05)] for k in range(3)]
+    table = {"index_1": [0.01, 0.5, 1.5], "index_2": [0.0005, 0.01, 0.05], "values": values}
+    return {"pin": pin, "related_pin": related, "timing_type": timing_type, "timing_sense": "non_unate",
+            "when": None, "tables": {name: dict(table) for name in
+                                     ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}}
+
+
+OTHER_SPAN = (0.01, 1.5)  # ns, the kit's constraint slews
+
+
+def shared_relaxed(characteriser, service, arc, kind, edge, own_slew) -> tuple[float, float]:
+    """The shared relaxed value, and a direct run at the largest slew of the other pin."""
+    side = characteriser.constraint_sides(arc)[0]
+    latch = characteriser.timed_from_constrained(kind)
+
+    def slews(other):
+        return (other, own_slew) if latch else (own_slew, other)
+
+    relaxed = characteriser.relaxed(arc, kind, edge, side, *slews(OTHER_SPAN[0]), OTHER_SPAN)
+    assert relaxed is not None and relaxed > 0
+
+    # A second point along the other axis takes the shared value without a run
+    asked = service.runs + service.hits
+    assert characteriser.relaxed(arc, kind, edge, side, *slews(OTHER_SPAN[1]), OTHER_SPAN) == relaxed
+    assert service.runs + service.hits == asked
+
+    expected = characteriser.expected_delay(arc, kind, own_slew)
+    distance = rules.relaxed_distance(own_slew * 1e-9, OTHER_SPAN[1] * 1e-9, expected)
+    job = characteriser.constraint_job(arc, kind, edge, side, *slews(OTHER_SPAN[1]), distance, None,
+                                       measure="delay")
+    return relaxed, service.run([job])[0]["delay"]
+
+
+def test_shared_relaxed_flop(tree, tmp_path):
+    with Service(workers=2, build=tmp_path) as service:
+        characteriser = make_characteriser(tree, "sdfxtp_1", service)
+        characteriser.delay_entries = [delay_entry("Q", "CLK", "rising_edge", 0.30, 0.45)]
+        arc = next(a for a in characteriser.cell.constraints if a.pin == "D")
+        relaxed, direct = shared_relaxed(characteriser, service, arc, "setup_rising", "rise", 0.5)
+    assert abs(direct - relaxed) <= rules.RELAXED_AGREEMENT, (relaxed, direct)
+
+
+def test_shared_relaxed_latch_along_gate(tree, tmp_path):
+    with Service(workers=2, build=tmp_path) as service:
+        characteriser = make_characteriser(tree, "dlxtp_1", service)
+        characteriser.delay_entries = [delay_entry("Q", "D", "combinational", 0.21, 0.59),
+                                       delay_entry("Q", "GATE", "rising_edge", 0.25, 0.40)]
+        arc = next(a for a in characteriser.cell.constraints if a.pin == "D")
+        relaxed, direct = shared_relaxed(characteriser, service, arc, "setup_falling", "fall", 0.5)
+        assert abs(direct - relaxed) <= rules.RELAXED_AGREEMENT, (relaxed, direct)
+
+        # D-to-Q moves with the D slew, which is why D is the axis measured (design review C1)
+        side = characteriser.constraint_sides(arc)[0]
+        fast = characteriser.relaxed(arc, "setup_falling", "fall", side, 0.01, 0.01, OTHER_SPAN)
+        slow = characteriser.relaxed(arc, "setup_falling", "fall", side, 0.01, 1.5, OTHER_SPAN)
+    assert slow - fast > 100 * rules.RELAXED_AGREEMENT, (fast, slow)
 
 
 # SIDE STATES
@@ -291,6 +380,235 @@ def test_constraint_sides_sdfxtp(tree):
     assert sides("D") == [(("SCD", 0), ("SCE", 0)), (("SCD", 1), ("SCE", 0))]
     assert sides("SCD") == [(("D", 0), ("SCE", 1)), (("D", 1), ("SCE", 1))]
     assert sides("SCE") == [(("D", 0), ("SCD", 1)), (("D", 1), ("SCD", 0))]
+
+
+# WORST SIDE STATE
+
+@pytest.mark.parametrize("values, worst", [
+    ([("D=0 SCD=1", 0.120), ("D=1 SCD=0", 0.143)], ("D=1 SCD=0", 0.143)),
+    ([("D=1 SCD=0", 0.143), ("D=0 SCD=1", 0.120)], ("D=1 SCD=0", 0.143)),
+    ([("D=0 SCD=1", -0.300), ("D=1 SCD=0", -0.290)], ("D=1 SCD=0", -0.290)),
+    ([("D=1 SCD=0", -0.290), ("D=0 SCD=1", -0.300)], ("D=1 SCD=0", -0.290)),
+    ([("D=0 SCD=1", 0.120), ("D=1 SCD=0", 0.120)], ("D=0 SCD=1", 0.120)),
+    ([("none", -0.05)], ("none", -0.05)),
+])
+def test_holdout_worst_side(values, worst):
+    assert holdout.worst_side(values) == worst
+
+
+def test_holdout_worst_side_empty():
+    with pytest.raises(holdout.HoldoutError, match="no side state"):
+        holdout.worst_side([])
+
+
+class PlaneFit:
+    """Stands in for a surrogate: value (ns) = offset + slope_1 * index_1 + slope_2 * index_2."""
+
+    def __init__(self, offset: float, slope_1: float, slope_2: float):
+        self.offset, self.slope_1, self.slope_2 = offset, slope_1, slope_2
+
+    def predict(self, points):
+        points = np.asarray(points, dtype=float)
+        values = self.offset + self.slope_1 * points[:, 0] + self.slope_2 * points[:, 1]
+        return values, np.zeros(len(points))
+
+
+def side_sample(fit: PlaneFit, points=(), values=()) -> SimpleNamespace:
+    return SimpleNamespace(fits={"value": fit}, points=np.array(points, dtype=float).reshape(-1, 2),
+                           values={"value": np.array(values, dtype=float)})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_table_per_point(tree, order):
+    characteriser = make_characteriser(tree, "sdfxtp_1", None)
+
+    # One side is worse at the fast clock, the other at the slow clock. The first side's simulated
+    # value at (0.01, 1.5) stands in place of its prediction and wins that point.
+    first = side_sample(PlaneFit(0.10, 0.10, 0.0), points=[(0.01, 1.5)], values=[0.13])
+    second = side_sample(PlaneFit(0.20, 0.0, -0.05), points=[(1.5, 1.5)], values=[0.0])
+    table = characteriser._worst_table([first, second][::order], ([0.01, 1.5], [0.01, 1.5]))
+
+    assert table["index_1"] == [0.01, 1.5] and table["index_2"] == [0.01, 1.5]
+    assert np.allclose(table["values"], [[0.1995, 0.13], [0.25, 0.25]], rtol=0, atol=1e-12)
+
+
+# SIDE STATE WITHOUT A BRACKET
+
+@dataclass(frozen=True)
+class PlannedRun:
+    pin: str
+    kind: str
+    edge: str
+    side: tuple
+    point: tuple[float, float]
+    offset: float
+    measure: str
+
+
+def plan_runs(characteriser: Characteriser, monkeypatch) -> None:
+    """Constraint decks replaced by their arguments, so a fake service can answer trials by offset."""
+    def planned(arc, kind, edge, side, related_slew, constrained_slew, offset, relaxed, measure="trial"):
+        return PlannedRun(arc.pin, kind, edge, tuple(sorted(side.items())), (related_slew, constrained_slew),
+                          offset, measure)
+
+    monkeypatch.setattr(characteriser, "constraint_job", planned)
+
+
+def trial_surface(related: float, constrained: float) -> float:
+    return (0.12 + 0.05 * related - 0.02 * constrained) * 1e-9
+
+
+def stuck_answer(stuck):
+    """Relaxed runs give 0.4 ns, and a trial passes from trial_surface on, or always when stuck(run)."""
+    def answer(batch, jobs):
+        results = []
+        for run in jobs:
+            if run.measure == "delay":
+                results.append({"delay": 0.4e-9})
+                continue
+            passed = stuck(run) or run.offset >= trial_surface(*run.point)
+            results.append({"passed": passed, "figures": {}, "reason": "" if passed else "Q misses the new value"})
+        return results
+
+    return answer
+
+
+@pytest.mark.parametrize("stuck_side", [0, 1])
+def test_side_without_bracket_is_an_error(tree, monkeypatch, stuck_side):
+    characteriser = make_characteriser(tree, "sdfxtp_1", None)
+    arc = next(a for a in characteriser.cell.constraints if a.pin == "D")
+    sides = characteriser.constraint_sides(arc)
+    assert len(sides) == 2
+    stuck = tuple(sorted(sides[stuck_side].items()))
+
+    # Every trial of one side passes at one kit corner of the rise table
+    characteriser.service = FakeService(stuck_answer(
+        lambda run: run.side == stuck and run.edge == "rise" and run.point == (1.5, 1.5)))
+    characteriser.delay_entries = [delay_entry("Q", "CLK", "rising_edge", 0.30, 0.45)]
+    plan_runs(characteriser, monkeypatch)
+
+    with pytest.raises(rules.ConstraintError) as raised:
+        characteriser.constraint_table(arc, "setup_rising")
+    message = str(raised.value)
+    assert f"side {side_label(sides[stuck_side])} at (1.5, 1.5)" in message
+    assert "passed" in message
+    assert not any(name.startswith("D->CLK setup_rising") for name in characteriser.report["tables"])
+    assert not any(name.startswith("D->CLK setup_rising") for name in characteriser.grids)
+
+
+def test_side_without_bracket_leaves_arc_out(tree, monkeypatch):
+    characteriser = make_characteriser(tree, "dlxtp_1", None)
+    characteriser.service = FakeService(stuck_answer(
+        lambda run: run.kind == "hold_falling" and run.edge == "rise" and run.point == (1.5, 1.5)))
+    plan_runs(characteriser, monkeypatch)
+
+    # Everything but the constraint tables is answered without a run
+    delays = {arc.related_pin: delay_entry(arc.pin, arc.related_pin, arc.timing_type, 0.21, 0.59)
+              for arc in characteriser.cell.delays}
+    monkeypatch.setattr(characteriser, "delay_table", lambda arc: {
+        "timing": delays[arc.related_pin], "states": {},
+        "power": {"pin": arc.pin, "related_pin": arc.related_pin, "when": None, "tables": {}}})
+    monkeypatch.setattr(characteriser, "pulse_table", lambda pulse: {
+        "pin": pulse.pin, "related_pin": pulse.pin, "timing_type": "min_pulse_width", "tables": {}})
+    monkeypatch.setattr(characteriser, "input_pin", lambda pin: (
+        {"capacitance": 0.0017}, {"pin": pin, "related_pin": None, "when": None, "tables": {}}))
+    monkeypatch.setattr(characteriser, "leakage", lambda: [])
+
+    result = characteriser.characterise()
+
+    assert [failure["arc"] for failure in result["failed"]] == ["D<-GATE:hold_falling"]
+    reason = result["failed"][0]["reason"]
+    assert reason.startswith("BracketError") and "side none at (1.5, 1.5)" in reason
+    written = [(entry["pin"], entry["timing_type"]) for entry in result["timing"]]
+    assert ("D", "setup_falling") in written
+    assert ("D", "hold_falling") not in written
+
+    # The failed arc must stand on the pending list of its own corner
+    key = holdout.pending_key("dlxtp_1", TT, "D<-GATE:hold_falling")
+    assert holdout.unlisted_failures(result, TT, {}) == [f"dlxtp_1 D<-GATE:hold_falling: {reason}"]
+    assert holdout.unlisted_failures(result, TT, {key: "no bracket at the slow corner"}) == []
+    assert len(holdout.unlisted_failures(result, "ss_100C_1v60", {key: "no bracket at the slow corner"})) == 1
+    assert holdout.unlisted_failures({**result, "failed": []}, TT, {}) == []
+
+
+# HOLDOUT OF EVERY SIDE STATE
+
+def holdout_setup(characteriser: Characteriser, planes: dict[str, PlaneFit], order: int):
+    """A written D setup table, each side's report summary, and bisections that read the side's plane."""
+    arc = next(a for a in characteriser.cell.constraints if a.pin == "D")
+    sides = characteriser.constraint_sides(arc)
+    kit = characteriser.kit["cells"][SDFXTP]["pins"]["D"]["timing"]
+    grid = next(e for e in kit if e["timing_type"] == "setup_rising")["tables"]["rise_constraint"]
+    checks = sampler.excluded_points(grid["index_1"], grid["index_2"], "constraint")
+    report = {"tables": {}}
+    for table in ("rise_constraint", "fall_constraint"):
+        summaries = [{"side": side, "loo_ps": 1.5,
+                      "checks": [[x, y, float(planes[side_label(side)].predict([(x, y)])[0][0])] for x, y in checks]}
+                     for side in sides]
+        report["tables"][f"D->CLK setup_rising {table}"] = {"sides": summaries[::order]}
+    written = {"index_1": grid["index_1"], "index_2": grid["index_2"], "values": [[0.2] * 3] * 3}
+    entry = {"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising",
+             "tables": {"rise_constraint": written, "fall_constraint": written}}
+    calls = []
+
+    def bisect_point(arc, kind, edge, side, related_slew, constrained_slew, other_span, predicted=None,
+                     half_width=None):
+        calls.append((edge, side_label(side), (related_slew, constrained_slew), predicted, half_width))
+        return {"value": float(planes[side_label(side)].predict([(related_slew, constrained_slew)])[0][0]) * 1e-9}
+
+    characteriser.bisect_point = bisect_point
+    return entry, report, checks, calls
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_holdout_bisects_every_side(tree, order):
+    characteriser = make_characteriser(tree, "sdfxtp_1", None)
+    arc = next(a for a in characteriser.cell.constraints if a.pin == "D")
+    labels = [side_label(side) for side in characteriser.constraint_sides(arc)]
+
+    # The first side is worse at the slow clock, the second at the fast clock and slow data
+    planes = {labels[0]: PlaneFit(0.10, 0.10, 0.0), labels[1]: PlaneFit(0.20, 0.0, -0.05)}
+    entry, report, checks, calls = holdout_setup(characteriser, planes, order)
+
+    rows = holdout.constraint_rows(characteriser, entry, report)
+
+    assert len(rows) == 2 * len(checks) and len(calls) == 2 * len(rows)
+    for row in rows:
+        point = (row["index_1"], row["index_2"])
+        values = {label: float(planes[label].predict([point])[0][0]) for label in labels}
+        worst = max(labels, key=lambda label: values[label])
+        assert row["side"] == worst
+        assert row["simulated"] == pytest.approx(values[worst], abs=1e-12)
+        assert row["sides"] == pytest.approx(values)
+        assert row["written"] == pytest.approx(0.2)
+        assert row["error"] == pytest.approx(abs(0.2 - values[worst]))
+    assert {row["side"] for row in rows} == set(labels)
+
+    # Each side is bracketed from its own fit, at least 5 ps wide
+    for edge, label, point, predicted, half_width in calls:
+        assert predicted == pytest.approx(float(planes[label].predict([point])[0][0]) * 1e-9)
+        assert half_width == pytest.approx(rules.HALF_WIDTH_MINIMUM)
+
+
+def test_holdout_side_without_prediction_fails(tree):
+    characteriser = make_characteriser(tree, "sdfxtp_1", None)
+    arc = next(a for a in characteriser.cell.constraints if a.pin == "D")
+    labels = [side_label(side) for side in characteriser.constraint_sides(arc)]
+    planes = {label: PlaneFit(0.1, 0.0, 0.0) for label in labels}
+    entry, report, checks, _ = holdout_setup(characteriser, planes, 1)
+    report["tables"]["D->CLK setup_rising rise_constraint"]["sides"][1]["checks"].pop()
+    with pytest.raises(holdout.HoldoutError, match=f"side {labels[1]} gave no prediction"):
+        holdout.constraint_rows(characteriser, entry, report)
+
+
+def test_holdout_table_without_sides_fails(tree):
+    characteriser = make_characteriser(tree, "sdfxtp_1", None)
+    arc = next(a for a in characteriser.cell.constraints if a.pin == "D")
+    planes = {side_label(side): PlaneFit(0.1, 0.0, 0.0) for side in characteriser.constraint_sides(arc)}
+    entry, report, _, _ = holdout_setup(characteriser, planes, 1)
+    del report["tables"]["D->CLK setup_rising fall_constraint"]
+    with pytest.raises(holdout.HoldoutError, match="fall_constraint: the report has no sides"):
+        holdout.constraint_rows(characteriser, entry, report)
 
 
 # LATCH TRIAL TIMELINE

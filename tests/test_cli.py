@@ -23,6 +23,7 @@ DLXTP = "sky130_fd_sc_hd__dlxtp_1"
 SDFXTP = "sky130_fd_sc_hd__sdfxtp_1"
 KIT_LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 SETUP_ARC = "D<-GATE:setup_falling"
+HOLD_ARC = "D<-GATE:hold_falling"
 
 
 @pytest.fixture
@@ -116,9 +117,20 @@ def test_characterise_without_libngspice(tree):
 
 # HOLDOUT CHECK
 
-def place_holdout(tree: Path, case: str) -> None:
+def place_holdout(tree: Path, case: str, failed: tuple[dict, ...] = ()) -> None:
     fit_dir(tree).mkdir(parents=True, exist_ok=True)
     shutil.copyfile(CASES / case, fit_dir(tree) / "holdout.csv")
+    place_result(tree, failed)
+
+
+def place_result(tree: Path, failed: tuple[dict, ...] = ()) -> None:
+    # Only the cell and the failed arcs are read by the check
+    (fit_dir(tree) / "result.json").write_text(json.dumps({"cell": DLXTP, "corner": TT, "failed": list(failed)}))
+
+
+def hold_failure() -> dict:
+    return {"arc": HOLD_ARC, "reason": "BracketError: dlxtp_1 D hold_falling rise side none at (1.5, 1.5): "
+                                       "every trial from 0.0 ps to -25550.0 ps passed"}
 
 
 def add_pending(tree: Path, key: str) -> None:
@@ -128,6 +140,10 @@ def add_pending(tree: Path, key: str) -> None:
 
 def missed_lines(result) -> list[str]:
     return [line for line in result.output.splitlines() if line.startswith("missed its bound")]
+
+
+def failed_lines(result) -> list[str]:
+    return [line for line in result.output.splitlines() if line.startswith("could not be characterised")]
 
 
 @pytest.mark.parametrize("case", ["holdout_miss.csv", "holdout_miss_first.csv"])
@@ -161,6 +177,7 @@ def test_holdout_check_pending_other_corner(tree):
     ("holdout_bad_figure.csv", "line 3: a figure is not a number"),
     ("holdout_bad_columns.csv", "does not have the columns"),
     ("holdout_bad_verdict.csv", "line 2: verdict disagrees"),
+    ("holdout_no_side.csv", "line 3: no side state"),
 ])
 def test_holdout_check_garbled(tree, case, message):
     place_holdout(tree, case)
@@ -169,12 +186,55 @@ def test_holdout_check_garbled(tree, case, message):
 
 def test_holdout_check_empty(tree):
     fit_dir(tree).mkdir(parents=True)
+    place_result(tree)
     (fit_dir(tree) / "holdout.csv").write_text((CASES / "holdout_miss.csv").read_text().splitlines()[0] + "\n")
     refused(invoke("holdout", "--check", "dlxtp_1"), "holdout.csv", "no rows")
 
 
 def test_holdout_check_missing(tree):
+    fit_dir(tree).mkdir(parents=True)
+    place_result(tree)
     refused(invoke("holdout", "--check", "dlxtp_1"), "holdout.csv", "not found")
+
+
+def test_holdout_check_without_result(tree):
+    place_holdout(tree, "holdout_pass.csv")
+    (fit_dir(tree) / "result.json").unlink()
+    refused(invoke("holdout", "--check", "dlxtp_1"), "result.json", "not found")
+
+
+def test_holdout_check_passes_clean_arcs(tree):
+    place_holdout(tree, "holdout_pass.csv")
+    result = invoke("holdout", "--check", "dlxtp_1")
+    assert result.exit_code == 0, result.output
+    assert "every arc meets its bound" in result.output
+
+
+def test_holdout_check_names_failed_arc(tree):
+    place_holdout(tree, "holdout_pass.csv", failed=(hold_failure(),))
+    result = invoke("holdout", "--check", "dlxtp_1")
+    refused(result, "0 arcs missed their bound and 1 arcs failed")
+    failed = failed_lines(result)
+    assert len(failed) == 1 and missed_lines(result) == []
+    assert f"dlxtp_1 {HOLD_ARC}" in failed[0] and "side none at (1.5, 1.5)" in failed[0]
+
+
+def test_holdout_check_passes_listed_failed_arc(tree):
+    place_holdout(tree, "holdout_pass.csv", failed=(hold_failure(),))
+    add_pending(tree, pending_key("dlxtp_1", TT, HOLD_ARC))
+    result = invoke("holdout", "--check", "dlxtp_1")
+    assert result.exit_code == 0, result.output
+    assert missed_lines(result) == []
+
+
+def test_holdout_check_failed_arc_listed_elsewhere(tree):
+    # Listed at another corner, and the other arc of the same pin at this one
+    place_holdout(tree, "holdout_pass.csv", failed=(hold_failure(),))
+    add_pending(tree, pending_key("dlxtp_1", "ss_100C_1v60", HOLD_ARC))
+    add_pending(tree, pending_key("dlxtp_1", TT, SETUP_ARC))
+    result = invoke("holdout", "--check", "dlxtp_1")
+    refused(result, HOLD_ARC)
+    assert len(failed_lines(result)) == 1 and missed_lines(result) == []
 
 
 def test_holdout_check_without_pending(tree):

@@ -4,13 +4,18 @@ import numpy as np
 import pytest
 
 from nodeshift.constraints import (
+    MAX_STEPS,
+    OUTWARD_STEP,
+    OUTWARD_STEPS,
     BisectionError,
     BracketError,
     RelaxedError,
     Trial,
     bisect,
     bisect_from_prediction,
+    bisect_outward,
     bracket_from_prediction,
+    bracket_outward,
     clock_gate_disabling_trial,
     clock_gate_enabling_trial,
     confirm_relaxed,
@@ -362,15 +367,16 @@ STEP = 123.4567e-12
 
 
 class Step:
-    """Trial that passes on the given side of STEP and counts its calls."""
+    """Trial that passes on the given side of `at` and counts its calls."""
 
-    def __init__(self, side: int = 1):
+    def __init__(self, side: int = 1, at: float = STEP):
         self.side = side
+        self.at = at
         self.calls: list[float] = []
 
     def __call__(self, offset: float) -> Trial:
         self.calls.append(offset)
-        if (offset - STEP) * self.side >= 0:
+        if (offset - self.at) * self.side >= 0:
             return Trial(True)
         return Trial(False, reason="step")
 
@@ -464,6 +470,123 @@ def test_bisect_from_prediction_takes_few_trials():
     result = bisect_from_prediction(trial, STEP + 5e-12)
     assert STEP <= result.value <= STEP + 1e-12
     assert result.trials == len(trial.calls) <= 8
+
+
+# OUTWARD SEARCH
+
+
+LAST_REACH = 25.55e-9  # s, 50 ps times 2**9 - 1
+LAST_INNER = 12.75e-9  # s, one step short of it
+
+
+def test_outward_search_reaches_25_55_ns():
+    assert OUTWARD_STEP == 50e-12 and OUTWARD_STEPS == 9
+    assert OUTWARD_STEP * (2**OUTWARD_STEPS - 1) == pytest.approx(LAST_REACH)
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_passing_start_searches_toward_failing_offsets(side):
+    trial = Step(side, at=-120e-12 * side)
+    bracket = bracket_outward(trial, passing_side=side)
+    assert trial.calls == pytest.approx([0.0, -50e-12 * side, -150e-12 * side])
+    assert bracket.passing == pytest.approx(-50e-12 * side)
+    assert bracket.failing == pytest.approx(-150e-12 * side)
+    assert bracket.trail == ((0.0, True), (trial.calls[1], True), (trial.calls[2], False))
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_failing_start_searches_toward_passing_offsets(side):
+    trial = Step(side, at=STEP * side)
+    bracket = bracket_outward(trial, passing_side=side)
+    assert trial.calls == pytest.approx([0.0, 50e-12 * side, 150e-12 * side])
+    assert bracket.passing == pytest.approx(150e-12 * side)
+    assert bracket.failing == pytest.approx(50e-12 * side)
+    assert [outcome for _, outcome in bracket.trail] == [False, False, True]
+
+
+def test_outward_search_from_a_given_start():
+    trial = Step(at=0.9e-9)
+    bracket = bracket_outward(trial, start=1e-9)
+    assert trial.calls == pytest.approx([1e-9, 0.95e-9, 0.85e-9])
+    assert (bracket.passing, bracket.failing) == pytest.approx((0.95e-9, 0.85e-9))
+
+
+@pytest.mark.parametrize("side", [1, -1])
+@pytest.mark.parametrize("direction", [1, -1])
+def test_bracket_found_on_the_last_step(side, direction):
+    # direction -1 starts passing, +1 starts failing
+    at = direction * side * (LAST_REACH - 10e-12)
+    trial = Step(side, at=at)
+    bracket = bracket_outward(trial, passing_side=side)
+    assert len(trial.calls) == 1 + OUTWARD_STEPS
+    ends = sorted((abs(bracket.passing), abs(bracket.failing)))
+    assert ends == pytest.approx([LAST_INNER, LAST_REACH])
+    assert (bracket.passing - at) * side >= 0 > (bracket.failing - at) * side
+
+
+@pytest.mark.parametrize("side", [1, -1])
+@pytest.mark.parametrize("direction, outcome", [(1, "failed"), (-1, "passed")])
+def test_bracket_one_step_further_raises(side, direction, outcome):
+    trial = Step(side, at=direction * side * (LAST_REACH + 10e-12))
+    with pytest.raises(BracketError, match=f"every trial from 0.0 ps to .*25550.0 ps {outcome}"):
+        bracket_outward(trial, passing_side=side)
+    assert len(trial.calls) == 1 + OUTWARD_STEPS
+
+
+def test_step_count_is_a_limit():
+    assert bracket_outward(Step(at=-140e-12), max_steps=2).failing == pytest.approx(-150e-12)
+    with pytest.raises(BracketError, match="to -150.0 ps passed"):
+        bracket_outward(Step(at=-160e-12), max_steps=2)
+
+
+@pytest.mark.parametrize(
+    "arguments, message",
+    [
+        ({"passing_side": 0}, "passing_side"),
+        ({"passing_side": 2}, "passing_side"),
+        ({"step": 0.0}, "step"),
+        ({"step": -50e-12}, "step"),
+        ({"step": math.nan}, "step"),
+        ({"step": math.inf}, "step"),
+        ({"max_steps": 0}, "max_steps"),
+        ({"start": math.nan}, "start"),
+        ({"start": -math.inf}, "start"),
+    ],
+)
+def test_outward_search_bad_arguments_raise(arguments, message):
+    trial = Step()
+    with pytest.raises(ValueError, match=message):
+        bracket_outward(trial, **arguments)
+    assert trial.calls == []
+
+
+def test_outward_search_rejects_foreign_trial_result():
+    with pytest.raises(TypeError, match="not Trial"):
+        bracket_outward(lambda offset: offset > 0)
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_bisect_outward_reaches_the_resolution(side):
+    trial = Step(side, at=STEP * side)
+    result = bisect_outward(trial, passing_side=side)
+    assert 0 <= (result.value - trial.at) * side <= 1e-12
+    assert (result.failing - trial.at) * side < 0
+    assert abs(result.value - result.failing) <= 1e-12
+    assert result.trials == len(trial.calls) == len(set(trial.calls))
+
+
+def test_bisect_outward_on_the_last_bracket_needs_every_step():
+    trial = Step(at=-(LAST_REACH - 10e-12))
+    result = bisect_outward(trial)
+    assert trial.at <= result.value <= trial.at + 1e-12
+    assert result.trials == len(trial.calls) == 1 + OUTWARD_STEPS + MAX_STEPS
+    with pytest.raises(BisectionError, match="needs 14 steps"):
+        bisect_outward(Step(at=trial.at), bisect_steps=MAX_STEPS - 1)
+
+
+def test_bisect_outward_passes_a_missing_bracket_on():
+    with pytest.raises(BracketError, match="passed"):
+        bisect_outward(Step(at=-(LAST_REACH + 10e-12)))
 
 
 # RELAXED REFERENCE

@@ -3,6 +3,7 @@ import pytest
 from sklearn.gaussian_process import GaussianProcessRegressor
 
 from nodeshift.surrogate import (
+    SLEW_SHIFT,
     GPModel,
     LeaveOneOut,
     PolyModel,
@@ -50,6 +51,45 @@ def test_space_rejects_garbled_input():
         Space(("log", "linear"), (0.0, 1.0), (0.0, 2.0))
     with pytest.raises(SurrogateError, match="no range"):
         DELAY_SPACE.scale([(0.1, 0.001)])
+
+
+def test_log_shift_warps_as_log_of_slew_plus_0_3_ns():
+    assert SLEW_SHIFT == 0.3
+    space = Space(("log_shift", "linear"))
+    warped = space.warp([(0.01, 0.5), (1.5, -0.2), (-0.1, 0.0), (-0.2999, 2.0)])
+    assert warped[:, 0] == pytest.approx(np.log([0.31, 1.8, 0.2, 1e-4]))
+    assert warped[:, 1] == pytest.approx([0.5, -0.2, 0.0, 2.0])
+    assert Space(("linear", "log_shift")).warp([(0.7, 0.5)])[0] == pytest.approx([0.7, np.log(0.8)])
+
+
+def test_log_shift_refuses_values_at_or_below_minus_0_3():
+    space = Space(("log_shift", "log_shift"))
+    for value in (-0.3, -0.3001, -1.0):
+        with pytest.raises(SurrogateError, match=r"log_shift axis 1 holds a value <= -0.3"):
+            space.warp([(0.01, 0.01), (0.5, value)])
+    with pytest.raises(SurrogateError, match="NaN"):
+        space.warp([(np.nan, 0.01)])
+
+
+def test_log_shift_scales_candidates_to_unit_square():
+    middle = float(np.sqrt(0.31 * 1.8)) - 0.3
+    space = Space(("log_shift", "log_shift")).spanning([(0.01, 0.01), (1.5, 1.5)])
+    scaled = space.scale([(0.01, 1.5), (middle, 0.01), (1.5, middle)])
+    assert scaled == pytest.approx(np.array([[0.0, 1.0], [0.5, 0.0], [1.0, 0.5]]))
+
+
+def test_fit_in_log_shift_reproduces_a_quadratic_off_the_grid():
+    def shifted(points):
+        u, v = np.log(points[:, 0] + 0.3), np.log(points[:, 1] + 0.3)
+        return -0.05 + 0.04 * u - 0.03 * v + 0.02 * u * v + 0.01 * v * v
+
+    levels = [0.01, 0.0707107, 0.5, 0.866025, 1.5]
+    points = grid(levels, levels)
+    result = fit(points, shifted(points), Space(("log_shift", "log_shift")))
+    assert result.loo[result.model_name].max_abs < 1e-9
+    off_grid = np.array([(0.0302369, 0.213807), (1.07735, 1.07735), (0.03, 1.2)])
+    mean, _ = result.predict(off_grid)
+    assert mean == pytest.approx(shifted(off_grid), abs=1e-9)
 
 
 # POLYNOMIAL

@@ -2,9 +2,12 @@ import numpy as np
 import pytest
 
 from nodeshift.tables import (
+    CONSTRAINT_LIMIT,
+    MAX_ROUNDS,
     Insertion,
     TableError,
     bilinear,
+    check_grid,
     densify,
     densify_1d,
     keep_worst,
@@ -26,6 +29,36 @@ def bump(height, base=1.0):
     # Zero on the index points 1 and 2, height at 1.5
     def predict(points):
         return base + 4.0 * height * (points[:, 0] - 1.0) * (2.0 - points[:, 0])
+    return predict
+
+
+def parabola(curvature):
+    # Misses curvature * h**2 / 8 at the middle of an interval h wide
+    def predict(points):
+        return -0.1 + 0.5 * curvature * points[:, 0] ** 2 + 0.01 * points.sum(axis=1)
+    return predict
+
+
+def bumps(heights, index):
+    # Plane plus one bump per interval of index along the first axis, zero on every index value
+    def predict(points):
+        result = 1.0 + 0.3 * points.sum(axis=1)
+        for height, low, high in zip(heights, index[:-1], index[1:]):
+            shape = 4.0 * (points[:, 0] - low) * (high - points[:, 0]) / (high - low) ** 2
+            result = result + height * np.maximum(shape, 0.0)
+        return result
+    return predict
+
+
+def last_cell_bump(height):
+    # Bilinear plane whose corners all differ, plus a bump of height at the centre of the
+    # last cell of INDEX_1 x INDEX_2, so only that centre misses
+    def predict(points):
+        x, y = points[:, 0], points[:, 1]
+        plane = 1.0 + 0.5 * x + 0.2 * y + 0.1 * x * y
+        along_1 = np.maximum(4.0 * (x - 0.3) * (0.7 - x) / 0.4 ** 2, 0.0)
+        along_2 = np.maximum(4.0 * (y - 2.0) * (4.0 - y) / 2.0 ** 2, 0.0)
+        return plane + height * along_1 * along_2
     return predict
 
 
@@ -124,15 +157,35 @@ def test_constraint_limit_is_two_picoseconds():
         assert above[0].limit == pytest.approx(0.002)
 
 
-def test_densify_stops_after_three_rounds():
+def test_densify_raises_when_the_last_round_still_misses():
     def steep(points):
         return np.exp(4.0 * points[:, 0]) + points[:, 1]
 
-    first, _, report = densify([0.0, 1.0], [0.0, 1.0], steep, "constraint")
+    pattern = r"8 intervals still miss .* 9x2 grid; worst: round 4: index_1 gets 0.9375 "
+    with pytest.raises(TableError, match=pattern):
+        densify([0.0, 1.0], [0.0, 1.0], steep, "constraint")
+    pattern = r"2 intervals still miss .* 3x2 grid; worst: round 2: index_1 gets 0.75 "
+    with pytest.raises(TableError, match=pattern):
+        densify([0.0, 1.0], [0.0, 1.0], steep, "constraint", max_rounds=1)
+
+
+def test_densify_checks_after_its_last_round():
+    # The third round still inserts (7.8 ps at a quarter), and its grid misses 1.95 ps
+    first, _, report = densify([0.0, 1.0], [0.0, 1.0], parabola(1.0), "constraint")
     assert {item.round for item in report} == {1, 2, 3}
-    assert len(first) == 9
-    _, _, single = densify([0.0, 1.0], [0.0, 1.0], steep, "constraint", max_rounds=1)
-    assert [item.value for item in single] == [0.5]
+    assert first.tolist() == pytest.approx(np.linspace(0.0, 1.0, 9).tolist())
+
+
+def test_densify_last_round_limit():
+    # A miss of 2.01 ps after the last round fails and 1.99 ps passes, for each round count
+    for rounds in (1, 2, MAX_ROUNDS):
+        width = 0.5 ** rounds
+        just_past = parabola(8 * 0.00201 / width ** 2)
+        with pytest.raises(TableError, match="still miss"):
+            densify([0.0, 1.0], [0.0, 1.0], just_past, "constraint", max_rounds=rounds)
+        first, _, _ = densify([0.0, 1.0], [0.0, 1.0], parabola(8 * 0.00199 / width ** 2), "constraint",
+                              max_rounds=rounds)
+        assert len(first) == 2 ** rounds + 1
 
 
 def test_report_keeps_the_worst_reason_in_both_orders():
@@ -156,6 +209,49 @@ def test_densify_rejects_garbled_input():
         densify([1.0, 2.0], [1.0, 2.0], plane, "power")
     with pytest.raises(TableError, match="max_rounds"):
         densify([1.0, 2.0], [1.0, 2.0], plane, "delay", max_rounds=0)
+
+
+# GRID CHECK
+
+def test_check_grid_constraint_limit():
+    for sign in (1.0, -1.0):
+        assert check_grid([1.0, 2.0], [1.0, 2.0], bump(sign * 0.00199, base=-0.1), "constraint") is None
+        with pytest.raises(TableError, match=r"1 intervals still miss .* 2x2 grid; worst: .* off by 0.00201"):
+            check_grid([1.0, 2.0], [1.0, 2.0], bump(sign * 0.00201, base=-0.1), "constraint")
+    assert CONSTRAINT_LIMIT == 0.002
+
+
+def test_check_grid_delay_limit():
+    assert check_grid([1.0, 2.0], [1.0, 2.0], bump(0.0203), "delay") is None
+    with pytest.raises(TableError, match="against a limit of 0.0204"):
+        check_grid([1.0, 2.0], [1.0, 2.0], bump(0.0206), "delay")
+
+
+def test_check_grid_off_grid_in_the_last_cell():
+    assert check_grid(INDEX_1, INDEX_2, last_cell_bump(0.00199), "constraint") is None
+    with pytest.raises(TableError, match=r"2 intervals still miss .* 3x3 grid; worst: round 1: "
+                                         r"index_1 gets 0.5 .* at \(0.5, 3\)"):
+        check_grid(INDEX_1, INDEX_2, last_cell_bump(0.00201), "constraint")
+
+
+def test_check_grid_names_the_worst_miss_in_both_orders():
+    for heights, worst in (([0.003, 0.005], "2.5"), ([0.005, 0.003], "1.5")):
+        pattern = f"2 intervals .* worst: round 1: index_1 gets {worst} .* off by 0.005 "
+        with pytest.raises(TableError, match=pattern):
+            check_grid([1.0, 2.0, 3.0], [1.0, 2.0], bumps(heights, [1.0, 2.0, 3.0]), "constraint")
+
+
+def test_check_grid_rejects_garbled_input():
+    with pytest.raises(TableError, match="not strictly increasing"):
+        check_grid([1.0, 3.0, 2.0], [1.0, 2.0], plane, "constraint")
+    with pytest.raises(TableError, match="at least two"):
+        check_grid([1.0], [1.0, 2.0], plane, "constraint")
+    with pytest.raises(TableError, match="NaN"):
+        check_grid([1.0, 2.0], [1.0, 2.0], lambda points: np.full(len(points), np.nan), "constraint")
+    with pytest.raises(TableError, match="shape"):
+        check_grid([1.0, 2.0], [1.0, 2.0], lambda points: np.ones(len(points) - 1), "constraint")
+    with pytest.raises(TableError, match="unknown table kind"):
+        check_grid([1.0, 2.0], [1.0, 2.0], plane, "power")
 
 
 # ONE AXIS
@@ -182,3 +278,24 @@ def test_densify_1d_rejects_garbled_input():
         densify_1d([2.0, 1.0], bump(0.0), "constraint")
     with pytest.raises(TableError, match="NaN"):
         densify_1d([1.0, 2.0], lambda points: np.full(len(points), np.nan), "constraint")
+
+
+def test_densify_1d_raises_after_its_last_round():
+    for rounds in (1, 2, MAX_ROUNDS):
+        width = 0.5 ** rounds
+        pattern = rf"{2 ** rounds} intervals still miss .* on {2 ** rounds + 1} points"
+        with pytest.raises(TableError, match=pattern):
+            densify_1d([0.0, 1.0], parabola(8 * 0.00201 / width ** 2), "constraint", max_rounds=rounds)
+        index, report = densify_1d([0.0, 1.0], parabola(8 * 0.00199 / width ** 2), "constraint",
+                                   max_rounds=rounds)
+        assert len(index) == 2 ** rounds + 1
+        assert {item.round for item in report} == set(range(1, rounds + 1))
+
+
+def test_densify_1d_names_the_worst_miss_in_both_orders():
+    # A bump of height H misses H / 4 in each half of its interval after one round, so
+    # either half of the higher bump may be named
+    for heights, worst in (([0.012, 0.02], "2"), ([0.02, 0.012], "1")):
+        pattern = rf"4 intervals .* worst: round 2: index_1 gets {worst}\.[27]5 .* off by 0.005 "
+        with pytest.raises(TableError, match=pattern):
+            densify_1d([1.0, 2.0, 3.0], bumps(heights, [1.0, 2.0, 3.0]), "constraint", max_rounds=1)

@@ -19,7 +19,13 @@ The main job installs the package and runs every step (kit, extract, characteris
 python3 -m venv .venv && .venv/bin/pip install . && .venv/bin/nodeshift run
 ```
 
-The Liberty files are written to `build/lib/tt_025C_1v80/`. Single steps are subcommands (`nodeshift extract`, `nodeshift characterise`, `nodeshift holdout`, ...), and `nodeshift --help` lists them.
+The Liberty files are written to `build/lib/tt_025C_1v80/`. Single steps are subcommands (`nodeshift extract`, `nodeshift characterise`, `nodeshift holdout`, ...), and `nodeshift --help` lists them. `nodeshift run --regrid` decides the densified index vectors anew and writes `grids/`, which the committed library was built with.
+
+Three commands measure the method itself after a run:
+
+- `nodeshift step-study` bisects one constraint and one pulse-width point per cell at several time steps and writes `doc/step_study.md` and `.json`, from which the step per cell kind is taken.
+- `nodeshift families` refits every constraint table side in each axis warp and model family and writes `doc/constraint_families.md`.
+- `python benchmarks/trial_deck.py` times one constraint trial deck and one delay deck per cell and recomputes the CI characterisation time from the run's transient counts.
 
 The tests install the package with its test dependencies into `.venv`, run the unit tests, then characterise the sample cells, check the holdout and run `signoff run signoff/seq_sample.toml`:
 
