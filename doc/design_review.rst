@@ -90,10 +90,12 @@ A finding whose part is not built yet names that part and stands on
      - CI characterises dlxtp_1 and sdfxtp_1 only, brackets come from the
        surrogate (6 to 8 trials), the proof uses the committed library, and
        the dictionary stage plays back a fixed list.
-     - ``reports/ci_budget.md``: the CI of this issue took 21 minutes under
-       ``taskset -c 0,1``, with 13 minutes of characterisation and holdout.
-       The dictionary playback and the proof are not built yet and stand on
-       the pending list. Bracket counts are in ``tests/test_constraints.py``.
+     - ``reports/ci_budget.md``: with the per-side constraint method the CI
+       took 33 minutes under ``taskset -c 0,1``, with 19 minutes of
+       characterisation and holdout. The dictionary playback and the proof
+       are not built yet and stand on the pending list. Bracket counts are in
+       ``tests/test_constraints.py`` and per table in
+       ``reports/characterisation.md``.
    * - R8
      - ``abc -liberty`` refuses a library of sequential cells only, and
        ``dfflibmap`` never picks a scan flop, so a mapping check passes

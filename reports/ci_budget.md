@@ -1,24 +1,31 @@
 # CI budget
 
-CI must finish within 60 minutes on 2 cores. The budget below is the plan's. The measured column comes from one run of `.ci/run` at commit d6c8149 in a fresh clone, started as `env -i HOME=$(mktemp -d) PATH=$PATH taskset -c 0,1 bash .ci/run` on this machine, where the pool sized itself to 2 workers from the affinity mask. The figures are the elapsed seconds that `tests/run.sh` printed for each of its stages. The clone had no `build/` folder, so every ngspice run was made afresh (6549 runs, 108 of them answered by the cache within the same run).
+CI must finish within 60 minutes on 2 cores. The budget below is the plan's. The measured column comes from one run of `.ci/run` at commit e8f35e3 in a fresh clone, started as `env -i HOME=$(mktemp -d) PATH=$PATH taskset -c 0,1 bash .ci/run` on this machine, where the pool sized itself to 2 workers from the affinity mask. The figures are the elapsed seconds that `tests/run.sh` printed for each of its stages. The clone had no `build/` folder, so every ngspice run was made afresh (7119 runs, 164 of them answered by the cache within the same run).
 
 | stage | `tests/run.sh` stage | budget on 2 cores | measured |
 |---|---|---|---|
-| install | install | 3 min | 33 s |
-| unit tests (pytest) | unit tests | 3 min | 51 s (587 tests) |
+| install | install | 3 min | 71 s |
+| unit tests (pytest) | unit tests | 3 min | 255 s (745 tests) |
 | extraction of the sample cells | characterisation (`nodeshift run`) | 1 min | inside the next row |
-| characterisation of dlxtp_1 and sdfxtp_1 at tt, with holdout | characterisation, holdout check | 22 min | 797 s and 3 s |
+| characterisation of dlxtp_1 and sdfxtp_1 at tt, with holdout | characterisation, holdout check | 22 min | 1113 s and 4 s |
 | dictionary playback of 24 dlxtp_1 and 8 sdfxtp_1 entries | not built yet | 6 min | |
 | proof on the committed library and variant, Yosys map | not built yet | 5 min | |
-| signoff run of both configurations, with faults | signoff seq_sample (seq_library not written yet) | 8 min | 376 s, of which 358 s are the three faults |
-| total | | 48 min (limit 60) | 1260 s |
+| signoff run of both configurations, with faults | signoff seq_sample (seq_library not written yet) | 8 min | 545 s, of which 511 s are the three faults |
+| total | | 48 min (limit 60) | 1988 s |
 
-Extraction, the kit reader, characterisation, holdout and the Liberty writer all run inside `nodeshift run`, so they are timed as one stage. The fault `d_scd_swapped` is the longest part of the signoff stage, because it characterises sdfxtp_1 again in the planted copy and bisects D's holdout points afresh.
+The unit tests and the signoff stage are over their shares, and both stand on `signoff/pending`. The unit tests grew with the sampler tests of the per-side constraint method, whose fits try three axis warps. The fault `d_scd_swapped` is the longest part of the signoff stage, because it characterises the D tables of sdfxtp_1 again, both side states, in the planted copy and bisects their holdout points afresh.
+
+## Characterisation stage from one trial deck
+
+The constraint method samples every side state of a table, so its cost was recomputed before the CI run from timed decks at the chosen steps (20 ps for flip-flops, 10 ps for latches). `python benchmarks/trial_deck.py --workers 2` at commit 15c8be3 with the fits of the full run timed one constraint trial deck at the kit grid's corners and centre and one delay deck per cell, and multiplied them by the transient counts of `report.json`:
+
+| cell | trial deck (s) | delay deck (s) | constraint transients | delay transients | estimate on 2 workers (s) |
+|---|---|---|---|---|---|
+| sdfxtp_1 | 0.159 | 1.446 | 4920 | 29 | 412 |
+| dlxtp_1 | 0.126 | 0.289 | 839 | 48 | 60 |
+
+The estimate of 472 s leaves out the holdout bisections, the pulse-width, capacitance, leakage and side-state runs and the surrogate fits, which all run in the same stage. The stage took 1113 s in the CI run above, within its 22 minutes, so CI still characterises both sample cells whole and no smaller sample was needed. The state of a flip-flop trial is loaded with the kit's fastest edges, which halved the trial deck at a 0.5 ns slew (0.31 s before, from a one-off timing script on the deck of commit 15c8be3).
 
 ## Rebuild
 
-The committed Liberty files and `grids/tt_025C_1v80/` were written by `nodeshift run` with 8 workers. The run above rebuilt them with 2 workers from the committed grids, and signoff's `[[rebuilt]]` check found both files equal within its bound.
-
-| command | commit | cores | result |
-|---|---|---|---|
-| `env -i HOME=$(mktemp -d) PATH=$PATH taskset -c 0,1 bash .ci/run` | d6c8149 | 2 | rebuilt: 2 of 2 items passed |
+The committed Liberty files and `grids/tt_025C_1v80/` were written by `nodeshift run --regrid --workers 6` at commit e8f35e3. The run above rebuilt them with 2 workers from the committed grids, and signoff's `[[rebuilt]]` check found both files equal within its bound.
