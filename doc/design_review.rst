@@ -91,8 +91,8 @@ A finding whose part is not built yet names that part and stands on
        surrogate (6 to 8 trials), the proof uses the committed library, and
        the dictionary stage plays back a fixed list.
      - ``reports/ci_budget.md``: with the per-side constraint method the CI
-       took 33 minutes under ``taskset -c 0,1``, with 19 minutes of
-       characterisation and holdout. The dictionary playback and the proof
+       at commit e8f35e3 took 33 minutes under ``taskset -c 0,1``, with 19
+       minutes of characterisation and holdout. The dictionary playback and the proof
        are not built yet and stand on the pending list. Bracket counts are in
        ``tests/test_constraints.py`` and per table in
        ``reports/characterisation.md``.

@@ -57,6 +57,21 @@ def surrogate_minimum() -> int:
     return surrogate_points(sampler.space_for("constraint")[0])
 
 
+def written_values(fit, points: np.ndarray, sampled: np.ndarray, values) -> np.ndarray:
+    """The fit at points, with each simulated value standing where it was sampled."""
+    predicted = fit.predict(points)[0]
+    for point, value in zip(sampled, values):
+        match = np.all(np.isclose(points, point, rtol=1e-9, atol=0), axis=1)
+        predicted[match] = value
+    return predicted
+
+
+def dominated_by(mine: np.ndarray, others: list[np.ndarray]) -> bool:
+    """True where one side stays below the worst of the others by more than twice the bound everywhere (ns)."""
+    worst = np.max(others, axis=0)
+    return bool(np.all(np.asarray(mine) < worst - DOMINATED_MARGIN * sampler.CONSTRAINT_BOUND))
+
+
 def dense_points(index_1, index_2) -> np.ndarray:
     """The table refined twice, over which one side is compared with another."""
     first, second = sampler.refined(index_1, index_2)
@@ -257,11 +272,7 @@ class Characteriser:
         else:
             fit = sample.fits[target]
             values = sample.values[target]
-        predicted = fit.predict(points)[0]
-        for point, value in zip(sample.points, values):
-            match = np.all(np.isclose(points, point, rtol=1e-9, atol=0), axis=1)
-            predicted[match] = value
-        grid_values = predicted.reshape(len(index_1), len(index_2))
+        grid_values = written_values(fit, points, sample.points, values).reshape(len(index_1), len(index_2))
         return {"index_1": list(map(float, index_1)), "index_2": list(map(float, index_2)),
                 "values": grid_values.tolist()}
 
@@ -463,7 +474,7 @@ class Characteriser:
                     found = rules.bisect_outward(trial)
         except rules.ConstraintError as error:
             raise type(error)(f"{where}: {error}") from None
-        return {"value": found.value, "trials": found.trials, "relaxed": relaxed, "transients": found.trials}
+        return {"value": found.value, "relaxed": relaxed, "transients": found.trials}
 
     def other_span(self, kind, index_1, index_2) -> tuple[float, float]:
         other = index_1 if self.timed_from_constrained(kind) else index_2
@@ -516,9 +527,7 @@ class Characteriser:
             table = dense_points(index_1, index_2)
 
             def dominated(fits):
-                mine = fits["value"].predict(table)[0]
-                best = np.max([leader.predict(table)[0] for leader in leaders], axis=0)
-                return bool(np.all(mine < best - DOMINATED_MARGIN * sampler.CONSTRAINT_BOUND))
+                return dominated_by(fits["value"].predict(table)[0], [leader.predict(table)[0] for leader in leaders])
 
         result = sampler.adaptive_sample(
             candidates, start, simulate, sampler.constraint_bound, sampler.space_for("constraint"),
@@ -526,15 +535,14 @@ class Characteriser:
             dominated=dominated, fitted=lambda fits: holder.update(fit=fits["value"]))
         self.log(f"  {self.cell.short_name} {table_name} side {side_label(side)}: {result.simulated} points "
                  f"of {result.candidates}, {result.stop_reason}")
-        checks = excluded
-        predicted = result.fits["value"].predict(checks)[0]
+        predicted = result.fits["value"].predict(excluded)[0]
         summary = {"side": side, "simulated": result.simulated, "candidates": result.candidates,
                    "refined": result.refined, "winners": result.winners, "warps": result.warps,
                    "stop": result.stop_reason,
                    "rounds": result.rounds, "transients": holder["transients"],
                    "points": result.points.tolist(), "values": result.values["value"].tolist(),
                    "loo_ps": float(result.fits["value"].winner_loo.max_abs * 1000),
-                   "checks": [[float(x), float(y), float(v)] for (x, y), v in zip(checks, predicted)]}
+                   "checks": [[float(x), float(y), float(v)] for (x, y), v in zip(excluded, predicted)]}
         return result, summary
 
     def constraint_table(self, arc: logic.ConstraintArc, kind: str) -> dict:
@@ -590,13 +598,8 @@ class Characteriser:
         """Worst side at every grid point, each side's simulated value standing where it was sampled."""
         index_1, index_2 = grid
         points = np.array([(a, b) for a in index_1 for b in index_2])
-        columns = []
-        for result in results:
-            predicted = result.fits["value"].predict(points)[0]
-            for point, value in zip(result.points, result.values["value"]):
-                match = np.all(np.isclose(points, point, rtol=1e-9, atol=0), axis=1)
-                predicted[match] = value
-            columns.append(predicted)
+        columns = [written_values(result.fits["value"], points, result.points, result.values["value"])
+                   for result in results]
         values = np.max(columns, axis=0).reshape(len(index_1), len(index_2))
         return {"index_1": list(map(float, index_1)), "index_2": list(map(float, index_2)),
                 "values": values.tolist()}

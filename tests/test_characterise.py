@@ -12,7 +12,7 @@ from nodeshift import constraints as rules
 from nodeshift import holdout, sampler, surrogate
 from nodeshift.bench import START
 from nodeshift.cells import load_cell, side_states
-from nodeshift.characterise import Characteriser, side_label
+from nodeshift.characterise import Characteriser, bracket_half_width, dominated_by, side_label
 from nodeshift.extract import extract_cell
 from nodeshift.kit import load_kit, read_kit, write_kit
 from nodeshift.ngspice import RunFailed, Service
@@ -648,3 +648,32 @@ def test_latch_hold_negative_offset(tree):
     times, _ = pwl(job, "D")
     assert min(times) >= 0.0
     assert times[1] > START
+
+
+# SIDE DOMINANCE AND BRACKETS
+
+@pytest.mark.parametrize("gap, dominated", [(0.00999, False), (0.01001, True)])
+def test_side_dominated_just_past_twice_the_bound(gap, dominated):
+    leader = np.array([0.30, 0.10, -0.20])
+    other = np.array([0.25, 0.05, -0.40])
+    mine = np.array([0.20, leader[1] - gap, -0.50])
+    for others in ([leader, other], [other, leader]):
+        assert dominated_by(mine, others) is dominated
+
+
+def test_side_dominated_needs_every_point():
+    leader = np.array([0.30, 0.10])
+    assert not dominated_by(np.array([0.10, 0.095]), [leader])
+    assert dominated_by(np.array([0.10, 0.085]), [leader])
+
+
+@pytest.mark.parametrize("spread_ps, half_ps", [(5 / 3 - 0.01, 5.0), (5 / 3 + 0.01, 5.03)])
+def test_bracket_half_width_floor(spread_ps, half_ps):
+    # Residuals of equal size give their own RMS, in ns
+    fit = SimpleNamespace(winner_loo=SimpleNamespace(residuals=np.array([spread_ps, -spread_ps]) * 1e-3))
+    assert bracket_half_width(fit) == pytest.approx(half_ps * 1e-12, abs=1e-16)
+
+
+def test_bracket_half_width_ignores_an_unbounded_residual():
+    fit = SimpleNamespace(winner_loo=SimpleNamespace(residuals=np.array([0.004, np.inf, -0.004])))
+    assert bracket_half_width(fit) == pytest.approx(12e-12)

@@ -10,6 +10,7 @@ from nodeshift.surrogate import (
     Space,
     SurrogateError,
     fit,
+    fit_best,
     pick_winner,
 )
 
@@ -233,3 +234,29 @@ def test_fit_rejects_bad_input():
         fit(doubled, quadratic(doubled), DELAY_SPACE)
     with pytest.raises(SurrogateError, match="unknown model"):
         fit(points, quadratic(points), DELAY_SPACE).predict(points, model="spline")
+
+
+# BEST WARP
+
+def test_fit_best_keeps_the_least_leave_one_out_error_in_both_orders():
+    # Linear in log slew, so the log warp fits it exactly and the linear one can't
+    grid = np.array([(a, b) for a in SLEWS[::2] for b in SLEWS[::2]])
+    values = 0.1 * np.log(grid[:, 0]) - 0.05 * np.log(grid[:, 1])
+    warps = [Space(("linear", "linear")), Space(("log", "log"))]
+    for order in (warps, warps[::-1]):
+        best = fit_best(grid, values, order)
+        assert best.space.axes == ("log", "log")
+        assert best.scores[best.model_name] < 1e-6
+
+
+def test_fit_best_tie_goes_to_the_first_space():
+    grid = np.array([(a, b) for a in SLEWS[::2] for b in SLEWS[::2]])
+    values = 0.1 * np.log(grid[:, 0])
+    first, second = Space(("log", "log")).spanning(grid), Space(("log", "log")).spanning(grid)
+    assert fit_best(grid, values, [first, second]).space is first
+
+
+def test_fit_best_needs_a_space():
+    grid = np.array([(a, b) for a in SLEWS[::2] for b in SLEWS[::2]])
+    with pytest.raises(SurrogateError, match="no space"):
+        fit_best(grid, np.zeros(len(grid)), [])
