@@ -301,4 +301,5 @@ def fit_best(points, values, spaces, bound: Callable[[np.ndarray], np.ndarray] |
     if not spaces:
         raise SurrogateError("no space to fit in")
     fits = [fit(points, values, space, bound) for space in spaces]
-    return min(fits, key=lambda item: (item.scores[item.model_name], fits.index(item)))
+    best = min(range(len(fits)), key=lambda number: (fits[number].scores[fits[number].model_name], number))
+    return fits[best]
