@@ -132,7 +132,7 @@ class Bench:
 
     def job(self, drives: dict[str, Drive], loads: dict[str, float], stop: float, measure: str,
             settings: dict, vectors: list[str] | None = None, step: float = MAX_STEP,
-            options: tuple = ()) -> Job:
+            options: tuple = (), table: str = "") -> Job:
         alters = []
         for pin in self.cell.inputs:
             drive = drives.get(pin)
@@ -146,7 +146,7 @@ class Bench:
             vectors = [pin.lower() for pin in self.cell.inputs + self.cell.outputs]
             vectors += ["vvpwr#branch", "vvpb#branch"] + [f"v{pin.lower()}#branch" for pin in self.cell.inputs]
         return Job(deck=self.deck, alters=alters, stop=stop, step=step, vectors=vectors, measure=measure,
-                   settings={**self.levels(), **settings}, options=options)
+                   settings={**self.levels(), **settings}, options=options, table=table)
 
     # state set-up
 

@@ -118,10 +118,21 @@ class Characteriser:
     # running jobs
 
     def run(self, jobs):
-        return self.service.run(jobs)
+        """Results of the jobs, each run counted against its table with whether a retry gave it."""
+        unnamed = [job.measure for job in jobs if not job.table]
+        if unnamed:
+            raise CharacteriseError(f"a {unnamed[0]} run names no table to count its retries against")
+        flags: list[bool] = []
+        results = self.service.run(jobs, flags)
+        with self.lock:
+            for job, retried in zip(jobs, flags):
+                count = self.report.setdefault("retries", {}).setdefault(job.table, {"runs": 0, "retried": 0})
+                count["runs"] += 1
+                count["retried"] += int(retried)
+        return results
 
     def run_one(self, job):
-        return self.service.run([job])[0]
+        return self.run([job])[0]
 
     # DELAY AND SLEW
 
@@ -133,34 +144,50 @@ class Characteriser:
         settle = bench.settle(load) + ramp
         events = []
         if arc.timing_type == "combinational":
-            # Related pin toggles up and down with the side state held
+            if arc.timing_sense not in ("positive_unate", "negative_unate"):
+                raise CharacteriseError(f"{cell.short_name} {clock} to {arc.pin}: a {arc.timing_sense} "
+                                        f"combinational arc has no single related edge per output edge")
+
+            # Output rises on the first related edge and falls on the second
+            rising = 1 if arc.timing_sense == "positive_unate" else 0  # related level that raises the output
             drives = {pin: Drive(rise_state.get(pin, 0)) for pin in cell.inputs}
-            drives[clock] = Drive(0)
+            drives[clock] = Drive(1 - rising)
             first = START + 3 * ramp + GAP
             second = first + ramp + settle + GAP
-            drives[clock].to(first, 1, slew).to(second, 0, slew)
-            for name, time, edge in (("rise", first, "rise"), ("fall", second, "fall")):
+
+            # Side inputs that differ move to the fall state where the second edge would have been, with
+            # the related pin held, and the second edge waits one more slot for them to settle
+            moving = [pin for pin in cell.inputs if pin != clock and fall_state[pin] != rise_state[pin]]
+            for pin in moving:
+                drives[pin].to(second, fall_state[pin], slew)
+            if moving:
+                second += ramp + settle + GAP
+
+            drives[clock].to(first, rising, slew).to(second, 1 - rising, slew)
+            for name, time, level in (("rise", first, rising), ("fall", second, 1 - rising)):
                 start = time - ramp
-                events.append({"name": name, "input": clock.lower(), "input_edge": edge, "output": arc.pin.lower(),
-                               "output_edge": edge if arc.timing_sense == "positive_unate" else
-                               ("fall" if edge == "rise" else "rise"),
+                events.append({"name": name, "input": clock.lower(), "input_edge": _edge_name(level),
+                               "output": arc.pin.lower(), "output_edge": name,
                                "window": [start, time + ramp / 2 + settle], "quiet": [start - QUIET, start],
                                "load": load * 1e-12})
             stop = second + ramp + settle
         else:
             # Load the opposite of the first measured value, then two measured clock edges
             opening = 1 if arc.timing_type == "rising_edge" else 0
-            drives, ready = bench.prepare({**fall_state, "IQ": 0, clock: 1 - opening}, slew)
+            drives, ready = bench.prepare({**fall_state, "IQ": rise_state["IQ"], clock: 1 - opening}, slew)
             for pin in cell.inputs:
                 if pin != clock and drives[pin].final() != rise_state[pin]:
                     drives[pin].to(ready, rise_state[pin], slew)
-            time = ready + bench.ramp(slew) + GAP
+
+            # Side inputs finish their ramp a gap before the quiet window of the next clock edge, because
+            # at the slowest slews a ramp reaching into it would add its own supply current to the energy
+            time = ready + 2 * ramp + GAP
             for name, state in (("rise", rise_state), ("fall", fall_state)):
                 if name == "fall":
                     for pin in cell.inputs:
                         if pin != clock and drives[pin].final() != state[pin]:
                             drives[pin].to(time, state[pin], slew)
-                    time += ramp + GAP
+                    time += 2 * ramp + GAP
                 start = time - ramp
                 drives[clock].to(time, opening, slew)
                 close = time + ramp / 2 + settle + ramp / 2
@@ -172,7 +199,8 @@ class Characteriser:
                 time = close + ramp + GAP
             stop = time
         loads = {pin: load for pin in cell.outputs}
-        return self.bench.job(drives, loads, stop, "edges", {"events": events})
+        return self.bench.job(drives, loads, stop, "edges", {"events": events},
+                              table=f"{arc.related_pin}->{arc.pin} {arc.timing_type}")
 
     def side_states(self, arc: logic.DelayArc, slew: float, load: float) -> tuple[dict, dict]:
         rises = logic.side_states(self.cell, arc, "rise")
@@ -318,6 +346,7 @@ class Characteriser:
                        offset: float, relaxed: float | None, measure: str = "trial"):
         """One trial of a setup or hold check; offset (s) is measured as in nodeshift.constraints."""
         cell, bench = self.cell, self.bench
+        table = f"{arc.pin}->{arc.related_pin} {kind} {edge}_constraint"
         clock = arc.related_pin
         output = self._output()
         load = self._constraint_load()
@@ -346,14 +375,15 @@ class Characteriser:
             if measure == "delay":
                 settings = {"input": arc.pin.lower(), "input_edge": edge, "output": output.lower(),
                             "output_edge": _edge_name(new), "window": [data_time - r_data, end]}
-                return bench.job(drives, {output: load}, end + TAIL, "delay", settings, step=self.step)
+                return bench.job(drives, {output: load}, end + TAIL, "delay", settings, step=self.step, table=table)
             if setup:
                 settings = {"rule": "latch_setup", "new": new, "relaxed": relaxed}
             else:
                 settings = {"rule": "latch_hold", "old": old}
             settings.update({"data": arc.pin.lower(), "reference": clock.lower(), "output": output.lower(),
                              "threshold": bench.threshold(), "end": end, "after": START})
-            return bench.job(drives, {output: load}, end + TAIL, measure, settings, vectors, step=self.step)
+            return bench.job(drives, {output: load}, end + TAIL, measure, settings, vectors, step=self.step,
+                             table=table)
 
         # Flip-flop: load the value Q must leave, then the timed clock edge
         if setup:
@@ -380,14 +410,14 @@ class Characteriser:
             value = new if setup else old
             settings = {"input": clock.lower(), "input_edge": "rise", "output": output.lower(),
                         "output_edge": _edge_name(value), "window": [edge_time - r_clock, end]}
-            return bench.job(drives, {output: load}, stop, "delay", settings, step=self.step)
+            return bench.job(drives, {output: load}, stop, "delay", settings, step=self.step, table=table)
         if setup:
             settings = {"rule": "flop_setup", "new": new, "relaxed": relaxed}
         else:
             settings = {"rule": "flop_hold", "old": old, "relaxed": relaxed}
         settings.update({"reference": clock.lower(), "output": output.lower(), "threshold": bench.threshold(),
                          "end": end, "after": edge_time - r_clock})
-        return bench.job(drives, {output: load}, stop, measure, settings, step=self.step)
+        return bench.job(drives, {output: load}, stop, measure, settings, step=self.step, table=table)
 
     def timed_from_constrained(self, kind: str) -> bool:
         """The latch setup rule times D-to-Q from the D edge, every other rule from the related pin."""
@@ -609,6 +639,7 @@ class Characteriser:
     def pulse_job(self, pin: str, high: bool, slew: float, width: float, relaxed: float | None,
                   measure: str = "trial", new: int = 1):
         cell, bench = self.cell, self.bench
+        table = f"{pin}->{pin} min_pulse_width {'rise' if high else 'fall'}_constraint"
         output = self._output()
         load = self._constraint_load()
         ramp = bench.ramp(slew)
@@ -639,11 +670,11 @@ class Characteriser:
         if measure == "delay":
             settings = {"input": pin.lower(), "input_edge": "rise", "output": output.lower(),
                         "output_edge": _edge_name(new), "window": [edge_time - ramp, end]}
-            return bench.job(drives, {output: load}, stop, "delay", settings, step=self.step)
+            return bench.job(drives, {output: load}, stop, "delay", settings, step=self.step, table=table)
         settings = {"rule": "flop_setup", "new": new, "relaxed": relaxed, "reference": pin.lower(),
                     "output": output.lower(), "threshold": bench.threshold(), "end": end,
                     "after": edge_time - ramp}
-        return bench.job(drives, {output: load}, stop, "trial", settings, step=self.step)
+        return bench.job(drives, {output: load}, stop, "trial", settings, step=self.step, table=table)
 
     def pulse_table(self, pulse: logic.PulseWidth) -> dict:
         kit = kit_tables(self.kit, self.cell, pulse.pin, pulse.pin, "min_pulse_width")
@@ -698,6 +729,7 @@ class Characteriser:
 
     def charge_job(self, pin: str, slew: float):
         cell, bench = self.cell, self.bench
+        table = f"{pin} capacitance and input power"
         state = self.quiet_state(pin)
         prepare = {**state, pin: 0}
         drives, ready = bench.prepare(prepare, slew)
@@ -710,7 +742,7 @@ class Characteriser:
         settings = {"pin": pin.lower(), "windows": windows, "quiet": [rise - ramp - QUIET, rise - ramp],
                     "output": self._output().lower()}
         load = self._constraint_load()
-        return bench.job(drives, {name: load for name in cell.outputs}, stop, "charge", settings)
+        return bench.job(drives, {name: load for name in cell.outputs}, stop, "charge", settings, table=table)
 
     def input_pin(self, pin: str) -> tuple[dict, dict]:
         tables_kit = kit_power(self.kit, self.cell, pin, None)
@@ -729,6 +761,7 @@ class Characteriser:
 
     def leakage_job(self, values: dict):
         cell, bench = self.cell, self.bench
+        table = "leakage"
         slew = self.kit_slew()
         drives, ready = bench.prepare(values, slew)
 
@@ -740,7 +773,7 @@ class Characteriser:
                     "high_inputs": [pin.lower() for pin in cell.inputs if values[pin]]}
         load = self._constraint_load()
         return bench.job(drives, {name: load for name in cell.outputs}, stop + TAIL, "leakage", settings,
-                         step=LEAKAGE_STEP, options=("option method=gear",))
+                         step=LEAKAGE_STEP, options=("option method=gear",), table=table)
 
     def kit_slew(self) -> float:
         return float(self.kit["driver_waveform"]["index_1"][0])

@@ -1,7 +1,4 @@
 import json
-import shlex
-import subprocess
-import sys
 import time
 from pathlib import Path
 
@@ -14,6 +11,7 @@ from nodeshift import holdout as held
 from nodeshift import kit as kits
 from nodeshift import liberty
 from nodeshift import pending as pending_list
+from nodeshift import provenance
 from nodeshift import families
 from nodeshift import report as reports
 from nodeshift import study
@@ -32,7 +30,7 @@ PREFIX = "sky130_fd_sc_hd__"
 PENDING = Path("signoff/pending")
 PRODUCT_ERRORS = (logic.CellError, kits.KitError, extraction.ExtractError, NgspiceError, BenchError,
                   CharacteriseError, ConstraintError, SamplerError, SurrogateError, TableError, MeasureError,
-                  liberty.LibertyError, held.HoldoutError, reports.ReportError)
+                  liberty.LibertyError, held.HoldoutError, reports.ReportError, provenance.ProvenanceError)
 
 
 class Failure(click.ClickException):
@@ -47,16 +45,13 @@ def short_name(cell: str) -> str:
     return cell[len(PREFIX):] if cell.startswith(PREFIX) else cell
 
 
-def command_line() -> str:
-    return "nodeshift " + " ".join(shlex.quote(word) for word in sys.argv[1:])
+command_line = provenance.command_line
 
 
 def commit() -> str:
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], capture_output=True, text=True, check=True)
-    except (OSError, subprocess.CalledProcessError):
-        return "unrecorded"
-    return head.stdout.strip() or "unrecorded"
+    """The commit as one word, marked '-dirty' as git describe does when the tree has other changes."""
+    head, clean = provenance.tree_state()
+    return head if clean or head == provenance.UNRECORDED else f"{head}-dirty"
 
 
 def fit_dir(corner: str, cell: str) -> Path:
@@ -144,18 +139,23 @@ def characterise_cell(cell_name: str, corner: str, runner: Service, regrid: bool
     netlist = Path("build/extract") / f"{full_name(cell_name)}.spice"
     characteriser = Characteriser(cell, kit_data, netlist, runner, grids=grids, log=tqdm.write)
     started = time.time()
+    run = provenance.stamp()
+    out = fit_dir(corner, cell_name)
+    for name in ("result.json", "report.json", "holdout.csv", "holdout_sides.json"):
+        (out / name).unlink(missing_ok=True)
     result = characteriser.characterise()
     report = characteriser.report
     report["seconds"] = round(time.time() - started, 1)
-    out = fit_dir(corner, cell_name)
-    save_json(out / "result.json", result)
-    save_json(out / "report.json", report)
     if grids is None:
         tables = {name: {"index_1": grid["index_1"], "index_2": grid["index_2"],
                          "inserted": grid.get("inserted", [])}
                   for name, grid in characteriser.grids.items()}
-        save_json(path, {"generated_by": f"{command_line()} at commit {commit()}; do not edit",
+        save_json(path, {"generated_by": f"{provenance.describe(run)}; do not edit", "run": run,
                          "cell": cell.name, "corner": corner, "tables": tables})
+    result["run"] = report["run"] = run
+    result["grids_sha256"] = provenance.digest(path)
+    save_json(out / "report.json", report)
+    save_json(out / "result.json", result)
 
 
 @main.command()
@@ -173,26 +173,47 @@ def characterise(corner, workers, regrid, cells):
     click.echo(f"ngspice: {runner.runs} runs, {runner.hits} from the cache")
 
 
-def read_result(corner: str, cell_name: str) -> dict:
+def read_fits(corner: str, cell_name: str) -> tuple[dict, str]:
+    """The cell's result.json and its digest, taken of the bytes that were read."""
     path = fit_dir(corner, cell_name) / "result.json"
     if not path.is_file():
         raise Failure(f"{path} not found; run nodeshift characterise first")
-    return json.loads(path.read_text())
+    data = path.read_bytes()
+    result = json.loads(data)
+    provenance.check_stamp(result.get("run"), str(path))
+    return result, provenance.sha256(data)
+
+
+def judged_holdout(corner: str, cell_name: str) -> tuple[dict, list[dict], dict]:
+    """Holdout rows that judged the result.json and grid file on disk now and cover every written table."""
+    path = fit_dir(corner, cell_name) / "holdout.csv"
+    result, result_digest = read_fits(corner, cell_name)
+    meta, rows = held.read_holdout(path)
+    held.check_current(meta, result_digest, provenance.digest(grid_path(corner, cell_name)), path)
+    held.check_complete(rows, result, path)
+    return meta, rows, result
 
 
 def holdout_cell(cell_name: str, corner: str, runner: Service) -> list[dict]:
     cell = logic.load_cell(cell_name)
     out = fit_dir(corner, cell_name)
-    for name in ("result.json", "report.json"):
-        if not (out / name).is_file():
-            raise Failure(f"{out / name} not found; run nodeshift characterise first")
-    result = json.loads((out / "result.json").read_text())
+    for name in ("holdout.csv", "holdout_sides.json"):
+        (out / name).unlink(missing_ok=True)
+    run = provenance.stamp()
+    result, result_digest = read_fits(corner, cell_name)
+    if not (out / "report.json").is_file():
+        raise Failure(f"{out / 'report.json'} not found; run nodeshift characterise first")
     report = json.loads((out / "report.json").read_text())
+    grids_digest = provenance.digest(grid_path(corner, cell_name))
+    if result.get("grids_sha256") != grids_digest:
+        raise Failure(f"{out / 'result.json'} was fitted on another grid file than {grid_path(corner, cell_name)}; "
+                      f"run nodeshift characterise again")
     netlist = Path("build/extract") / f"{full_name(cell_name)}.spice"
     characteriser = Characteriser(cell, load_kit_json(corner), netlist, runner, log=tqdm.write)
     characteriser.restore_fits(result)
     rows = held.run_holdout(characteriser, result, report)
-    held.write_rows(out / "holdout.csv", rows)
+    meta = {**run, "result_sha256": result_digest, "grids_sha256": grids_digest}
+    held.write_rows(out / "holdout.csv", rows, meta)
     save_json(out / "holdout_sides.json", held.side_values(rows))
     return rows
 
@@ -209,14 +230,14 @@ def holdout(corner, workers, check, cells):
         problems, failures = [], []
         for cell in cell_list(cells):
             try:
-                rows = held.read_rows(fit_dir(corner, cell) / "holdout.csv")
-            except held.HoldoutError as error:
+                _, rows, result = judged_holdout(corner, cell)
+            except (held.HoldoutError, provenance.ProvenanceError) as error:
                 raise Failure(str(error)) from None
             for arc, row in held.worst_by_arc(rows).items():
                 click.echo(f"{cell} {arc}: worst {row['table']} {row['where']} error "
                            f"{row['error'] * 1000:.2f} ps, bound {row['bound'] * 1000:.2f} ps, {row['verdict']}")
             problems += held.unlisted(rows, corner, pending)
-            failures += held.unlisted_failures(read_result(corner, cell), corner, pending)
+            failures += held.unlisted_failures(result, corner, pending)
         for failure in failures:
             click.echo(f"could not be characterised and not on signoff/pending: {failure}", err=True)
         for problem in problems:
@@ -237,13 +258,9 @@ def holdout(corner, workers, check, cells):
 
 def write_library(cell_name: str, corner: str, out_root: Path) -> Path:
     cell = logic.load_cell(cell_name)
-    out = fit_dir(corner, cell_name)
-    if not (out / "result.json").is_file():
-        raise Failure(f"{out / 'result.json'} not found; run nodeshift characterise first")
-    result = json.loads((out / "result.json").read_text())
     try:
-        rows = held.read_rows(out / "holdout.csv")
-    except held.HoldoutError as error:
+        meta, rows, result = judged_holdout(corner, cell_name)
+    except (held.HoldoutError, provenance.ProvenanceError) as error:
         raise Failure(str(error)) from None
     missed = held.misses(rows)
     kept = [entry for entry in result["timing"] if held.arc_name(entry) not in missed]
@@ -251,10 +268,12 @@ def write_library(cell_name: str, corner: str, out_root: Path) -> Path:
         click.echo(f"{cell_name} {arc} left out: it missed its holdout bound")
     for failure in result.get("failed", []):
         click.echo(f"{cell_name} {failure['arc']} left out: {failure['reason']}")
+    runs = {"liberty": provenance.stamp(), "fits": result["run"],
+            "holdout": {key: meta[key] for key in ("command", "commit", "clean")}}
     result = {**result, "timing": kept}
     path = out_root / corner / f"{full_name(cell_name)}.lib"
     try:
-        liberty.write_liberty_file(path, load_kit_json(corner), cell, result, command_line(), commit())
+        liberty.write_liberty_file(path, load_kit_json(corner), cell, result, runs)
     except liberty.LibertyError as error:
         raise Failure(str(error)) from None
     return path
@@ -334,18 +353,17 @@ def when_check(corner, lib_root, cells):
 
 @main.command(name="report")
 @click.option("--corner", default=DEFAULT_CORNER, show_default=True)
+@click.option("--lib-root", default="build/lib", show_default=True, help="where the judged Liberty files are")
 @click.option("--signoff-report", default="build/signoff/seq_sample/report.json", show_default=True)
 @click.option("--signoff-command", default="signoff run signoff/seq_sample.toml", show_default=True)
-@click.option("--fit-command", default="nodeshift run", show_default=True,
-              help="the command that made the fits, as the report names it")
 @click.option("--step-study", default="doc/step_study.json", show_default=True,
               help="the figures that nodeshift step-study wrote")
 @click.option("--out", default="reports/characterisation.md", show_default=True)
 @click.argument("cells", nargs=-1)
-def report_command(corner, signoff_report, signoff_command, fit_command, step_study, out, cells):
-    """Write the characterisation report from the fits, the holdout and signoff's figures."""
-    text = reports.characterisation(corner, cell_list(cells), Path("build/fit") / corner, Path(signoff_report),
-                                    command_line(), commit(), signoff_command, fit_command, Path(step_study))
+def report_command(corner, lib_root, signoff_report, signoff_command, step_study, out, cells):
+    """Write the characterisation report from the fits, the holdout and signoff's figures, all of one commit."""
+    text = reports.characterisation(corner, cell_list(cells), Path("build/fit") / corner, Path(lib_root),
+                                    Path(signoff_report), signoff_command, provenance.stamp(), Path(step_study))
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text(text)
     click.echo(f"report: {out}")

@@ -18,8 +18,9 @@ import numpy as np
 LIBRARY_NAMES = ("libngspice.so.0", "libngspice.so")
 RETRY_OPTIONS = ("option method=gear", "option maxord=2")
 
-# Modules whose code decides a measured figure; their source is part of every cache key.
-MEASURE_SOURCES = ("nodeshift.measure", "nodeshift.waves", "nodeshift.constraints")
+# Modules whose code decides a measured figure, the runner and its retry among them; their source is
+# part of every cache key.
+MEASURE_SOURCES = ("nodeshift.measure", "nodeshift.waves", "nodeshift.constraints", "nodeshift.ngspice")
 
 
 class NgspiceError(Exception):
@@ -42,6 +43,7 @@ class Job:
     measure: str                   # function name in nodeshift.measure
     settings: dict = field(default_factory=dict)
     options: tuple = ()            # option commands for this run only, such as method=gear
+    table: str = ""                # the table the run serves, for the retry count; not part of the key
 
     def describe(self) -> dict:
         return {"deck": self.deck, "alters": self.alters, "stop": self.stop, "step": self.step,
@@ -192,13 +194,10 @@ class Simulator:
         return 0
 
     def _version(self) -> str:
+        """The whole banner of `version -f`: release, solver, compiled options and build date."""
         self.lines.clear()
-        self.command("version -s")
-        text = " ".join(self.lines)
-        match = re.search(r"ngspice-?\s*(\d+)", text)
-        if not match:
-            raise NgspiceError("can't read the ngspice version: " + text[:200])
-        return "ngspice-" + match.group(1)
+        self.command("version -f")
+        return full_version(self.lines)
 
     def command(self, text: str) -> None:
         if self.exited:
@@ -249,6 +248,17 @@ class Simulator:
         if data["time"][-1] < stop * (1 - 1e-6):
             raise RunFailed(f"transient stopped at {data['time'][-1]:.4g} s of {stop:.4g} s")
         return data
+
+
+def full_version(lines: list[str]) -> str:
+    text = []
+    for line in lines:
+        line = line.removeprefix("stdout").strip().strip("*").strip()
+        if line:
+            text.append(line)
+    if not text or not re.match(r"ngspice-\d+\b", text[0]):
+        raise NgspiceError("can't read the ngspice version: " + " | ".join(lines)[:200])
+    return "\n".join(text)
 
 
 # WORKERS
@@ -352,15 +362,22 @@ class Service:
                                              initargs=(str((self.build / "runs").resolve()),))
         return self._pool
 
-    def run(self, jobs: list[Job]) -> list[dict]:
-        """Results in job order. A failed run raises RunFailed naming the job; nothing is defaulted."""
+    def run(self, jobs: list[Job], retried: list | None = None) -> list[dict]:
+        """Results in job order. A failed run raises RunFailed naming the job; nothing is defaulted.
+
+        retried, where given, is filled with one flag per job: whether its result came from the retry."""
         keys = [self.key(job) for job in jobs]
         results: list[dict | None] = [None] * len(jobs)
+        flags = [False] * len(jobs)
         pending = []
         for index, key in enumerate(keys):
             path = self._cache_path(key)
             if path.is_file():
-                results[index] = json.loads(path.read_text())["result"]
+                record = json.loads(path.read_text())
+                if not isinstance(record.get("retried"), bool):
+                    raise NgspiceError(f"cache record {path} does not say whether it was retried")
+                results[index] = record["result"]
+                flags[index] = record["retried"]
                 self.hits += 1
             else:
                 pending.append(index)
@@ -381,8 +398,11 @@ class Service:
                 temporary.write_text(json.dumps({"result": outcome["result"], "retried": outcome["retried"]}))
                 temporary.replace(path)
                 results[index] = outcome["result"]
+                flags[index] = outcome["retried"]
             if failures:
                 raise RunFailed(f"{len(failures)} of {len(pending)} runs failed: " + "; ".join(failures[:3]))
+        if retried is not None:
+            retried[:] = flags
         return results
 
     def close(self) -> None:

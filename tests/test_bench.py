@@ -10,7 +10,7 @@ import pytest
 
 from nodeshift.bench import Bench, BenchError, Drive
 from nodeshift.cells import load_cell, side_states
-from nodeshift.characterise import Characteriser, kit_tables
+from nodeshift.characterise import Characteriser, kit_power, kit_tables
 from nodeshift.extract import extract_cell, spice_number
 from nodeshift.kit import read_kit
 from nodeshift.ngspice import Service
@@ -173,15 +173,27 @@ def pin_capacitance_by_area(netlist: Path, pin: str) -> float:
     return total
 
 
+# The estimate holds 1.31 fF of gate oxide and 0.49 fF of wiring. A swing puts at least half of the oxide
+# charge on the gates (each taken as empty below a threshold under 0.9 V) and at most all of it, on top of
+# the wiring and the overlaps (cgso, cgdo, cgdl). The drain overlaps and the 0.22 fF to the D inverter output
+# (a_299_47#) count twice because that node swings the other way. That gives 0.99 to 1.38 times the
+# estimate, which is rounded out for the channel lengths of the C-V model (dlc).
+AREA_LOW = 0.95
+AREA_HIGH = 1.4
+
+
 def test_capacitance_of_d_against_gate_area_slow(cell, kit, netlist, service):
     # Gates on D: pfet_01v8_hvt 0.64 x 0.15 um (toxe 4.23 nm) and nfet_01v8 0.42 x 0.15 um (toxe 4.148 nm)
     expected = pin_capacitance_by_area(netlist, "D")
     assert expected == pytest.approx(1.80e-15, rel=0.02)
 
     figures, _ = Characteriser(cell, kit, netlist, service).input_pin("D")
-    assert figures["rise_capacitance"] > 0 and figures["fall_capacitance"] > 0
-    ratio = figures["capacitance"] * 1e-12 / expected
-    assert 0.6 <= ratio <= 1.6, f"simulated {figures['capacitance']:.5f} pF against {expected * 1e12:.5f} pF"
+    for edge in ("rise", "fall"):
+        simulated = figures[f"{edge}_capacitance"]
+        ratio = simulated * 1e-12 / expected
+        assert AREA_LOW <= ratio <= AREA_HIGH, f"{edge}: {simulated:.5f} pF against {expected * 1e12:.5f} pF"
+    mean = (figures["rise_capacitance"] + figures["fall_capacitance"]) / 2
+    assert figures["capacitance"] == pytest.approx(mean)
 
 
 # ENERGY AGAINST A LONGER WINDOW
@@ -238,3 +250,179 @@ def test_leakage_against_operating_point(cell, kit, netlist, service, tmp_path):
 
     assert operating_point > 0
     assert held == pytest.approx(operating_point, rel=0.10)
+
+
+# SECOND RUN MEASURED BY NGSPICE
+
+SECOND_RUN = """
+import json, sys
+from pathlib import Path
+from nodeshift.ngspice import Simulator
+request = json.loads(Path(sys.argv[1]).read_text())
+simulator = Simulator(Path(sys.argv[2]))
+simulator.load(request["deck"])
+simulator.transient(request["alters"], request["stop"], request["step"], [])
+values = {}
+for name, (vector, start, end) in request["integrals"].items():
+    simulator.command(f"meas tran {name} integ {vector} from={start!r} to={end!r}")
+    values[name] = float(simulator.vector(name)[0])
+for name, (vector, time) in request["levels"].items():
+    simulator.command(f"meas tran {name} find {vector} at={time!r}")
+    values[name] = float(simulator.vector(name)[0])
+print(json.dumps(values))
+"""
+
+
+def second_run(job, integrals: dict, levels: dict, run: Path) -> dict:
+    """ngspice's own INTEG and FIND results on the job's deck and stimulus, run in a process of its own at half
+    the job's step. integrals maps a name to (vector, start, end) and levels maps a name to (vector, time)."""
+    # ngspice integrates a window past the end of the run to 0 without an error, so windows are checked here
+    for name, (_, start, end) in integrals.items():
+        if not 0 <= start < end <= job.stop:
+            raise ValueError(f"{name}: window {start:.6g} to {end:.6g} s lies outside the run of {job.stop:.6g} s")
+    for name, (_, time) in levels.items():
+        if not 0 <= time <= job.stop:
+            raise ValueError(f"{name}: {time:.6g} s lies outside the run of {job.stop:.6g} s")
+
+    run.mkdir(parents=True, exist_ok=True)
+    request = run / "request.json"
+    request.write_text(json.dumps({"deck": job.deck, "alters": job.alters, "stop": job.stop, "step": job.step / 2,
+                                   "integrals": integrals, "levels": levels}))
+    done = subprocess.run([sys.executable, "-c", SECOND_RUN, str(request), str(run / "ngspice")],
+                          capture_output=True, text=True, timeout=300, check=True)
+    return json.loads(done.stdout.strip().splitlines()[-1])
+
+
+def short_job(bench):
+    return bench.job({"D": Drive(0), "GATE": Drive(1)}, {"Q": 0.001}, 1 * NS, "delay", {})
+
+
+@pytest.mark.parametrize("start, end", [(-1e-15, 0.5 * NS), (0.5 * NS, 1 * NS + 1e-15), (0.6 * NS, 0.5 * NS)])
+def test_second_run_window_outside_the_run_fails(bench, tmp_path, start, end):
+    with pytest.raises(ValueError, match="outside the run"):
+        second_run(short_job(bench), {"window": ("i(vvpwr)", start, end)}, {}, tmp_path)
+
+
+def test_second_run_level_after_the_run_fails(bench, tmp_path):
+    with pytest.raises(ValueError, match="outside the run"):
+        second_run(short_job(bench), {}, {"late": ("v(q)", 1 * NS + 1e-15)}, tmp_path)
+
+
+def test_second_run_of_an_absent_source_fails(bench, tmp_path):
+    with pytest.raises(subprocess.CalledProcessError) as failed:
+        second_run(short_job(bench), {"absent": ("i(vabsent)", 0.1 * NS, 0.5 * NS)}, {}, tmp_path)
+    assert "absent not found" in failed.value.stderr
+
+
+# ENERGY PER EDGE AGAINST THE SECOND RUN
+
+# The second run differs from ours in its step and in who integrates, which moved the D to Q energies by
+# about 0.01%. The two edges differ by over 20%, so 1% passes neither a swap nor a factor of 2.
+ENERGY_TOLERANCE = 0.01
+
+
+class Sampled(Exception):
+    pass
+
+
+def test_d_to_q_energy_per_edge_against_second_run_slow(cell, kit, netlist, service, tmp_path, monkeypatch):
+    characteriser = Characteriser(cell, kit, netlist, service)
+    arc = next(arc for arc in cell.delays if arc.related_pin == "D")
+    grid = kit_tables(kit, cell, "Q", "D", "combinational")["cell_rise"]
+    slew, load = grid["index_1"][len(grid["index_1"]) // 2], grid["index_2"][len(grid["index_2"]) // 2]
+
+    # delay_table is stopped at its sampler once the centre point has become a table row, so its own
+    # mapping of rise and fall energy into rise_power and fall_power is read without the whole table
+    rows, jobs = [], []
+
+    def centre_only(name, index_1, index_2, kind, simulate, targets):
+        rows.extend(simulate([(slew, load)]))
+        raise Sampled
+
+    def recorded(batch):
+        jobs.extend(batch)
+        return service.run(batch)
+
+    monkeypatch.setattr(characteriser, "_sample", centre_only)
+    monkeypatch.setattr(characteriser, "run", recorded)
+    with pytest.raises(Sampled):
+        characteriser.delay_table(arc)
+    (row,) = rows
+    job = jobs[-1]
+    assert f"alter clq {load * 1e-12:.6g}" in job.alters
+
+    # Windows as the job sets them, edges named by where Q ends
+    vdd = kit["vdd"]
+    windows = [(event["window"], event["quiet"]) for event in job.settings["events"]]
+    integrals, levels = {}, {}
+    for k, ((start, end), (quiet_start, quiet_end)) in enumerate(windows):
+        for supply in ("vvpwr", "vvpb"):
+            integrals[f"window{k}_{supply}"] = (f"i({supply})", start, end)
+            integrals[f"quiet{k}_{supply}"] = (f"i({supply})", quiet_start, quiet_end)
+        levels[f"level{k}"] = ("v(q)", end)
+    values = second_run(job, integrals, levels, tmp_path / "second")
+
+    # Supply energy over the window, less the static power of the quiet interval before it, less the
+    # load's C*V*V where Q rises
+    second = {}
+    for k, ((start, end), (quiet_start, quiet_end)) in enumerate(windows):
+        window = -vdd * (values[f"window{k}_vvpwr"] + values[f"window{k}_vvpb"])
+        quiet = -vdd * (values[f"quiet{k}_vvpwr"] + values[f"quiet{k}_vvpb"])
+        energy = window - quiet / (quiet_end - quiet_start) * (end - start)
+        level = values[f"level{k}"]
+        assert min(level, vdd - level) < 0.05 * vdd, f"Q is at {level:.3f} V at the end of window {k}"
+        edge = "rise" if level > vdd / 2 else "fall"
+        if edge == "rise":
+            energy -= load * 1e-12 * vdd * vdd
+        assert edge not in second, f"Q ends two windows with a {edge}"
+        second[edge] = energy * 1e12
+    assert sorted(second) == ["fall", "rise"]
+
+    ours = {"rise": row["rise_power"], "fall": row["fall_power"]}
+    report = ", ".join(f"{edge} {ours[edge]:.6g} pJ against {second[edge]:.6g} pJ" for edge in second)
+    for edge in ("rise", "fall"):
+        assert second[edge] > 0, report
+        assert ours[edge] == pytest.approx(second[edge], rel=ENERGY_TOLERANCE), report
+        for factor in (0.5, 2):
+            assert factor * ours[edge] != pytest.approx(second[edge], rel=ENERGY_TOLERANCE)
+    assert abs(second["rise"] - second["fall"]) > 2 * ENERGY_TOLERANCE * max(second.values()), report
+
+
+# CAPACITANCE PER EDGE AGAINST THE SECOND RUN
+
+# The source takes back on the fall the charge it gave on the rise, because the pin and every node it
+# couples to end the pair of swings where they began. Both runs agreed to about 0.01%.
+CHARGE_TOLERANCE = 0.01
+
+
+def test_capacitance_of_d_per_edge_against_second_run_slow(cell, kit, netlist, service, tmp_path):
+    characteriser = Characteriser(cell, kit, netlist, service)
+    figures, _ = characteriser.input_pin("D")
+    index = kit_power(kit, cell, "D", None)["rise_power"]["index_1"]
+    job = characteriser.charge_job("D", index[len(index) // 2])
+
+    # Charge from the source over each window and the swing of D across it
+    windows = list(job.settings["windows"].values())
+    integrals, levels = {}, {}
+    for k, (start, end) in enumerate(windows):
+        integrals[f"charge{k}"] = ("i(vd)", start, end)
+        levels[f"start{k}"] = ("v(d)", start)
+        levels[f"end{k}"] = ("v(d)", end)
+    values = second_run(job, integrals, levels, tmp_path / "second")
+
+    vdd = kit["vdd"]
+    second = {}
+    for k in range(len(windows)):
+        swing = values[f"end{k}"] - values[f"start{k}"]
+        assert abs(swing) > 0.95 * vdd, f"D swings {swing:.3f} V in window {k}"
+        edge = "rise" if swing > 0 else "fall"
+        assert edge not in second, "D swings the same way in two windows"
+        second[edge] = -values[f"charge{k}"] / swing * 1e12
+    assert sorted(second) == ["fall", "rise"]
+
+    ours = {edge: figures[f"{edge}_capacitance"] for edge in ("rise", "fall")}
+    report = ", ".join(f"{edge} {ours[edge]:.6g} pF against {second[edge]:.6g} pF" for edge in second)
+    for edge in ("rise", "fall"):
+        assert second[edge] > 0, report
+        assert ours[edge] == pytest.approx(second[edge], rel=CHARGE_TOLERANCE), report
+    assert ours["rise"] == pytest.approx(ours["fall"], rel=CHARGE_TOLERANCE), report

@@ -1,7 +1,7 @@
 import json
 import math
 import shutil
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -12,7 +12,7 @@ from nodeshift import constraints as rules
 from nodeshift import holdout, sampler, surrogate
 from nodeshift.bench import START
 from nodeshift.cells import load_cell, side_states
-from nodeshift.characterise import Characteriser, bracket_half_width, dominated_by, side_label
+from nodeshift.characterise import Characteriser, CharacteriseError, bracket_half_width, dominated_by, side_label
 from nodeshift.extract import extract_cell
 from nodeshift.kit import load_kit, read_kit, write_kit
 from nodeshift.ngspice import RunFailed, Service
@@ -56,9 +56,12 @@ class FakeService:
         self.answer = answer
         self.batches: list[list] = []
 
-    def run(self, jobs):
+    def run(self, jobs, retried=None):
         self.batches.append(list(jobs))
-        return self.answer(len(self.batches), list(jobs))
+        results = self.answer(len(self.batches), list(jobs))
+        if retried is not None:
+            retried[:] = [False] * len(jobs)
+        return results
 
 
 def edge_result(rise: float, fall: float) -> dict:
@@ -212,12 +215,10 @@ def test_relaxed_reference_ss(tree, tmp_path):
         assert characteriser.relaxed(arc, "setup_rising", "rise", side, related_slew, constrained_slew,
                                      span) == relaxed
 
-        # Data 2 ns ahead of the clock either misses the capture or pushes CLK-to-Q out
-        try:
-            near = measure(2e-9, constrained_slew)
-        except RunFailed:
-            near = None
-        assert near is None or abs(near - relaxed) > rules.RELAXED_AGREEMENT, (near, relaxed)
+        # Data 2 ns ahead of the clock is still ramping at this slew when the clock rises, and the cell captures
+        # it with a CLK-to-Q that differs from the relaxed one (by 2.8 ps when this was written)
+        near = measure(2e-9, constrained_slew)
+        assert abs(near - relaxed) > rules.RELAXED_AGREEMENT, (near, relaxed)
 
 
 # SHARED RELAXED REFERENCE
@@ -368,6 +369,43 @@ def test_missing_figure_is_never_defaulted(tree):
     assert characteriser.report["tables"] == {}
 
 
+# RETRIES
+
+class RetryingService:
+    """Answers every run, and says that the runs at the given positions of each batch came from a retry."""
+
+    def __init__(self, positions):
+        self.positions = positions
+
+    def run(self, jobs, retried=None):
+        retried[:] = [number in self.positions for number in range(len(jobs))]
+        return [{"delay": 1e-10} for _ in jobs]
+
+
+@pytest.mark.parametrize("positions, counts", [((0,), (1, 0)), ((1,), (0, 1)), ((), (0, 0))])
+def test_retries_are_counted_per_table(tree, positions, counts):
+    characteriser = make_characteriser(tree, "dlxtp_1", RetryingService(positions))
+    arc = next(a for a in characteriser.cell.constraints if a.pin == "D")
+    side = characteriser.constraint_sides(arc)[0]
+    jobs = [characteriser.constraint_job(arc, "setup_falling", edge, side, 0.5, 0.5, 0.1e-9, None, measure="delay")
+            for edge in ("rise", "fall")]
+    characteriser.run(jobs)
+    characteriser.run_one(jobs[0])
+    retries = characteriser.report["retries"]
+    rise, fall = "D->GATE setup_falling rise_constraint", "D->GATE setup_falling fall_constraint"
+    assert retries[rise] == {"runs": 2, "retried": counts[0] + int(0 in positions)}
+    assert retries[fall] == {"runs": 1, "retried": counts[1]}
+
+
+def test_job_without_table_is_refused(tree):
+    characteriser = make_characteriser(tree, "dlxtp_1", RetryingService(()))
+    arc = next(a for a in characteriser.cell.constraints if a.pin == "D")
+    side = characteriser.constraint_sides(arc)[0]
+    job = characteriser.constraint_job(arc, "setup_falling", "rise", side, 0.5, 0.5, 0.1e-9, None)
+    with pytest.raises(CharacteriseError, match="names no table"):
+        characteriser.run([replace(job, table="")])
+
+
 # CONSTRAINT SIDE STATES
 
 def test_constraint_sides_sdfxtp(tree):
@@ -443,6 +481,10 @@ class PlannedRun:
     point: tuple[float, float]
     offset: float
     measure: str
+
+    @property
+    def table(self) -> str:
+        return f"{self.pin} {self.kind} {self.edge}_constraint"
 
 
 def plan_runs(characteriser: Characteriser, monkeypatch) -> None:

@@ -11,7 +11,8 @@ from click.testing import CliRunner
 from nodeshift.cells import load_cell
 from nodeshift.cli import main
 from nodeshift.extract import extract_cell
-from nodeshift.holdout import pending_key
+from nodeshift import provenance
+from nodeshift.holdout import COLUMNS, FIRST_LINE, pending_key
 from nodeshift.kit import KitError, read_kit, write_kit
 from nodeshift.liberty import LibertyError, write_liberty_file
 
@@ -117,15 +118,53 @@ def test_characterise_without_libngspice(tree):
 
 # HOLDOUT CHECK
 
-def place_holdout(tree: Path, case: str, failed: tuple[dict, ...] = ()) -> None:
+RUN = {"command": "nodeshift run", "commit": "0123abcd4567", "clean": True}
+HOLDOUT_RUN = {"command": "nodeshift holdout", "commit": "0123abcd4567", "clean": True}
+
+
+def arc_entries(table_text: str) -> list[dict]:
+    """Timing entries with exactly the arcs and tables that a holdout table names, values left out."""
+    entries = {}
+    for line in table_text.splitlines()[1:]:
+        arc, table = line.split(",")[1:3]
+        pin, rest = arc.split("<-")
+        related, kind = rest.split(":")
+        entry = entries.setdefault(arc, {"pin": pin, "related_pin": related, "timing_type": kind, "tables": {}})
+        entry["tables"][table] = {}
+    return list(entries.values())
+
+
+def holdout_text(table_text: str, result_path: Path, grid: Path, run: dict = HOLDOUT_RUN) -> str:
+    digest = provenance.digest
+    lines = [FIRST_LINE, f"# command: {run['command']}", f"# commit: {run['commit']}",
+             f"# clean: {'yes' if run['clean'] else 'no'}", f"# result_sha256: {digest(result_path)}",
+             f"# grids_sha256: {digest(grid)}"]
+    return "\n".join(lines) + "\n" + table_text
+
+
+def grid_file(tree: Path, cell: str = "dlxtp_1") -> Path:
+    return tree / "grids" / TT / f"{cell}.json"
+
+
+def place_holdout(tree: Path, case: str, failed: tuple[dict, ...] = (), extra: tuple[dict, ...] = ()) -> None:
+    """A holdout table from the cases under the header that ties it to a result.json and grid file."""
     fit_dir(tree).mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(CASES / case, fit_dir(tree) / "holdout.csv")
-    place_result(tree, failed)
+    table = (CASES / case).read_text()
+    try:
+        entries = arc_entries(table)
+    except ValueError:
+        entries = []
+    place_result(tree, failed, entries + list(extra))
+    (fit_dir(tree) / "holdout.csv").write_text(holdout_text(table, fit_dir(tree) / "result.json", grid_file(tree)))
 
 
-def place_result(tree: Path, failed: tuple[dict, ...] = ()) -> None:
-    # Only the cell and the failed arcs are read by the check
-    (fit_dir(tree) / "result.json").write_text(json.dumps({"cell": DLXTP, "corner": TT, "failed": list(failed)}))
+def place_result(tree: Path, failed: tuple[dict, ...] = (), timing: list[dict] | None = None) -> None:
+    grid_file(tree).parent.mkdir(parents=True, exist_ok=True)
+    grid_file(tree).write_text(json.dumps({"cell": DLXTP, "corner": TT, "tables": {}}))
+    fit_dir(tree).mkdir(parents=True, exist_ok=True)
+    result = {"cell": DLXTP, "corner": TT, "failed": list(failed), "timing": timing or [], "run": RUN,
+              "grids_sha256": provenance.digest(grid_file(tree))}
+    (fit_dir(tree) / "result.json").write_text(json.dumps(result))
 
 
 def hold_failure() -> dict:
@@ -174,10 +213,10 @@ def test_holdout_check_pending_other_corner(tree):
 
 
 @pytest.mark.parametrize("case, message", [
-    ("holdout_bad_figure.csv", "line 3: a figure is not a number"),
+    ("holdout_bad_figure.csv", "line 9: a figure is not a number"),
     ("holdout_bad_columns.csv", "does not have the columns"),
-    ("holdout_bad_verdict.csv", "line 2: verdict disagrees"),
-    ("holdout_no_side.csv", "line 3: no side state"),
+    ("holdout_bad_verdict.csv", "line 8: verdict disagrees"),
+    ("holdout_no_side.csv", "line 9: no side state"),
 ])
 def test_holdout_check_garbled(tree, case, message):
     place_holdout(tree, case)
@@ -185,14 +224,13 @@ def test_holdout_check_garbled(tree, case, message):
 
 
 def test_holdout_check_empty(tree):
-    fit_dir(tree).mkdir(parents=True)
     place_result(tree)
-    (fit_dir(tree) / "holdout.csv").write_text((CASES / "holdout_miss.csv").read_text().splitlines()[0] + "\n")
+    columns = (CASES / "holdout_miss.csv").read_text().splitlines()[0] + "\n"
+    (fit_dir(tree) / "holdout.csv").write_text(holdout_text(columns, fit_dir(tree) / "result.json", grid_file(tree)))
     refused(invoke("holdout", "--check", "dlxtp_1"), "holdout.csv", "no rows")
 
 
 def test_holdout_check_missing(tree):
-    fit_dir(tree).mkdir(parents=True)
     place_result(tree)
     refused(invoke("holdout", "--check", "dlxtp_1"), "holdout.csv", "not found")
 
@@ -243,12 +281,142 @@ def test_holdout_check_without_pending(tree):
     refused(invoke("holdout", "--check", "dlxtp_1"), "signoff/pending")
 
 
+# HOLDOUT TIED TO ITS FITS
+
+def test_holdout_check_refuses_changed_result(tree):
+    place_holdout(tree, "holdout_pass.csv")
+    result_path = fit_dir(tree) / "result.json"
+    result = json.loads(result_path.read_text())
+    result["timing"][0]["tables"]["cell_rise"] = {"values": [[0.3]]}
+    result_path.write_text(json.dumps(result))
+    refused(invoke("holdout", "--check", "dlxtp_1"), "judged another result.json")
+
+
+def test_holdout_check_refuses_changed_grid(tree):
+    place_holdout(tree, "holdout_pass.csv")
+    grid_file(tree).write_text(json.dumps({"cell": DLXTP, "corner": TT, "tables": {"Q": {}}}))
+    refused(invoke("holdout", "--check", "dlxtp_1"), "another grid file")
+
+
+def test_holdout_check_refuses_unjudged_arc(tree):
+    unjudged = {"pin": "Q", "related_pin": "D", "timing_type": "combinational", "tables": {"cell_rise": {}}}
+    place_holdout(tree, "holdout_pass.csv", extra=(unjudged,))
+    refused(invoke("holdout", "--check", "dlxtp_1"), "no rows for 1 written tables", "Q<-D:combinational cell_rise")
+
+
+def test_holdout_check_refuses_unjudged_table(tree):
+    place_holdout(tree, "holdout_pass.csv")
+    result_path = fit_dir(tree) / "result.json"
+    result = json.loads(result_path.read_text())
+    result["timing"][0]["tables"]["fall_transition"] = {}
+    result_path.write_text(json.dumps(result))
+    (fit_dir(tree) / "holdout.csv").write_text(holdout_text((CASES / "holdout_pass.csv").read_text(), result_path,
+                                                            grid_file(tree)))
+    refused(invoke("holdout", "--check", "dlxtp_1"), "Q<-GATE:rising_edge fall_transition")
+
+
+def test_holdout_check_needs_no_pulse_width_rows(tree):
+    pulse = {"pin": "GATE", "related_pin": "GATE", "timing_type": "min_pulse_width",
+             "tables": {"rise_constraint": {}, "fall_constraint": {}}}
+    place_holdout(tree, "holdout_pass.csv", extra=(pulse,))
+    result = invoke("holdout", "--check", "dlxtp_1")
+    assert result.exit_code == 0, result.output
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.split("\n", 1)[1], "does not start with the line"),
+    (lambda text: text.replace("# clean: yes\n", ""), "records no clean"),
+    (lambda text: text.replace("# clean: yes", "# clean: maybe"), "not yes or no"),
+    (lambda text: text.replace("# commit:", "# comit:"), "is not one '# key: value'"),
+    (lambda text: text.replace("# grids_sha256:", "# result_sha256:"), "is not one '# key: value'"),
+])
+def test_holdout_check_garbled_header(tree, change, message):
+    place_holdout(tree, "holdout_pass.csv")
+    path = fit_dir(tree) / "holdout.csv"
+    path.write_text(change(path.read_text()))
+    refused(invoke("holdout", "--check", "dlxtp_1"), "holdout.csv", message)
+
+
+def test_holdout_check_refuses_result_without_run(tree):
+    place_holdout(tree, "holdout_pass.csv")
+    result_path = fit_dir(tree) / "result.json"
+    result = json.loads(result_path.read_text())
+    del result["run"]
+    result_path.write_text(json.dumps(result))
+    refused(invoke("holdout", "--check", "dlxtp_1"), "records no run")
+
+
+def test_failed_holdout_leaves_no_old_rows(tree):
+    # report.json is missing, so the holdout stops before any run, and the old rows must be gone
+    place_holdout(tree, "holdout_pass.csv")
+    (fit_dir(tree) / "holdout_sides.json").write_text("[]")
+    refused(invoke("holdout", "dlxtp_1"), "report.json", "not found")
+    assert not (fit_dir(tree) / "holdout.csv").exists()
+    assert not (fit_dir(tree) / "holdout_sides.json").exists()
+
+
 # LIBERTY
 
+def place_full_result(tree: Path) -> dict:
+    """The liberty case's result with a run and a grid file, and the kit it was written for."""
+    write_kit(TT, [DLXTP], out_dir=tree / "build/kit")
+    place_result(tree)
+    result = json.loads((LIBERTY_CASES / "dlxtp_1_result.json").read_text())
+    result.update(run=RUN, grids_sha256=provenance.digest(grid_file(tree)))
+    (fit_dir(tree) / "result.json").write_text(json.dumps(result))
+    return result
+
+
+def passing_rows(result: dict) -> str:
+    """One passing holdout row for every table of every arc but pulse widths."""
+    lines = [",".join(COLUMNS)]
+    for entry in result["timing"]:
+        if entry["timing_type"] == "min_pulse_width":
+            continue
+        arc = f"{entry['pin']}<-{entry['related_pin']}:{entry['timing_type']}"
+        for table in entry["tables"]:
+            lines.append(f"dlxtp_1,{arc},{table},holdout,-,0.5,0.01,0.3,0.301,0.001,0.005,pass")
+    return "\n".join(lines) + "\n"
+
+
 def test_liberty_without_holdout(tree):
-    fit_dir(tree).mkdir(parents=True)
-    shutil.copyfile(LIBERTY_CASES / "dlxtp_1_result.json", fit_dir(tree) / "result.json")
+    place_full_result(tree)
     refused(invoke("liberty", "dlxtp_1"), "holdout.csv", "not found")
+    assert not (tree / "build/lib").exists()
+
+
+def test_liberty_names_the_runs_it_was_made_from(tree, monkeypatch):
+    result = place_full_result(tree)
+    (fit_dir(tree) / "holdout.csv").write_text(holdout_text(passing_rows(result), fit_dir(tree) / "result.json",
+                                                            grid_file(tree)))
+    monkeypatch.setattr(sys, "argv", ["nodeshift", "liberty", "dlxtp_1"])
+    done = invoke("liberty", "dlxtp_1")
+    assert done.exit_code == 0, done.output
+    lines = (tree / "build/lib" / TT / f"{DLXTP}.lib").read_text().splitlines()
+
+    # The test tree is no git checkout
+    assert lines[0] == "/* Generated by nodeshift: nodeshift liberty dlxtp_1, commit unrecorded, uncommitted changes."
+    assert lines[1] == "   Fits: nodeshift run, commit 0123abcd4567, clean tree."
+    assert lines[2] == "   Holdout: nodeshift holdout, commit 0123abcd4567, clean tree."
+
+
+def test_liberty_refuses_a_stale_holdout(tree):
+    # The holdout judged the fits, and then the fits were made again with another value
+    result = place_full_result(tree)
+    (fit_dir(tree) / "holdout.csv").write_text(holdout_text(passing_rows(result), fit_dir(tree) / "result.json",
+                                                            grid_file(tree)))
+    result["timing"][0]["tables"]["cell_rise"]["values"][0][0] *= 2
+    (fit_dir(tree) / "result.json").write_text(json.dumps(result))
+    refused(invoke("liberty", "dlxtp_1"), "judged another result.json")
+    assert not (tree / "build/lib").exists()
+
+
+def test_liberty_refuses_an_unjudged_arc(tree):
+    result = place_full_result(tree)
+    judged = {**result, "timing": [entry for entry in result["timing"] if entry["timing_type"] != "hold_falling"]}
+    (fit_dir(tree) / "holdout.csv").write_text(holdout_text(passing_rows(judged), fit_dir(tree) / "result.json",
+                                                            grid_file(tree)))
+    refused(invoke("liberty", "dlxtp_1"), "no rows for 2 written tables", "D<-GATE:hold_falling")
     assert not (tree / "build/lib").exists()
 
 
@@ -265,7 +433,9 @@ def write_sdfxtp_liberty(tree: Path) -> Path:
     result = json.loads((LIBERTY_CASES / "sdfxtp_1_result.json").read_text())
     path = tree / "build/lib" / TT / f"{SDFXTP}.lib"
     cell = load_cell("sdfxtp_1", tree / "cells")
-    return write_liberty_file(path, kit, cell, result, f"nodeshift liberty --corner {TT} sdfxtp_1", "0123abc")
+    runs = {"liberty": {**RUN, "command": f"nodeshift liberty --corner {TT} sdfxtp_1"}, "fits": RUN,
+            "holdout": HOLDOUT_RUN}
+    return write_liberty_file(path, kit, cell, result, runs)
 
 
 def test_when_check_passes(tree):
@@ -282,8 +452,8 @@ def test_when_check_refuses_inverted_data_when(tree):
     inverted = {**result, "timing": [{**entry, "when": "SCE"} if entry["pin"] == "D" else entry
                                      for entry in result["timing"]]}
     with pytest.raises(LibertyError, match="differs from the description"):
-        write_liberty_file(tree / "refused.lib", kit, load_cell("sdfxtp_1", tree / "cells"), inverted, "nodeshift",
-                           "0123abc")
+        write_liberty_file(tree / "refused.lib", kit, load_cell("sdfxtp_1", tree / "cells"), inverted,
+                           {"liberty": RUN, "fits": RUN, "holdout": HOLDOUT_RUN})
 
     path = write_sdfxtp_liberty(tree)
     text = path.read_text()

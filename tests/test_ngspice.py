@@ -1,10 +1,12 @@
 import ctypes.util
+import json
 import math
 import os
 import shutil
 from dataclasses import replace
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from nodeshift import ngspice
@@ -119,7 +121,38 @@ def test_key_depends_on_kit_spinit(tmp_path, monkeypatch):
 
 
 def test_version_names_ngspice(tmp_path):
-    assert Service(build=tmp_path / "build", workers=1).version().startswith("ngspice-")
+    version = Service(build=tmp_path / "build", workers=1).version()
+    assert version.startswith("ngspice-")
+
+    # The whole banner, not only the release
+    assert "Creation Date" in version and len(version.splitlines()) > 3
+
+
+def test_full_version_from_banner():
+    lines = ["stdout ******", "stdout ** ngspice-45 : Circuit level simulation program",
+             "stdout ** Compiled with KLU Direct Linear Solver", "stdout **", "stdout ******"]
+    assert ngspice.full_version(lines) == "ngspice-45 : Circuit level simulation program\n" \
+                                          "Compiled with KLU Direct Linear Solver"
+
+
+@pytest.mark.parametrize("lines", [[], ["stdout ******", "stdout ** spice3f5"], ["stdout ** ngspice"]])
+def test_garbled_banner_fails(lines):
+    with pytest.raises(NgspiceError, match="can't read the ngspice version"):
+        ngspice.full_version(lines)
+
+
+def test_key_holds_the_runner_source(tmp_path, monkeypatch):
+    assert "nodeshift.ngspice" in ngspice.MEASURE_SOURCES
+    job = rc_job()
+    first = Service(build=tmp_path / "a", workers=1).key(job)
+    monkeypatch.setattr(ngspice, "MEASURE_SOURCES", ("nodeshift.measure", "nodeshift.waves", "nodeshift.constraints"))
+    assert Service(build=tmp_path / "b", workers=1).key(job) != first
+
+
+def test_table_is_not_part_of_the_key(tmp_path):
+    keys = Service(build=tmp_path / "build", workers=1)
+    job = rc_job()
+    assert keys.key(replace(job, table="D->GATE setup_falling rise_constraint")) == keys.key(job)
 
 
 # INCLUDED FILES
@@ -197,6 +230,63 @@ def test_unknown_measurement_fails(service):
     with pytest.raises(RunFailed, match="no measurement named settle_time"):
         service.run([rc_job(measure="settle_time")])
     assert cache_files(service) == before
+
+
+# RETRIES
+
+class FlakySimulator:
+    """Stands in for Simulator: its first transient fails, the retry gives a wave."""
+
+    def __init__(self):
+        self.transients = []
+
+    def load(self, deck):
+        pass
+
+    def command(self, text):
+        pass
+
+    def transient(self, alters, stop, step, vectors, options=()):
+        self.transients.append((step, options))
+        if len(self.transients) == 1:
+            raise RunFailed("transient failed: timestep too small")
+        return {"time": np.array([0.0, stop])}
+
+
+def test_retry_is_flagged(monkeypatch):
+    from nodeshift import measure
+
+    monkeypatch.setattr(measure, "span", lambda data, settings: {"stop": float(data["time"][-1])}, raising=False)
+    simulator = FlakySimulator()
+    outcome = ngspice._execute(replace(rc_job(), measure="span"), simulator)
+    assert outcome == {"result": {"stop": 10e-9}, "retried": True}
+    assert simulator.transients[1] == (5e-12, ngspice.RETRY_OPTIONS)
+
+
+def place_record(service: Service, job: Job, record: dict) -> None:
+    path = service.cache_dir / service.key(job)[:2] / f"{service.key(job)}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(record))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_cached_retry_flags_in_job_order(tmp_path, order):
+    service = Service(build=tmp_path / "build", workers=1)
+    jobs = [rc_job(), replace(rc_job(), stop=11e-9)]
+    place_record(service, jobs[0], {"result": {"delay": 1e-9}, "retried": True})
+    place_record(service, jobs[1], {"result": {"delay": 2e-9}, "retried": False})
+    jobs = jobs[::order]
+    flags: list[bool] = []
+    results = service.run(jobs, flags)
+    assert [result["delay"] for result in results] == [1e-9, 2e-9][::order]
+    assert flags == [True, False][::order]
+
+
+def test_cached_record_without_flag_fails(tmp_path):
+    service = Service(build=tmp_path / "build", workers=1)
+    place_record(service, rc_job(), {"result": {"delay": 1e-9}})
+    with pytest.raises(NgspiceError, match="does not say whether it was retried"):
+        service.run([rc_job()], [])
 
 
 # LIBRARY AND POOL

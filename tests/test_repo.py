@@ -160,3 +160,16 @@ def test_fault_patch_says_so_and_applies(patch):
     done = subprocess.run(["patch", "-p1", "--dry-run", "--silent", "-i", str(patch)], cwd=ROOT,
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
+
+
+def test_inverted_when_is_judged_by_the_sensitisation_rule():
+    # signoff notes a setup or hold that no input sequence can show instead of failing it, and its manual
+    # leaves such notes to the project, so only our rule may be expected to catch this patch
+    config = tomllib.loads((SIGNOFF / "seq_sample.toml").read_text())
+    planted = [fault for fault in config["fault"] if Path(fault["patch"]).name == "sce_when_inverted.patch"]
+    assert planted
+    for fault in planted:
+        assert "fails" not in fault, fault
+        assert fault["command"].startswith("nodeshift when-check"), fault
+    rows = read_pending((SIGNOFF / "pending").read_text())
+    assert not [key for key in rows if key.startswith("seq_sample:faults:sce_when_inverted")]

@@ -21,11 +21,30 @@ python3 -m venv .venv && .venv/bin/pip install . && .venv/bin/nodeshift run
 
 The Liberty files are written to `build/lib/tt_025C_1v80/`. Single steps are subcommands (`nodeshift extract`, `nodeshift characterise`, `nodeshift holdout`, ...), and `nodeshift --help` lists them. `nodeshift run --regrid` decides the densified index vectors anew and writes `grids/`, which the committed library was built with.
 
+## Runs and their files
+
+Each step records the run that made its output: the command, the commit, and whether the tree was clean, which means no change outside the folders that nodeshift writes (`lib/`, `grids/`, `reports/` and the generated notes in `doc/`). `result.json` and `report.json` in `build/fit/CORNER/CELL/` carry it as `run`, `holdout.csv` in the lines above its columns, and the Liberty header names the writer's run, the fits' run and the holdout's run.
+
+The holdout file also holds the SHA-256 digests of the `result.json` and the grid file that it judged. `nodeshift liberty` and `nodeshift holdout --check` refuse a holdout whose digests differ from the files on disk, and one that has no rows for a written table (pulse widths excepted). A holdout or characterisation that starts removes the old files first, so a failed run leaves none behind.
+
+`nodeshift report` writes `reports/characterisation.md` from the fits, the holdout, the Liberty files in `build/lib/` and signoff's `report.json`. It refuses figures from more than one commit, from a tree with uncommitted changes or from outside a git checkout, and a signoff report older than the Liberty files it judged. The committed report is therefore made by committing the sources first and then running, at that commit:
+
+```
+nodeshift run --regrid sdfxtp_1 dlxtp_1
+nodeshift liberty --committed sdfxtp_1 dlxtp_1
+signoff run signoff/seq_sample.toml
+nodeshift report sdfxtp_1 dlxtp_1
+```
+
+## Measuring the method
+
 Three commands measure the method itself after a run:
 
 - `nodeshift step-study` bisects one constraint and one pulse-width point per cell at several time steps and writes `doc/step_study.md` and `.json`, from which the step per cell kind is taken.
 - `nodeshift families` refits every constraint table side in each axis warp and model family and writes `doc/constraint_families.md`.
 - `python benchmarks/trial_deck.py` times one constraint trial deck and one delay deck per cell and recomputes the CI characterisation time from the run's transient counts.
+
+## Tests
 
 The tests install the package with its test dependencies into `.venv`, run the unit tests, then characterise the sample cells, check the holdout and run `signoff run signoff/seq_sample.toml`:
 
