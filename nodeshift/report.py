@@ -56,14 +56,14 @@ def delay_bias(rows: list[dict], indices: dict[tuple[str, str, str], list[float]
         text += (f" The largest shortfall is {max(0.0, largest) * 100:.1f}% of the simulated delay, and "
                  f"{intervals[busiest]} of the faster points lie in the slew interval {busiest[0]:g} to "
                  f"{busiest[1]:g} ns of their written tables.")
-    return ["## Bias of the written delays", "", text, "",
-            "Every point passes the bound of 5% or 2 ps, so the bias is no failure, but it is systematic. The "
-            "written delay is the surrogate sampled on the kit's index and on the midpoints that the "
-            "interpolation check inserted. That check adds a midpoint only where bilinear interpolation strays "
-            "more than 2% from the surrogate at the middle of an interval, so between grid lines the table may "
-            "differ from the surrogate by up to 2%, and from ngspice by that plus the surrogate's own error. "
-            "Where delay grows with input slew more slowly than a straight line, the interpolated value lies "
-            "below the curve between grid lines, and the table reads faster than ngspice there.", ""]
+    return ["## Direction of the delay errors", "", text, "",
+            "Every point passes the bound of 5% or 2 ps. A lean towards one side is allowed by the way the table "
+            "is written. The written delay is the surrogate sampled on the kit's index and on the midpoints that "
+            "the interpolation check inserted. That check adds a midpoint only where bilinear interpolation strays "
+            "more than 2% from the surrogate at the middle of an interval or a cell, so between grid lines the "
+            "table may differ from the surrogate by up to 2%, and from ngspice by that plus the surrogate's own "
+            "error. Where delay grows with input slew more slowly than a straight line, the interpolated value "
+            "lies below the curve, and the table reads faster than ngspice there.", ""]
 
 
 def figure_runs(corner: str, cells: list[str], fit_root: Path, lib_root: Path) -> dict[str, dict]:

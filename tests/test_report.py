@@ -218,7 +218,7 @@ ONE_ROW = [row("D<-GATE:hold_falling", "rise_constraint", 0.001), delay_row("cel
 def test_report_names_the_commands_and_commit(tmp_path):
     text = report_text(tmp_path, fit_tree(tmp_path, ONE_ROW))
     assert f"that `nodeshift run` made at commit {COMMIT} with a clean tree" in text
-    assert "## Bias of the written delays" in text and "## Runs accepted after a retry" in text
+    assert "## Direction of the delay errors" in text and "## Runs accepted after a retry" in text
 
 
 @pytest.mark.parametrize("name", ["result.json", "report.json", "holdout.csv", "liberty", "fits", "holdout"])
