@@ -36,34 +36,44 @@ def slew_interval(index: list[float], slew: float) -> tuple[float, float]:
 
 
 def delay_bias(rows: list[dict], indices: dict[tuple[str, str, str], list[float]]) -> list[str]:
-    """Which way the written delays err at the holdout points, and where the table is faster than ngspice."""
+    """Which way the written delays err at the kit grid and off-grid points of the holdout, and where."""
     delays = [row for row in rows if row["table"] in DELAY_TABLES]
     if not delays:
         raise ReportError("the holdout has no delay rows")
-    faster = [row for row in delays if row["written"] < row["simulated"]]
-    largest = max((row["simulated"] - row["written"]) / row["simulated"] for row in delays)
-    intervals: dict[tuple[float, float], int] = {}
-    for row in faster:
-        key = (row["cell"], row["arc"], row["table"])
-        if key not in indices:
-            raise ReportError(f"{' '.join(key)}: no written table gives its slew index")
-        interval = slew_interval(indices[key], row["index_1"])
-        intervals[interval] = intervals.get(interval, 0) + 1
-    text = (f"In {len(faster)} of the {len(delays)} delay points of the holdout (cell_rise and cell_fall, kit grid "
-            f"and off-grid points) the written table is faster than ngspice.")
-    if faster:
-        busiest = max(sorted(intervals), key=lambda interval: intervals[interval])
-        text += (f" The largest shortfall is {max(0.0, largest) * 100:.1f}% of the simulated delay, and "
-                 f"{intervals[busiest]} of the faster points lie in the slew interval {busiest[0]:g} to "
-                 f"{busiest[1]:g} ns of their written tables.")
-    return ["## Direction of the delay errors", "", text, "",
-            "Every point passes the bound of 5% or 2 ps. A lean towards one side is allowed by the way the table "
-            "is written. The written delay is the surrogate sampled on the kit's index and on the midpoints that "
-            "the interpolation check inserted. That check adds a midpoint only where bilinear interpolation strays "
-            "more than 2% from the surrogate at the middle of an interval or a cell, so between grid lines the "
-            "table may differ from the surrogate by up to 2%, and from ngspice by that plus the surrogate's own "
-            "error. Where delay grows with input slew more slowly than a straight line, the interpolated value "
-            "lies below the curve, and the table reads faster than ngspice there.", ""]
+    lines = ["## Direction of the delay errors", "",
+             "The table below counts the delay points of the holdout (cell_rise and cell_fall) at which the written "
+             "table is faster than ngspice, with the largest shortfall as a share of the simulated delay and the "
+             "slew interval of the written table that holds most of the faster points.", "",
+             "| points | count | table faster | largest shortfall | slew interval with most faster points (ns) |",
+             "|---|---|---|---|---|"]
+    for where, title in (("holdout", "kit grid"), ("offgrid", "off-grid")):
+        group = [row for row in delays if row["where"] == where]
+        if not group:
+            raise ReportError(f"the holdout has no {title} delay rows")
+        faster = [row for row in group if row["written"] < row["simulated"]]
+        intervals: dict[tuple[float, float], int] = {}
+        for row in faster:
+            key = (row["cell"], row["arc"], row["table"])
+            if key not in indices:
+                raise ReportError(f"{' '.join(key)}: no written table gives its slew index")
+            interval = slew_interval(indices[key], row["index_1"])
+            intervals[interval] = intervals.get(interval, 0) + 1
+        largest = max((row["simulated"] - row["written"]) / row["simulated"] for row in group)
+        busiest = ""
+        if faster:
+            low, high = max(sorted(intervals), key=lambda interval: intervals[interval])
+            busiest = f"{low:g} to {high:g} ({intervals[(low, high)]})"
+        lines.append(f"| {title} | {len(group)} | {len(faster)} | {max(0.0, largest) * 100:.1f}% | {busiest} |")
+    return lines + ["",
+                    "Every point passes the bound of 5% or 2 ps. A lean towards one side between grid lines is allowed "
+                    "by the way the table is written. At a kit grid point the written delay is the surrogate itself, "
+                    "so its error is the surrogate's. Between grid lines the table is interpolated from the surrogate "
+                    "sampled on the kit's index and on the midpoints that the interpolation check inserted. That check "
+                    "adds a midpoint only where bilinear interpolation strays more than 2% from the surrogate at the "
+                    "middle of an interval or a cell, so there the table may differ from the surrogate by up to 2%, and "
+                    "from ngspice by that plus the surrogate's own error. Where delay grows with input slew more "
+                    "slowly than a straight line, the interpolated value lies below the curve, and the table reads "
+                    "faster than ngspice.", ""]
 
 
 def figure_runs(corner: str, cells: list[str], fit_root: Path, lib_root: Path) -> dict[str, dict]:

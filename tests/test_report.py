@@ -67,7 +67,7 @@ def fit_tree(tmp_path, rows, transients=True, sides=None, runs=None, retries=RET
     (folder / "report.json").write_text(json.dumps(report))
     (folder / "result.json").write_text(json.dumps({"timing": [DELAY_ENTRY], "run": runs["result.json"]}))
     if not any(entry["table"] == "cell_rise" for entry in rows):
-        rows = rows + [delay_row("cell_rise", 0.9, 0.5, 0.49)]
+        rows = rows + [delay_row("cell_rise", 0.9, 0.5, 0.49), delay_row("cell_rise", 0.01, 0.5, 0.49, "holdout")]
     holdout.write_rows(folder / "holdout.csv", rows, {**runs["holdout.csv"], "result_sha256": "0" * 64,
                                                       "grids_sha256": "1" * 64})
 
@@ -212,7 +212,8 @@ def test_garbled_step_study_fails(tmp_path, key):
 
 # FIGURES OF ONE RUN
 
-ONE_ROW = [row("D<-GATE:hold_falling", "rise_constraint", 0.001), delay_row("cell_rise", 0.9, 0.5, 0.49)]
+ONE_ROW = [row("D<-GATE:hold_falling", "rise_constraint", 0.001), delay_row("cell_rise", 0.9, 0.5, 0.49),
+           delay_row("cell_rise", 0.01, 0.5, 0.49, where="holdout")]
 
 
 def test_report_names_the_commands_and_commit(tmp_path):
@@ -301,28 +302,34 @@ def test_missing_retry_counts_fail(tmp_path):
 INDICES = {("dlxtp_1", "Q<-D:combinational", table): SLEWS for table in ("cell_rise", "cell_fall")}
 
 
+def table_line(text: str, title: str) -> str:
+    return next(line for line in text.splitlines() if line.startswith(f"| {title} |"))
+
+
 def test_delay_bias_counts_the_faster_points():
     rows = [delay_row("cell_rise", 0.9, 0.500, 0.487), delay_row("cell_fall", 1.0, 0.400, 0.396),
-            delay_row("cell_rise", 0.2, 0.300, 0.301, where="holdout"), delay_row("cell_fall", 0.05, 0.2, 0.199),
+            delay_row("cell_fall", 0.05, 0.2, 0.199), delay_row("cell_rise", 0.2, 0.300, 0.301, where="holdout"),
+            delay_row("cell_fall", 0.282311, 0.300, 0.297, where="holdout"),
             delay_row("rise_transition", 0.9, 0.5, 0.4), row("D<-GATE:hold_falling", "rise_constraint", 0.001)]
-    text = " ".join(delay_bias(rows, INDICES))
-    assert "In 3 of the 4 delay points" in text
-    assert "The largest shortfall is 2.6% of the simulated delay" in text
-    assert "2 of the faster points lie in the slew interval 0.650743 to 1.07537 ns" in text
+    text = "\n".join(delay_bias(rows, INDICES))
+    assert table_line(text, "kit grid") == "| kit grid | 2 | 1 | 1.0% | 0.282311 to 0.650743 (1) |"
+    assert table_line(text, "off-grid") == "| off-grid | 3 | 3 | 2.6% | 0.650743 to 1.07537 (2) |"
     assert "up to 2%" in text
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_delay_bias_picks_the_busiest_interval_in_both_orders(order):
     rows = [delay_row("cell_rise", 0.9, 0.5, 0.49), delay_row("cell_rise", 1.2, 0.5, 0.49),
-            delay_row("cell_rise", 1.3, 0.5, 0.49), delay_row("cell_fall", 0.015, 0.2, 0.199)][::order]
-    text = " ".join(delay_bias(rows, INDICES))
-    assert "2 of the faster points lie in the slew interval 1.07537 to 1.5 ns" in text
+            delay_row("cell_rise", 1.3, 0.5, 0.49), delay_row("cell_fall", 0.015, 0.2, 0.199),
+            delay_row("cell_fall", 0.01, 0.2, 0.21, where="holdout")][::order]
+    text = "\n".join(delay_bias(rows, INDICES))
+    assert table_line(text, "off-grid").endswith("| 1.07537 to 1.5 (2) |")
 
 
 def test_delay_bias_without_faster_points():
-    text = " ".join(delay_bias([delay_row("cell_rise", 0.9, 0.5, 0.51)], INDICES))
-    assert "In 0 of the 1 delay points" in text and "largest shortfall" not in text
+    rows = [delay_row("cell_rise", 0.9, 0.5, 0.51), delay_row("cell_rise", 0.01, 0.5, 0.51, where="holdout")]
+    text = "\n".join(delay_bias(rows, INDICES))
+    assert table_line(text, "off-grid") == "| off-grid | 1 | 0 | 0.0% |  |"
 
 
 def test_delay_bias_without_delays_fails():
@@ -330,9 +337,15 @@ def test_delay_bias_without_delays_fails():
         delay_bias([row("D<-GATE:hold_falling", "rise_constraint", 0.001)], INDICES)
 
 
+def test_delay_bias_without_off_grid_delays_fails():
+    with pytest.raises(ReportError, match="no off-grid delay rows"):
+        delay_bias([delay_row("cell_rise", 0.01, 0.5, 0.49, where="holdout")], INDICES)
+
+
 def test_delay_bias_without_written_index_fails():
+    rows = [delay_row("cell_rise", 0.9, 0.5, 0.49), delay_row("cell_rise", 0.01, 0.5, 0.51, where="holdout")]
     with pytest.raises(ReportError, match="no written table gives its slew index"):
-        delay_bias([delay_row("cell_rise", 0.9, 0.5, 0.49)], {})
+        delay_bias(rows, {})
 
 
 @pytest.mark.parametrize("slew, interval", [(0.01, (0.01, 0.0230506)), (0.65, (0.282311, 0.650743)),
