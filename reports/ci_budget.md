@@ -1,19 +1,19 @@
 # CI budget
 
-CI must finish within 60 minutes on 2 cores. The budget below is the plan's. The measured column comes from one run of `.ci/run` at commit e8f35e3 in a fresh clone, started as `env -i HOME=$(mktemp -d) PATH=$PATH taskset -c 0,1 bash .ci/run` on this machine, where the pool sized itself to 2 workers from the affinity mask. The figures are the elapsed seconds that `tests/run.sh` printed for each of its stages. The clone had no `build/` folder, so every ngspice run was made afresh (7119 runs, 164 of them answered by the cache within the same run).
+CI must finish within 60 minutes on 2 cores. The budget below is the plan's. The measured column comes from one run of `.ci/run` at commit 19f01a2 in a fresh clone, started as `env -i HOME=$(mktemp -d) PATH=$PATH taskset -c 0,1 bash .ci/run` on this machine, where the pool sized itself to 2 workers from the affinity mask. The figures are the elapsed seconds that `tests/run.sh` printed for each of its stages. The clone had no `build/` folder, so every ngspice run was made afresh (7119 runs, 164 of them answered by the cache within the same run).
 
 | stage | `tests/run.sh` stage | budget on 2 cores | measured |
 |---|---|---|---|
-| install | install | 3 min | 71 s |
-| unit tests (pytest) | unit tests | 3 min | 255 s (745 tests) |
+| install | install | 3 min | 54 s |
+| unit tests (pytest) | unit tests | 3 min | 285 s (848 tests) |
 | extraction of the sample cells | characterisation (`nodeshift run`) | 1 min | inside the next row |
-| characterisation of dlxtp_1 and sdfxtp_1 at tt, with holdout | characterisation, holdout check | 22 min | 1113 s and 4 s |
+| characterisation of dlxtp_1 and sdfxtp_1 at tt, with holdout | characterisation, holdout check | 22 min | 1066 s and 4 s |
 | dictionary playback of 24 dlxtp_1 and 8 sdfxtp_1 entries | not built yet | 6 min | |
 | proof on the committed library and variant, Yosys map | not built yet | 5 min | |
-| signoff run of both configurations, with faults | signoff seq_sample (seq_library not written yet) | 8 min | 545 s, of which 511 s are the three faults |
-| total | | 48 min (limit 60) | 1988 s |
+| signoff run of both configurations, with faults | signoff seq_sample (seq_library not written yet) | 8 min | 487 s, of which 454 s are the two faults |
+| total | | 48 min (limit 60) | 1896 s |
 
-The unit tests and the signoff stage are over their shares, and both stand on `signoff/pending`. The unit tests grew with the sampler tests of the per-side constraint method, whose fits try three axis warps. The fault `d_scd_swapped` is the longest part of the signoff stage, because it characterises the D tables of sdfxtp_1 again, both side states, in the planted copy and bisects their holdout points afresh.
+The unit tests and the signoff stage are over their shares, and both stand on `signoff/pending`. The unit tests grew with the sampler tests of the per-side constraint method, whose fits try three axis warps, and with the second ngspice runs that check the energy and capacitance of each edge. The fault `d_scd_swapped` is the longest part of the signoff stage, because it characterises the D tables of sdfxtp_1 again, both side states, in the planted copy and bisects their holdout points afresh.
 
 ## Characterisation stage from one trial deck
 
@@ -24,8 +24,8 @@ The constraint method samples every side state of a table, so its cost was recom
 | sdfxtp_1 | 0.159 | 1.446 | 4920 | 29 | 412 |
 | dlxtp_1 | 0.126 | 0.289 | 839 | 48 | 60 |
 
-The estimate of 472 s leaves out the holdout bisections, the pulse-width, capacitance, leakage and side-state runs and the surrogate fits, which all run in the same stage. The stage took 1113 s in the CI run above, within its 22 minutes, so CI still characterises both sample cells whole and no smaller sample was needed. The state of a flip-flop trial is loaded with the kit's fastest edges, which halved the trial deck at a 0.5 ns slew (0.31 s before, from a one-off timing script on the deck of commit 15c8be3).
+The estimate of 472 s leaves out the holdout bisections, the pulse-width, capacitance, leakage and side-state runs and the surrogate fits, which all run in the same stage. The stage took 1066 s in the CI run above, within its 22 minutes, so CI still characterises both sample cells whole and no smaller sample was needed. The state of a flip-flop trial is loaded with the kit's fastest edges, which halved the trial deck at a 0.5 ns slew (0.31 s before, from a one-off timing script on the deck of commit 15c8be3).
 
 ## Rebuild
 
-The committed Liberty files and `grids/tt_025C_1v80/` were written by `nodeshift run --regrid --workers 6` at commit e8f35e3. The run above rebuilt them with 2 workers from the committed grids, and signoff's `[[rebuilt]]` check found both files equal within its bound.
+The committed Liberty files and `grids/tt_025C_1v80/` were written by `nodeshift run --regrid --workers 6` and `nodeshift liberty --committed` at commit 99d7dbd. The CI run above, at commit 19f01a2, held the files that the same commands had written at ed39c6f. Only the report code changed between ed39c6f and 99d7dbd, and the two sets of files differ in their header comments alone. The run rebuilt them with 2 workers from the committed grids, and signoff's `[[rebuilt]]` check found both files equal within its bound.
