@@ -346,6 +346,13 @@ def test_holdout_check_refuses_result_without_run(tree):
     refused(invoke("holdout", "--check", "dlxtp_1"), "records no run")
 
 
+def test_holdout_refuses_a_result_fitted_on_another_grid(tree):
+    place_holdout(tree, "holdout_pass.csv")
+    (fit_dir(tree) / "report.json").write_text(json.dumps({"tables": {}}))
+    grid_file(tree).write_text(json.dumps({"cell": DLXTP, "corner": TT, "tables": {"Q": {}}}))
+    refused(invoke("holdout", "dlxtp_1"), "fitted on another grid file")
+
+
 def test_failed_holdout_leaves_no_old_rows(tree):
     # report.json is missing, so the holdout stops before any run, and the old rows must be gone
     place_holdout(tree, "holdout_pass.csv")
