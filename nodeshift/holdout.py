@@ -194,10 +194,6 @@ def read_holdout(path: Path) -> tuple[dict, list[dict]]:
     return meta, _read_table(path, lines[number:], number)
 
 
-def read_rows(path: Path) -> list[dict]:
-    return read_holdout(path)[1]
-
-
 def _read_table(path: Path, lines: list[str], skipped: int) -> list[dict]:
     rows = []
     reader = csv.DictReader(io.StringIO("".join(lines)))

@@ -76,23 +76,29 @@ def delay_bias(rows: list[dict], indices: dict[tuple[str, str, str], list[float]
                     "faster than ngspice.", ""]
 
 
-def figure_runs(corner: str, cells: list[str], fit_root: Path, lib_root: Path) -> dict[str, dict]:
+def cell_files(corner: str, cell: str, fit_root: Path, lib_root: Path) -> dict:
+    """What the report reads of one cell: its fits, the holdout and the runs named in its Liberty header."""
+    folder = fit_root / cell
+    try:
+        meta, rows = held.read_holdout(folder / "holdout.csv")
+        written = liberty.read_runs(lib_root / corner / f"sky130_fd_sc_hd__{cell}.lib")
+    except (held.HoldoutError, liberty.LibertyError) as error:
+        raise ReportError(str(error)) from None
+    return {"result.json": _load(folder / "result.json"), "report.json": _load(folder / "report.json"),
+            "meta": meta, "rows": rows, "liberty": written, "folder": folder}
+
+
+def figure_runs(files: dict[str, dict]) -> dict[str, dict]:
     """Every run that made a figure of the report, by the file that records it."""
     runs = {}
-    for cell in cells:
-        folder = fit_root / cell
+    for cell, found in files.items():
         for name in ("result.json", "report.json"):
             try:
-                runs[f"{cell} {name}"] = provenance.check_stamp(_load(folder / name).get("run"), str(folder / name))
+                runs[f"{cell} {name}"] = provenance.check_stamp(found[name].get("run"), str(found["folder"] / name))
             except provenance.ProvenanceError as error:
                 raise ReportError(str(error)) from None
-        try:
-            meta, _ = held.read_holdout(folder / "holdout.csv")
-            written = liberty.read_runs(lib_root / corner / f"sky130_fd_sc_hd__{cell}.lib")
-        except (held.HoldoutError, liberty.LibertyError) as error:
-            raise ReportError(str(error)) from None
-        runs[f"{cell} holdout.csv"] = {key: meta[key] for key in ("command", "commit", "clean")}
-        for key, run in written.items():
+        runs[f"{cell} holdout.csv"] = {key: found["meta"][key] for key in ("command", "commit", "clean")}
+        for key, run in found["liberty"].items():
             runs[f"{cell} Liberty ({key} run)"] = run
     return runs
 
@@ -110,7 +116,8 @@ def check_signoff_age(corner: str, cells: list[str], lib_root: Path, signoff_rep
 def characterisation(corner: str, cells: list[str], fit_root: Path, lib_root: Path, signoff_report: Path,
                      signoff_command: str, own: dict, step_study: Path = Path("doc/step_study.json")) -> str:
     """The report; own is the run that writes it, which must be at the figures' commit too."""
-    runs = figure_runs(corner, cells, fit_root, lib_root)
+    files = {cell: cell_files(corner, cell, fit_root, lib_root) for cell in cells}
+    runs = figure_runs(files)
     try:
         commit = provenance.one_commit({"this report": own, **runs})
     except provenance.ProvenanceError as error:
@@ -137,7 +144,7 @@ def characterisation(corner: str, cells: list[str], fit_root: Path, lib_root: Pa
     constraint_rows = []
     side_transients, side_count = 0, 0
     for cell in cells:
-        report = _load(fit_root / cell / "report.json")
+        report = files[cell]["report.json"]
         for name, table in sorted(report["tables"].items()):
             if "transients" not in table:
                 raise ReportError(f"{cell} {name}: the report has no transient count")
@@ -185,7 +192,7 @@ def characterisation(corner: str, cells: list[str], fit_root: Path, lib_root: Pa
     # RETRIES
     retried_rows, runs_total, retried_total = [], 0, 0
     for cell in cells:
-        counts = _load(fit_root / cell / "report.json").get("retries")
+        counts = files[cell]["report.json"].get("retries")
         if not isinstance(counts, dict) or not counts:
             raise ReportError(f"{cell}: the report has no retry counts")
         for name, count in sorted(counts.items()):
@@ -235,7 +242,7 @@ def characterisation(corner: str, cells: list[str], fit_root: Path, lib_root: Pa
               "| cell | class | side | worst arc | table | where | error (ps) | bound (ps) | verdict |",
               "|---|---|---|---|---|---|---|---|---|"]
     for cell in cells:
-        rows = held.read_rows(fit_root / cell / "holdout.csv")
+        rows = files[cell]["rows"]
         worst = held.worst_by(rows, lambda row: (arc_class(row), row["side"]))
         for (key, side), row in sorted(worst.items()):
             where = f"{row['where']} ({row['index_1']:g}, {row['index_2']:g})"
@@ -245,8 +252,8 @@ def characterisation(corner: str, cells: list[str], fit_root: Path, lib_root: Pa
     # DELAY BIAS
     bias_rows, indices = [], {}
     for cell in cells:
-        bias_rows += held.read_rows(fit_root / cell / "holdout.csv")
-        for entry in _load(fit_root / cell / "result.json")["timing"]:
+        bias_rows += files[cell]["rows"]
+        for entry in files[cell]["result.json"]["timing"]:
             for table in DELAY_TABLES:
                 if table in entry["tables"]:
                     indices[(cell, held.arc_name(entry), table)] = entry["tables"][table]["index_1"]

@@ -65,6 +65,10 @@ def test_status_lines():
     assert changed_paths(status) == ["nodeshift/a.py"]
     assert changed_paths(" M doc/design_review.rst\n") == ["doc/design_review.rst"]
 
+    # Names that only begin like an output folder are sources
+    assert changed_paths("?? library/a.py\n M gridsearch.py\n M reports\n") == ["library/a.py", "gridsearch.py",
+                                                                                   "reports"]
+
 
 def test_garbled_status_line_fails():
     with pytest.raises(ProvenanceError, match="is not 'XY path'"):

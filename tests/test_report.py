@@ -275,6 +275,25 @@ def test_signoff_report_older_than_liberty_refused(tmp_path):
     assert library.stat().st_mtime > 1_000_000
 
 
+@pytest.mark.parametrize("later, refused", [(0.0, False), (0.001, True)])
+def test_signoff_report_just_older_than_liberty(tmp_path, later, refused):
+    tree = fit_tree(tmp_path, ONE_ROW)
+    signoff = signoff_report(tmp_path, {f"kit_median_error_{CORNER}_extracted_pct": 5.5})
+    library = tmp_path / "lib" / CORNER / "sky130_fd_sc_hd__dlxtp_1.lib"
+    os.utime(signoff, (2_000_000, 2_000_000))
+    os.utime(library, (2_000_000 + later, 2_000_000 + later))
+
+    def write():
+        return characterisation(CORNER, ["dlxtp_1"], tree, tmp_path / "lib", signoff, "signoff run x", OWN,
+                                step_study(tmp_path))
+
+    if refused:
+        with pytest.raises(ReportError, match="is older than"):
+            write()
+    else:
+        assert "## Kit median error" in write()
+
+
 # RETRIES
 
 def test_retried_runs_are_counted(tmp_path):
