@@ -153,9 +153,9 @@ class Bench:
     def prepare(self, values: dict[str, int], slew: float, start: float = START) -> tuple[dict[str, Drive], float]:
         """Drives that leave the cell storing values['IQ'] with inputs at values, and the time they are set."""
         cell = self.cell
-        group = cell.storage["group"]
         stored = values.get("IQ")
-        clock = cell.storage.get("clocked_on") or cell.storage.get("enable")
+        clock, active = logic.clock_of(cell)
+        transparent = cell.storage["group"] != "ff"
         drives = {pin: Drive(0) for pin in cell.inputs}
         if stored is None:
             for pin in cell.inputs:
@@ -166,36 +166,34 @@ class Bench:
         loading = self.loading_state(stored)
         for pin in cell.inputs:
             drives[pin].level = loading.get(pin, 0)
-        drives[clock].level = 0
+        drives[clock].level = 1 - active
         ramp = self.ramp(slew)
-        rise = start + ramp
-        drives[clock].to(rise, 1, slew)
-        ready = rise + ramp + self.settle(0.01)
+        opened = start + ramp
+        drives[clock].to(opened, active, slew)
+        ready = opened + ramp + self.settle(0.01)
 
-        # A clock that ends high stays up after loading, so no second edge captures the new inputs
-        if not values[clock]:
-            drives[clock].to(ready, 0, slew)
+        # A clock that ends active stays so after loading, so no second edge captures the new inputs
+        if values[clock] != active:
+            drives[clock].to(ready, 1 - active, slew)
             ready += ramp
         for pin in cell.inputs:
             if pin != clock:
                 drives[pin].to(ready + ramp, values[pin], slew)
-        if group == "latch" and values[clock] and values[cell.storage["data_in"]] != stored:
+        if transparent and values[clock] == active and logic.next_state(cell, values) != stored:
             raise BenchError("a transparent latch can't hold a value other than its data")
         return drives, ready + 2 * ramp + GAP
 
     def loading_state(self, stored: int) -> dict[str, int]:
-        """First input assignment, clock aside, whose captured value is the wanted one."""
+        """First input assignment, clock aside and no clear or preset asserted, that captures the wanted value."""
         cell = self.cell
-        clock = cell.storage.get("clocked_on") or cell.storage.get("enable")
+        clock, active = logic.clock_of(cell)
         others = [pin for pin in cell.inputs if pin != clock]
         for number in range(2 ** len(others)):
             values = {pin: (number >> (len(others) - 1 - k)) & 1 for k, pin in enumerate(others)}
             values["IQ"] = 1 - stored
-            values[clock] = 1
-            if cell.storage["group"] == "ff":
-                captured = logic.next_state(cell, values)
-            else:
-                captured = values[cell.storage["data_in"]]
-            if captured == stored:
+            values[clock] = active
+            if logic.forced(cell, values) is not None:
+                continue
+            if logic.next_state(cell, values) == stored:
                 return values
         raise BenchError(f"no input state loads {stored} into {cell.short_name}")

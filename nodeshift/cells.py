@@ -267,13 +267,16 @@ SIGNAL_TYPES = (
 )
 
 _TOP_KEYS = {"name", "kind", "test_cell", "pins", "power", "storage", "delay", "constraint", "pulse_width"}
-_PIN_KEYS = {"direction", "role", "function", "signal_type"}
+_PIN_KEYS = {"direction", "role", "function", "signal_type", "clock_gate"}
+CLOCK_GATE_PINS = ("clock", "enable", "test", "out")  # clock_gate_<name>_pin in Liberty
+CLOCK_GATE_STYLES = ("latch_posedge", "latch_posedge_precontrol")
 _STORAGE_KEYS = {
     "ff": ({"group", "variables", "clocked_on", "next_state", "clear", "preset"},
            {"group", "variables", "clocked_on", "next_state"}),
     "latch": ({"group", "variables", "enable", "data_in", "clear", "preset"},
               {"group", "variables", "enable", "data_in"}),
-    "clock_gate": ({"group", "variables", "clock_gating_integrated_cell"}, {"group"}),
+    "clock_gate": ({"group", "variables", "clock_gating_integrated_cell", "enable", "data_in"},
+                   {"group", "variables", "clock_gating_integrated_cell", "enable", "data_in"}),
 }
 _DELAY_KEYS = {"pin", "related_pin", "timing_type", "timing_sense", "side"}
 _CONSTRAINT_KEYS = {"pin", "related_pin", "types", "when", "exclusive"}
@@ -287,6 +290,7 @@ class Pin:
     role: str | None = None
     function: str | None = None
     signal_type: str | None = None
+    clock_gate: str | None = None
 
 
 @dataclass
@@ -428,6 +432,7 @@ def _build_cell(data: dict, where: str) -> Cell:
             role=_text(table, "role", pin_where),
             function=_text(table, "function", pin_where),
             signal_type=_text(table, "signal_type", pin_where, SIGNAL_TYPES),
+            clock_gate=_text(table, "clock_gate", pin_where, CLOCK_GATE_PINS),
         )
     inputs = [pin.name for pin in pins.values() if pin.direction == "input"]
     outputs = [pin.name for pin in pins.values() if pin.direction == "output"]
@@ -444,6 +449,7 @@ def _build_cell(data: dict, where: str) -> Cell:
             raise CellError(f"{where}: {pg_name} is both a signal pin and a power pin")
 
     storage = _build_storage(data["storage"], kind, inputs, pins, where)
+    _check_clock_gate_pins(pins, storage, where)
 
     cell = Cell(
         name=name,
@@ -531,6 +537,8 @@ def _build_storage(storage, kind: str, inputs: list[str], pins: dict[str, Pin], 
     _check_keys(storage, allowed, required, where)
     for key in allowed - {"variables"}:
         _text(storage, key, where)
+    if group == "clock_gate":
+        _text(storage, "clock_gating_integrated_cell", where, CLOCK_GATE_STYLES)
 
     state_names: set[str] = set()
     if "variables" in storage:
@@ -545,14 +553,14 @@ def _build_storage(storage, kind: str, inputs: list[str], pins: dict[str, Pin], 
 
     # clock and data expressions
     clock = None
-    clock_key = {"ff": "clocked_on", "latch": "enable"}.get(group)
+    clock_key = {"ff": "clocked_on", "latch": "enable", "clock_gate": "enable"}.get(group)
     if clock_key is not None:
         expr = _expression(storage[clock_key], set(inputs), f"{where}: {clock_key}")
         names = variables(expr)
         if len(names) != 1 or evaluate(expr, {n: 0 for n in names}) == evaluate(expr, {n: 1 for n in names}):
             raise CellError(f"{where}: {clock_key} {storage[clock_key]!r} must be one input pin or its inverse")
         clock = names.pop()
-    data_key = {"ff": "next_state", "latch": "data_in"}.get(group)
+    data_key = {"ff": "next_state", "latch": "data_in", "clock_gate": "data_in"}.get(group)
     if data_key is not None:
         allowed_names = set(inputs) - {clock}
         if group == "ff":
@@ -562,6 +570,36 @@ def _build_storage(storage, kind: str, inputs: list[str], pins: dict[str, Pin], 
         if key in storage:
             _expression(storage[key], set(inputs) - {clock}, f"{where}: {key}")
     return dict(storage)
+
+
+def _check_clock_gate_pins(pins: dict[str, Pin], storage: dict, where: str) -> None:
+    marked = {pin.clock_gate: pin for pin in pins.values() if pin.clock_gate}
+    if storage["group"] != "clock_gate":
+        if marked:
+            raise CellError(f"{where}: clock_gate pin roles belong to clock-gate cells only")
+        return
+    named = [pin.clock_gate for pin in pins.values() if pin.clock_gate]
+    if len(named) != len(set(named)):
+        raise CellError(f"{where}: a clock_gate pin role is given to two pins")
+    for role in ("clock", "enable", "out"):
+        if role not in marked:
+            raise CellError(f"{where}: no pin has clock_gate = \"{role}\"")
+    for role, pin in marked.items():
+        wanted = "output" if role == "out" else "input"
+        if pin.direction != wanted:
+            raise CellError(f"{where}: pin {pin.name} with clock_gate = \"{role}\" must be an {wanted}")
+    clock = variables(parse_expression(storage["enable"]))
+    if clock != {marked["clock"].name}:
+        raise CellError(f"{where}: the latch enable {storage['enable']!r} is not the clock pin {marked['clock'].name}")
+    # Both styles are posedge gates, whose latch is transparent while the clock is low
+    if evaluate(parse_expression(storage["enable"]), {marked["clock"].name: 1}):
+        raise CellError(f"{where}: a {storage['clock_gating_integrated_cell']} gate's latch is enabled by "
+                        f"!{marked['clock'].name}, not {storage['enable']!r}")
+    data = variables(parse_expression(storage["data_in"]))
+    gating = {pin.name for role, pin in marked.items() if role in ("enable", "test")}
+    if data != gating:
+        raise CellError(f"{where}: data_in {storage['data_in']!r} must name the enable and test pins "
+                        f"({', '.join(sorted(gating))})")
 
 
 def _require_input(cell: Cell, name: str, where: str) -> None:
@@ -623,7 +661,12 @@ _OTHER_EDGE = {"rising": "falling", "falling": "rising"}
 
 
 def _has_model(cell: Cell) -> bool:
-    return cell.storage["group"] in ("ff", "latch")
+    return cell.storage["group"] in ("ff", "latch", "clock_gate")
+
+
+def _transparent(cell: Cell) -> bool:
+    # a clock gate's enable latch follows the latch model
+    return cell.storage["group"] in ("latch", "clock_gate")
 
 
 def _require_model(cell: Cell) -> None:
@@ -632,11 +675,24 @@ def _require_model(cell: Cell) -> None:
 
 
 def _clock(cell: Cell) -> tuple[str, str]:
-    # the clock pin and the edge on which the output can move
+    # the clock pin and the edge on which the storage opens
     key = "clocked_on" if cell.storage["group"] == "ff" else "enable"
     expr = parse_expression(cell.storage[key])
     pin = variables(expr).pop()
     return pin, "rising" if evaluate(expr, {pin: 1}) else "falling"
+
+
+def clock_of(cell: Cell) -> tuple[str, int]:
+    """The clock or enable pin and the level at which it captures (ff) or is transparent (latch)."""
+    _require_model(cell)
+    pin, opening = _clock(cell)
+    return pin, 1 if opening == "rising" else 0
+
+
+def captures_on(cell: Cell) -> str:
+    """Edge of the clock pin at which the stored value is decided, as in setup_<edge>."""
+    _, opening = _clock(cell)
+    return opening if cell.storage["group"] == "ff" else _OTHER_EDGE[opening]
 
 
 def _state_name(cell: Cell) -> str:
@@ -674,20 +730,35 @@ def _hold(cell: Cell, values: dict[str, int]) -> int:
     forced = _forced(cell, values)
     if forced is not None:
         return forced
-    if cell.storage["group"] == "latch" and evaluate(parse_expression(cell.storage["enable"]), values):
+    if _transparent(cell) and evaluate(parse_expression(cell.storage["enable"]), values):
         return evaluate(parse_expression(cell.storage["data_in"]), values)
     return values[_state_name(cell)]
 
 
 def next_state(cell: Cell, values: dict[str, int]) -> int:
     _require_model(cell)
-    if cell.storage["group"] == "latch":
+    if _transparent(cell):
         return _hold(cell, values)
     values = _with_state(cell, values)
     forced = _forced(cell, values)
     if forced is not None:
         return forced
     return evaluate(parse_expression(cell.storage["next_state"]), values)
+
+
+def forced(cell: Cell, values: dict[str, int]) -> int | None:
+    """Value that an asserted clear or preset forces, or None."""
+    return _forced(cell, values)
+
+
+def hold(cell: Cell, values: dict[str, int]) -> int:
+    """Stored value once the inputs in values have settled, with no capturing edge."""
+    _require_model(cell)
+    return _hold(cell, values)
+
+
+def output_values(cell: Cell, values: dict[str, int], stored: int) -> dict[str, int]:
+    return _output_values(cell, values, stored)
 
 
 def _captured(cell: Cell, values: dict[str, int]) -> int:

@@ -20,7 +20,7 @@ CONSTRAINT_LOAD_INDEX = 0  # constraints are timed at the smallest load of the o
 TAIL = 0.1e-9  # s run past the last measured instant
 # Largest maximum step (s) of constraint and pulse decks at which a bisected value moves less
 # than 0.5 ps against half the step, by cell kind (doc/step_study.md)
-CONSTRAINT_STEPS = {"ff": 20e-12, "latch": 10e-12}
+CONSTRAINT_STEPS = {"ff": 20e-12, "latch": 10e-12, "clock_gate": 10e-12}
 STEP_AGREEMENT = 0.5e-12  # s
 BRACKET_SPREADS = 3  # leave-one-out errors on each side of a prediction
 # The worst-side surface has a crease where the worst side changes, which a third halving of the
@@ -83,6 +83,19 @@ def _edge_name(value: int) -> str:
     return "rise" if value else "fall"
 
 
+def output_edges(arc: logic.DelayArc) -> tuple[str, ...]:
+    """Output edges an arc times: a clear only pulls the output down and a preset only up."""
+    return {"clear": ("fall",), "preset": ("rise",)}.get(arc.timing_type, ("rise", "fall"))
+
+
+TIMING_TARGETS = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
+
+
+def delay_tables(entry: dict) -> list[str]:
+    """The cell_rise and cell_fall tables that a timing entry holds; none for a constraint."""
+    return [name for name in ("cell_rise", "cell_fall") if name in entry["tables"]]
+
+
 def kit_tables(kit: dict, cell: logic.Cell, pin: str, related: str, timing_type: str) -> dict:
     entries = kit["cells"][cell.name]["pins"][pin]["timing"]
     for entry in entries:
@@ -136,14 +149,30 @@ class Characteriser:
 
     # DELAY AND SLEW
 
-    def delay_job(self, arc: logic.DelayArc, slew: float, load: float, rise_state: dict, fall_state: dict):
+    def delay_job(self, arc: logic.DelayArc, slew: float, load: float, rise_state: dict | None,
+                  fall_state: dict | None):
         bench = self.bench
         cell = self.cell
         clock = arc.related_pin
         ramp = bench.ramp(slew)
         settle = bench.settle(load) + ramp
         events = []
-        if arc.timing_type == "combinational":
+        if arc.timing_type in ("clear", "preset"):
+            # Store the other value with the pin released, then assert it once
+            (name,) = output_edges(arc)
+            state = fall_state if name == "fall" else rise_state
+            asserting = next(level for level in (0, 1)
+                             if logic.forced(cell, {**state, clock: level}) is not None)
+            drives, ready = bench.prepare({**state, clock: 1 - asserting}, slew)
+            time = ready + 2 * ramp + GAP
+            drives[clock].to(time, asserting, slew)
+            start = time - ramp
+            events.append({"name": name, "input": clock.lower(), "input_edge": _edge_name(asserting),
+                           "output": arc.pin.lower(), "output_edge": name,
+                           "window": [start, time + ramp / 2 + settle], "quiet": [start - QUIET, start],
+                           "load": load * 1e-12})
+            stop = time + ramp + settle
+        elif arc.timing_type == "combinational":
             if arc.timing_sense not in ("positive_unate", "negative_unate"):
                 raise CharacteriseError(f"{cell.short_name} {clock} to {arc.pin}: a {arc.timing_sense} "
                                         f"combinational arc has no single related edge per output edge")
@@ -202,47 +231,62 @@ class Characteriser:
         return self.bench.job(drives, loads, stop, "edges", {"events": events},
                               table=f"{arc.related_pin}->{arc.pin} {arc.timing_type}")
 
-    def side_states(self, arc: logic.DelayArc, slew: float, load: float) -> tuple[dict, dict]:
-        rises = logic.side_states(self.cell, arc, "rise")
-        falls = logic.side_states(self.cell, arc, "fall")
-        count = max(len(rises), len(falls))
-        jobs = [self.delay_job(arc, slew, load, rises[k % len(rises)], falls[k % len(falls)]) for k in range(count)]
+    def side_states(self, arc: logic.DelayArc, slew: float, load: float) -> dict:
+        """Slowest side state of each output edge the arc times, at one point."""
+        edges = output_edges(arc)
+        found = {edge: logic.side_states(self.cell, arc, edge) for edge in edges}
+        count = max(len(states) for states in found.values())
+
+        def pick(edge, k):
+            states = found.get(edge)
+            return states[k % len(states)] if states else None
+
+        jobs = [self.delay_job(arc, slew, load, pick("rise", k), pick("fall", k)) for k in range(count)]
         results = self.run(jobs)
         with self.lock:
             self.report.setdefault("side_runs", {})[f"{arc.related_pin}->{arc.pin} {arc.timing_type}"] = count
-        rise = max(range(count), key=lambda k: (results[k]["rise"]["delay"], -k))
-        fall = max(range(count), key=lambda k: (results[k]["fall"]["delay"], -k))
-        return rises[rise % len(rises)], falls[fall % len(falls)]
+        slowest = {edge: max(range(count), key=lambda k, edge=edge: (results[k][edge]["delay"], -k))
+                   for edge in edges}
+        return {edge: pick(edge, k) for edge, k in slowest.items()}
 
     def delay_table(self, arc: logic.DelayArc) -> dict:
         name = f"{arc.related_pin}->{arc.pin} {arc.timing_type}"
         kit = kit_tables(self.kit, self.cell, arc.pin, arc.related_pin, arc.timing_type)
-        index_1 = kit["cell_rise"]["index_1"]
-        index_2 = kit["cell_rise"]["index_2"]
+        edges = output_edges(arc)
+        first = kit[TIMING_TARGETS[edges[0]][0]]
+        index_1 = first["index_1"]
+        index_2 = first["index_2"]
         centre = (index_1[len(index_1) // 2], index_2[len(index_2) // 2])
-        rise_state, fall_state = self.side_states(arc, *centre)
+        states = self.side_states(arc, *centre)
         with self.lock:
-            self.report["side_states"][name] = {"rise": rise_state, "fall": fall_state}
+            self.report["side_states"][name] = states
 
         def simulate(points):
-            results = self.run([self.delay_job(arc, s, c, rise_state, fall_state) for s, c in points])
-            return [{"cell_rise": r["rise"]["delay"] * 1e9, "rise_transition": r["rise"]["transition"] * 1e9,
-                     "cell_fall": r["fall"]["delay"] * 1e9, "fall_transition": r["fall"]["transition"] * 1e9,
-                     "rise_power": r["rise"]["energy"], "fall_power": r["fall"]["energy"]} for r in results]
+            results = self.run([self.delay_job(arc, s, c, states.get("rise"), states.get("fall"))
+                                for s, c in points])
+            rows = []
+            for result in results:
+                row = {}
+                for edge in edges:
+                    delay, transition = TIMING_TARGETS[edge]
+                    row.update({delay: result[edge]["delay"] * 1e9, transition: result[edge]["transition"] * 1e9,
+                                f"{edge}_power": result[edge]["energy"]})
+                rows.append(row)
+            return rows
 
-        timing = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+        timing = tuple(target for edge in edges for target in TIMING_TARGETS[edge])
         sample = self._sample(name, index_1, index_2, "delay", simulate, timing)
         grid = self._grid(name, index_1, index_2, "delay", sample, timing)
         tables_out = {target: self._table(sample, target, grid, "delay") for target in timing}
         with self.lock:
             self.report["tables"][name]["transients"] = sample.simulated + self.report["side_runs"][name]
             self.report["tables"][name]["written"] = [len(grid[0]), len(grid[1])]
-        power = {target: self._table(sample, target, grid, "delay", power=True)
-                 for target in ("rise_power", "fall_power")}
+        power = {f"{edge}_power": self._table(sample, f"{edge}_power", grid, "delay", power=True)
+                 for edge in edges}
         return {"timing": {"pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type,
                            "timing_sense": arc.timing_sense, "when": None, "tables": tables_out},
                 "power": {"pin": arc.pin, "related_pin": arc.related_pin, "when": None, "tables": power},
-                "states": {"rise": rise_state, "fall": fall_state}}
+                "states": states}
 
     # sampling and tables shared by delays and constraints
 
@@ -307,7 +351,10 @@ class Characteriser:
     # CONSTRAINTS
 
     def constraint_sides(self, arc: logic.ConstraintArc) -> list[dict]:
-        """Assignments of the other data and control inputs, under when, in which the pin reaches the state."""
+        """Assignments of the other inputs, under when, in which the pin reaches the stored state.
+
+        The stored value IQ is part of a side where next_state depends on it there, as for a data enable
+        that recirculates Q, and is left to the trial otherwise."""
         cell = self.cell
         clock = arc.related_pin
         others = [pin for pin in cell.inputs if pin not in (arc.pin, clock)]
@@ -315,22 +362,35 @@ class Characteriser:
         found = []
         for number in range(2 ** len(others)):
             values = {pin: (number >> (len(others) - 1 - k)) & 1 for k, pin in enumerate(others)}
-            low = self._captured({**values, arc.pin: 0})
-            high = self._captured({**values, arc.pin: 1})
-            if low == high:
-                continue
-            if when is not None and not logic.evaluate(when, {**values, arc.pin: 0, "IQ": 0, "Q": 0}):
-                continue
-            found.append(values)
+            kept = []
+            for stored in (0, 1):
+                state = {**values, "IQ": stored}
+                low = self._captured({**state, arc.pin: 0})
+                high = self._captured({**state, arc.pin: 1})
+                if low == high:
+                    continue
+                if when is not None:
+                    before = {**values, arc.pin: 0, clock: 0}
+                    observed = {**before, **logic.output_values(cell, before, stored)}
+                    if not logic.evaluate(when, observed):
+                        continue
+                kept.append((stored, low, high))
+            if len(kept) == 2 and kept[0][1:] == kept[1][1:]:
+                found.append(values)
+            else:
+                found += [{**values, "IQ": stored} for stored, _, _ in kept]
         if not found:
             raise CharacteriseError(f"{cell.short_name} {arc.pin}: no side state sensitises the pin")
         return found
 
     def _captured(self, values: dict) -> int:
+        """Stored value after the capturing edge, with IQ taken as 0 where the values leave it out."""
         cell = self.cell
+        state = {**values, "IQ": values.get("IQ", 0)}
         if cell.storage["group"] == "ff":
-            return logic.next_state(cell, {**values, "IQ": 0})
-        return values[cell.storage["data_in"]]
+            return logic.next_state(cell, state)
+        clock, active = logic.clock_of(cell)
+        return logic.next_state(cell, {**state, clock: active})
 
     def _output(self):
         return self.cell.outputs[0]
@@ -338,13 +398,43 @@ class Characteriser:
     def _constraint_load(self) -> float:
         output = self._output()
         for entry in self.kit["cells"][self.cell.name]["pins"][output]["timing"]:
-            if "cell_rise" in entry["tables"]:
-                return entry["tables"]["cell_rise"]["index_2"][CONSTRAINT_LOAD_INDEX]
+            if delay_tables(entry):
+                return entry["tables"][delay_tables(entry)[0]]["index_2"][CONSTRAINT_LOAD_INDEX]
         raise CharacteriseError(f"no delay table gives {self.cell.short_name} a load index")
+
+    def trial_plan(self, arc, kind: str, edge: str, side: dict) -> dict:
+        """Levels, stored value and pass rule of one constraint's trials.
+
+        Setup and recovery move the pin to its new level before the reference edge, hold and removal
+        after it, and the value expected after the edge is the one captured with the pin at its level
+        at the edge. A flip-flop that already stores that value (a cleared flop at removal, or a data
+        or scan enable selecting the stored value) is judged by the keep rule, since Q has no edge."""
+        cell = self.cell
+        before = 0 if edge == "rise" else 1
+        after = 1 - before
+        old = self._captured({**side, arc.pin: before})
+        new = self._captured({**side, arc.pin: after})
+        early = kind.startswith(("setup", "recovery"))
+        expected = new if early else old
+        plan = {"before": before, "after": after, "early": early, "expected": expected}
+        group = cell.storage["group"]
+        if group == "clock_gate":
+            rule = "gate_enabling" if expected else "gate_disabling"
+            return {**plan, "rule": rule, "relaxed": rule == "gate_enabling"}
+        if group == "latch":
+            return {**plan, "rule": "latch_setup" if early else "latch_hold", "relaxed": early}
+
+        loaded = side["IQ"] if "IQ" in side else (old if early else new)
+        at_edge = logic.forced(cell, {**side, arc.pin: before})
+        if at_edge is None:
+            at_edge = loaded
+        if at_edge == expected:
+            return {**plan, "loaded": loaded, "rule": "flop_keep", "relaxed": False}
+        return {**plan, "loaded": loaded, "rule": "flop_setup" if early else "flop_hold", "relaxed": True}
 
     def constraint_job(self, arc, kind: str, edge: str, side: dict, related_slew: float, constrained_slew: float,
                        offset: float, relaxed: float | None, measure: str = "trial"):
-        """One trial of a setup or hold check; offset (s) is measured as in nodeshift.constraints."""
+        """One trial of a constraint check; offset (s) is measured as in nodeshift.constraints."""
         cell, bench = self.cell, self.bench
         table = f"{arc.pin}->{arc.related_pin} {kind} {edge}_constraint"
         clock = arc.related_pin
@@ -353,68 +443,86 @@ class Characteriser:
         r_clock = bench.ramp(related_slew)
         r_data = bench.ramp(constrained_slew)
         settle = bench.settle(load) + r_clock
-        before = 0 if edge == "rise" else 1
-        after = 1 - before
-        old = self._captured({**side, arc.pin: before})
-        new = self._captured({**side, arc.pin: after})
-        setup = kind.startswith("setup")
-        latch = cell.storage["group"] == "latch"
+        plan = self.trial_plan(arc, kind, edge, side)
+        before, after, early = plan["before"], plan["after"], plan["early"]
+        group = cell.storage["group"]
         vectors = None
 
-        if latch:
+        if group == "latch":
             # Transparent from the start, closing edge timed
             drives = {pin: Drive(side.get(pin, 0)) for pin in cell.inputs}
             drives[clock] = Drive(1)
             drives[arc.pin] = Drive(before)
-            lead = max(offset if setup else -offset, 0.0) + r_data + GAP
+            lead = max(offset if early else -offset, 0.0) + r_data + GAP
             close = START + lead + r_clock
-            data_time = close - offset if setup else close + offset
+            data_time = close - offset if early else close + offset
             drives[arc.pin].to(data_time, after, constrained_slew)
             drives[clock].to(close, 0, related_slew)
             end = max(close, data_time) + r_data + settle
             if measure == "delay":
                 settings = {"input": arc.pin.lower(), "input_edge": edge, "output": output.lower(),
-                            "output_edge": _edge_name(new), "window": [data_time - r_data, end]}
+                            "output_edge": _edge_name(plan["expected"]), "window": [data_time - r_data, end]}
                 return bench.job(drives, {output: load}, end + TAIL, "delay", settings, step=self.step, table=table)
-            if setup:
-                settings = {"rule": "latch_setup", "new": new, "relaxed": relaxed}
+            if early:
+                settings = {"rule": "latch_setup", "new": plan["expected"], "relaxed": relaxed}
             else:
-                settings = {"rule": "latch_hold", "old": old}
+                settings = {"rule": "latch_hold", "old": plan["expected"]}
             settings.update({"data": arc.pin.lower(), "reference": clock.lower(), "output": output.lower(),
                              "threshold": bench.threshold(), "end": end, "after": START})
             return bench.job(drives, {output: load}, end + TAIL, measure, settings, vectors, step=self.step,
                              table=table)
 
-        # Flip-flop: load the value Q must leave, then the timed clock edge
-        if setup:
-            first_state = {**side, arc.pin: before}
-            start_value = old
-        else:
-            first_state = {**side, arc.pin: after}
-            start_value = new
+        if group == "clock_gate":
+            # The enable latch is transparent from the start with CLK low, and the timed CLK rise closes it
+            drives = {pin: Drive(side.get(pin, 0)) for pin in cell.inputs}
+            drives[clock] = Drive(0)
+            drives[arc.pin] = Drive(before)
+            lead = max(offset if early else -offset, 0.0)
+            edge_time = START + lead + r_data + r_clock + GAP
+            data_time = edge_time - offset if early else edge_time + offset
+            drives[arc.pin].to(data_time, after, constrained_slew)
+
+            # CLK stays high until the data edge and GCLK have settled, so the rule sees the whole phase
+            close = max(edge_time, data_time) + r_data + settle
+            drives[clock].to(edge_time, 1, related_slew).to(close, 0, related_slew)
+            end = close + r_clock
+            if measure == "delay":
+                settings = {"input": clock.lower(), "input_edge": "rise", "output": output.lower(),
+                            "output_edge": "rise", "window": [edge_time - r_clock, close - r_clock]}
+                return bench.job(drives, {output: load}, end + TAIL, "delay", settings, step=self.step,
+                                 table=table)
+            settings = {"rule": plan["rule"], "reference": clock.lower(), "output": output.lower(),
+                        "threshold": bench.threshold(), "end": end, "after": edge_time - r_clock}
+            if plan["relaxed"]:
+                settings["relaxed"] = relaxed
+            return bench.job(drives, {output: load}, end + TAIL, measure, settings, step=self.step, table=table)
+
+        # Flip-flop: load the value stored at the timed clock edge, then the edge
+        first_state = {**side, arc.pin: before if early else after}
         # The state is loaded with the kit's fastest edges, because only the timed edges need the table's
         # slews and a slow loading pulse would double the length of every trial
         fast = self.kit_slew()
-        drives, ready = bench.prepare({**first_state, "IQ": start_value, clock: 0}, fast)
-        if not setup:
+        drives, ready = bench.prepare({**first_state, "IQ": plan["loaded"], clock: 0}, fast)
+        if not early:
             drives[arc.pin].to(ready + bench.ramp(fast), before, fast)
             ready += 2 * bench.ramp(fast)
-        lead = max(offset, 0.0) if setup else max(-offset, 0.0)
+        lead = max(offset, 0.0) if early else max(-offset, 0.0)
         edge_time = ready + lead + r_data + r_clock + GAP
-        data_time = edge_time - offset if setup else edge_time + offset
+        data_time = edge_time - offset if early else edge_time + offset
         drives[arc.pin].to(data_time, after, constrained_slew)
         drives[clock].to(edge_time, 1, related_slew)
         end = max(edge_time, data_time) + r_data + settle
         stop = end + TAIL
         if measure == "delay":
-            value = new if setup else old
             settings = {"input": clock.lower(), "input_edge": "rise", "output": output.lower(),
-                        "output_edge": _edge_name(value), "window": [edge_time - r_clock, end]}
+                        "output_edge": _edge_name(plan["expected"]), "window": [edge_time - r_clock, end]}
             return bench.job(drives, {output: load}, stop, "delay", settings, step=self.step, table=table)
-        if setup:
-            settings = {"rule": "flop_setup", "new": new, "relaxed": relaxed}
+        if plan["rule"] == "flop_setup":
+            settings = {"rule": "flop_setup", "new": plan["expected"], "relaxed": relaxed}
+        elif plan["rule"] == "flop_hold":
+            settings = {"rule": "flop_hold", "old": plan["expected"], "relaxed": relaxed}
         else:
-            settings = {"rule": "flop_hold", "old": old, "relaxed": relaxed}
+            settings = {"rule": "flop_keep", "old": plan["expected"]}
         settings.update({"reference": clock.lower(), "output": output.lower(), "threshold": bench.threshold(),
                          "end": end, "after": edge_time - r_clock})
         return bench.job(drives, {output: load}, stop, measure, settings, step=self.step, table=table)
@@ -433,11 +541,11 @@ class Characteriser:
         load = self._constraint_load()
         worst = max(float(tables.bilinear(entry["tables"][name]["index_1"], entry["tables"][name]["index_2"],
                                           entry["tables"][name]["values"], slew, load))
-                    for name in ("cell_rise", "cell_fall"))
+                    for name in delay_tables(entry))
         return worst * 1e-9
 
     def restore_fits(self, result: dict) -> None:
-        self.delay_entries = [entry for entry in result["timing"] if "cell_rise" in entry["tables"]]
+        self.delay_entries = [entry for entry in result["timing"] if delay_tables(entry)]
 
     def relaxed(self, arc, kind, edge, side, related_slew, constrained_slew, other_span) -> float | None:
         """Relaxed delay, measured once per side, edge and slew of the pin the rule times from.
@@ -445,7 +553,7 @@ class Characteriser:
         other_span holds the least and the largest slew of the other pin in the table. The run is
         made at the least, with the edges as far apart as the largest needs, so the value serves
         the whole axis."""
-        if kind.startswith("hold") and self.cell.storage["group"] == "latch":
+        if not self.trial_plan(arc, kind, edge, side)["relaxed"]:
             return None
         own_constrained = self.timed_from_constrained(kind)
         own = constrained_slew if own_constrained else related_slew
@@ -581,6 +689,9 @@ class Characteriser:
         sides = self.constraint_sides(arc)
         out = {}
         for table, edge in (("rise_constraint", "rise"), ("fall_constraint", "fall")):
+            # Recovery and removal time only the releasing edge
+            if table not in kit:
+                continue
             index_1, index_2 = kit[table]["index_1"], kit[table]["index_2"]
             table_name = f"{name} {table}"
 
@@ -636,6 +747,39 @@ class Characteriser:
 
     # PULSE WIDTH
 
+    def asserting(self, pin: str) -> tuple[int, int] | None:
+        """Level of a clear or preset pin that asserts it, and the value it forces; None for other pins."""
+        cell = self.cell
+        levels = [(level, logic.forced(cell, {**{name: 1 for name in cell.inputs}, pin: level}))
+                  for level in (0, 1)]
+        found = [(level, value) for level, value in levels if value is not None]
+        return found[0] if len(found) == 1 else None
+
+    def clear_pulse_job(self, pin: str, slew: float, width: float, relaxed: float | None, measure: str = "trial"):
+        """Pulse on a clear or preset pin, judged by the forced value reaching Q in time and staying."""
+        cell, bench = self.cell, self.bench
+        asserting, value = self.asserting(pin)
+        table = f"{pin}->{pin} min_pulse_width {_edge_name(1 - asserting)}_constraint"
+        output = self._output()
+        load = self._constraint_load()
+        ramp = bench.ramp(slew)
+        settle = bench.settle(load) + ramp
+        clock, active = logic.clock_of(cell)
+        state = bench.loading_state(1 - value)
+        drives, ready = bench.prepare({**state, clock: 1 - active, "IQ": 1 - value}, slew)
+        start = ready + ramp
+        drives[pin].to(start, asserting, slew).to(start + width, 1 - asserting, slew)
+        end = start + width + ramp + settle
+        stop = end + ramp
+        if measure == "delay":
+            settings = {"input": pin.lower(), "input_edge": _edge_name(asserting), "output": output.lower(),
+                        "output_edge": _edge_name(value), "window": [start - ramp, end]}
+            return bench.job(drives, {output: load}, stop, "delay", settings, step=self.step, table=table)
+        settings = {"rule": "flop_setup", "new": value, "relaxed": relaxed, "reference": pin.lower(),
+                    "reference_edge": _edge_name(asserting), "output": output.lower(),
+                    "threshold": bench.threshold(), "end": end, "after": start - ramp}
+        return bench.job(drives, {output: load}, stop, "trial", settings, step=self.step, table=table)
+
     def pulse_job(self, pin: str, high: bool, slew: float, width: float, relaxed: float | None,
                   measure: str = "trial", new: int = 1):
         cell, bench = self.cell, self.bench
@@ -683,18 +827,27 @@ class Characteriser:
             if table not in kit:
                 continue
             index = kit[table]["index_1"]
+            asserting = self.asserting(pulse.pin)
+            if asserting is not None and high != bool(asserting[0]):
+                raise CharacteriseError(f"{self.cell.short_name} {pulse.pin}: only the pulse that asserts it "
+                                        f"has a capture to judge, not the {table}")
             values = []
             for slew in index:
                 ramp = self.bench.ramp(slew)
                 wide = max(3e-9, 4 * ramp)
                 widths = []
 
-                # Both captured values are timed and the wider pulse is kept
-                for new in (1, 0):
-                    relaxed = self.run_one(self.pulse_job(pulse.pin, high, slew, wide, None, "delay", new))["delay"]
+                def job(width, relaxed, measure, new, slew=slew):
+                    if asserting is not None:
+                        return self.clear_pulse_job(pulse.pin, slew, width, relaxed, measure)
+                    return self.pulse_job(pulse.pin, high, slew, width, relaxed, measure, new)
 
-                    def trial(width, slew=slew, relaxed=relaxed, new=new):
-                        result = self.run_one(self.pulse_job(pulse.pin, high, slew, width, relaxed, new=new))
+                # Both captured values are timed and the wider pulse is kept; a clear forces one
+                for new in (1, 0) if asserting is None else (asserting[1],):
+                    relaxed = self.run_one(job(wide, None, "delay", new))["delay"]
+
+                    def trial(width, relaxed=relaxed, new=new):
+                        result = self.run_one(job(width, relaxed, "trial", new))
                         return rules.Trial(result["passed"], result["figures"], result["reason"])
 
                     # A pulse narrower than one ramp never reaches the rail, so the ramp is the floor
@@ -711,19 +864,22 @@ class Characteriser:
     def quiet_state(self, pin: str) -> dict:
         """A state, stored value included, in which the pin toggles without moving the output."""
         cell = self.cell
-        clock = cell.storage.get("clocked_on") or cell.storage.get("enable")
+        clock, active = logic.clock_of(cell)
         others = [name for name in cell.inputs if name != pin]
         for number in range(2 ** len(others)):
             values = {name: (number >> (len(others) - 1 - k)) & 1 for k, name in enumerate(others)}
             for stored in (0, 1):
                 state = {**values, "IQ": stored}
+                if pin != clock and values.get(clock) == active:
+                    continue
+                levels = [{**state, pin: level} for level in (0, 1)]
                 if pin == clock:
-                    high = {**state, pin: 1}
-                    if cell.storage["group"] == "ff" and logic.next_state(cell, high) == stored:
-                        return state
-                    if cell.storage["group"] == "latch" and values[cell.storage["data_in"]] == stored:
-                        return state
-                elif values.get(clock) == 0:
+                    # The capturing or opening level decides what is stored
+                    kept = logic.next_state(cell, levels[active]) == stored
+                else:
+                    kept = all(logic.hold(cell, level) == stored for level in levels)
+                outputs = [logic.output_values(cell, level, stored) for level in levels]
+                if kept and outputs[0] == outputs[1]:
                     return state
         raise CharacteriseError(f"{cell.short_name}: no state keeps the output still while {pin} toggles")
 
@@ -768,8 +924,9 @@ class Characteriser:
         # Floating internal nodes discharge for microseconds, so the state is held for 10 us with
         # gear integration and long steps, and the power is read over the last microsecond
         stop = ready + LEAKAGE_HOLD
-        q = logic.next_state(cell, values) if cell.storage["group"] == "latch" else values["IQ"]
-        settings = {"window": [stop - 1e-6, stop], "q": q, "output": self._output().lower(),
+        output = self._output()
+        q = logic.output_values(cell, values, logic.hold(cell, values))[output]
+        settings = {"window": [stop - 1e-6, stop], "q": q, "output": output.lower(),
                     "high_inputs": [pin.lower() for pin in cell.inputs if values[pin]]}
         load = self._constraint_load()
         return bench.job(drives, {name: load for name in cell.outputs}, stop + TAIL, "leakage", settings,
@@ -826,10 +983,10 @@ class Characteriser:
             result["pins"][pin] = figures
             result["internal_power"].append(power)
         for pin in cell.outputs:
-            loads = [entry["tables"]["cell_rise"]["index_2"][-1] for entry in result["timing"]
-                     if entry["pin"] == pin and "cell_rise" in entry["tables"]]
-            slews = [max(entry["tables"]["rise_transition"]["index_1"]) for entry in result["timing"]
-                     if entry["pin"] == pin and "rise_transition" in entry["tables"]]
+            loads = [entry["tables"][name]["index_2"][-1] for entry in result["timing"]
+                     if entry["pin"] == pin for name in delay_tables(entry)]
+            slews = [max(entry["tables"][name]["index_1"]) for entry in result["timing"]
+                     if entry["pin"] == pin for name in delay_tables(entry)]
             result["pins"][pin] = {"max_capacitance": min(loads), "max_transition": max(slews)}
         return result
 

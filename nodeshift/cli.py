@@ -24,7 +24,7 @@ from nodeshift.surrogate import SurrogateError
 from nodeshift.tables import TableError
 from nodeshift.waves import MeasureError
 
-BUILT_CELLS = ("sdfxtp_1", "dlxtp_1")
+BUILT_CELLS = ("sdfxtp_1", "sedfxtp_1", "dfrtp_4", "dlxtp_1", "dlclkp_1", "sdlclkp_2")
 DEFAULT_CORNER = "tt_025C_1v80"
 PREFIX = "sky130_fd_sc_hd__"
 PENDING = Path("signoff/pending")

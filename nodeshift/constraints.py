@@ -160,11 +160,16 @@ def flop_setup_trial(
     threshold: float,
     end: float,
     after: float | None = None,
+    reference_edge: str = "rise",
 ) -> Trial:
-    """Setup or recovery trial: Q takes new at the first CLK rise after `after`."""
+    """Setup or recovery trial: Q takes new at the first reference edge after `after`.
+
+    A clear or preset pulse is judged the same way, with its asserting edge as the reference."""
     middle, band = _levels(vdd, threshold)
     rail = _rail(new, vdd, "new")
-    edge = crossing(clock, middle, "rise", after=after)
+    if reference_edge not in ("rise", "fall"):
+        raise ValueError(f"reference_edge must be rise or fall, got {reference_edge!r}")
+    edge = crossing(clock, middle, reference_edge, after=after)
     _starts_at(q, edge, vdd - rail, band)
     figures = {"reference": edge}
 
@@ -206,7 +211,7 @@ def flop_hold_trial(
     return Trial(True, figures)
 
 
-def flop_removal_trial(
+def flop_keep_trial(
     clock: Wave,
     q: Wave,
     *,
@@ -216,7 +221,10 @@ def flop_removal_trial(
     end: float,
     after: float | None = None,
 ) -> Trial:
-    """Removal trial: Q holds its cleared (or preset) value old through the CLK rise."""
+    """Keep trial: Q holds old through the CLK rise.
+
+    This judges removal, where old is the cleared or preset value, and a setup or hold whose correct
+    outcome is the value already stored (a data enable or scan enable selecting the stored value)."""
     middle, band = _levels(vdd, threshold)
     rail = _rail(old, vdd, "old")
     edge = crossing(clock, middle, "rise", after=after)

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from nodeshift import constraints as rules
 from nodeshift import sampler, tables
-from nodeshift.characterise import Characteriser, kit_tables, side_label
+from nodeshift.characterise import Characteriser, delay_tables, kit_tables, output_edges, side_label
 
 COLUMNS = ("cell", "arc", "table", "where", "side", "index_1", "index_2", "simulated", "written", "error", "bound",
            "verdict")
@@ -50,12 +50,15 @@ def delay_rows(characteriser: Characteriser, entry: dict, states: dict) -> list[
     arc = next(a for a in cell.delays if a.pin == entry["pin"] and a.related_pin == entry["related_pin"]
                and a.timing_type == entry["timing_type"])
     kit = kit_tables(characteriser.kit, cell, arc.pin, arc.related_pin, arc.timing_type)
-    points = _points(kit["cell_rise"]["index_1"], kit["cell_rise"]["index_2"], "delay")
-    jobs = [characteriser.delay_job(arc, s, c, states["rise"], states["fall"]) for _, (s, c) in points]
+    first = kit[delay_tables(entry)[0]]
+    points = _points(first["index_1"], first["index_2"], "delay")
+    jobs = [characteriser.delay_job(arc, s, c, states.get("rise"), states.get("fall")) for _, (s, c) in points]
     results = characteriser.run(jobs)
     rows = []
     for (where, point), result in zip(points, results):
         for table, (edge, figure) in DELAY_TARGETS.items():
+            if edge not in output_edges(arc):
+                continue
             written = entry["tables"][table]
             value = float(tables.bilinear(written["index_1"], written["index_2"], written["values"], *point))
             simulated = result[edge][figure] * 1e9
@@ -92,6 +95,8 @@ def constraint_rows(characteriser: Characteriser, entry: dict, report: dict) -> 
     name = f"{entry['pin']}->{entry['related_pin']} {kind}"
     rows = []
     for table, edge in (("rise_constraint", "rise"), ("fall_constraint", "fall")):
+        if table not in entry["tables"]:
+            continue
         table_name = f"{name} {table}"
         if table_name not in report["tables"]:
             raise HoldoutError(f"{cell.short_name} {table_name}: the report has no sides")
@@ -129,7 +134,7 @@ def run_holdout(characteriser: Characteriser, result: dict, report: dict) -> lis
         for entry in result["timing"]:
             if entry["timing_type"] == "min_pulse_width":
                 continue
-            if "cell_rise" in entry["tables"]:
+            if delay_tables(entry):
                 states = report["side_states"][f"{entry['related_pin']}->{entry['pin']} {entry['timing_type']}"]
                 jobs.append(pool.submit(delay_rows, characteriser, entry, states))
             else:

@@ -38,8 +38,18 @@ DRIVER_TEMPLATE = ("lu_table_template", "driver_waveform_template", ("input_net_
 STORAGE_KEYS = {
     "ff": ("clocked_on", "next_state", "clear", "preset"),
     "latch": ("enable", "data_in", "clear", "preset"),
+    "clock_gate": ("enable", "data_in"),
 }
-STORAGE_REQUIRED = {"ff": ("clocked_on", "next_state"), "latch": ("enable", "data_in")}
+STORAGE_REQUIRED = {
+    "ff": ("clocked_on", "next_state"),
+    "latch": ("enable", "data_in"),
+    "clock_gate": ("clock_gating_integrated_cell", "enable", "data_in"),
+}
+CLOCK_GATE_STYLES = ("latch_posedge", "latch_posedge_precontrol")
+CLOCK_GATE_PINS = ("clock", "enable", "test", "out")
+
+# Delay tables an asynchronous arc may hold, because clear only falls the output and preset only raises it
+FORCING_TABLES = {"clear": ("cell_fall", "fall_transition"), "preset": ("cell_rise", "rise_transition")}
 
 UNIT_KEYS = ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit")
 THRESHOLD_KEYS = (
@@ -359,6 +369,12 @@ def _timing_lines(cell, entry: dict, templates: _Templates, number: int) -> tupl
         for first, second in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
             if (first in tables) != (second in tables):
                 raise LibertyError(f"{where} has {first if first in tables else second} without its partner")
+        allowed = FORCING_TABLES.get(entry["timing_type"])
+        if allowed is not None:
+            stray = [name for name in tables if name not in allowed]
+            if stray:
+                raise LibertyError(f"{where}: a {entry['timing_type']} arc holds only {' and '.join(allowed)}, "
+                                   f"not {', '.join(stray)}")
         body.append(f'timing_sense : "{entry["timing_sense"]}";')
         family_template = DELAY_TEMPLATE
     elif family == "constraint":
@@ -466,7 +482,14 @@ def _storage_lines(cell) -> list[str]:
         raise LibertyError(f"{cell.name}: storage needs two variables, got {state_names!r}")
 
     body = [f'{key} : "{storage[key]}";' for key in STORAGE_KEYS[kind] if storage.get(key)]
-    return _group(f'{kind} ("{state_names[0]}","{state_names[1]}")', body)
+    group = "latch" if kind == "clock_gate" else kind
+    return _group(f'{group} ("{state_names[0]}","{state_names[1]}")', body)
+
+
+def _clock_gate_style(cell) -> str | None:
+    if cell.storage.get("group") != "clock_gate":
+        return None
+    return cell.storage.get("clock_gating_integrated_cell")
 
 
 def _pin_figures(cell, result: dict, name: str) -> list[str]:
@@ -536,6 +559,9 @@ def _cell_lines(kit: dict, cell, result: dict, templates: _Templates, kit_cell: 
         pin_groups[pin] += lines
 
     body = [f"area : {_format(area)};", f'cell_footprint : "{footprint}";']
+    style = _clock_gate_style(cell)
+    if style is not None:
+        body.append(f'clock_gating_integrated_cell : "{style}";')
     waveform = kit.get("driver_waveform", {}).get("name")
     if waveform:
         body += [f'driver_waveform_rise : "{waveform}";', f'driver_waveform_fall : "{waveform}";']
@@ -565,6 +591,8 @@ def _cell_lines(kit: dict, cell, result: dict, templates: _Templates, kit_cell: 
             lines.append(f'function : "{pin.function}";')
         elif pin.role == "clock":
             lines.append('clock : "true";')
+        if style is not None and pin.clock_gate:
+            lines.append(f"clock_gate_{pin.clock_gate}_pin : true;")
         lines += _pin_figures(cell, result, name)
         lines += [f'related_power_pin : "{power}";', f'related_ground_pin : "{ground}";']
         body += _group(f'pin ("{name}")', lines + pin_groups[name])
@@ -759,6 +787,43 @@ def _optional_text(group: Group, key: str, where: str) -> str | None:
     return None if value is None else _text(value)
 
 
+def _read_clock_gate(cell: Group, where: str) -> dict | None:
+    style = _optional_text(cell, "clock_gating_integrated_cell", where)
+    roles = {}
+    for pin in cell.get_groups("pin"):
+        pin_name = _text(pin.args[0])
+        for role in CLOCK_GATE_PINS:
+            value = _optional_text(pin, f"clock_gate_{role}_pin", f"{where} pin {pin_name}")
+            if value is None:
+                continue
+            if value != "true":
+                raise LibertyError(f"{where} pin {pin_name}: clock_gate_{role}_pin is {value!r}, not true")
+            if pin_name in roles:
+                raise LibertyError(f"{where} pin {pin_name} has two clock-gate roles")
+            roles[pin_name] = role
+    if style is None:
+        if roles:
+            raise LibertyError(f"{where} marks clock-gate pins {', '.join(sorted(roles))} "
+                               f"but has no clock_gating_integrated_cell")
+        return None
+
+    if style not in CLOCK_GATE_STYLES:
+        raise LibertyError(f"{where}: clock_gating_integrated_cell {style!r} is not one of "
+                           f"{', '.join(CLOCK_GATE_STYLES)}")
+    named = list(roles.values())
+    for role in ("clock", "enable", "out"):
+        if named.count(role) != 1:
+            raise LibertyError(f"{where}: {named.count(role)} pins are clock_gate_{role}_pin, expected one")
+    latches = cell.get_groups("latch")
+    if len(latches) != 1:
+        raise LibertyError(f"{where}: a clock gate needs one latch group, found {len(latches)}")
+    latch = latches[0]
+    return {"style": style,
+            "enable": _text(_one(latch, "enable", f"{where} latch")),
+            "data_in": _text(_one(latch, "data_in", f"{where} latch")),
+            "pins": roles}
+
+
 def read_written(path) -> dict:
     path = Path(path)
     try:
@@ -788,6 +853,7 @@ def read_written(path) -> dict:
         "leakage": [],
         "timing": [],
         "internal_power": [],
+        "clock_gate": _read_clock_gate(cell, f"{path} {name}"),
     }
     for number, group in enumerate(cell.get_groups("leakage_power")):
         where = f"{path} {name} leakage_power {number}"

@@ -119,10 +119,20 @@ def trial(data: dict, settings: dict) -> dict:
 
     if rule == "flop_setup":
         outcome = constraints.flop_setup_trial(reference, output, new=settings["new"], relaxed=settings["relaxed"],
-                                               vdd=vdd, threshold=threshold, end=end, after=after)
+                                               vdd=vdd, threshold=threshold, end=end, after=after,
+                                               reference_edge=settings.get("reference_edge", "rise"))
     elif rule == "flop_hold":
         outcome = constraints.flop_hold_trial(reference, output, old=settings["old"], relaxed=settings["relaxed"],
                                               vdd=vdd, threshold=threshold, end=end, after=after)
+    elif rule == "flop_keep":
+        outcome = constraints.flop_keep_trial(reference, output, old=settings["old"], vdd=vdd, threshold=threshold,
+                                              end=end, after=after)
+    elif rule == "gate_enabling":
+        outcome = constraints.clock_gate_enabling_trial(reference, output, relaxed=settings["relaxed"], vdd=vdd,
+                                                        threshold=threshold, after=after)
+    elif rule == "gate_disabling":
+        outcome = constraints.clock_gate_disabling_trial(reference, output, vdd=vdd, threshold=threshold,
+                                                         after=after)
     elif rule == "latch_setup":
         outcome = constraints.latch_setup_trial(_wave(data, settings["data"]), reference, output,
                                                 new=settings["new"], relaxed=settings["relaxed"], vdd=vdd,

@@ -17,7 +17,7 @@ from nodeshift.kit import KitError
 from nodeshift.ngspice import NgspiceError, Service
 
 STUDY_STEPS = (20e-12, 10e-12, 5e-12, 2.5e-12)  # s
-STUDY_CELLS = ("sdfxtp_1", "dlxtp_1")
+STUDY_CELLS = ("sdfxtp_1", "dlxtp_1", "dlclkp_1")
 RESOLUTION = 0.1e-12  # s
 # 0.1 ps across the widest outward bracket (12.8 ns) takes 17 halvings
 BISECTION_STEPS = 17
@@ -239,8 +239,9 @@ def open_characteriser(cell_name: str, corner: str, service: Service) -> Charact
 
 
 def study_cell(cell_name: str, corner: str, service: Service, steps=STUDY_STEPS) -> list[Point]:
-    # Each point has its own characteriser, because the step is an attribute of it
-    studies = (constraint_point, pulse_point)
+    # Each point has its own characteriser, because the step is an attribute of it. A clock gate has
+    # no pulse_width pin, so only its constraint point is studied
+    studies = (constraint_point, pulse_point) if logic.load_cell(cell_name).pulse_widths else (constraint_point,)
     characterisers = [open_characteriser(cell_name, corner, service) for _ in studies]
     with ThreadPoolExecutor(len(studies)) as pool:
         futures = [pool.submit(study, characteriser, steps) for study, characteriser in zip(studies, characterisers)]

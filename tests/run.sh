@@ -48,3 +48,5 @@ stage "unit tests" python -m pytest -q
 stage "characterisation" nodeshift run --corner tt_025C_1v80 sdfxtp_1 dlxtp_1
 stage "holdout check" nodeshift holdout --check --corner tt_025C_1v80 sdfxtp_1 dlxtp_1
 stage "signoff seq_sample" signoff run signoff/seq_sample.toml
+stage "extraction of the library" nodeshift extract sdfxtp_1 sedfxtp_1 dfrtp_4 dlxtp_1 dlclkp_1 sdlclkp_2
+stage "signoff seq_library" signoff run signoff/seq_library.toml

@@ -9,8 +9,10 @@ from nodeshift.cells import (
     ConstraintArc,
     DelayArc,
     WhenError,
+    captures_on,
     check_cell,
     check_when,
+    clock_of,
     data_pins_without_checks,
     evaluate,
     leakage_when,
@@ -41,6 +43,26 @@ def latch():
 @pytest.fixture(scope="module")
 def reset_flop():
     return load_cell(CASES / "reset_flop.toml")
+
+
+@pytest.fixture(scope="module")
+def sedfxtp_1():
+    return load_cell("sedfxtp_1", CELLS)
+
+
+@pytest.fixture(scope="module")
+def dfrtp_4():
+    return load_cell("dfrtp_4", CELLS)
+
+
+@pytest.fixture(scope="module")
+def dlclkp_1():
+    return load_cell("dlclkp_1", CELLS)
+
+
+@pytest.fixture(scope="module")
+def sdlclkp_2():
+    return load_cell("sdlclkp_2", CELLS)
 
 
 def assignments(names):
@@ -220,15 +242,6 @@ def test_next_state_needs_stored_value(flop, latch):
         next_state(flop, {"D": 1, "SCD": 0, "SCE": 0})
     with pytest.raises(CellError, match="GATE"):
         next_state(latch, {"D": 1, "IQ": 0})
-
-
-def test_clock_gate_has_no_model_yet(flop):
-    gate = dataclasses.replace(flop, kind="clock-gate", storage={"group": "clock_gate"})
-    for function in (static_states, check_cell, data_pins_without_checks):
-        with pytest.raises(CellError, match="clock_gate"):
-            function(gate)
-    with pytest.raises(CellError, match="clock_gate"):
-        next_state(gate, {"D": 0, "SCD": 0, "SCE": 0, "IQ": 0})
 
 
 # SENSITISATION RULE
@@ -423,3 +436,206 @@ def test_reset_flop_static_states(reset_flop):
 def test_leakage_when_unequal_levels(flop):
     assert leakage_when(flop, {"CLK": 1, "D": 0, "SCD": 1, "SCE": 0, "IQ": 1}) == "CLK&!D&SCD&!SCE&Q"
     assert leakage_when(flop, {"CLK": 0, "D": 1, "SCD": 0, "SCE": 1, "IQ": 0}) == "!CLK&D&!SCD&SCE&!Q"
+
+
+# DATA ENABLE FLOP
+
+def test_sedfxtp_1_passes(sedfxtp_1):
+    check_cell(sedfxtp_1)
+    assert [(arc.pin, arc.exclusive) for arc in sedfxtp_1.constraints] == [
+        ("D", True), ("DE", True), ("SCD", True), ("SCE", True),
+    ]
+
+
+@pytest.mark.parametrize("pin, when, exclusive", [
+    ("DE", "!SCE&(D&!Q | !D&Q)", True),
+    ("DE", "!SCE&D&!Q", False),
+    ("DE", "!SCE&!D&Q", False),
+    ("SCE", "DE&(D&!SCD | !D&SCD) | !DE&(Q&!SCD | !Q&SCD)", True),
+    ("SCE", "DE&(D&!SCD | !D&SCD)", False),
+])
+def test_data_enable_when_accepted(sedfxtp_1, pin, when, exclusive):
+    check_when(sedfxtp_1, flop_arc(pin, when, exclusive))
+
+
+@pytest.mark.parametrize("pin, when, exclusive, message", [
+    ("DE", "!SCE", True, "does not depend on DE in 4 of the 8"),
+    ("DE", "!SCE", False, "does not depend on DE in 4 of the 8"),
+    ("DE", "!SCE&D", False, "does not depend on DE in 2 of the 4"),
+    ("DE", "!SCE&!D", False, "does not depend on DE in 2 of the 4"),
+    ("DE", "!SCE&D&!Q", True, "depends on DE in 2 of the 14 states where the exclusive"),
+    ("DE", "!SCE&!D&Q", True, "depends on DE in 2 of the 14 states where the exclusive"),
+    ("SCE", "DE&(D&!SCD | !D&SCD)", True, "depends on SCE in 4 of the 12 states where the exclusive"),
+    ("SCE", "!DE&(Q&!SCD | !Q&SCD)", True, "depends on SCE in 4 of the 12 states where the exclusive"),
+])
+def test_data_enable_when_refused(sedfxtp_1, pin, when, exclusive, message):
+    with pytest.raises(WhenError, match=message):
+        check_when(sedfxtp_1, flop_arc(pin, when, exclusive))
+
+
+# RESET FLOP
+
+def test_dfrtp_4_passes(dfrtp_4):
+    check_cell(dfrtp_4)
+    assert data_pins_without_checks(dfrtp_4) == []
+
+
+def test_dfrtp_4_data_when(dfrtp_4):
+    check_when(dfrtp_4, flop_arc("D", "RESET_B", True))
+    check_when(dfrtp_4, flop_arc("D", "RESET_B", False))
+    with pytest.raises(WhenError, match="does not depend on D in 2 of the 2"):
+        check_when(dfrtp_4, flop_arc("D", "!RESET_B", False))
+
+
+def test_dfrtp_4_reset_wins(dfrtp_4):
+    for values in assignments(["CLK", "D", "RESET_B", "IQ"]):
+        expected = values["D"] if values["RESET_B"] else 0
+        assert next_state(dfrtp_4, values) == expected, values
+
+
+def test_dfrtp_4_data_pin_without_check(dfrtp_4):
+    without_data = [arc for arc in dfrtp_4.constraints if arc.pin != "D"]
+    assert data_pins_without_checks(dataclasses.replace(dfrtp_4, constraints=without_data)) == ["D"]
+
+
+def test_dfrtp_4_clear_side_states(dfrtp_4):
+    clear_arc = dfrtp_4.delays[1]
+    assert clear_arc.related_pin == "RESET_B"
+    assert side_states(dfrtp_4, clear_arc, "fall") == [
+        {"CLK": 0, "D": 0, "IQ": 1},
+        {"CLK": 0, "D": 1, "IQ": 1},
+        {"CLK": 1, "D": 0, "IQ": 1},
+        {"CLK": 1, "D": 1, "IQ": 1},
+    ]
+    with pytest.raises(CellError, match="no state in which Q can rise"):
+        side_states(dfrtp_4, clear_arc, "rise")
+
+
+def test_dfrtp_4_static_states(dfrtp_4):
+    states = static_states(dfrtp_4)
+    assert len(states) == 12
+    assert all(values["IQ"] == 0 for values, _ in states if values["RESET_B"] == 0)
+
+
+# CLOCK GATES
+
+def test_load_clock_gates(dlclkp_1, sdlclkp_2):
+    assert dlclkp_1.kind == sdlclkp_2.kind == "clock-gate"
+    assert {pin.name: pin.clock_gate for pin in dlclkp_1.pins.values()} == {
+        "CLK": "clock", "GATE": "enable", "GCLK": "out",
+    }
+    assert {pin.name: pin.clock_gate for pin in sdlclkp_2.pins.values()} == {
+        "CLK": "clock", "GATE": "enable", "SCE": "test", "GCLK": "out",
+    }
+    assert dlclkp_1.storage["clock_gating_integrated_cell"] == "latch_posedge"
+    assert sdlclkp_2.storage["clock_gating_integrated_cell"] == "latch_posedge_precontrol"
+    check_cell(dlclkp_1)
+    check_cell(sdlclkp_2)
+    assert data_pins_without_checks(dlclkp_1) == []
+    assert data_pins_without_checks(sdlclkp_2) == []
+
+
+@pytest.mark.parametrize("name, clock, edge", [
+    ("flop", ("CLK", 1), "rising"),
+    ("latch", ("GATE", 1), "falling"),
+    ("dlclkp_1", ("CLK", 0), "rising"),
+    ("sdlclkp_2", ("CLK", 0), "rising"),
+])
+def test_clock_and_capture_edge(request, name, clock, edge):
+    cell = request.getfixturevalue(name)
+    assert clock_of(cell) == clock
+    assert captures_on(cell) == edge
+
+
+def test_clock_gate_static_states(dlclkp_1, sdlclkp_2):
+    assert [values for values, _ in static_states(dlclkp_1)] == [
+        {"CLK": 0, "GATE": 0, "IQ": 0},
+        {"CLK": 0, "GATE": 1, "IQ": 1},
+        {"CLK": 1, "GATE": 0, "IQ": 0},
+        {"CLK": 1, "GATE": 0, "IQ": 1},
+        {"CLK": 1, "GATE": 1, "IQ": 0},
+        {"CLK": 1, "GATE": 1, "IQ": 1},
+    ]
+    states = static_states(sdlclkp_2)
+    assert len(states) == 12
+    assert all(values["IQ"] == values["GATE"] | values["SCE"] for values, _ in states if values["CLK"] == 0)
+    assert states[0][1] == "!CLK&!GATE&!SCE&!GCLK"
+    assert states[-1][1] == "CLK&GATE&SCE&GCLK"
+
+
+def test_clock_gate_side_states(dlclkp_1, sdlclkp_2):
+    assert side_states(dlclkp_1, dlclkp_1.delays[0], "rise") == [{"GATE": 1, "IQ": 1}]
+    assert side_states(dlclkp_1, dlclkp_1.delays[0], "fall") == [{"GATE": 0, "IQ": 1}, {"GATE": 1, "IQ": 1}]
+    assert side_states(sdlclkp_2, sdlclkp_2.delays[0], "rise") == [
+        {"GATE": 0, "SCE": 1, "IQ": 1},
+        {"GATE": 1, "SCE": 0, "IQ": 1},
+        {"GATE": 1, "SCE": 1, "IQ": 1},
+    ]
+
+
+@pytest.mark.parametrize("name", ["dlclkp_1", "sdlclkp_2"])
+def test_clock_gate_falling_check_refused(request, name):
+    cell = request.getfixturevalue(name)
+    with pytest.raises(CellError, match="captures on its rising edge"):
+        check_when(cell, ConstraintArc("GATE", "CLK", ["setup_falling"]))
+    with pytest.raises(CellError, match="captures on its rising edge"):
+        check_when(cell, ConstraintArc("GATE", "CLK", ["setup_rising", "hold_falling"]))
+
+
+def edited(tmp_path, name, edits):
+    text = (CELLS / f"{name}.toml").read_text()
+    for old, new in edits:
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
+    path = tmp_path / f"{name}.toml"
+    path.write_text(text)
+    return path
+
+
+EXTRA_OUTPUT = '[pins.GCLK_N]\ndirection = "output"\nfunction = "!(CLK&IQ)"\nclock_gate = "test"\n\n[power]'
+
+
+@pytest.mark.parametrize("name, edits, message", [
+    pytest.param("sdfxtp_1", [('role = "clock"\n', 'role = "clock"\nclock_gate = "clock"\n')],
+                 "clock-gate cells only", id="role_on_flop"),
+    pytest.param("dlxtp_1", [('role = "clock"\n', 'role = "clock"\nclock_gate = "clock"\n')],
+                 "clock-gate cells only", id="role_on_latch"),
+    pytest.param("sdlclkp_2", [('clock_gate = "test"', 'clock_gate = "enable"')],
+                 "given to two pins", id="role_twice"),
+    pytest.param("dlclkp_1", [('clock_gate = "out"\n', "")], 'no pin has clock_gate = "out"', id="no_out"),
+    pytest.param("dlclkp_1", [('clock_gate = "clock"\n', "")], 'no pin has clock_gate = "clock"', id="no_clock"),
+    pytest.param("dlclkp_1", [('clock_gate = "enable"\n', "")], 'no pin has clock_gate = "enable"',
+                 id="no_enable"),
+    pytest.param("sdlclkp_2", [('clock_gate = "out"\n', ""), ('clock_gate = "test"', 'clock_gate = "out"')],
+                 'SCE with clock_gate = "out" must be an output', id="out_on_input"),
+    pytest.param("dlclkp_1", [("[power]", EXTRA_OUTPUT)],
+                 'GCLK_N with clock_gate = "test" must be an input', id="test_on_output"),
+    pytest.param("sdlclkp_2", [('enable = "!CLK"', 'enable = "!SCE"'), ('data_in = "GATE|SCE"', 'data_in = "GATE"')],
+                 "is not the clock pin CLK", id="enable_on_test_pin"),
+    pytest.param("dlclkp_1", [('enable = "!CLK"', 'enable = "CLK"')],
+                 "latch is enabled by !CLK", id="enable_high"),
+    pytest.param("sdlclkp_2", [('data_in = "GATE|SCE"', 'data_in = "GATE"')],
+                 "must name the enable and test pins", id="data_without_test"),
+    pytest.param("sdlclkp_2", [('data_in = "GATE|SCE"', 'data_in = "SCE"')],
+                 "must name the enable and test pins", id="data_without_enable"),
+    pytest.param("dlclkp_1", [('data_in = "GATE"\n', "")], "missing key data_in", id="no_data_in"),
+    pytest.param("dlclkp_1", [('"latch_posedge"', '"latch_posedge_precontrl"')],
+                 "clock_gating_integrated_cell 'latch_posedge_precontrl' is not one of", id="unknown_style"),
+    pytest.param("dlclkp_1", [('clock_gate = "enable"', 'clock_gate = "gate"')],
+                 "clock_gate 'gate' is not one of", id="unknown_role"),
+    pytest.param("dlclkp_1", [('types = ["setup_rising", "hold_rising"]', 'types = ["setup_falling", "hold_falling"]')],
+                 "captures on its rising edge", id="falling_checks"),
+])
+def test_bad_clock_gate_description(tmp_path, name, edits, message):
+    with pytest.raises(CellError, match=message):
+        load_cell(edited(tmp_path, name, edits))
+
+
+# A latch_posedge gate must hold its latch closed while CLK is high. With the constraint arcs taken
+# out, only a check of the enable polarity itself can refuse this description.
+def test_clock_gate_enable_polarity_without_checks(tmp_path):
+    path = edited(tmp_path, "dlclkp_1", [('enable = "!CLK"', 'enable = "CLK"')])
+    text = path.read_text()
+    path.write_text(text[:text.index("[[constraint]]")])
+    with pytest.raises(CellError):
+        load_cell(path)

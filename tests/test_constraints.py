@@ -20,7 +20,7 @@ from nodeshift.constraints import (
     clock_gate_enabling_trial,
     confirm_relaxed,
     flop_hold_trial,
-    flop_removal_trial,
+    flop_keep_trial,
     flop_setup_trial,
     latch_hold_trial,
     latch_setup_trial,
@@ -185,19 +185,19 @@ def test_flop_hold_wrong_start_state_raises():
 @pytest.mark.parametrize("glitch, passed", [(0.099, True), (0.101, False)])
 def test_flop_removal_glitch_limit(glitch, passed):
     q = wave("Q", 0.0, (EDGE + RELAXED, glitch * VDD), (EDGE + 2 * RELAXED, 0.0))
-    trial = flop_removal_trial(clock(), q, old=0, end=END, **LEVELS)
+    trial = flop_keep_trial(clock(), q, old=0, end=END, **LEVELS)
     assert trial.passed is passed
 
 
 def test_flop_removal_fails_when_clock_captures():
     q = wave("Q", 0.0, (EDGE + RELAXED, VDD))
-    trial = flop_removal_trial(clock(), q, old=0, end=END, **LEVELS)
+    trial = flop_keep_trial(clock(), q, old=0, end=END, **LEVELS)
     assert not trial.passed
 
 
 def test_flop_removal_wrong_start_state_raises():
     with pytest.raises(MeasureError, match="wrong state"):
-        flop_removal_trial(clock(), wave("Q", VDD), old=0, end=END, **LEVELS)
+        flop_keep_trial(clock(), wave("Q", VDD), old=0, end=END, **LEVELS)
 
 
 # LATCH SETUP_FALLING

@@ -11,6 +11,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from nodeshift.cells import Pin, evaluate, load_cell, parse_expression, sdf_cond, variables
+from nodeshift.kit import read_kit
 from nodeshift.liberty import (
     LibertyError,
     _non_scan_state,
@@ -350,6 +351,7 @@ def test_read_written_gives_back_the_result(kit, cell_case, tmp_path):
     assert back.pop("command") == COMMAND
     assert back.pop("commit") == COMMIT
     assert back.pop("clean") is True
+    assert back.pop("clock_gate") is None
     expected = normalised(result)
     for part in ("timing", "internal_power"):
         back[part].sort(key=lambda entry: (entry["pin"], str(entry["related_pin"]),
@@ -600,3 +602,307 @@ def test_header_refusals(runs, message, kit, latch):
     cell, result = latch
     with pytest.raises(LibertyError, match=message):
         write_liberty(kit, cell, result, runs)
+
+
+# CLOCK GATES AND THE CLEAR ARC
+
+GATES = {
+    "dlclkp_1": {"style": "latch_posedge", "data_in": "GATE",
+                 "pins": {"CLK": "clock", "GATE": "enable", "GCLK": "out"}},
+    "sdlclkp_2": {"style": "latch_posedge_precontrol", "data_in": "GATE|SCE",
+                  "pins": {"CLK": "clock", "GATE": "enable", "SCE": "test", "GCLK": "out"}},
+}
+READ_CELLS = ("sedfxtp_1", "dfrtp_4", "dlclkp_1", "sdlclkp_2")
+
+
+@pytest.fixture
+def read_kit_case() -> dict:
+    return case(f"kit_{TT}_read.json")
+
+
+@pytest.fixture(params=list(GATES))
+def gate(request):
+    return request.param, load_cell(request.param, CELLS), case(f"{request.param}_result.json")
+
+
+@pytest.fixture
+def reset_flop():
+    return load_cell("dfrtp_4", CELLS), case("dfrtp_4_result.json")
+
+
+def table_names(group) -> set[str]:
+    return {child.group_name for child in group.groups}
+
+
+def test_read_kit_case_is_what_the_kit_reader_gives():
+    names = [f"sky130_fd_sc_hd__{short}" for short in READ_CELLS]
+    assert json.loads(json.dumps(read_kit(TT, names))) == case(f"kit_{TT}_read.json")
+
+
+def test_clock_gate_attributes_and_latch(read_kit_case, gate, tmp_path):
+    short, cell, result = gate
+    expected = GATES[short]
+    written = only_cell(written_library(read_kit_case, cell, result, tmp_path / "cell.lib"))
+
+    assert attribute(written, "clock_gating_integrated_cell") == expected["style"]
+    storage = written.get_group("latch")
+    assert [text(value) for value in storage.args] == ["IQ", "IQ_N"]
+    assert attribute(storage, "enable") == "!CLK"
+    assert attribute(storage, "data_in") == expected["data_in"]
+    assert not written.get_groups("ff") and not written.get_groups("statetable")
+
+    pins = {text(group.args[0]): group for group in written.get_groups("pin")}
+    assert set(pins) == set(expected["pins"])
+    for name, role in expected["pins"].items():
+        assert attribute(pins[name], f"clock_gate_{role}_pin") == "true"
+        others = [other for other in ("clock", "enable", "test", "out") if other != role]
+        assert not any(f"clock_gate_{other}_pin" in pins[name] for other in others)
+    assert attribute(pins["CLK"], "clock") == "true"
+    assert attribute(pins["GCLK"], "function") == "CLK&IQ"
+
+    through = timing_group(pins["GCLK"], "combinational", "CLK")
+    assert attribute(through, "timing_sense") == "positive_unate"
+    assert table_names(through) == {"cell_rise", "rise_transition", "cell_fall", "fall_transition"}
+    gating = [name for name, role in expected["pins"].items() if role in ("enable", "test")]
+    for name in gating:
+        for timing_type in ("setup_rising", "hold_rising"):
+            check = timing_group(pins[name], timing_type, "CLK")
+            assert table_names(check) == {"rise_constraint", "fall_constraint"}
+            assert "when" not in check and "sdf_cond" not in check
+
+
+def test_ordinary_cells_carry_no_clock_gate_attributes(kit, read_kit_case, cell_case, reset_flop, tmp_path):
+    for number, (kit_json, (cell, result)) in enumerate(((kit, cell_case), (read_kit_case, reset_flop))):
+        path = tmp_path / f"cell{number}.lib"
+        write_liberty_file(path, kit_json, cell, result, RUNS)
+        assert "clock_gat" not in path.read_text()
+        assert read_written(path)["clock_gate"] is None
+
+
+def test_clock_gate_needs_its_style(read_kit_case, gate):
+    _, cell, result = gate
+    changed = copy.deepcopy(cell)
+    del changed.storage["clock_gating_integrated_cell"]
+    with pytest.raises(LibertyError, match="lacks clock_gating_integrated_cell"):
+        write_liberty(read_kit_case, changed, result, RUNS)
+
+
+def test_clear_arc_and_reset_checks(read_kit_case, reset_flop, tmp_path):
+    cell, result = reset_flop
+    written = only_cell(written_library(read_kit_case, cell, result, tmp_path / "cell.lib"))
+    storage = written.get_group("ff")
+    assert attribute(storage, "clear") == "!RESET_B"
+    assert attribute(storage, "clocked_on") == "CLK"
+    assert attribute(storage, "next_state") == "D"
+    assert "preset" not in storage
+
+    q = written.get_group("pin", "Q")
+    clear = timing_group(q, "clear", "RESET_B")
+    assert attribute(clear, "timing_sense") == "positive_unate"
+    assert table_names(clear) == {"cell_fall", "fall_transition"}
+    assert table_names(timing_group(q, "rising_edge", "CLK")) == {"cell_rise", "rise_transition", "cell_fall",
+                                                                  "fall_transition"}
+    powers = {attribute(group, "related_pin"): table_names(group) for group in q.get_groups("internal_power")}
+    assert powers == {"CLK": {"rise_power", "fall_power"}, "RESET_B": {"fall_power"}}
+
+    reset = written.get_group("pin", "RESET_B")
+    for timing_type in ("recovery_rising", "removal_rising"):
+        assert table_names(timing_group(reset, timing_type, "CLK")) == {"rise_constraint"}
+    assert table_names(timing_group(reset, "min_pulse_width", "RESET_B")) == {"fall_constraint"}
+    for timing_type in ("setup_rising", "hold_rising"):
+        check = timing_group(written.get_group("pin", "D"), timing_type, "CLK")
+        assert attribute(check, "when") == "RESET_B" and attribute(check, "sdf_cond") == "RESET_B"
+
+
+def test_output_power_of_either_edge_alone(read_kit_case, reset_flop):
+    cell, result = reset_flop
+    entry = next(entry for entry in result["internal_power"] if entry.get("related_pin") == "RESET_B")
+    entry["tables"] = {"rise_power": entry["tables"]["fall_power"]}
+    text_written = write_liberty(read_kit_case, cell, result, RUNS)
+    power = only_cell(parse_liberty(text_written)).get_group("pin", "Q").get_groups("internal_power")
+    assert [table_names(group) for group in power if attribute(group, "related_pin") == "RESET_B"] == \
+        [{"rise_power"}]
+
+
+@pytest.mark.parametrize("short", ["dlclkp_1", "sdlclkp_2", "dfrtp_4"])
+def test_read_written_gives_back_the_new_cells(read_kit_case, short, tmp_path):
+    cell, result = load_cell(short, CELLS), case(f"{short}_result.json")
+    path = write_liberty_file(tmp_path / "cell.lib", read_kit_case, cell, result, RUNS)
+
+    back = read_written(path)
+    for key in ("command", "commit", "clean"):
+        back.pop(key)
+    gate_back = back.pop("clock_gate")
+    if short in GATES:
+        assert gate_back == {"style": GATES[short]["style"], "enable": "!CLK", "data_in": GATES[short]["data_in"],
+                             "pins": GATES[short]["pins"]}
+    else:
+        assert gate_back is None
+    for part in ("timing", "internal_power"):
+        back[part].sort(key=lambda entry: (entry["pin"], str(entry["related_pin"]),
+                                           entry.get("timing_type", ""), str(entry["when"])))
+    assert back == normalised(result)
+
+
+def clear_entry(result):
+    return timing_entry(result, "Q", "clear")
+
+
+def rising_pair(result):
+    edge = timing_entry(result, "Q", "rising_edge")["tables"]
+    return {"cell_rise": edge["cell_rise"], "rise_transition": edge["rise_transition"]}
+
+
+CLEAR_REFUSALS = {
+    "clear arc with the rise pair too": (lambda r: clear_entry(r)["tables"].update(rising_pair(r)),
+                                         "holds only cell_fall and fall_transition, not cell_rise, rise_transition"),
+    "clear arc with only the rise pair": (lambda r: clear_entry(r).update(tables=rising_pair(r)),
+                                          "holds only cell_fall and fall_transition"),
+    "clear arc with a lone cell_fall": (lambda r: clear_entry(r)["tables"].pop("fall_transition"),
+                                        "cell_fall without its partner"),
+    "clear arc with a lone fall_transition": (lambda r: clear_entry(r)["tables"].pop("cell_fall"),
+                                              "fall_transition without its partner"),
+    "clear arc without tables": (lambda r: clear_entry(r).update(tables={}), "has no tables"),
+    "clear arc with negative sense": (lambda r: clear_entry(r).update(timing_sense="negative_unate"),
+                                      "timing_sense"),
+    "clear arc from the clock": (lambda r: clear_entry(r).update(related_pin="CLK"), "lists no clear arc"),
+}
+
+
+@pytest.mark.parametrize("name", list(CLEAR_REFUSALS))
+def test_clear_refusals(name, read_kit_case, reset_flop):
+    cell, result = reset_flop
+    change, message = CLEAR_REFUSALS[name]
+    write_liberty(read_kit_case, cell, copy.deepcopy(result), RUNS)
+    change(result)
+    with pytest.raises(LibertyError, match=message):
+        write_liberty(read_kit_case, cell, result, RUNS)
+
+
+@pytest.fixture
+def set_flop(tmp_path, reset_flop):
+    # dfstp_4 is described here from dfrtp_4 with the clear turned into a preset, for the preset rule only
+    text = (CELLS / "dfrtp_4.toml").read_text()
+    text = text.replace("dfrtp_4", "dfstp_4").replace("RESET_B", "SET_B").replace("clear", "preset")
+    text = text.replace('timing_type = "preset"\ntiming_sense = "positive_unate"',
+                        'timing_type = "preset"\ntiming_sense = "negative_unate"')
+    (tmp_path / "dfstp_4.toml").write_text(text)
+    cell = load_cell("dfstp_4", tmp_path)
+
+    result = json.loads(json.dumps(reset_flop[1]).replace("dfrtp_4", "dfstp_4").replace("RESET_B", "SET_B"))
+    preset = next(entry for entry in result["timing"] if entry["timing_type"] == "clear")
+    preset.update(timing_type="preset", timing_sense="negative_unate", tables=rising_pair(result))
+    return cell, result
+
+
+def test_preset_arc_holds_the_rise_pair(read_kit_case, set_flop):
+    cell, result = set_flop
+    written = only_cell(parse_liberty(write_liberty(read_kit_case, cell, result, RUNS,
+                                                    kit_cell="sky130_fd_sc_hd__dfrtp_4")))
+    assert attribute(written.get_group("ff"), "preset") == "!SET_B"
+    preset = timing_group(written.get_group("pin", "Q"), "preset", "SET_B")
+    assert table_names(preset) == {"cell_rise", "rise_transition"}
+
+
+@pytest.mark.parametrize("tables, message", [
+    (lambda rise, fall: {**rise, **fall}, "holds only cell_rise and rise_transition, not cell_fall, fall_transition"),
+    (lambda rise, fall: fall, "holds only cell_rise and rise_transition"),
+    (lambda rise, fall: {"cell_rise": rise["cell_rise"]}, "cell_rise without its partner"),
+], ids=["fall pair too", "only the fall pair", "lone cell_rise"])
+def test_preset_refusals(tables, message, read_kit_case, set_flop):
+    cell, result = set_flop
+    preset = timing_entry(result, "Q", "preset")
+    edge = timing_entry(result, "Q", "rising_edge")["tables"]
+    fall = {"cell_fall": edge["cell_fall"], "fall_transition": edge["fall_transition"]}
+    preset["tables"] = tables(dict(preset["tables"]), fall)
+    with pytest.raises(LibertyError, match=message):
+        write_liberty(read_kit_case, cell, result, RUNS, kit_cell="sky130_fd_sc_hd__dfrtp_4")
+
+
+def swap(old: str, new: str):
+    def change(text: str) -> str:
+        assert old in text
+        return text.replace(old, new, 1)
+    return change
+
+
+GATE_READ_REFUSALS = {
+    "role not true": (swap("clock_gate_enable_pin : true;", "clock_gate_enable_pin : false;"),
+                      "clock_gate_enable_pin is 'false', not true"),
+    "roles without a style": (swap('clock_gating_integrated_cell : "latch_posedge";', ""),
+                              "marks clock-gate pins CLK, GATE, GCLK but has no clock_gating_integrated_cell"),
+    "unknown style": (swap('"latch_posedge";', '"latch_negedge";'), "'latch_negedge' is not one of"),
+    "no out pin": (swap("clock_gate_out_pin : true;", ""), "0 pins are clock_gate_out_pin"),
+    "two enable pins": (swap("clock_gate_out_pin : true;", "clock_gate_enable_pin : true;"),
+                        "2 pins are clock_gate_enable_pin"),
+    "two roles on one pin": (swap("clock_gate_clock_pin : true;",
+                                  "clock_gate_clock_pin : true;\n clock_gate_test_pin : true;"),
+                             "CLK has two clock-gate roles"),
+    "no latch": (swap('latch ("IQ","IQ_N")', 'ff ("IQ","IQ_N")'), "needs one latch group, found 0"),
+    "latch without data_in": (swap('data_in : "GATE";', ""), "latch has no data_in"),
+}
+
+
+@pytest.mark.parametrize("name", list(GATE_READ_REFUSALS))
+def test_read_written_refuses_garbled_clock_gates(name, read_kit_case, tmp_path):
+    change, message = GATE_READ_REFUSALS[name]
+    cell, result = load_cell("dlclkp_1", CELLS), case("dlclkp_1_result.json")
+    path = write_liberty_file(tmp_path / "cell.lib", read_kit_case, cell, result, RUNS)
+    assert read_written(path)["clock_gate"] is not None
+    path.write_text(change(path.read_text()))
+    with pytest.raises(LibertyError, match=message):
+        read_written(path)
+
+
+def write_new_cells(kit_json: dict, directory: Path) -> list[str]:
+    names = []
+    for short in ("dlclkp_1", "sdlclkp_2", "dfrtp_4"):
+        write_liberty_file(directory / f"{short}.lib", kit_json, load_cell(short, CELLS),
+                           case(f"{short}_result.json"), RUNS)
+        names.append(f"{short}.lib")
+    return names
+
+
+def test_sta_reads_the_clock_gates_and_the_reset_flop(read_kit_case, tmp_path):
+    names = write_new_cells(read_kit_case, tmp_path)
+    script = "".join(f"read_liberty {name}\n" for name in names)
+    script += (
+        "foreach name {dlclkp_1 sdlclkp_2 dfrtp_4} {\n"
+        "    set cell [get_lib_cells */sky130_fd_sc_hd__$name]\n"
+        "    puts \"cell $name [llength $cell]\"\n"
+        "}\n"
+    )
+    output = sta(script, tmp_path)
+    for name in ("dlclkp_1", "sdlclkp_2", "dfrtp_4"):
+        assert f"cell {name} 1" in output
+
+
+def test_sta_checks_recovery_and_removal_on_the_reset(read_kit_case, tmp_path):
+    cell, result = load_cell("dfrtp_4", CELLS), case("dfrtp_4_result.json")
+    write_liberty_file(tmp_path / "cell.lib", read_kit_case, cell, result, RUNS)
+    (tmp_path / "reset.v").write_text(
+        "module reset (clk, d, reset_b, q);\n"
+        "  input clk, d, reset_b;\n"
+        "  output q;\n"
+        f"  {cell.name} flop (.CLK(clk), .D(d), .RESET_B(reset_b), .Q(q));\n"
+        "endmodule\n"
+    )
+    script = (
+        "read_liberty cell.lib\n"
+        "read_verilog reset.v\n"
+        "link_design reset\n"
+        "create_clock -name clk -period 10 [get_ports clk]\n"
+        "set_input_delay 2 -clock clk [get_ports {d reset_b}]\n"
+        "report_checks -to [get_pins flop/RESET_B] -path_delay min_max\n"
+    )
+    output = sta(script, tmp_path)
+    assert "recovery check against rising-edge clock clk" in output
+    assert "removal check against rising-edge clock clk" in output
+    assert "library recovery time" in output and "library removal time" in output
+
+
+def test_yosys_reads_the_new_cells(read_kit_case, tmp_path):
+    for name in write_new_cells(read_kit_case, tmp_path):
+        output = run([tool("yosys"), "-p", f"read_liberty -lib {name}"], tmp_path)
+        assert "warning" not in output.lower(), output
+        assert "Imported 1 cell types from liberty file." in output

@@ -186,7 +186,7 @@ def test_command_note(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     write_results(tmp_path, "dlxtp_1", "sdfxtp_1")
     monkeypatch.setattr(study, "study_cell", fake_points({"sdfxtp_1": 0.05, "dlxtp_1": 0.1}))
-    result = run_command("--out", "notes/steps.md")
+    result = run_command("--out", "notes/steps.md", "sdfxtp_1", "dlxtp_1")
     assert result.exit_code == 0, result.output
 
     lines = (tmp_path / "notes/steps.md").read_text().splitlines()
