@@ -53,8 +53,12 @@ A finding whose part is not built yet names that part and stands on
        three output delays, at least 3 ns, and confirmed by a run at twice the
        distance within 1 ps.
      - ``tests/test_characterise.py::test_relaxed_reference_ss`` (a deck run at
-       ss on one point), and the relaxed-distance tests of
-       ``tests/test_constraints.py``.
+       ss on one point), the relaxed-distance tests of
+       ``tests/test_constraints.py``, and
+       ``tests/test_kinds.py::test_removal_and_recovery_of_the_reset`` (dfrtp_4
+       at tt: the recovery reference confirmed at twice its distance, removal
+       judged by the keep rule with no reference, and a reset released 20 ps
+       inside the removal time failing).
    * - R4
      - "CLK-to-output at most 10% above relaxed" gives no number for the latch
        setup_falling (D-to-Q from the GATE edge is negative) or for a
@@ -62,7 +66,11 @@ A finding whose part is not built yet names that part and stands on
      - high
      - One pass rule per cell kind and constraint: flip-flop, latch, enabling
        and disabling clock gate.
-     - Latch and clock-gate rules in ``tests/test_constraints.py``.
+     - Latch and clock-gate rules in ``tests/test_constraints.py``, the rule
+       chosen per trial in ``tests/test_kinds.py::test_trial_plan``, and
+       ``tests/test_kinds.py::test_clock_gate_runt_pulse_fails`` (dlclkp_1 at
+       tt: GATE falling 2 to 20 ps short of the bisected disabling setup lets
+       a partial GCLK pulse through, and every such trial fails).
    * - R5
      - A 1 Gohm open on a small gate fragment draws nanoamperes for
        microseconds, far above ten times the cell's leakage, so every such

@@ -789,6 +789,9 @@ class Characteriser:
         ramp = bench.ramp(slew)
         settle = bench.settle(load) + ramp
         latch = cell.storage["group"] == "latch"
+        if high and cell.storage["group"] == "clock_gate":
+            raise CharacteriseError("a high pulse on a clock gate's clock closes its latch, so it has no capture "
+                                    "to judge")
         data_state = bench.loading_state(new)
         drives, ready = bench.prepare({**bench.loading_state(1 - new), pin: 0, "IQ": 1 - new}, slew)
         if not high:
@@ -811,6 +814,8 @@ class Characteriser:
             edge_time = fall + width
         end = max(edge_time, edge_time + (width if high else 0)) + ramp + settle
         stop = end + ramp
+        if cell.storage["group"] == "clock_gate":
+            return self._gate_pulse_job(drives, pin, slew, width, edge_time, end, relaxed, measure, new, table)
         if measure == "delay":
             settings = {"input": pin.lower(), "input_edge": "rise", "output": output.lower(),
                         "output_edge": _edge_name(new), "window": [edge_time - ramp, end]}
@@ -819,6 +824,26 @@ class Characteriser:
                     "output": output.lower(), "threshold": bench.threshold(), "end": end,
                     "after": edge_time - ramp}
         return bench.job(drives, {output: load}, stop, "trial", settings, step=self.step, table=table)
+
+    def _gate_pulse_job(self, drives, pin, slew, width, edge_time, close, relaxed, measure, new, table):
+        """Low CLK pulse of a clock gate: the latch must take the new enable, which GCLK shows after it."""
+        bench = self.bench
+        output = self._output()
+        load = self._constraint_load()
+        ramp = bench.ramp(slew)
+
+        # GCLK is judged over the whole high phase after the pulse, so CLK falls once more
+        drives[pin].to(close, 0, slew)
+        end = close + ramp
+        if measure == "delay":
+            settings = {"input": pin.lower(), "input_edge": "rise", "output": output.lower(),
+                        "output_edge": "rise", "window": [edge_time - ramp, close - ramp]}
+            return bench.job(drives, {output: load}, end + ramp, "delay", settings, step=self.step, table=table)
+        settings = {"rule": "gate_pulse", "new": new, "reference": pin.lower(), "output": output.lower(),
+                    "threshold": bench.threshold(), "end": end, "after": edge_time - width - 2 * ramp}
+        if new:
+            settings["relaxed"] = relaxed
+        return bench.job(drives, {output: load}, end + ramp, "trial", settings, step=self.step, table=table)
 
     def pulse_table(self, pulse: logic.PulseWidth) -> dict:
         kit = kit_tables(self.kit, self.cell, pulse.pin, pulse.pin, "min_pulse_width")
@@ -844,7 +869,10 @@ class Characteriser:
 
                 # Both captured values are timed and the wider pulse is kept; a clear forces one
                 for new in (1, 0) if asserting is None else (asserting[1],):
-                    relaxed = self.run_one(job(wide, None, "delay", new))["delay"]
+                    # A clock gate that stays disabled has no CLK-to-GCLK to time
+                    relaxed = None
+                    if new or self.cell.storage["group"] != "clock_gate":
+                        relaxed = self.run_one(job(wide, None, "delay", new))["delay"]
 
                     def trial(width, relaxed=relaxed, new=new):
                         result = self.run_one(job(width, relaxed, "trial", new))

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from nodeshift.waves import CrossingError, MeasureError, Wave, crossing, max_deviation, settles_at
+from nodeshift.waves import CrossingError, MeasureError, Wave, crossing, lowest, max_deviation, settles_at
 
 PUSHOUT = 0.10  # allowed delay rise over the relaxed value
 RAIL_BAND = 0.10  # fraction of VDD
@@ -353,6 +353,29 @@ def clock_gate_disabling_trial(
     if deviation > band:
         return Trial(False, figures, _moves(gclk, deviation, vdd) + " in the CLK high phase")
     return Trial(True, figures)
+
+
+def clock_gate_pulse_trial(
+    clock: Wave,
+    gclk: Wave,
+    *,
+    new: int,
+    relaxed: float | None,
+    vdd: float,
+    threshold: float,
+    after: float | None = None,
+) -> Trial:
+    """Low CLK pulse trial: GCLK reaches ground in the pulse, and the next high phase shows the new enable."""
+    middle, band = _levels(vdd, threshold)
+    fall = crossing(clock, middle, "fall", after=after)
+    rise = crossing(clock, middle, "rise", after=fall)
+    floor = lowest(gclk, fall, rise)
+    if floor > band:
+        return Trial(False, {"pulse_start": fall, "pulse_end": rise, "lowest": floor},
+                     f"{gclk.name} stays at {floor:.3f} V or above through the low pulse, above {band:.3f} V")
+    if new:
+        return clock_gate_enabling_trial(clock, gclk, relaxed=relaxed, vdd=vdd, threshold=threshold, after=fall)
+    return clock_gate_disabling_trial(clock, gclk, vdd=vdd, threshold=threshold, after=fall)
 
 
 # BISECTION

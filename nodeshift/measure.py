@@ -133,6 +133,10 @@ def trial(data: dict, settings: dict) -> dict:
     elif rule == "gate_disabling":
         outcome = constraints.clock_gate_disabling_trial(reference, output, vdd=vdd, threshold=threshold,
                                                          after=after)
+    elif rule == "gate_pulse":
+        outcome = constraints.clock_gate_pulse_trial(reference, output, new=settings["new"],
+                                                     relaxed=settings.get("relaxed"), vdd=vdd, threshold=threshold,
+                                                     after=after)
     elif rule == "latch_setup":
         outcome = constraints.latch_setup_trial(_wave(data, settings["data"]), reference, output,
                                                 new=settings["new"], relaxed=settings["relaxed"], vdd=vdd,

@@ -136,7 +136,8 @@ def characterisation(corner: str, cells: list[str], fit_root: Path, lib_root: Pa
     # TRANSIENTS
     lines += ["## Transients per table", "",
               "One delay transient times both edges of an arc, so it serves the arc's two table pairs (delay and "
-              "slew of each edge), and a full 7 by 7 grid costs 49 transients per arc. The written grid is the "
+              "slew of each edge), and a full 7 by 7 grid costs 49 transients per arc. A clear arc times only the "
+              "falling output, so its transients serve one pair. The written grid is the "
               "kit's index plus the midpoints that the interpolation check inserted.", "",
               "| cell | table | points sampled | candidates | transients | full grid | written grid | model | stop |",
               "|---|---|---|---|---|---|---|---|---|"]
@@ -153,7 +154,8 @@ def characterisation(corner: str, cells: list[str], fit_root: Path, lib_root: Pa
                 winners = ", ".join(sorted(set(table["winners"].values())))
                 full = table["candidates"] + sampler.HOLDOUT_COUNT
                 delay_transients += table["transients"]
-                delay_tables += 2
+                # A clear or preset arc times one edge, so its transients serve one table pair
+                delay_tables += len([target for target in table["values"] if target.startswith("cell_")])
                 lines.append(f"| {cell} | {name} | {table['simulated']} | {table['candidates']} | "
                              f"{table['transients']} | {full} | {written} | {winners} | {table['stop']} |")
                 continue

@@ -154,6 +154,14 @@ def constraint_point(characteriser: Characteriser, steps=STUDY_STEPS) -> Point:
                  f"{arc.related_pin} {related_slew:g} ns, {arc.pin} {constrained_slew:g} ns", values)
 
 
+def high_pulse(characteriser: Characteriser) -> bool:
+    cell = characteriser.cell
+    if not cell.pulse_widths:
+        return False
+    pin = cell.pulse_widths[0].pin
+    return "rise_constraint" in kit_tables(characteriser.kit, cell, pin, pin, "min_pulse_width")
+
+
 def pulse_point(characteriser: Characteriser, steps=STUDY_STEPS) -> Point:
     """High pulse on the first pulse_width pin at the first slew, both captured values, the wider kept.
 
@@ -239,10 +247,11 @@ def open_characteriser(cell_name: str, corner: str, service: Service) -> Charact
 
 
 def study_cell(cell_name: str, corner: str, service: Service, steps=STUDY_STEPS) -> list[Point]:
-    # Each point has its own characteriser, because the step is an attribute of it. A clock gate has
-    # no pulse_width pin, so only its constraint point is studied
-    studies = (constraint_point, pulse_point) if logic.load_cell(cell_name).pulse_widths else (constraint_point,)
-    characterisers = [open_characteriser(cell_name, corner, service) for _ in studies]
+    # Each point has its own characteriser, because the step is an attribute of it. The pulse point is a
+    # high pulse, which a clock gate's CLK has no table for, so a clock gate gives its constraint point only
+    probe = open_characteriser(cell_name, corner, service)
+    studies = (constraint_point, pulse_point) if high_pulse(probe) else (constraint_point,)
+    characterisers = [probe] + [open_characteriser(cell_name, corner, service) for _ in studies[1:]]
     with ThreadPoolExecutor(len(studies)) as pool:
         futures = [pool.submit(study, characteriser, steps) for study, characteriser in zip(studies, characterisers)]
         return [future.result() for future in futures]

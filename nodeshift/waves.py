@@ -117,3 +117,11 @@ def max_deviation(wave: Wave, rail: float, t0: float, t1: float) -> float:
     t1 = _inside(wave, t1, "window end")
     _, voltage = _segment(wave, t0, t1)
     return float(np.max(np.abs(voltage - rail)))
+
+
+def lowest(wave: Wave, t0: float, t1: float) -> float:
+    """Lowest voltage of the wave over [t0, t1]."""
+    t0 = _inside(wave, t0, "window start")
+    t1 = _inside(wave, t1, "window end")
+    _, voltage = _segment(wave, t0, t1)
+    return float(np.min(voltage))

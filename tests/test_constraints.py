@@ -17,6 +17,7 @@ from nodeshift.constraints import (
     bracket_from_prediction,
     bracket_outward,
     clock_gate_disabling_trial,
+    clock_gate_pulse_trial,
     clock_gate_enabling_trial,
     confirm_relaxed,
     flop_hold_trial,
@@ -350,6 +351,43 @@ def test_disabling_runt_pulse(runt, passed):
 def test_disabling_missing_clock_fall_raises():
     with pytest.raises(MeasureError, match="CLK: no fall"):
         clock_gate_disabling_trial(clock(), wave("GCLK", 0.0), **LEVELS)
+
+
+# CLOCK-GATE LOW PULSE
+
+PULSE_START, PULSE_END, LAST_FALL = 1e-9, 1.4e-9, 3e-9
+
+
+def pulse_clock() -> Wave:
+    return wave("CLK", VDD, (PULSE_START, 0.0), (PULSE_END, VDD), (LAST_FALL, 0.0))
+
+
+@pytest.mark.parametrize("floor, passed", [(0.099, True), (0.101, False)])
+def test_pulse_gclk_must_reach_ground_in_the_pulse(floor, passed):
+    # GCLK leaves a previous enabled phase, dips in the pulse and stays low after it (disabled)
+    gclk = wave("GCLK", VDD, (PULSE_START + 0.1e-9, floor * VDD), (PULSE_END + 0.05e-9, 0.0))
+    trial = clock_gate_pulse_trial(pulse_clock(), gclk, new=0, relaxed=None, after=0.5e-9, **LEVELS)
+    assert trial.passed is passed
+    if not passed:
+        assert "through the low pulse" in trial.reason
+        assert trial.figures["lowest"] == pytest.approx(floor * VDD)
+
+
+@pytest.mark.parametrize("new, after_pulse, passed", [
+    (1, [(PULSE_END + 1.05 * RELAXED, VDD), (LAST_FALL + RELAXED, 0.0)], True),
+    (1, [(PULSE_END + 1.15 * RELAXED, VDD), (LAST_FALL + RELAXED, 0.0)], False),
+    (0, [(PULSE_END + RELAXED, 0.05 * VDD), (PULSE_END + 2 * RELAXED, 0.0)], True),
+    (0, [(PULSE_END + RELAXED, 0.5 * VDD), (PULSE_END + 2 * RELAXED, 0.0)], False),
+])
+def test_pulse_next_phase_shows_the_new_enable(new, after_pulse, passed):
+    gclk = wave("GCLK", 0.0, *after_pulse)
+    trial = clock_gate_pulse_trial(pulse_clock(), gclk, new=new, relaxed=RELAXED, after=0.5e-9, **LEVELS)
+    assert trial.passed is passed
+
+
+def test_pulse_without_clock_fall_raises():
+    with pytest.raises(MeasureError, match="CLK: no fall"):
+        clock_gate_pulse_trial(clock(), wave("GCLK", 0.0), new=0, relaxed=None, **LEVELS)
 
 
 # TRIAL RESULT
