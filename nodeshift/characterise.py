@@ -72,6 +72,17 @@ def dominated_by(mine: np.ndarray, others: list[np.ndarray]) -> bool:
     return bool(np.all(np.asarray(mine) < worst - DOMINATED_MARGIN * sampler.CONSTRAINT_BOUND))
 
 
+def midpoint_pool(index_1, index_2) -> list[tuple[float, float]]:
+    """Midpoints of the kit grid's intervals, which a delay table samples once its kit points are used up.
+
+    They are the midpoints that the interpolation check inserts, so a sampled one is written as simulated.
+    A wide last load interval of a strong cell is where the fit strays most between kit points."""
+    first = np.union1d(index_1, tables.midpoints(np.asarray(index_1, float)))
+    second = np.union1d(index_2, tables.midpoints(np.asarray(index_2, float)))
+    kit = {(float(a), float(b)) for a in index_1 for b in index_2}
+    return [(float(a), float(b)) for a in first for b in second if (float(a), float(b)) not in kit]
+
+
 def dense_points(index_1, index_2) -> np.ndarray:
     """The table refined twice, over which one side is compared with another."""
     first, second = sampler.refined(index_1, index_2)
@@ -303,7 +314,9 @@ class Characteriser:
                 extra[tuple(point)] = row
             return [{target: row[target] for target in targets} for row in rows]
 
-        result = sampler.adaptive_sample(candidates, start, recorded, bound, sampler.space_for(kind))
+        result = sampler.adaptive_sample(candidates, start, recorded, bound, sampler.space_for(kind),
+                                         excluded=sampler.excluded_points(index_1, index_2, kind),
+                                         refine=lambda worst: midpoint_pool(index_1, index_2))
         result.rows = extra
         with self.lock:
             self.report["tables"][name] = {"kind": kind, "simulated": result.simulated,
