@@ -52,7 +52,8 @@ def main() -> None:
                                         for k in range(REPEATS + 1)]) for slew in SLEWS) / len(SLEWS)
             delay_arc = cell.delays[0]
             states = characteriser.side_states(delay_arc, 0.5, 0.01)
-            delays = [characteriser.delay_job(delay_arc, 0.5, 0.01 + 0.001 * k, *states) for k in range(REPEATS + 1)]
+            delays = [characteriser.delay_job(delay_arc, 0.5, 0.01 + 0.001 * k, states.get("rise"), states.get("fall"))
+                      for k in range(REPEATS + 1)]
             delay = timed(service, delays)
         estimate = (constraint_runs * trial + delay_runs * delay) / options.workers
         total += estimate

@@ -146,8 +146,9 @@ A finding whose part is not built yet names that part and stands on
        CLK when RESET_B, and every data pin of next_state must have both
        checks.
      - ``tests/test_cells.py::test_data_pins_have_setup_and_hold`` and
-       ``test_data_pins_without_checks_found``. dfrtp_4 itself is not built
-       yet (``nodeshift:cells:dfrtp_4``).
+       ``test_data_pins_without_checks_found``. The committed dfrtp_4
+       description carries both checks on D with ``when = "RESET_B"``, and
+       its Liberty is in ``lib/``.
    * - 7.2
      - Clock-gate setup and hold share one rule, so a late rising GATE that
        gives a runt pulse, or a falling GATE that lets GCLK collapse, can pass
@@ -157,8 +158,11 @@ A finding whose part is not built yet names that part and stands on
        10% of VDD of ground for all of CLK high. After GATE falls GCLK rises
        within the delay limit and stays high until CLK falls.
      - Both rules in ``tests/test_constraints.py`` (``test_disabling_runt_pulse``,
-       ``test_enabling_pulse_must_hold_until_clock_falls``). Their use by GATE
-       edge comes with the clock gates (``nodeshift:constraints:clock_gate_hold``).
+       ``test_enabling_pulse_must_hold_until_clock_falls``). The rule is chosen
+       by the value the latch must hold at the CLK edge, which the GATE edge
+       and the check decide (``tests/test_kinds.py::test_trial_plan``), and
+       ``tests/test_kinds.py::test_clock_gate_runt_pulse_fails`` runs it on
+       dlclkp_1.
    * - 7.3
      - The 2% midpoint check lets a 40 ps bend pass on a 2.5 ns setup, and
        the holdout sees only kit corners, where nothing is interpolated.
@@ -266,10 +270,12 @@ A finding whose part is not built yet names that part and stands on
        depends on the pin, stored value included
        (``Characteriser.constraint_sides``). A missing bracket in a true side
        state stays an error for its arc.
-     - ``tests/test_characterise.py::test_constraint_sides_sdfxtp`` and the
-       tests of a side state that fails to bracket. sdlclkp_2 and dfrtp_4
-       are not built yet (``nodeshift:cells:sdlclkp_2``,
-       ``nodeshift:cells:dfrtp_4``).
+     - ``tests/test_characterise.py::test_constraint_sides_sdfxtp``, the
+       tests of a side state that fails to bracket, and
+       ``tests/test_kinds.py::test_reset_and_gate_sides`` (sdlclkp_2 GATE
+       only with SCE low, dfrtp_4 recovery and removal only with D high) and
+       ``test_data_enable_sides_carry_the_stored_value`` (sedfxtp_1 DE only
+       where D differs from the stored value).
    * - C4
      - At ss the kit grid reaches 5 ns slews (8.3 ns ramps), so a start
        bracket of plus or minus two ramps needs 15 or 16 bisection steps

@@ -72,15 +72,21 @@ def dominated_by(mine: np.ndarray, others: list[np.ndarray]) -> bool:
     return bool(np.all(np.asarray(mine) < worst - DOMINATED_MARGIN * sampler.CONSTRAINT_BOUND))
 
 
-def midpoint_pool(index_1, index_2) -> list[tuple[float, float]]:
-    """Midpoints of the kit grid's intervals, which a delay table samples once its kit points are used up.
+def load_midpoints(index_1, index_2) -> list[tuple[float, float]]:
+    """Every kit slew at the midpoint of every load interval, which delay tables add to their candidates.
 
-    They are the midpoints that the interpolation check inserts, so a sampled one is written as simulated.
-    A wide last load interval of a strong cell is where the fit strays most between kit points."""
-    first = np.union1d(index_1, tables.midpoints(np.asarray(index_1, float)))
+    The kit's loads grow about threefold a step, so in the fit's linear load space the last interval
+    holds two thirds of the range and a fit from kit points alone strays there while its own error
+    estimate stays small. These are the midpoints that the interpolation check inserts."""
+    second = tables.midpoints(np.asarray(index_2, float))
+    return [(float(a), float(b)) for a in index_1 for b in second]
+
+
+def slew_midpoints(index_1, index_2) -> list[tuple[float, float]]:
+    """The rest of the grid refined once, which a delay table samples when its candidates run out."""
+    first = tables.midpoints(np.asarray(index_1, float))
     second = np.union1d(index_2, tables.midpoints(np.asarray(index_2, float)))
-    kit = {(float(a), float(b)) for a in index_1 for b in index_2}
-    return [(float(a), float(b)) for a in first for b in second if (float(a), float(b)) not in kit]
+    return [(float(a), float(b)) for a in first for b in second]
 
 
 def dense_points(index_1, index_2) -> np.ndarray:
@@ -302,7 +308,7 @@ class Characteriser:
     # sampling and tables shared by delays and constraints
 
     def _sample(self, name, index_1, index_2, kind, simulate, targets):
-        candidates = sampler.candidates(index_1, index_2, kind)
+        candidates = sampler.candidates(index_1, index_2, kind) + load_midpoints(index_1, index_2)
         start = sampler.start_design(index_1, index_2, kind)
         bound = sampler.bound_for(kind)
 
@@ -316,7 +322,7 @@ class Characteriser:
 
         result = sampler.adaptive_sample(candidates, start, recorded, bound, sampler.space_for(kind),
                                          excluded=sampler.excluded_points(index_1, index_2, kind),
-                                         refine=lambda worst: midpoint_pool(index_1, index_2))
+                                         refine=lambda worst: slew_midpoints(index_1, index_2))
         result.rows = extra
         with self.lock:
             self.report["tables"][name] = {"kind": kind, "simulated": result.simulated,

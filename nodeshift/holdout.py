@@ -162,7 +162,9 @@ def write_rows(path: Path, rows: list[dict], meta: dict) -> None:
         writer = csv.DictWriter(handle, fieldnames=COLUMNS, extrasaction="ignore")
         writer.writeheader()
         for row in rows:
-            writer.writerow({key: (f"{value:.6g}" if isinstance(value, float) else value) for key, value in row.items()})
+            # Figures are written to the last bit, because the reader checks each verdict against them
+            writer.writerow({key: (repr(float(value)) if isinstance(value, float) else value)
+                             for key, value in row.items()})
     partial.replace(path)
 
 

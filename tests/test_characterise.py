@@ -304,7 +304,9 @@ def test_side_state_picks_slowest(tree, rise_delays, fall_delays):
     assert len(rises) == len(falls) == 4
     slew, load = centre(characteriser, arc)
 
-    rise, fall = characteriser.side_states(arc, slew, load)
+    found = characteriser.side_states(arc, slew, load)
+    assert set(found) == {"rise", "fall"}
+    rise, fall = found["rise"], found["fall"]
 
     slowest_rise = rise_delays.index(max(rise_delays))
     slowest_fall = fall_delays.index(max(fall_delays))
@@ -323,8 +325,8 @@ def test_latch_side_states_are_deterministic(tree):
         first = characteriser.side_states(arc, slew, load)
         second = characteriser.side_states(arc, slew, load)
         assert first == second
-        assert first == (side_states(characteriser.cell, arc, "rise")[0],
-                         side_states(characteriser.cell, arc, "fall")[0])
+        assert first == {"rise": side_states(characteriser.cell, arc, "rise")[0],
+                         "fall": side_states(characteriser.cell, arc, "fall")[0]}
         assert [job.describe() for job in fake.batches[0]] == [job.describe() for job in fake.batches[1]]
 
 

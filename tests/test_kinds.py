@@ -5,7 +5,9 @@ import pytest
 
 from nodeshift import constraints as rules
 from nodeshift.cells import load_cell
-from nodeshift.characterise import Characteriser, CharacteriseError, output_edges
+from nodeshift import sampler
+from nodeshift.characterise import (Characteriser, CharacteriseError, load_midpoints, output_edges,
+                                     slew_midpoints)
 from nodeshift.extract import extract_cell
 from nodeshift.kit import load_kit, write_kit
 from nodeshift.ngspice import Service
@@ -283,3 +285,22 @@ def test_high_clock_pulse_of_a_clock_gate_is_refused(tree):
          "tables": {"rise_constraint": {"index_1": [0.01, 0.5, 1.5]}}}]
     with pytest.raises(CharacteriseError, match="high pulse"):
         characteriser.pulse_table(characteriser.cell.pulse_widths[0])
+
+
+# DELAY CANDIDATES
+
+def test_delay_candidates_take_the_load_midpoints():
+    slews = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5]
+    loads = [0.0005, 0.00145308, 0.00422286, 0.0122723, 0.0356652, 0.103648, 0.301218]
+    middle = load_midpoints(slews, loads)
+    assert len(middle) == 7 * 6
+    assert (0.01, pytest.approx(0.202433)) in middle
+    rest = slew_midpoints(slews, loads)
+    assert len(rest) == 6 * 13
+
+    # With the kit points they make the grid refined once, and none is a holdout or off-grid point
+    kit = [(a, b) for a in slews for b in loads]
+    every = set(kit) | set(middle) | set(rest)
+    assert len(every) == 13 * 13
+    excluded = set(sampler.excluded_points(slews, loads, "delay"))
+    assert not excluded & (set(middle) | set(rest))

@@ -377,3 +377,17 @@ def test_slew_interval(slew, interval):
 def test_slew_outside_the_index_fails(slew):
     with pytest.raises(ReportError, match="outside the written index"):
         slew_interval(SLEWS, slew)
+
+
+@pytest.mark.parametrize("simulated, verdict", [(-0.524845, "miss"), (-0.524844, "pass")])
+def test_holdout_verdict_survives_writing(tmp_path, simulated, verdict):
+    # 5 ps from the written value in the decimals, and a few bits past the bound in binary
+    row = holdout._row("dlclkp_1", "GATE<-CLK:hold_rising", "fall_constraint", "holdout", (0.0707107, 1.5),
+                       simulated, -0.519845, holdout.constraint_bound(0.0), "none")
+    assert row["verdict"] == verdict
+    meta = {"command": "nodeshift holdout", "commit": "0" * 12, "clean": True, "result_sha256": "0" * 64,
+            "grids_sha256": "0" * 64}
+    holdout.write_rows(tmp_path / "holdout.csv", [row], meta)
+    _, rows = holdout.read_holdout(tmp_path / "holdout.csv")
+    assert rows[0]["verdict"] == verdict
+    assert rows[0]["error"] == row["error"]

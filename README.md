@@ -45,6 +45,10 @@ Three commands measure the method itself after a run:
 - `nodeshift families` refits every constraint table side in each axis warp and model family and writes `doc/constraint_families.md`.
 - `python benchmarks/trial_deck.py` times one constraint trial deck and one delay deck per cell and recomputes the CI characterisation time from the run's transient counts.
 
+## Clock gates in OpenSTA
+
+`sta/clock_gating.tcl` links a netlist of one clock gate (`designs/clock_gate.v`, a dlclkp_1 and an sdlclkp_2 module) against our Liberty files and reports the paths that end at the gate's GATE and SCE pins. OpenSTA names their endpoint a clock gating check, with the library setup and hold times, only because the cell carries `clock_gating_integrated_cell`. `sta` takes no script arguments, so a caller sets `liberty_files` and `top` and then sources the script, as `tests/test_sta.py` does on the committed files.
+
 ## Tests
 
 The tests install the package with its test dependencies into `.venv`, run the unit tests, then characterise the sample cells, check the holdout, run `signoff run signoff/seq_sample.toml` on the fresh build and `signoff run signoff/seq_library.toml` on the committed library:
