@@ -180,7 +180,32 @@ def test_flop_hold_wrong_start_state_raises():
         flop_hold_trial(clock(), wave("Q", VDD), old=1, relaxed=RELAXED, end=END, **LEVELS)
 
 
-# FLIP-FLOP REMOVAL
+@pytest.mark.parametrize("factor, passed", [(1.099, True), (1.101, False)])
+def test_clear_pulse_is_timed_from_the_falling_reset(factor, passed):
+    # A low reset pulse from 1 ns to 1.5 ns; Q falls from 1 and must stay cleared after the reset rises
+    reset = wave("RESET_B", VDD, (EDGE, 0.0), (1.5e-9, VDD))
+    q = wave("Q", VDD, (EDGE + factor * RELAXED, 0.0))
+    trial = flop_setup_trial(reset, q, new=0, relaxed=RELAXED, end=END, reference_edge="fall", **LEVELS)
+    assert trial.passed is passed
+    assert trial.figures["reference"] == pytest.approx(EDGE)
+    assert trial.figures["delay"] == pytest.approx(factor * RELAXED)
+
+
+def test_clear_pulse_that_lets_q_recover_fails():
+    reset = wave("RESET_B", VDD, (EDGE, 0.0), (1.5e-9, VDD))
+    q = wave("Q", VDD, (EDGE + RELAXED, 0.0), (2e-9, VDD))
+    trial = flop_setup_trial(reset, q, new=0, relaxed=RELAXED, end=END, reference_edge="fall", **LEVELS)
+    assert not trial.passed
+    assert "ends at" in trial.reason
+
+
+def test_unknown_reference_edge_raises():
+    with pytest.raises(ValueError, match="reference_edge"):
+        flop_setup_trial(clock(), wave("Q", 0.0), new=1, relaxed=RELAXED, end=END, reference_edge="both",
+                         **LEVELS)
+
+
+# FLIP-FLOP REMOVAL AND KEPT VALUES
 
 
 @pytest.mark.parametrize("glitch, passed", [(0.099, True), (0.101, False)])
@@ -194,6 +219,14 @@ def test_flop_removal_fails_when_clock_captures():
     q = wave("Q", 0.0, (EDGE + RELAXED, VDD))
     trial = flop_keep_trial(clock(), q, old=0, end=END, **LEVELS)
     assert not trial.passed
+
+
+@pytest.mark.parametrize("old", [0, 1])
+def test_keep_rule_holds_either_stored_value(old):
+    # A data enable that selects the stored value: Q must stay at old through the edge, glitches included
+    q = wave("Q", rail(old), (EDGE + RELAXED, abs(rail(old) - 0.101 * VDD)), (EDGE + 2 * RELAXED, rail(old)))
+    assert not flop_keep_trial(clock(), q, old=old, end=END, **LEVELS).passed
+    assert flop_keep_trial(clock(), wave("Q", rail(old)), old=old, end=END, **LEVELS).passed
 
 
 def test_flop_removal_wrong_start_state_raises():
