@@ -137,9 +137,12 @@ def characterisation(corner: str, cells: list[str], fit_root: Path, lib_root: Pa
     lines += ["## Transients per table", "",
               "One delay transient times both edges of an arc, so it serves the arc's two table pairs (delay and "
               "slew of each edge), and a full 7 by 7 grid costs 49 transients per arc. A clear arc times only the "
-              "falling output, so its transients serve one pair. The written grid is the "
-              "kit's index plus the midpoints that the interpolation check inserted.", "",
-              "| cell | table | points sampled | candidates | transients | full grid | written grid | model | stop |",
+              "falling output, so its transients serve one pair. The candidates are the kit grid and the "
+              "midpoints of its load intervals, less the holdout points, and the grid refined once in both axes "
+              "joins them when they run out first. The written grid is the kit's index plus the midpoints that "
+              "the interpolation check inserted.", "",
+              "| cell | table | points sampled | candidates | transients | candidates and holdout | written grid | "
+              "model | stop |",
               "|---|---|---|---|---|---|---|---|---|"]
     delay_transients, delay_tables = 0, 0
     constraint_rows = []

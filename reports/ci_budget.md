@@ -1,19 +1,19 @@
 # CI budget
 
-CI must finish within 60 minutes on 2 cores. The budget below is the plan's. The measured column comes from one run of `.ci/run` at commit 19f01a2 in a fresh clone, started as `env -i HOME=$(mktemp -d) PATH=$PATH taskset -c 0,1 bash .ci/run` on this machine, where the pool sized itself to 2 workers from the affinity mask. The figures are the elapsed seconds that `tests/run.sh` printed for each of its stages. The clone had no `build/` folder, so every ngspice run was made afresh (7119 runs, 164 of them answered by the cache within the same run).
+CI must finish within 60 minutes on 2 cores. The budget below is the plan's. The measured column comes from one run of `.ci/run` at commit eb7f4fa in a fresh clone, started as `env -i HOME=$(mktemp -d) PATH=$PATH taskset -c 0,1 bash .ci/run` on this machine, where the pool sized itself to 2 workers from the affinity mask. The figures are the elapsed seconds that `tests/run.sh` printed for each of its stages. The clone had no `build/` folder, so every ngspice run was made afresh (7135 runs in the characterisation stage, 164 of them answered by the cache within the same run).
 
 | stage | `tests/run.sh` stage | budget on 2 cores | measured |
 |---|---|---|---|
-| install | install | 3 min | 54 s |
-| unit tests (pytest) | unit tests | 3 min | 285 s (848 tests) |
+| install | install | 3 min | 61 s |
+| unit tests (pytest) | unit tests | 3 min | 299 s |
 | extraction of the sample cells | characterisation (`nodeshift run`) | 1 min | inside the next row |
-| characterisation of dlxtp_1 and sdfxtp_1 at tt, with holdout | characterisation, holdout check | 22 min | 1066 s and 4 s |
+| characterisation of dlxtp_1 and sdfxtp_1 at tt, with holdout | characterisation, holdout check | 22 min | 1016 s and 4 s |
 | dictionary playback of 24 dlxtp_1 and 8 sdfxtp_1 entries | not built yet | 6 min | |
 | proof on the committed library and variant, Yosys map | not built yet | 5 min | |
-| signoff run of both configurations, with faults | signoff seq_sample (seq_library not written yet) | 8 min | 487 s, of which 454 s are the two faults |
-| total | | 48 min (limit 60) | 1896 s |
+| signoff run of both configurations, with faults | signoff seq_sample, extraction of the library, signoff seq_library | 8 min | 511 s, 11 s and 85 s (607 s), of which 476 s are the two faults |
+| total | | 48 min (limit 60) | 1987 s |
 
-The unit tests and the signoff stage are over their shares, and both stand on `signoff/pending`. The unit tests grew with the sampler tests of the per-side constraint method, whose fits try three axis warps, and with the second ngspice runs that check the energy and capacitance of each edge. The fault `d_scd_swapped` is the longest part of the signoff stage, because it characterises the D tables of sdfxtp_1 again, both side states, in the planted copy and bisects their holdout points afresh.
+The unit tests and the signoff stage are over their shares, and both stand on `signoff/pending`. The unit tests grew with the sampler tests of the per-side constraint method, whose fits try three axis warps, with the second ngspice runs that check the energy and capacitance of each edge, and with the deck runs of the clock gate and the reset. The fault `d_scd_swapped` is the longest part of the signoff stage, because it characterises the D tables of sdfxtp_1 again, both side states, in the planted copy and bisects their holdout points afresh. The library configuration judges the six committed cells at tt in 85 s. The other two corners have no lib yet.
 
 ## Characterisation stage from one trial deck
 
@@ -24,8 +24,8 @@ The constraint method samples every side state of a table, so its cost was recom
 | sdfxtp_1 | 0.159 | 1.446 | 4920 | 29 | 412 |
 | dlxtp_1 | 0.126 | 0.289 | 839 | 48 | 60 |
 
-The estimate of 472 s leaves out the holdout bisections, the pulse-width, capacitance, leakage and side-state runs and the surrogate fits, which all run in the same stage. The stage took 1066 s in the CI run above, within its 22 minutes, so CI still characterises both sample cells whole and no smaller sample was needed. The state of a flip-flop trial is loaded with the kit's fastest edges, which halved the trial deck at a 0.5 ns slew (0.31 s before, from a one-off timing script on the deck of commit 15c8be3).
+The estimate of 472 s leaves out the holdout bisections, the pulse-width, capacitance, leakage and side-state runs and the surrogate fits, which all run in the same stage. The stage took 1066 s in the CI run at commit 19f01a2 and 1016 s in the one above, within its 22 minutes, so CI still characterises both sample cells whole and no smaller sample was needed. The state of a flip-flop trial is loaded with the kit's fastest edges, which halved the trial deck at a 0.5 ns slew (0.31 s before, from a one-off timing script on the deck of commit 15c8be3).
 
 ## Rebuild
 
-The committed Liberty files and `grids/tt_025C_1v80/` were written by `nodeshift run --regrid --workers 6` and `nodeshift liberty --committed` at commit 99d7dbd. The CI run above, at commit 19f01a2, held the files that the same commands had written at ed39c6f. Only the report code changed between ed39c6f and 99d7dbd, and the two sets of files differ in their header comments alone. The run rebuilt them with 2 workers from the committed grids, and signoff's `[[rebuilt]]` check found both files equal within its bound.
+The committed Liberty files and `grids/tt_025C_1v80/` were written by `nodeshift run --regrid --workers 8` and `nodeshift liberty --committed` at commit ef5a38b in a clean work tree. The CI run above, at commit eb7f4fa, held those files. Between ef5a38b and eb7f4fa only tests, the pending list and the generated outputs changed. The run rebuilt sdfxtp_1 and dlxtp_1 with 2 workers from the committed grids, and signoff's `[[rebuilt]]` check found both files equal within its bound.
