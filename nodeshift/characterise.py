@@ -174,6 +174,14 @@ class Characteriser:
         ramp = bench.ramp(slew)
         settle = bench.settle(load) + ramp
         events = []
+
+        def event(name: str, level: int, time: float, end: float) -> dict:
+            # One measured edge of the related pin, its output edge named by name
+            start = time - ramp
+            return {"name": name, "input": clock.lower(), "input_edge": _edge_name(level),
+                    "output": arc.pin.lower(), "output_edge": name, "window": [start, end],
+                    "quiet": [start - QUIET, start], "load": load * 1e-12}
+
         if arc.timing_type in ("clear", "preset"):
             # Store the other value with the pin released, then assert it once
             (name,) = output_edges(arc)
@@ -183,11 +191,7 @@ class Characteriser:
             drives, ready = bench.prepare({**state, clock: 1 - asserting}, slew)
             time = ready + 2 * ramp + GAP
             drives[clock].to(time, asserting, slew)
-            start = time - ramp
-            events.append({"name": name, "input": clock.lower(), "input_edge": _edge_name(asserting),
-                           "output": arc.pin.lower(), "output_edge": name,
-                           "window": [start, time + ramp / 2 + settle], "quiet": [start - QUIET, start],
-                           "load": load * 1e-12})
+            events.append(event(name, asserting, time, time + ramp / 2 + settle))
             stop = time + ramp + settle
         elif arc.timing_type == "combinational":
             if arc.timing_sense not in ("positive_unate", "negative_unate"):
@@ -211,11 +215,7 @@ class Characteriser:
 
             drives[clock].to(first, rising, slew).to(second, 1 - rising, slew)
             for name, time, level in (("rise", first, rising), ("fall", second, 1 - rising)):
-                start = time - ramp
-                events.append({"name": name, "input": clock.lower(), "input_edge": _edge_name(level),
-                               "output": arc.pin.lower(), "output_edge": name,
-                               "window": [start, time + ramp / 2 + settle], "quiet": [start - QUIET, start],
-                               "load": load * 1e-12})
+                events.append(event(name, level, time, time + ramp / 2 + settle))
             stop = second + ramp + settle
         else:
             # Load the opposite of the first measured value, then two measured clock edges
@@ -234,14 +234,10 @@ class Characteriser:
                         if pin != clock and drives[pin].final() != state[pin]:
                             drives[pin].to(time, state[pin], slew)
                     time += 2 * ramp + GAP
-                start = time - ramp
                 drives[clock].to(time, opening, slew)
                 close = time + ramp / 2 + settle + ramp / 2
                 drives[clock].to(close, 1 - opening, slew)
-                events.append({"name": name, "input": clock.lower(), "input_edge": _edge_name(opening),
-                               "output": arc.pin.lower(), "output_edge": name,
-                               "window": [start, close - ramp / 2], "quiet": [start - QUIET, start],
-                               "load": load * 1e-12})
+                events.append(event(name, opening, time, close - ramp / 2))
                 time = close + ramp + GAP
             stop = time
         loads = {pin: load for pin in cell.outputs}
