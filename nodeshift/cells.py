@@ -646,8 +646,8 @@ def _check_constraint_arc(cell: Cell, arc: ConstraintArc, where: str) -> None:
     elif arc.exclusive:
         raise CellError(f"{where}: exclusive needs a when")
     if _has_model(cell):
-        clock, opening = _clock(cell)
-        capture = opening if cell.storage["group"] == "ff" else _OTHER_EDGE[opening]
+        clock, _ = _clock(cell)
+        capture = captures_on(cell)
         if arc.related_pin != clock:
             raise CellError(f"{where}: constraints are related to the clock pin {clock}, not {arc.related_pin}")
         wrong = [t for t in arc.types if not t.endswith(f"_{capture}")]
@@ -712,7 +712,8 @@ def _asserted(cell: Cell, key: str, values: dict[str, int]) -> bool:
     return key in cell.storage and evaluate(parse_expression(cell.storage[key]), values) == 1
 
 
-def _forced(cell: Cell, values: dict[str, int]) -> int | None:
+def forced(cell: Cell, values: dict[str, int]) -> int | None:
+    """Value that an asserted clear or preset forces, or None."""
     clear = _asserted(cell, "clear", values)
     preset = _asserted(cell, "preset", values)
     if clear and preset:
@@ -727,9 +728,9 @@ def _forced(cell: Cell, values: dict[str, int]) -> int | None:
 def _hold(cell: Cell, values: dict[str, int]) -> int:
     # stored value once static inputs have settled, before any clock edge
     values = _with_state(cell, values)
-    forced = _forced(cell, values)
-    if forced is not None:
-        return forced
+    value = forced(cell, values)
+    if value is not None:
+        return value
     if _transparent(cell) and evaluate(parse_expression(cell.storage["enable"]), values):
         return evaluate(parse_expression(cell.storage["data_in"]), values)
     return values[_state_name(cell)]
@@ -740,25 +741,16 @@ def next_state(cell: Cell, values: dict[str, int]) -> int:
     if _transparent(cell):
         return _hold(cell, values)
     values = _with_state(cell, values)
-    forced = _forced(cell, values)
-    if forced is not None:
-        return forced
+    value = forced(cell, values)
+    if value is not None:
+        return value
     return evaluate(parse_expression(cell.storage["next_state"]), values)
-
-
-def forced(cell: Cell, values: dict[str, int]) -> int | None:
-    """Value that an asserted clear or preset forces, or None."""
-    return _forced(cell, values)
 
 
 def hold(cell: Cell, values: dict[str, int]) -> int:
     """Stored value once the inputs in values have settled, with no capturing edge."""
     _require_model(cell)
     return _hold(cell, values)
-
-
-def output_values(cell: Cell, values: dict[str, int], stored: int) -> dict[str, int]:
-    return _output_values(cell, values, stored)
 
 
 def _captured(cell: Cell, values: dict[str, int]) -> int:
@@ -769,7 +761,7 @@ def _captured(cell: Cell, values: dict[str, int]) -> int:
     return next_state(cell, {**values, clock: 1 if opening == "rising" else 0})
 
 
-def _output_values(cell: Cell, values: dict[str, int], stored: int) -> dict[str, int]:
+def output_values(cell: Cell, values: dict[str, int], stored: int) -> dict[str, int]:
     full = _with_state(cell, values, stored)
     return {name: evaluate(parse_expression(cell.pins[name].function), full) for name in cell.outputs}
 
@@ -807,7 +799,7 @@ def check_when(cell: Cell, arc: ConstraintArc) -> None:
             reaching.append(values)
         if condition is None:
             continue
-        observed = {**values, **_output_values(cell, values, values[state])}
+        observed = {**values, **output_values(cell, values, values[state])}
         if evaluate(condition, observed):
             holding += 1
             if not depends:
@@ -885,8 +877,8 @@ def side_states(cell: Cell, arc: DelayArc, output_edge: str) -> list[dict[str, i
             stored = next_state(cell, start)
         else:
             stored = _hold(cell, end)
-        output_before = _output_values(cell, start, values[state])[arc.pin]
-        output_after = _output_values(cell, end, stored)[arc.pin]
+        output_before = output_values(cell, start, values[state])[arc.pin]
+        output_after = output_values(cell, end, stored)[arc.pin]
         if output_before == 1 - new and output_after == new:
             found.append(values)
     if not found:
@@ -896,7 +888,7 @@ def side_states(cell: Cell, arc: DelayArc, output_edge: str) -> list[dict[str, i
 
 def leakage_when(cell: Cell, values: dict[str, int]) -> str:
     state = _state_name(cell)
-    outputs = _output_values(cell, values, values[state])
+    outputs = output_values(cell, values, values[state])
     levels = [(name, values[name]) for name in cell.inputs] + list(outputs.items())
     return "&".join(name if level else f"!{name}" for name, level in levels)
 

@@ -186,8 +186,7 @@ class Characteriser:
             # Store the other value with the pin released, then assert it once
             (name,) = output_edges(arc)
             state = fall_state if name == "fall" else rise_state
-            asserting = next(level for level in (0, 1)
-                             if logic.forced(cell, {**state, clock: level}) is not None)
+            asserting, _ = self.asserting(clock)
             drives, ready = bench.prepare({**state, clock: 1 - asserting}, slew)
             time = ready + 2 * ramp + GAP
             drives[clock].to(time, asserting, slew)

@@ -7,7 +7,8 @@ import numpy as np
 from liberty.parser import LibertyParser
 from liberty.types import EscapedString, Group
 
-from nodeshift.cells import And, CellError, Const, Not, Or, Var, Xor, parse_expression, sdf_cond, variables
+from nodeshift.cells import (CLOCK_GATE_PINS, CLOCK_GATE_STYLES, And, CellError, Const, Not, Or, Var, Xor,
+                             parse_expression, sdf_cond, variables)
 
 INDENT = "    "
 DIGITS = 7
@@ -45,8 +46,6 @@ STORAGE_REQUIRED = {
     "latch": ("enable", "data_in"),
     "clock_gate": ("clock_gating_integrated_cell", "enable", "data_in"),
 }
-CLOCK_GATE_STYLES = ("latch_posedge", "latch_posedge_precontrol")
-CLOCK_GATE_PINS = ("clock", "enable", "test", "out")
 
 # Delay tables an asynchronous arc may hold, because clear only falls the output and preset only raises it
 FORCING_TABLES = {"clear": ("cell_fall", "fall_transition"), "preset": ("cell_rise", "rise_transition")}
