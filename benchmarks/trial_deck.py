@@ -5,8 +5,10 @@ from pathlib import Path
 
 from nodeshift.cells import load_cell
 from nodeshift.characterise import Characteriser
-from nodeshift.cli import commit, fit_dir, full_name, load_kit_json
+from nodeshift.constraint_tables import constraint_sides
 from nodeshift.ngspice import Service
+from nodeshift.paths import fit_dir, load_kit_json, netlist_path
+from nodeshift.provenance import commit
 
 REPEATS = 5
 SLEWS = (0.01, 0.5, 1.5)  # ns, both pins
@@ -38,26 +40,28 @@ def main() -> None:
         constraint_runs = sum(table["transients"] for table in report["tables"].values()
                               if table["kind"] == "constraint")
         delay_runs = sum(table["transients"] for table in report["tables"].values() if table["kind"] == "delay")
-        netlist = Path("build/extract") / f"{full_name(name)}.spice"
+        netlist = netlist_path(name)
 
         # A private cache folder, so that every timed run is simulated
         build = Path("build/benchmark") / f"{name}-{time.time_ns()}"
         with Service(build=build, workers=1) as service:
             characteriser = Characteriser(cell, kit, netlist, service, log=lambda *args: None)
             arc = cell.constraints[0]
-            side = characteriser.constraint_sides(arc)[0]
+            side = constraint_sides(cell, arc)[0]
             # The deck grows with the slews, so the kit grid's corners and centre are averaged
-            trial = sum(timed(service, [characteriser.constraint_job(arc, arc.types[0], "rise", side, slew, slew,
-                                                                     (0.2 + 0.01 * k) * 1e-9, 0.5e-9)
+            checks = characteriser.constraints
+            trial = sum(timed(service, [checks.constraint_job(arc, arc.types[0], "rise", side, slew, slew,
+                                                              (0.2 + 0.01 * k) * 1e-9, 0.5e-9)
                                         for k in range(REPEATS + 1)]) for slew in SLEWS) / len(SLEWS)
             delay_arc = cell.delays[0]
-            states = characteriser.side_states(delay_arc, 0.5, 0.01)
-            delays = [characteriser.delay_job(delay_arc, 0.5, 0.01 + 0.001 * k, states.get("rise"), states.get("fall"))
+            states = characteriser.delays.side_states(delay_arc, 0.5, 0.01)
+            delays = [characteriser.delays.delay_job(delay_arc, 0.5, 0.01 + 0.001 * k, states.get("rise"),
+                                                     states.get("fall"))
                       for k in range(REPEATS + 1)]
             delay = timed(service, delays)
         estimate = (constraint_runs * trial + delay_runs * delay) / options.workers
         total += estimate
-        print(f"| {name} | {characteriser.step * 1e12:g} | {trial:.3f} | {delay:.3f} | {constraint_runs} | "
+        print(f"| {name} | {characteriser.context.step * 1e12:g} | {trial:.3f} | {delay:.3f} | {constraint_runs} | "
               f"{delay_runs} | {estimate:.0f} |")
     print(f"constraint and delay transients on {options.workers} workers: {total:.0f} s")
 

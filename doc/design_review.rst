@@ -267,8 +267,8 @@ A finding whose part is not built yet names that part and stands on
        is an error" would drop required arcs.
      - medium-high
      - Side states are the states the ``when`` allows in which next_state
-       depends on the pin, stored value included
-       (``Characteriser.constraint_sides``). A missing bracket in a true side
+       depends on the pin, stored value included (``constraint_sides`` in
+       ``nodeshift/constraint_tables.py``). A missing bracket in a true side
        state stays an error for its arc.
      - ``tests/test_characterise.py::test_constraint_sides_sdfxtp``, the
        tests of a side state that fails to bracket, and

@@ -16,9 +16,11 @@ from nodeshift import families
 from nodeshift import report as reports
 from nodeshift import study
 from nodeshift.bench import BenchError
-from nodeshift.characterise import CharacteriseError, Characteriser, save_json
+from nodeshift.characterise import Characteriser, save_json
+from nodeshift.context import CharacteriseError
 from nodeshift.constraints import ConstraintError
 from nodeshift.ngspice import NgspiceError, Service
+from nodeshift.paths import fit_dir, full_name, grid_path, load_kit_json, netlist_path, short_name
 from nodeshift.sampler import SamplerError
 from nodeshift.surrogate import SurrogateError
 from nodeshift.tables import TableError
@@ -26,7 +28,6 @@ from nodeshift.waves import MeasureError
 
 BUILT_CELLS = ("sdfxtp_1", "sedfxtp_1", "dfrtp_4", "dlxtp_1", "dlclkp_1", "sdlclkp_2")
 DEFAULT_CORNER = "tt_025C_1v80"
-PREFIX = "sky130_fd_sc_hd__"
 PENDING = Path("signoff/pending")
 PRODUCT_ERRORS = (logic.CellError, kits.KitError, extraction.ExtractError, NgspiceError, BenchError,
                   CharacteriseError, ConstraintError, SamplerError, SurrogateError, TableError, MeasureError,
@@ -37,41 +38,11 @@ class Failure(click.ClickException):
     pass
 
 
-def full_name(cell: str) -> str:
-    return cell if cell.startswith(PREFIX) else PREFIX + cell
-
-
-def short_name(cell: str) -> str:
-    return cell[len(PREFIX):] if cell.startswith(PREFIX) else cell
-
-
-command_line = provenance.command_line
-
-
-def commit() -> str:
-    """The commit as one word, marked '-dirty' as git describe does when the tree has other changes."""
-    head, clean = provenance.tree_state()
-    return head if clean or head == provenance.UNRECORDED else f"{head}-dirty"
-
-
-def fit_dir(corner: str, cell: str) -> Path:
-    return Path("build/fit") / corner / short_name(cell)
-
-
-def grid_path(corner: str, cell: str) -> Path:
-    return Path("grids") / corner / f"{short_name(cell)}.json"
-
-
 def read_pending() -> dict[str, str]:
     try:
         return pending_list.load_pending(PENDING)
     except pending_list.PendingError as error:
         raise Failure(str(error)) from None
-
-
-def load_kit_json(corner: str) -> dict:
-    path = Path("build/kit") / f"{corner}.json"
-    return kits.load_kit(path)
 
 
 def cell_list(cells: tuple[str, ...]) -> list[str]:
@@ -136,7 +107,7 @@ def characterise_cell(cell_name: str, corner: str, runner: Service, regrid: bool
     path = grid_path(corner, cell_name)
     if path.is_file() and not regrid:
         grids = json.loads(path.read_text())["tables"]
-    netlist = Path("build/extract") / f"{full_name(cell_name)}.spice"
+    netlist = netlist_path(cell_name)
     characteriser = Characteriser(cell, kit_data, netlist, runner, grids=grids, log=tqdm.write)
     started = time.time()
     run = provenance.stamp()
@@ -144,12 +115,12 @@ def characterise_cell(cell_name: str, corner: str, runner: Service, regrid: bool
     for name in ("result.json", "report.json", "holdout.csv", "holdout_sides.json"):
         (out / name).unlink(missing_ok=True)
     result = characteriser.characterise()
-    report = characteriser.report
+    report = characteriser.context.report
     report["seconds"] = round(time.time() - started, 1)
     if grids is None:
         tables = {name: {"index_1": grid["index_1"], "index_2": grid["index_2"],
                          "inserted": grid.get("inserted", [])}
-                  for name, grid in characteriser.grids.items()}
+                  for name, grid in characteriser.context.grids.items()}
         save_json(path, {"generated_by": f"{provenance.describe(run)}; do not edit", "run": run,
                          "cell": cell.name, "corner": corner, "tables": tables})
     result["run"] = report["run"] = run
@@ -208,9 +179,9 @@ def holdout_cell(cell_name: str, corner: str, runner: Service) -> list[dict]:
     if result.get("grids_sha256") != grids_digest:
         raise Failure(f"{out / 'result.json'} was fitted on another grid file than {grid_path(corner, cell_name)}; "
                       f"run nodeshift characterise again")
-    netlist = Path("build/extract") / f"{full_name(cell_name)}.spice"
+    netlist = netlist_path(cell_name)
     characteriser = Characteriser(cell, load_kit_json(corner), netlist, runner, log=tqdm.write)
-    characteriser.restore_fits(result)
+    characteriser.context.restore_delays(result)
     rows = held.run_holdout(characteriser, result, report)
     meta = {**run, "result_sha256": result_digest, "grids_sha256": grids_digest}
     held.write_rows(out / "holdout.csv", rows, meta)

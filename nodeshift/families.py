@@ -8,7 +8,9 @@ import numpy as np
 from nodeshift import cells as logic
 from nodeshift import kit as kits
 from nodeshift import sampler
-from nodeshift.characterise import CharacteriseError, constant_bound, kit_tables, side_label
+from nodeshift.constraint_tables import constant_bound
+from nodeshift.context import CharacteriseError, kit_tables, side_label
+from nodeshift.provenance import command_line, commit
 from nodeshift.surrogate import AXIS_KINDS, MODEL_NAMES, Space, SurrogateError, fit, fit_best
 
 FAMILIES = MODEL_NAMES + ("chosen",)
@@ -290,8 +292,6 @@ def note(rows: list[Summary], sides: list[TableSide], cells: list[str], corner: 
 @click.argument("cells", nargs=-1)
 def families_command(corner, out, cells):
     """Compare axis warps and model families of constraint fits at points the fits never saw."""
-    from nodeshift.cli import command_line, commit
-
     names = list(cells or DEFAULT_CELLS)
     try:
         kit = kits.load_kit(Path("build/kit") / f"{corner}.json")

@@ -5,7 +5,9 @@ from pathlib import Path
 
 from nodeshift import constraints as rules
 from nodeshift import sampler, tables
-from nodeshift.characterise import Characteriser, delay_tables, kit_tables, output_edges, side_label
+from nodeshift.characterise import Characteriser
+from nodeshift.context import delay_tables, kit_tables, side_label
+from nodeshift.delays import output_edges
 
 COLUMNS = ("cell", "arc", "table", "where", "side", "index_1", "index_2", "simulated", "written", "error", "bound",
            "verdict")
@@ -46,14 +48,14 @@ def arc_name(entry: dict) -> str:
 
 
 def delay_rows(characteriser: Characteriser, entry: dict, states: dict) -> list[dict]:
-    cell = characteriser.cell
+    cell = characteriser.context.cell
     arc = next(a for a in cell.delays if a.pin == entry["pin"] and a.related_pin == entry["related_pin"]
                and a.timing_type == entry["timing_type"])
-    kit = kit_tables(characteriser.kit, cell, arc.pin, arc.related_pin, arc.timing_type)
+    kit = kit_tables(characteriser.context.kit, cell, arc.pin, arc.related_pin, arc.timing_type)
     first = kit[delay_tables(entry)[0]]
     points = _points(first["index_1"], first["index_2"], "delay")
-    jobs = [characteriser.delay_job(arc, s, c, states.get("rise"), states.get("fall")) for _, (s, c) in points]
-    results = characteriser.run(jobs)
+    jobs = [characteriser.delays.delay_job(arc, s, c, states.get("rise"), states.get("fall")) for _, (s, c) in points]
+    results = characteriser.context.run(jobs)
     rows = []
     for (where, point), result in zip(points, results):
         for table, (edge, figure) in DELAY_TARGETS.items():
@@ -87,11 +89,11 @@ def _side_prediction(summary: dict, point) -> tuple[float, float]:
 
 
 def constraint_rows(characteriser: Characteriser, entry: dict, report: dict) -> list[dict]:
-    cell = characteriser.cell
+    cell = characteriser.context.cell
     arc = next(a for a in cell.constraints if a.pin == entry["pin"] and a.related_pin == entry["related_pin"]
                and entry["timing_type"] in a.types)
     kind = entry["timing_type"]
-    kit = kit_tables(characteriser.kit, cell, arc.pin, arc.related_pin, kind)
+    kit = kit_tables(characteriser.context.kit, cell, arc.pin, arc.related_pin, kind)
     name = f"{entry['pin']}->{entry['related_pin']} {kind}"
     rows = []
     for table, edge in (("rise_constraint", "rise"), ("fall_constraint", "fall")):
@@ -104,14 +106,14 @@ def constraint_rows(characteriser: Characteriser, entry: dict, report: dict) -> 
         written = entry["tables"][table]
         index_1, index_2 = kit[table]["index_1"], kit[table]["index_2"]
         points = _points(index_1, index_2, "constraint")
-        span = characteriser.other_span(kind, index_1, index_2)
+        span = characteriser.constraints.other_span(kind, index_1, index_2)
 
         # Every side state is bisected at every point, and the worst is compared with the table
         def one(item):
             (where, point), summary = item
             predicted, half = _side_prediction(summary, point)
-            found = characteriser.bisect_point(arc, kind, edge, summary["side"], point[0], point[1], span,
-                                               predicted * 1e-9, half)
+            found = characteriser.constraints.bisect_point(arc, kind, edge, summary["side"], point[0], point[1],
+                                                           span, predicted * 1e-9, half)
             return side_label(summary["side"]), found["value"] * 1e9
 
         work = [(item, summary) for item in points for summary in summaries]

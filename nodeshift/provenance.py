@@ -48,6 +48,12 @@ def tree_state(root: Path | None = None) -> tuple[str, bool]:
     return head.strip(), not changed_paths(status)
 
 
+def commit() -> str:
+    """The commit as one word, marked '-dirty' as git describe does when the tree has other changes."""
+    head, clean = tree_state()
+    return head if clean or head == UNRECORDED else f"{head}-dirty"
+
+
 def stamp(command: str | None = None, root: Path | None = None) -> dict:
     commit, clean = tree_state(root)
     return {"command": command or command_line(), "commit": commit, "clean": clean}

@@ -3,7 +3,7 @@ from pathlib import Path
 
 from nodeshift import holdout as held
 from nodeshift import liberty, provenance, sampler
-from nodeshift.characterise import side_label
+from nodeshift.context import side_label
 
 CLASSES = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "slew", "fall_transition": "slew"}
 DELAY_TABLES = ("cell_rise", "cell_fall")

@@ -11,10 +11,13 @@ import click
 from nodeshift import cells as logic
 from nodeshift import constraints as rules
 from nodeshift.bench import BenchError
-from nodeshift.characterise import (CONSTRAINT_STEPS, STEP_AGREEMENT, CharacteriseError, Characteriser, kit_tables,
-                                    side_label)
+from nodeshift.characterise import Characteriser
+from nodeshift.constraint_tables import constraint_sides
+from nodeshift.context import CONSTRAINT_STEPS, STEP_AGREEMENT, CellContext, CharacteriseError, kit_tables, side_label
 from nodeshift.kit import KitError
 from nodeshift.ngspice import NgspiceError, Service
+from nodeshift.paths import fit_dir, load_kit_json, netlist_path, short_name
+from nodeshift.provenance import command_line, commit
 
 STUDY_STEPS = (20e-12, 10e-12, 5e-12, 2.5e-12)  # s
 STUDY_CELLS = ("sdfxtp_1", "dlxtp_1", "dlclkp_1")
@@ -116,26 +119,27 @@ def _ordered(steps) -> list[float]:
 
 def constraint_point(characteriser: Characteriser, steps=STUDY_STEPS) -> Point:
     """First setup arc, rise edge, first side state, at the centre of the kit table."""
-    cell = characteriser.cell
+    context, checks = characteriser.context, characteriser.constraints
+    cell = context.cell
     arc = next((arc for arc in cell.constraints if any(kind.startswith("setup") for kind in arc.types)), None)
     if arc is None:
         raise StudyError(f"{cell.short_name} has no setup constraint")
     kind = next(kind for kind in arc.types if kind.startswith("setup"))
     edge = "rise"
-    side = characteriser.constraint_sides(arc)[0]
-    table = kit_tables(characteriser.kit, cell, arc.pin, arc.related_pin, kind)["rise_constraint"]
+    side = constraint_sides(cell, arc)[0]
+    table = kit_tables(context.kit, cell, arc.pin, arc.related_pin, kind)["rise_constraint"]
     index_1, index_2 = table["index_1"], table["index_2"]
     related_slew, constrained_slew = index_1[len(index_1) // 2], index_2[len(index_2) // 2]
-    span = characteriser.other_span(kind, index_1, index_2)
+    span = checks.other_span(kind, index_1, index_2)
 
     values = {}
     previous = None
     for step in _ordered(steps):
-        characteriser.step = step
-        relaxed = characteriser.relaxed(arc, kind, edge, side, related_slew, constrained_slew, span)
+        context.step = step
+        relaxed = checks.relaxed(arc, kind, edge, side, related_slew, constrained_slew, span)
 
         def trial(offset, relaxed=relaxed):
-            result = characteriser.run_one(characteriser.constraint_job(
+            result = context.run_one(checks.constraint_job(
                 arc, kind, edge, side, related_slew, constrained_slew, offset, relaxed))
             return rules.Trial(result["passed"], result["figures"], result["reason"])
 
@@ -155,36 +159,37 @@ def constraint_point(characteriser: Characteriser, steps=STUDY_STEPS) -> Point:
 
 
 def high_pulse(characteriser: Characteriser) -> bool:
-    cell = characteriser.cell
+    cell = characteriser.context.cell
     if not cell.pulse_widths:
         return False
     pin = cell.pulse_widths[0].pin
-    return "rise_constraint" in kit_tables(characteriser.kit, cell, pin, pin, "min_pulse_width")
+    return "rise_constraint" in kit_tables(characteriser.context.kit, cell, pin, pin, "min_pulse_width")
 
 
 def pulse_point(characteriser: Characteriser, steps=STUDY_STEPS) -> Point:
     """High pulse on the first pulse_width pin at the first slew, both captured values, the wider kept.
 
     From the middle slew on, a pulse one ramp wide already passes, so only the first slew is bisected."""
-    cell = characteriser.cell
+    context, pulses = characteriser.context, characteriser.pulses
+    cell = context.cell
     if not cell.pulse_widths:
         raise StudyError(f"{cell.short_name} has no pulse_width pin")
     pin = cell.pulse_widths[0].pin
-    index = kit_tables(characteriser.kit, cell, pin, pin, "min_pulse_width")["rise_constraint"]["index_1"]
+    index = kit_tables(context.kit, cell, pin, pin, "min_pulse_width")["rise_constraint"]["index_1"]
     slew = index[0]
-    ramp = characteriser.bench.ramp(slew)
-    wide = max(3e-9, 4 * ramp)  # as in Characteriser.pulse_table
+    ramp = context.bench.ramp(slew)
+    wide = max(3e-9, 4 * ramp)  # as in PulseTables.pulse_table
 
     values = {}
     previous = {}
     for step in _ordered(steps):
-        characteriser.step = step
+        context.step = step
         widths = []
         for new in (1, 0):
-            relaxed = characteriser.run_one(characteriser.pulse_job(pin, True, slew, wide, None, "delay", new))["delay"]
+            relaxed = context.run_one(pulses.pulse_job(pin, True, slew, wide, None, "delay", new))["delay"]
 
             def trial(width, relaxed=relaxed, new=new):
-                result = characteriser.run_one(characteriser.pulse_job(pin, True, slew, width, relaxed, new=new))
+                result = context.run_one(pulses.pulse_job(pin, True, slew, width, relaxed, new=new))
                 return rules.Trial(result["passed"], result["figures"], result["reason"])
 
             if trial(ramp).passed:
@@ -212,8 +217,6 @@ def pulse_point(characteriser: Characteriser, steps=STUDY_STEPS) -> Point:
 # ONE CELL
 
 def delay_result(corner: str, cell_name: str) -> Path:
-    from nodeshift.cli import fit_dir
-
     path = fit_dir(corner, cell_name) / "result.json"
     if not path.is_file():
         raise StudyError(f"{path} not found; the relaxed distance needs the cell's delay tables, so run "
@@ -221,33 +224,31 @@ def delay_result(corner: str, cell_name: str) -> Path:
     return path
 
 
-def restore_delays(characteriser: Characteriser, path: Path) -> None:
+def restore_delays(context: CellContext, path: Path) -> None:
     """Delay tables from a characterisation result, which expected_delay reads."""
     path = Path(path)
     if not path.is_file():
         raise StudyError(f"{path} not found; the relaxed distance needs the cell's delay tables")
     try:
         result = json.loads(path.read_text())
-        characteriser.restore_fits(result)
+        context.restore_delays(result)
     except (json.JSONDecodeError, TypeError, KeyError, AttributeError) as error:
         raise StudyError(f"{path} holds no readable timing list: {type(error).__name__}: {error}") from None
-    if not characteriser.delay_entries:
+    if not context.delay_entries:
         raise StudyError(f"{path} holds no delay table")
 
 
 def open_characteriser(cell_name: str, corner: str, service: Service) -> Characteriser:
-    from nodeshift.cli import full_name, load_kit_json
-
     path = delay_result(corner, cell_name)
     cell = logic.load_cell(cell_name)
-    netlist = Path("build/extract") / f"{full_name(cell.short_name)}.spice"
+    netlist = netlist_path(cell.short_name)
     characteriser = Characteriser(cell, load_kit_json(corner), netlist, service, log=lambda *args: None)
-    restore_delays(characteriser, path)
+    restore_delays(characteriser.context, path)
     return characteriser
 
 
 def study_cell(cell_name: str, corner: str, service: Service, steps=STUDY_STEPS) -> list[Point]:
-    # Each point has its own characteriser, because the step is an attribute of it. The pulse point is a
+    # Each point has its own characteriser, because the step is an attribute of its context. The pulse point is a
     # high pulse, which a clock gate's CLK has no table for, so a clock gate gives its constraint point only
     probe = open_characteriser(cell_name, corner, service)
     studies = (constraint_point, pulse_point) if high_pulse(probe) else (constraint_point,)
@@ -334,8 +335,6 @@ def figures(points: list[Point], chosen: dict, command: str, commit: str) -> dic
 @click.argument("cells", nargs=-1)
 def step_study(corner, workers, out, cells):
     """Bisect one constraint and one pulse-width point per cell at each step and choose the step per cell kind."""
-    from nodeshift.cli import command_line, commit, short_name
-
     names = [short_name(cell) for cell in (cells or STUDY_CELLS)]
     try:
         # Every cell's delay result is looked for before any run

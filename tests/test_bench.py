@@ -10,7 +10,8 @@ import pytest
 
 from nodeshift.bench import Bench, BenchError, Drive
 from nodeshift.cells import load_cell, side_states
-from nodeshift.characterise import Characteriser, kit_power, kit_tables
+from nodeshift.characterise import Characteriser
+from nodeshift.context import kit_power, kit_tables
 from nodeshift.extract import extract_cell, spice_number
 from nodeshift.kit import read_kit
 from nodeshift.ngspice import Service
@@ -187,7 +188,7 @@ def test_capacitance_of_d_against_gate_area_slow(cell, kit, netlist, service):
     expected = pin_capacitance_by_area(netlist, "D")
     assert expected == pytest.approx(1.80e-15, rel=0.02)
 
-    figures, _ = Characteriser(cell, kit, netlist, service).input_pin("D")
+    figures, _ = Characteriser(cell, kit, netlist, service).pins.input_pin("D")
     for edge in ("rise", "fall"):
         simulated = figures[f"{edge}_capacitance"]
         ratio = simulated * 1e-12 / expected
@@ -203,8 +204,8 @@ def test_d_to_q_energy_with_longer_window(cell, kit, netlist, service):
     arc = next(arc for arc in cell.delays if arc.related_pin == "D")
     grid = kit_tables(kit, cell, "Q", "D", "combinational")["cell_rise"]
     slew, load = grid["index_1"][0], grid["index_2"][0]
-    job = characteriser.delay_job(arc, slew, load, side_states(cell, arc, "rise")[0],
-                                  side_states(cell, arc, "fall")[0])
+    job = characteriser.delays.delay_job(arc, slew, load, side_states(cell, arc, "rise")[0],
+                                         side_states(cell, arc, "fall")[0])
 
     # Each window ends 0.5 ns later, and the rise window still closes before the fall window opens
     extra = 0.5 * NS
@@ -239,10 +240,10 @@ print(json.dumps([float(simulator.vector(name)[0]) for name in names]))
 def test_leakage_against_operating_point(cell, kit, netlist, service, tmp_path):
     # A transparent latch has one stable state, so a plain operating point is a second simulation of it
     characteriser = Characteriser(cell, kit, netlist, service)
-    held = service.run([characteriser.leakage_job({"D": 1, "GATE": 1, "IQ": 1})])[0]["power"]
+    held = service.run([characteriser.pins.leakage_job({"D": 1, "GATE": 1, "IQ": 1})])[0]["power"]
 
     deck = tmp_path / "deck.sp"
-    deck.write_text(characteriser.bench.deck)
+    deck.write_text(characteriser.context.bench.deck)
     done = subprocess.run([sys.executable, "-c", OPERATING_POINT, str(deck), str(kit["vdd"]), str(tmp_path / "op")],
                           capture_output=True, text=True, timeout=300, check=True)
     currents = json.loads(done.stdout.strip().splitlines()[-1])
@@ -343,10 +344,10 @@ def test_d_to_q_energy_per_edge_against_second_run_slow(cell, kit, netlist, serv
         jobs.extend(batch)
         return service.run(batch)
 
-    monkeypatch.setattr(characteriser, "_sample", centre_only)
-    monkeypatch.setattr(characteriser, "run", recorded)
+    monkeypatch.setattr(characteriser.delays, "_sample", centre_only)
+    monkeypatch.setattr(characteriser.context, "run", recorded)
     with pytest.raises(Sampled):
-        characteriser.delay_table(arc)
+        characteriser.delays.delay_table(arc)
     (row,) = rows
     job = jobs[-1]
     assert f"alter clq {load * 1e-12:.6g}" in job.alters
@@ -397,9 +398,9 @@ CHARGE_TOLERANCE = 0.01
 
 def test_capacitance_of_d_per_edge_against_second_run_slow(cell, kit, netlist, service, tmp_path):
     characteriser = Characteriser(cell, kit, netlist, service)
-    figures, _ = characteriser.input_pin("D")
+    figures, _ = characteriser.pins.input_pin("D")
     index = kit_power(kit, cell, "D", None)["rise_power"]["index_1"]
-    job = characteriser.charge_job("D", index[len(index) // 2])
+    job = characteriser.pins.charge_job("D", index[len(index) // 2])
 
     # Charge from the source over each window and the swing of D across it
     windows = list(job.settings["windows"].values())

@@ -12,7 +12,9 @@ from nodeshift import constraints as rules
 from nodeshift import holdout, sampler, surrogate
 from nodeshift.bench import START
 from nodeshift.cells import load_cell, side_states
-from nodeshift.characterise import Characteriser, CharacteriseError, bracket_half_width, dominated_by, side_label
+from nodeshift.characterise import Characteriser
+from nodeshift.constraint_tables import bracket_half_width, constraint_sides, dominated_by
+from nodeshift.context import CharacteriseError, side_label
 from nodeshift.extract import extract_cell
 from nodeshift.kit import load_kit, read_kit, write_kit
 from nodeshift.ngspice import RunFailed, Service
@@ -70,7 +72,7 @@ def edge_result(rise: float, fall: float) -> dict:
 
 
 def centre(characteriser: Characteriser, arc) -> tuple[float, float]:
-    table = characteriser.kit["cells"][characteriser.cell.name]["pins"][arc.pin]["timing"]
+    table = characteriser.context.kit["cells"][characteriser.context.cell.name]["pins"][arc.pin]["timing"]
     entry = next(e for e in table if e["related_pin"] == arc.related_pin and e["timing_type"] == arc.timing_type)
     index_1, index_2 = entry["tables"]["cell_rise"]["index_1"], entry["tables"]["cell_rise"]["index_2"]
     return index_1[len(index_1) // 2], index_2[len(index_2) // 2]
@@ -193,10 +195,10 @@ def test_relaxed_reference_ss(tree, tmp_path):
         characteriser = make_characteriser(tree, "sdfxtp_1", service, SS)
 
         # Made-up ss CLK-to-Q table of about 1 ns, standing in for the cell's own delay fit
-        characteriser.delay_entries = [json.loads((CASES / "ss_clock_to_q.json").read_text())]
-        arc = next(a for a in characteriser.cell.constraints if a.pin == "D")
-        side = characteriser.constraint_sides(arc)[0]
-        expected = characteriser.expected_delay(arc, "setup_rising", related_slew)
+        characteriser.context.delay_entries = [json.loads((CASES / "ss_clock_to_q.json").read_text())]
+        arc = next(a for a in characteriser.context.cell.constraints if a.pin == "D")
+        side = constraint_sides(characteriser.context.cell, arc)[0]
+        expected = characteriser.constraints.expected_delay(arc, "setup_rising", related_slew)
         assert 1.0e-9 < expected < 1.2e-9
 
         distance = rules.relaxed_distance(related_slew * 1e-9, constrained_slew * 1e-9, expected)
@@ -204,16 +206,16 @@ def test_relaxed_reference_ss(tree, tmp_path):
         assert distance == pytest.approx(2 * 5e-9 / 0.6 + 3 * expected)
 
         def measure(offset: float, slew: float) -> float:
-            job = characteriser.constraint_job(arc, "setup_rising", "rise", side, related_slew, slew, offset, None,
-                                               measure="delay")
+            job = characteriser.constraints.constraint_job(arc, "setup_rising", "rise", side, related_slew, slew,
+                                                           offset, None, measure="delay")
             return service.run([job])[0]["delay"]
 
         # The shared run is made at the fastest data slew, as far away as the slowest needs
         relaxed = rules.confirm_relaxed(lambda offset: measure(offset, min(data_slews)), distance)
         assert 0 < relaxed < distance
         span = (min(data_slews), constrained_slew)
-        assert characteriser.relaxed(arc, "setup_rising", "rise", side, related_slew, constrained_slew,
-                                     span) == relaxed
+        assert characteriser.constraints.relaxed(arc, "setup_rising", "rise", side, related_slew, constrained_slew,
+                                                 span) == relaxed
 
         # Data 2 ns ahead of the clock is still ramping at this slew when the clock rises, and the cell captures
         # it with a CLK-to-Q that differs from the relaxed one (by 2.8 ps when this was written)
@@ -237,32 +239,32 @@ OTHER_SPAN = (0.01, 1.5)  # ns, the kit's constraint slews
 
 def shared_relaxed(characteriser, service, arc, kind, edge, own_slew) -> tuple[float, float]:
     """The shared relaxed value, and a direct run at the largest slew of the other pin."""
-    side = characteriser.constraint_sides(arc)[0]
-    latch = characteriser.timed_from_constrained(kind)
+    side = constraint_sides(characteriser.context.cell, arc)[0]
+    latch = characteriser.constraints.timed_from_constrained(kind)
 
     def slews(other):
         return (other, own_slew) if latch else (own_slew, other)
 
-    relaxed = characteriser.relaxed(arc, kind, edge, side, *slews(OTHER_SPAN[0]), OTHER_SPAN)
+    relaxed = characteriser.constraints.relaxed(arc, kind, edge, side, *slews(OTHER_SPAN[0]), OTHER_SPAN)
     assert relaxed is not None and relaxed > 0
 
     # A second point along the other axis takes the shared value without a run
     asked = service.runs + service.hits
-    assert characteriser.relaxed(arc, kind, edge, side, *slews(OTHER_SPAN[1]), OTHER_SPAN) == relaxed
+    assert characteriser.constraints.relaxed(arc, kind, edge, side, *slews(OTHER_SPAN[1]), OTHER_SPAN) == relaxed
     assert service.runs + service.hits == asked
 
-    expected = characteriser.expected_delay(arc, kind, own_slew)
+    expected = characteriser.constraints.expected_delay(arc, kind, own_slew)
     distance = rules.relaxed_distance(own_slew * 1e-9, OTHER_SPAN[1] * 1e-9, expected)
-    job = characteriser.constraint_job(arc, kind, edge, side, *slews(OTHER_SPAN[1]), distance, None,
-                                       measure="delay")
+    job = characteriser.constraints.constraint_job(arc, kind, edge, side, *slews(OTHER_SPAN[1]), distance, None,
+                                                   measure="delay")
     return relaxed, service.run([job])[0]["delay"]
 
 
 def test_shared_relaxed_flop(tree, tmp_path):
     with Service(workers=2, build=tmp_path) as service:
         characteriser = make_characteriser(tree, "sdfxtp_1", service)
-        characteriser.delay_entries = [delay_entry("Q", "CLK", "rising_edge", 0.30, 0.45)]
-        arc = next(a for a in characteriser.cell.constraints if a.pin == "D")
+        characteriser.context.delay_entries = [delay_entry("Q", "CLK", "rising_edge", 0.30, 0.45)]
+        arc = next(a for a in characteriser.context.cell.constraints if a.pin == "D")
         relaxed, direct = shared_relaxed(characteriser, service, arc, "setup_rising", "rise", 0.5)
     assert abs(direct - relaxed) <= rules.RELAXED_AGREEMENT, (relaxed, direct)
 
@@ -270,16 +272,16 @@ def test_shared_relaxed_flop(tree, tmp_path):
 def test_shared_relaxed_latch_along_gate(tree, tmp_path):
     with Service(workers=2, build=tmp_path) as service:
         characteriser = make_characteriser(tree, "dlxtp_1", service)
-        characteriser.delay_entries = [delay_entry("Q", "D", "combinational", 0.21, 0.59),
-                                       delay_entry("Q", "GATE", "rising_edge", 0.25, 0.40)]
-        arc = next(a for a in characteriser.cell.constraints if a.pin == "D")
+        characteriser.context.delay_entries = [delay_entry("Q", "D", "combinational", 0.21, 0.59),
+                                               delay_entry("Q", "GATE", "rising_edge", 0.25, 0.40)]
+        arc = next(a for a in characteriser.context.cell.constraints if a.pin == "D")
         relaxed, direct = shared_relaxed(characteriser, service, arc, "setup_falling", "fall", 0.5)
         assert abs(direct - relaxed) <= rules.RELAXED_AGREEMENT, (relaxed, direct)
 
         # D-to-Q moves with the D slew, which is why D is the axis measured (design review C1)
-        side = characteriser.constraint_sides(arc)[0]
-        fast = characteriser.relaxed(arc, "setup_falling", "fall", side, 0.01, 0.01, OTHER_SPAN)
-        slow = characteriser.relaxed(arc, "setup_falling", "fall", side, 0.01, 1.5, OTHER_SPAN)
+        side = constraint_sides(characteriser.context.cell, arc)[0]
+        fast = characteriser.constraints.relaxed(arc, "setup_falling", "fall", side, 0.01, 0.01, OTHER_SPAN)
+        slow = characteriser.constraints.relaxed(arc, "setup_falling", "fall", side, 0.01, 1.5, OTHER_SPAN)
     assert slow - fast > 100 * rules.RELAXED_AGREEMENT, (fast, slow)
 
 
@@ -298,13 +300,13 @@ def test_side_state_picks_slowest(tree, rise_delays, fall_delays):
 
     fake = FakeService(answer)
     characteriser = make_characteriser(tree, "sdfxtp_1", fake)
-    arc = characteriser.cell.delays[0]
-    rises = side_states(characteriser.cell, arc, "rise")
-    falls = side_states(characteriser.cell, arc, "fall")
+    arc = characteriser.context.cell.delays[0]
+    rises = side_states(characteriser.context.cell, arc, "rise")
+    falls = side_states(characteriser.context.cell, arc, "fall")
     assert len(rises) == len(falls) == 4
     slew, load = centre(characteriser, arc)
 
-    found = characteriser.side_states(arc, slew, load)
+    found = characteriser.delays.side_states(arc, slew, load)
     assert set(found) == {"rise", "fall"}
     rise, fall = found["rise"], found["fall"]
 
@@ -313,20 +315,20 @@ def test_side_state_picks_slowest(tree, rise_delays, fall_delays):
     assert rise == rises[slowest_rise]
     assert fall == falls[slowest_fall]
     for k, job in enumerate(fake.batches[0]):
-        assert job.describe() == characteriser.delay_job(arc, slew, load, rises[k], falls[k]).describe()
+        assert job.describe() == characteriser.delays.delay_job(arc, slew, load, rises[k], falls[k]).describe()
 
 
 def test_latch_side_states_are_deterministic(tree):
     fake = FakeService(lambda batch, jobs: [edge_result(0.3e-9, 0.25e-9) for _ in jobs])
     characteriser = make_characteriser(tree, "dlxtp_1", fake)
-    for arc in characteriser.cell.delays:
+    for arc in characteriser.context.cell.delays:
         slew, load = centre(characteriser, arc)
         fake.batches.clear()
-        first = characteriser.side_states(arc, slew, load)
-        second = characteriser.side_states(arc, slew, load)
+        first = characteriser.delays.side_states(arc, slew, load)
+        second = characteriser.delays.side_states(arc, slew, load)
         assert first == second
-        assert first == {"rise": side_states(characteriser.cell, arc, "rise")[0],
-                         "fall": side_states(characteriser.cell, arc, "fall")[0]}
+        assert first == {"rise": side_states(characteriser.context.cell, arc, "rise")[0],
+                         "fall": side_states(characteriser.context.cell, arc, "fall")[0]}
         assert [job.describe() for job in fake.batches[0]] == [job.describe() for job in fake.batches[1]]
 
 
@@ -338,11 +340,11 @@ def test_failed_run_is_never_defaulted(tree):
 
     characteriser = make_characteriser(tree, "dlxtp_1", FakeService(answer))
     before = files(tree)
-    for arc in characteriser.cell.delays:
+    for arc in characteriser.context.cell.delays:
         with pytest.raises(RunFailed, match="failed twice"):
-            characteriser.delay_table(arc)
-    assert characteriser.report["tables"] == {}
-    assert characteriser.fits == {} and characteriser.grids == {}
+            characteriser.delays.delay_table(arc)
+    assert characteriser.context.report["tables"] == {}
+    assert characteriser.context.fits == {} and characteriser.context.grids == {}
     assert files(tree) == before
 
 
@@ -355,9 +357,9 @@ def test_failed_sampling_run_is_never_defaulted(tree):
     characteriser = make_characteriser(tree, "dlxtp_1", FakeService(answer))
     before = files(tree)
     with pytest.raises(RunFailed, match="no convergence"):
-        characteriser.delay_table(characteriser.cell.delays[0])
-    assert characteriser.report["tables"] == {}
-    assert characteriser.fits == {} and characteriser.grids == {}
+        characteriser.delays.delay_table(characteriser.context.cell.delays[0])
+    assert characteriser.context.report["tables"] == {}
+    assert characteriser.context.fits == {} and characteriser.context.grids == {}
     assert files(tree) == before
 
 
@@ -367,8 +369,8 @@ def test_missing_figure_is_never_defaulted(tree):
 
     characteriser = make_characteriser(tree, "dlxtp_1", FakeService(answer))
     with pytest.raises(sampler.SamplerError, match="cell_fall"):
-        characteriser.delay_table(characteriser.cell.delays[1])
-    assert characteriser.report["tables"] == {}
+        characteriser.delays.delay_table(characteriser.context.cell.delays[1])
+    assert characteriser.context.report["tables"] == {}
 
 
 # RETRIES
@@ -387,13 +389,14 @@ class RetryingService:
 @pytest.mark.parametrize("positions, counts", [((0,), (1, 0)), ((1,), (0, 1)), ((), (0, 0))])
 def test_retries_are_counted_per_table(tree, positions, counts):
     characteriser = make_characteriser(tree, "dlxtp_1", RetryingService(positions))
-    arc = next(a for a in characteriser.cell.constraints if a.pin == "D")
-    side = characteriser.constraint_sides(arc)[0]
-    jobs = [characteriser.constraint_job(arc, "setup_falling", edge, side, 0.5, 0.5, 0.1e-9, None, measure="delay")
+    arc = next(a for a in characteriser.context.cell.constraints if a.pin == "D")
+    side = constraint_sides(characteriser.context.cell, arc)[0]
+    jobs = [characteriser.constraints.constraint_job(arc, "setup_falling", edge, side, 0.5, 0.5, 0.1e-9, None,
+                                                     measure="delay")
             for edge in ("rise", "fall")]
-    characteriser.run(jobs)
-    characteriser.run_one(jobs[0])
-    retries = characteriser.report["retries"]
+    characteriser.context.run(jobs)
+    characteriser.context.run_one(jobs[0])
+    retries = characteriser.context.report["retries"]
     rise, fall = "D->GATE setup_falling rise_constraint", "D->GATE setup_falling fall_constraint"
     assert retries[rise] == {"runs": 2, "retried": counts[0] + int(0 in positions)}
     assert retries[fall] == {"runs": 1, "retried": counts[1]}
@@ -401,21 +404,21 @@ def test_retries_are_counted_per_table(tree, positions, counts):
 
 def test_job_without_table_is_refused(tree):
     characteriser = make_characteriser(tree, "dlxtp_1", RetryingService(()))
-    arc = next(a for a in characteriser.cell.constraints if a.pin == "D")
-    side = characteriser.constraint_sides(arc)[0]
-    job = characteriser.constraint_job(arc, "setup_falling", "rise", side, 0.5, 0.5, 0.1e-9, None)
+    arc = next(a for a in characteriser.context.cell.constraints if a.pin == "D")
+    side = constraint_sides(characteriser.context.cell, arc)[0]
+    job = characteriser.constraints.constraint_job(arc, "setup_falling", "rise", side, 0.5, 0.5, 0.1e-9, None)
     with pytest.raises(CharacteriseError, match="names no table"):
-        characteriser.run([replace(job, table="")])
+        characteriser.context.run([replace(job, table="")])
 
 
 # CONSTRAINT SIDE STATES
 
 def test_constraint_sides_sdfxtp(tree):
     characteriser = make_characteriser(tree, "sdfxtp_1", None)
-    arcs = {arc.pin: arc for arc in characteriser.cell.constraints}
+    arcs = {arc.pin: arc for arc in characteriser.context.cell.constraints}
 
     def sides(pin):
-        return sorted(tuple(sorted(side.items())) for side in characteriser.constraint_sides(arcs[pin]))
+        return sorted(tuple(sorted(side.items())) for side in constraint_sides(characteriser.context.cell, arcs[pin]))
 
     assert sides("D") == [(("SCD", 0), ("SCE", 0)), (("SCD", 1), ("SCE", 0))]
     assert sides("SCD") == [(("D", 0), ("SCE", 1)), (("D", 1), ("SCE", 1))]
@@ -466,7 +469,7 @@ def test_worst_table_per_point(tree, order):
     # value at (0.01, 1.5) stands in place of its prediction and wins that point.
     first = side_sample(PlaneFit(0.10, 0.10, 0.0), points=[(0.01, 1.5)], values=[0.13])
     second = side_sample(PlaneFit(0.20, 0.0, -0.05), points=[(1.5, 1.5)], values=[0.0])
-    table = characteriser._worst_table([first, second][::order], ([0.01, 1.5], [0.01, 1.5]))
+    table = characteriser.constraints._worst_table([first, second][::order], ([0.01, 1.5], [0.01, 1.5]))
 
     assert table["index_1"] == [0.01, 1.5] and table["index_2"] == [0.01, 1.5]
     assert np.allclose(table["values"], [[0.1995, 0.13], [0.25, 0.25]], rtol=0, atol=1e-12)
@@ -495,7 +498,7 @@ def plan_runs(characteriser: Characteriser, monkeypatch) -> None:
         return PlannedRun(arc.pin, kind, edge, tuple(sorted(side.items())), (related_slew, constrained_slew),
                           offset, measure)
 
-    monkeypatch.setattr(characteriser, "constraint_job", planned)
+    monkeypatch.setattr(characteriser.constraints, "constraint_job", planned)
 
 
 def trial_surface(related: float, constrained: float) -> float:
@@ -520,43 +523,43 @@ def stuck_answer(stuck):
 @pytest.mark.parametrize("stuck_side", [0, 1])
 def test_side_without_bracket_is_an_error(tree, monkeypatch, stuck_side):
     characteriser = make_characteriser(tree, "sdfxtp_1", None)
-    arc = next(a for a in characteriser.cell.constraints if a.pin == "D")
-    sides = characteriser.constraint_sides(arc)
+    arc = next(a for a in characteriser.context.cell.constraints if a.pin == "D")
+    sides = constraint_sides(characteriser.context.cell, arc)
     assert len(sides) == 2
     stuck = tuple(sorted(sides[stuck_side].items()))
 
     # Every trial of one side passes at one kit corner of the rise table
-    characteriser.service = FakeService(stuck_answer(
+    characteriser.context.service = FakeService(stuck_answer(
         lambda run: run.side == stuck and run.edge == "rise" and run.point == (1.5, 1.5)))
-    characteriser.delay_entries = [delay_entry("Q", "CLK", "rising_edge", 0.30, 0.45)]
+    characteriser.context.delay_entries = [delay_entry("Q", "CLK", "rising_edge", 0.30, 0.45)]
     plan_runs(characteriser, monkeypatch)
 
     with pytest.raises(rules.ConstraintError) as raised:
-        characteriser.constraint_table(arc, "setup_rising")
+        characteriser.constraints.constraint_table(arc, "setup_rising")
     message = str(raised.value)
     assert f"side {side_label(sides[stuck_side])} at (1.5, 1.5)" in message
     assert "passed" in message
-    assert not any(name.startswith("D->CLK setup_rising") for name in characteriser.report["tables"])
-    assert not any(name.startswith("D->CLK setup_rising") for name in characteriser.grids)
+    assert not any(name.startswith("D->CLK setup_rising") for name in characteriser.context.report["tables"])
+    assert not any(name.startswith("D->CLK setup_rising") for name in characteriser.context.grids)
 
 
 def test_side_without_bracket_leaves_arc_out(tree, monkeypatch):
     characteriser = make_characteriser(tree, "dlxtp_1", None)
-    characteriser.service = FakeService(stuck_answer(
+    characteriser.context.service = FakeService(stuck_answer(
         lambda run: run.kind == "hold_falling" and run.edge == "rise" and run.point == (1.5, 1.5)))
     plan_runs(characteriser, monkeypatch)
 
     # Everything but the constraint tables is answered without a run
     delays = {arc.related_pin: delay_entry(arc.pin, arc.related_pin, arc.timing_type, 0.21, 0.59)
-              for arc in characteriser.cell.delays}
-    monkeypatch.setattr(characteriser, "delay_table", lambda arc: {
+              for arc in characteriser.context.cell.delays}
+    monkeypatch.setattr(characteriser.delays, "delay_table", lambda arc: {
         "timing": delays[arc.related_pin], "states": {},
         "power": {"pin": arc.pin, "related_pin": arc.related_pin, "when": None, "tables": {}}})
-    monkeypatch.setattr(characteriser, "pulse_table", lambda pulse: {
+    monkeypatch.setattr(characteriser.pulses, "pulse_table", lambda pulse: {
         "pin": pulse.pin, "related_pin": pulse.pin, "timing_type": "min_pulse_width", "tables": {}})
-    monkeypatch.setattr(characteriser, "input_pin", lambda pin: (
+    monkeypatch.setattr(characteriser.pins, "input_pin", lambda pin: (
         {"capacitance": 0.0017}, {"pin": pin, "related_pin": None, "when": None, "tables": {}}))
-    monkeypatch.setattr(characteriser, "leakage", lambda: [])
+    monkeypatch.setattr(characteriser.pins, "leakage", lambda: [])
 
     result = characteriser.characterise()
 
@@ -579,9 +582,9 @@ def test_side_without_bracket_leaves_arc_out(tree, monkeypatch):
 
 def holdout_setup(characteriser: Characteriser, planes: dict[str, PlaneFit], order: int):
     """A written D setup table, each side's report summary, and bisections that read the side's plane."""
-    arc = next(a for a in characteriser.cell.constraints if a.pin == "D")
-    sides = characteriser.constraint_sides(arc)
-    kit = characteriser.kit["cells"][SDFXTP]["pins"]["D"]["timing"]
+    arc = next(a for a in characteriser.context.cell.constraints if a.pin == "D")
+    sides = constraint_sides(characteriser.context.cell, arc)
+    kit = characteriser.context.kit["cells"][SDFXTP]["pins"]["D"]["timing"]
     grid = next(e for e in kit if e["timing_type"] == "setup_rising")["tables"]["rise_constraint"]
     checks = sampler.excluded_points(grid["index_1"], grid["index_2"], "constraint")
     report = {"tables": {}}
@@ -600,15 +603,15 @@ def holdout_setup(characteriser: Characteriser, planes: dict[str, PlaneFit], ord
         calls.append((edge, side_label(side), (related_slew, constrained_slew), predicted, half_width))
         return {"value": float(planes[side_label(side)].predict([(related_slew, constrained_slew)])[0][0]) * 1e-9}
 
-    characteriser.bisect_point = bisect_point
+    characteriser.constraints.bisect_point = bisect_point
     return entry, report, checks, calls
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_holdout_bisects_every_side(tree, order):
     characteriser = make_characteriser(tree, "sdfxtp_1", None)
-    arc = next(a for a in characteriser.cell.constraints if a.pin == "D")
-    labels = [side_label(side) for side in characteriser.constraint_sides(arc)]
+    arc = next(a for a in characteriser.context.cell.constraints if a.pin == "D")
+    labels = [side_label(side) for side in constraint_sides(characteriser.context.cell, arc)]
 
     # The first side is worse at the slow clock, the second at the fast clock and slow data
     planes = {labels[0]: PlaneFit(0.10, 0.10, 0.0), labels[1]: PlaneFit(0.20, 0.0, -0.05)}
@@ -636,8 +639,8 @@ def test_holdout_bisects_every_side(tree, order):
 
 def test_holdout_side_without_prediction_fails(tree):
     characteriser = make_characteriser(tree, "sdfxtp_1", None)
-    arc = next(a for a in characteriser.cell.constraints if a.pin == "D")
-    labels = [side_label(side) for side in characteriser.constraint_sides(arc)]
+    arc = next(a for a in characteriser.context.cell.constraints if a.pin == "D")
+    labels = [side_label(side) for side in constraint_sides(characteriser.context.cell, arc)]
     planes = {label: PlaneFit(0.1, 0.0, 0.0) for label in labels}
     entry, report, checks, _ = holdout_setup(characteriser, planes, 1)
     report["tables"]["D->CLK setup_rising rise_constraint"]["sides"][1]["checks"].pop()
@@ -647,8 +650,8 @@ def test_holdout_side_without_prediction_fails(tree):
 
 def test_holdout_table_without_sides_fails(tree):
     characteriser = make_characteriser(tree, "sdfxtp_1", None)
-    arc = next(a for a in characteriser.cell.constraints if a.pin == "D")
-    planes = {side_label(side): PlaneFit(0.1, 0.0, 0.0) for side in characteriser.constraint_sides(arc)}
+    arc = next(a for a in characteriser.context.cell.constraints if a.pin == "D")
+    planes = {side_label(side): PlaneFit(0.1, 0.0, 0.0) for side in constraint_sides(characteriser.context.cell, arc)}
     entry, report, _, _ = holdout_setup(characteriser, planes, 1)
     del report["tables"]["D->CLK setup_rising fall_constraint"]
     with pytest.raises(holdout.HoldoutError, match="fall_constraint: the report has no sides"):
@@ -662,13 +665,13 @@ def test_holdout_table_without_sides_fails(tree):
 @pytest.mark.parametrize("offset", [-2e-9, -0.3e-9, 0.0, 0.5e-9])
 def test_latch_trial_timeline(tree, kind, edge, offset):
     characteriser = make_characteriser(tree, "dlxtp_1", None)
-    arc = characteriser.cell.constraints[0]
-    side = characteriser.constraint_sides(arc)[0]
-    vdd = characteriser.bench.vdd
+    arc = characteriser.context.cell.constraints[0]
+    side = constraint_sides(characteriser.context.cell, arc)[0]
+    vdd = characteriser.context.bench.vdd
 
-    job = characteriser.constraint_job(arc, kind, edge, side, 0.01, 1.5, offset, None)
+    job = characteriser.constraints.constraint_job(arc, kind, edge, side, 0.01, 1.5, offset, None)
 
-    for pin in characteriser.cell.inputs:
+    for pin in characteriser.context.cell.inputs:
         times, _ = pwl(job, pin)
         assert times[0] == 0.0
         assert all(later > earlier for earlier, later in zip(times, times[1:])), (pin, times)
@@ -686,9 +689,9 @@ def test_latch_trial_timeline(tree, kind, edge, offset):
 
 def test_latch_hold_negative_offset(tree):
     characteriser = make_characteriser(tree, "dlxtp_1", None)
-    arc = characteriser.cell.constraints[0]
-    side = characteriser.constraint_sides(arc)[0]
-    job = characteriser.constraint_job(arc, "hold_falling", "rise", side, 0.01, 1.5, -2e-9, None)
+    arc = characteriser.context.cell.constraints[0]
+    side = constraint_sides(characteriser.context.cell, arc)[0]
+    job = characteriser.constraints.constraint_job(arc, "hold_falling", "rise", side, 0.01, 1.5, -2e-9, None)
     times, _ = pwl(job, "D")
     assert min(times) >= 0.0
     assert times[1] > START

@@ -6,8 +6,10 @@ import pytest
 from nodeshift import constraints as rules
 from nodeshift.cells import load_cell
 from nodeshift import sampler
-from nodeshift.characterise import (Characteriser, CharacteriseError, load_midpoints, output_edges,
-                                     slew_midpoints)
+from nodeshift.characterise import Characteriser
+from nodeshift.constraint_tables import constraint_sides, trial_plan
+from nodeshift.context import CharacteriseError
+from nodeshift.delays import load_midpoints, output_edges, slew_midpoints
 from nodeshift.extract import extract_cell
 from nodeshift.kit import load_kit, write_kit
 from nodeshift.ngspice import Service
@@ -42,7 +44,7 @@ def make(tree: Path, name: str, service=None) -> Characteriser:
 
 
 def arc_of(characteriser: Characteriser, pin: str):
-    return next(arc for arc in characteriser.cell.constraints if arc.pin == pin)
+    return next(arc for arc in characteriser.context.cell.constraints if arc.pin == pin)
 
 
 def pwl(job, pin: str) -> tuple[list[float], list[float]]:
@@ -67,7 +69,8 @@ def crossings(times: list[float], volts: list[float], vdd: float) -> list[tuple[
 # SIDE STATES WITH THE STORED VALUE
 
 def sides(characteriser, pin):
-    return sorted(tuple(sorted(side.items())) for side in characteriser.constraint_sides(arc_of(characteriser, pin)))
+    found = constraint_sides(characteriser.context.cell, arc_of(characteriser, pin))
+    return sorted(tuple(sorted(side.items())) for side in found)
 
 
 def test_data_enable_sides_carry_the_stored_value(tree):
@@ -114,7 +117,7 @@ def test_reset_and_gate_sides(tree):
 ])
 def test_trial_plan(tree, name, pin, kind, edge, side, rule, expected):
     characteriser = make(tree, name)
-    plan = characteriser.trial_plan(arc_of(characteriser, pin), kind, edge, side)
+    plan = trial_plan(characteriser.context.cell, arc_of(characteriser, pin), kind, edge, side)
     assert (plan["rule"], plan["expected"]) == (rule, expected)
     assert plan["relaxed"] == (rule not in ("flop_keep", "gate_disabling"))
 
@@ -122,28 +125,28 @@ def test_trial_plan(tree, name, pin, kind, edge, side, rule, expected):
 def test_keep_and_disabling_rules_take_no_relaxed_run(tree):
     # A run would fail here, since there is no service, so None shows that none was asked for
     characteriser = make(tree, "dfrtp_4")
-    assert characteriser.relaxed(arc_of(characteriser, "RESET_B"), "removal_rising", "rise", {"D": 1},
-                                 0.5, 0.5, (0.01, 1.5)) is None
+    assert characteriser.constraints.relaxed(arc_of(characteriser, "RESET_B"), "removal_rising", "rise", {"D": 1},
+                                             0.5, 0.5, (0.01, 1.5)) is None
     gate = make(tree, "dlclkp_1")
-    assert gate.relaxed(arc_of(gate, "GATE"), "hold_rising", "rise", {}, 0.5, 0.5, (0.01, 1.5)) is None
+    assert gate.constraints.relaxed(arc_of(gate, "GATE"), "hold_rising", "rise", {}, 0.5, 0.5, (0.01, 1.5)) is None
 
 
 # CLEAR AND PRESET
 
 def test_clear_arc_times_only_the_fall(tree):
     characteriser = make(tree, "dfrtp_4")
-    clear = next(arc for arc in characteriser.cell.delays if arc.timing_type == "clear")
-    clock = next(arc for arc in characteriser.cell.delays if arc.timing_type == "rising_edge")
+    clear = next(arc for arc in characteriser.context.cell.delays if arc.timing_type == "clear")
+    clock = next(arc for arc in characteriser.context.cell.delays if arc.timing_type == "rising_edge")
     assert output_edges(clear) == ("fall",)
     assert output_edges(clock) == ("rise", "fall")
-    assert characteriser.asserting("RESET_B") == (0, 0)
-    assert characteriser.asserting("CLK") is None
-    assert characteriser.asserting("D") is None
+    assert characteriser.context.asserting("RESET_B") == (0, 0)
+    assert characteriser.context.asserting("CLK") is None
+    assert characteriser.context.asserting("D") is None
 
-    job = characteriser.delay_job(clear, 0.5, 0.05, None, {"CLK": 0, "D": 1, "IQ": 1})
+    job = characteriser.delays.delay_job(clear, 0.5, 0.05, None, {"CLK": 0, "D": 1, "IQ": 1})
     (event,) = job.settings["events"]
     assert (event["input"], event["input_edge"], event["output_edge"]) == ("reset_b", "fall", "fall")
-    vdd = characteriser.bench.vdd
+    vdd = characteriser.context.bench.vdd
     edges = crossings(*pwl(job, "RESET_B"), vdd)
     assert [edge for _, edge in edges] == ["fall"]
     assert event["window"][0] < edges[0][0] < event["window"][1] <= job.stop
@@ -155,22 +158,22 @@ def test_clear_arc_times_only_the_fall(tree):
 
 def test_reset_pulse_is_judged_from_its_falling_edge(tree):
     characteriser = make(tree, "dfrtp_4")
-    job = characteriser.clear_pulse_job("RESET_B", 0.01, 0.3e-9, 0.33e-9)
+    job = characteriser.pulses.clear_pulse_job("RESET_B", 0.01, 0.3e-9, 0.33e-9)
     assert job.settings["rule"] == "flop_setup"
     assert (job.settings["new"], job.settings["reference_edge"]) == (0, "fall")
-    edges = crossings(*pwl(job, "RESET_B"), characteriser.bench.vdd)
+    edges = crossings(*pwl(job, "RESET_B"), characteriser.context.bench.vdd)
     assert [edge for _, edge in edges] == ["fall", "rise"]
     assert edges[1][0] - edges[0][0] == pytest.approx(0.3e-9, abs=1e-13)
 
 
 def test_rising_reset_pulse_is_refused(tree):
     characteriser = make(tree, "dfrtp_4")
-    pulse = next(pulse for pulse in characteriser.cell.pulse_widths if pulse.pin == "RESET_B")
-    characteriser.kit["cells"][characteriser.cell.name]["pins"]["RESET_B"]["timing"] = [
+    pulse = next(pulse for pulse in characteriser.context.cell.pulse_widths if pulse.pin == "RESET_B")
+    characteriser.context.kit["cells"][characteriser.context.cell.name]["pins"]["RESET_B"]["timing"] = [
         {"related_pin": "RESET_B", "timing_type": "min_pulse_width",
          "tables": {"rise_constraint": {"index_1": [0.01, 0.5, 1.5]}}}]
     with pytest.raises(CharacteriseError, match="only the pulse that asserts it"):
-        characteriser.pulse_table(pulse)
+        characteriser.pulses.pulse_table(pulse)
 
 
 # CLOCK-GATE TRIAL TIMELINE
@@ -180,8 +183,8 @@ def test_rising_reset_pulse_is_refused(tree):
 def test_clock_gate_trial_timeline(tree, kind, offset):
     characteriser = make(tree, "dlclkp_1")
     arc = arc_of(characteriser, "GATE")
-    vdd = characteriser.bench.vdd
-    job = characteriser.constraint_job(arc, kind, "rise", {}, 0.5, 0.5, offset, 0.15e-9)
+    vdd = characteriser.context.bench.vdd
+    job = characteriser.constraints.constraint_job(arc, kind, "rise", {}, 0.5, 0.5, offset, 0.15e-9)
 
     clock = crossings(*pwl(job, "CLK"), vdd)
     gate = crossings(*pwl(job, "GATE"), vdd)
@@ -192,17 +195,17 @@ def test_clock_gate_trial_timeline(tree, kind, offset):
     assert gate[0][0] == pytest.approx(expected, abs=1e-12)
 
     # The whole GATE ramp lies before CLK falls, so the rule judges a high phase that saw it
-    ramp = characteriser.bench.ramp(0.5)
+    ramp = characteriser.context.bench.ramp(0.5)
     assert gate[0][0] + ramp < fall
     assert job.settings["after"] < rise < fall < job.settings["end"] < job.stop
 
 
 def test_quiet_states(tree):
     gate = make(tree, "sdlclkp_2")
-    assert gate.quiet_state("CLK") == {"GATE": 0, "SCE": 0, "IQ": 0}
-    assert gate.quiet_state("GATE")["CLK"] == 1
+    assert gate.pins.quiet_state("CLK") == {"GATE": 0, "SCE": 0, "IQ": 0}
+    assert gate.pins.quiet_state("GATE")["CLK"] == 1
     flop = make(tree, "dfrtp_4")
-    state = flop.quiet_state("RESET_B")
+    state = flop.pins.quiet_state("RESET_B")
     assert state["IQ"] == 0 and state["CLK"] == 0
 
 
@@ -210,7 +213,7 @@ def test_quiet_states(tree):
 
 def bisected(characteriser, arc, kind, edge, side, related, constrained):
     span = (0.01, 1.5)
-    return characteriser.bisect_point(arc, kind, edge, side, related, constrained, span)
+    return characteriser.constraints.bisect_point(arc, kind, edge, side, related, constrained, span)
 
 
 def test_clock_gate_runt_pulse_fails(tree, tmp_path):
@@ -223,13 +226,13 @@ def test_clock_gate_runt_pulse_fails(tree, tmp_path):
         value = found["value"]
 
         def trial(offset):
-            return service.run([characteriser.constraint_job(arc, "setup_rising", "fall", {}, 0.5, 0.5,
-                                                              offset, None)])[0]
+            return service.run([characteriser.constraints.constraint_job(arc, "setup_rising", "fall", {}, 0.5, 0.5,
+                                                                         offset, None)])[0]
 
         passing = trial(value)
         assert passing["passed"], passing
         runts = [trial(value - step) for step in (2e-12, 5e-12, 10e-12, 20e-12)]
-        vdd = characteriser.bench.vdd
+        vdd = characteriser.context.bench.vdd
         peaks = [result["figures"]["deviation"] for result in runts]
         assert not any(result["passed"] for result in runts), runts
         assert any(rules.RAIL_BAND * vdd < peak < 0.5 * vdd for peak in peaks), peaks
@@ -240,12 +243,12 @@ def test_removal_and_recovery_of_the_reset(tree, tmp_path):
         characteriser = make(tree, "dfrtp_4", service)
         # Made-up CLK-to-Q of 0.4 ns standing in for the cell's own fit, which only sets the relaxed distance
         flat = {"index_1": [0.01, 1.5], "index_2": [0.001, 0.5], "values": [[0.4, 0.4], [0.4, 0.4]]}
-        characteriser.delay_entries = [{"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge",
-                                        "tables": {"cell_rise": flat, "cell_fall": flat}}]
+        characteriser.context.delay_entries = [{"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge",
+                                                "tables": {"cell_rise": flat, "cell_fall": flat}}]
         arc = arc_of(characteriser, "RESET_B")
 
         # Recovery times CLK-to-Q against a relaxed run that agrees with one at twice the distance
-        relaxed = characteriser.relaxed(arc, "recovery_rising", "rise", {"D": 1}, 0.5, 0.5, (0.01, 1.5))
+        relaxed = characteriser.constraints.relaxed(arc, "recovery_rising", "rise", {"D": 1}, 0.5, 0.5, (0.01, 1.5))
         assert 0.2e-9 < relaxed < 0.6e-9
         recovery = bisected(characteriser, arc, "recovery_rising", "rise", {"D": 1}, 0.5, 0.5)["value"]
         removal = bisected(characteriser, arc, "removal_rising", "rise", {"D": 1}, 0.5, 0.5)["value"]
@@ -253,8 +256,8 @@ def test_removal_and_recovery_of_the_reset(tree, tmp_path):
         # A reset released before the clock edge by the recovery time lets the edge capture D; released
         # after it by the removal time, it keeps Q cleared. So the two windows cannot overlap.
         assert recovery + removal > 0
-        keep = service.run([characteriser.constraint_job(arc, "removal_rising", "rise", {"D": 1}, 0.5, 0.5,
-                                                          removal - 20e-12, None)])[0]
+        keep = service.run([characteriser.constraints.constraint_job(arc, "removal_rising", "rise", {"D": 1}, 0.5, 0.5,
+                                                                     removal - 20e-12, None)])[0]
         assert not keep["passed"] and "moves" in keep["reason"]
 
 
@@ -262,10 +265,10 @@ def test_removal_and_recovery_of_the_reset(tree, tmp_path):
 def test_clock_gate_pulse_timeline(tree, new):
     characteriser = make(tree, "dlclkp_1")
     width = 0.2e-9
-    job = characteriser.pulse_job("CLK", False, 0.01, width, 0.1e-9 if new else None, new=new)
+    job = characteriser.pulses.pulse_job("CLK", False, 0.01, width, 0.1e-9 if new else None, new=new)
     assert job.settings["rule"] == "gate_pulse" and job.settings["new"] == new
     assert ("relaxed" in job.settings) == bool(new)
-    vdd = characteriser.bench.vdd
+    vdd = characteriser.context.bench.vdd
     clock = crossings(*pwl(job, "CLK"), vdd)
     gate = crossings(*pwl(job, "GATE"), vdd)
 
@@ -280,11 +283,11 @@ def test_clock_gate_pulse_timeline(tree, new):
 
 def test_high_clock_pulse_of_a_clock_gate_is_refused(tree):
     characteriser = make(tree, "dlclkp_1")
-    characteriser.kit["cells"][characteriser.cell.name]["pins"]["CLK"]["timing"] = [
+    characteriser.context.kit["cells"][characteriser.context.cell.name]["pins"]["CLK"]["timing"] = [
         {"related_pin": "CLK", "timing_type": "min_pulse_width",
          "tables": {"rise_constraint": {"index_1": [0.01, 0.5, 1.5]}}}]
     with pytest.raises(CharacteriseError, match="high pulse"):
-        characteriser.pulse_table(characteriser.cell.pulse_widths[0])
+        characteriser.pulses.pulse_table(characteriser.context.cell.pulse_widths[0])
 
 
 # DELAY CANDIDATES

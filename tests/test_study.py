@@ -7,7 +7,8 @@ from click.testing import CliRunner
 
 from nodeshift import study
 from nodeshift.cells import load_cell
-from nodeshift.characterise import CONSTRAINT_STEPS, STEP_AGREEMENT, Characteriser
+from nodeshift.characterise import Characteriser
+from nodeshift.context import CONSTRAINT_STEPS, STEP_AGREEMENT, CellContext
 from nodeshift.extract import extract_cell
 from nodeshift.kit import load_kit, write_kit
 from nodeshift.ngspice import Service
@@ -98,9 +99,9 @@ def test_delay_result_missing(tmp_path, monkeypatch):
 def test_delay_result_garbled(tmp_path, text):
     path = tmp_path / "result.json"
     path.write_text(text)
-    characteriser = Characteriser.__new__(Characteriser)
+    context = CellContext.__new__(CellContext)
     with pytest.raises(StudyError, match="result.json"):
-        study.restore_delays(characteriser, path)
+        study.restore_delays(context, path)
 
 
 # STUDY ON ONE POINT
@@ -121,7 +122,7 @@ def test_latch_step_converges(tree):
         characteriser = Characteriser(cell, load_kit(tree / "build/kit" / f"{TT}.json"),
                                       tree / "build/extract" / f"{DLXTP}.spice", service, log=lambda *args: None)
         # D to Q delays of the committed Liberty at its first two loads, for the relaxed distance
-        study.restore_delays(characteriser, CASES / "result.json")
+        study.restore_delays(characteriser.context, CASES / "result.json")
         point = study.constraint_point(characteriser, steps)
 
     assert point.cell == "dlxtp_1" and point.kind == "latch"
@@ -130,7 +131,7 @@ def test_latch_step_converges(tree):
     assert all(0 < value < 1e-9 for value in point.values.values()), point.values
 
     # The relaxed reference was measured at each step itself
-    assert sorted(key[-1] for key in characteriser.relaxed_values) == sorted(steps)
+    assert sorted(key[-1] for key in characteriser.constraints.relaxed_values) == sorted(steps)
 
     # The latch step holds the 0.5 ps bound against its half at this point
     assert moves(point.values)[steps[0]] < STEP_AGREEMENT, point.values

@@ -6,7 +6,8 @@ import pytest
 
 from nodeshift import cells as logic
 from nodeshift.bench import GAP, QUIET, START
-from nodeshift.characterise import Characteriser, CharacteriseError
+from nodeshift.characterise import Characteriser
+from nodeshift.context import CharacteriseError
 from nodeshift.kit import read_kit
 
 CASES = Path(__file__).parent / "cases" / "unate"
@@ -152,7 +153,7 @@ def characteriser_for(kit: dict, name: str, service=None) -> Characteriser:
 
 
 def arc_of(characteriser: Characteriser, pin: str, related: str) -> logic.DelayArc:
-    return next(arc for arc in characteriser.cell.delays if arc.pin == pin and arc.related_pin == related)
+    return next(arc for arc in characteriser.context.cell.delays if arc.pin == pin and arc.related_pin == related)
 
 
 def event_crossing(job, event: dict) -> tuple[float, int]:
@@ -194,17 +195,17 @@ def check_tables(result: dict, rise_scd: int, fall_scd: int) -> None:
 @pytest.mark.parametrize("pin, related_rise", [("Q_N", "fall"), ("Q", "rise")])
 def test_tables_from_their_own_output_edge(kit, pin, related_rise):
     characteriser = characteriser_for(kit, "latch_qn")
-    service = characteriser.service
+    service = characteriser.context.service
     arc = arc_of(characteriser, pin, "D")
 
-    result = characteriser.delay_table(arc)
+    result = characteriser.delays.delay_table(arc)
 
     # The worst rise is the second side state and the worst fall the first
     check_tables(result, rise_scd=1, fall_scd=0)
     states = result["states"]
     assert states["rise"]["SCD"] == 1 and states["fall"]["SCD"] == 0
 
-    table_jobs = service.jobs[characteriser.report["side_runs"][f"D->{pin} combinational"]:]
+    table_jobs = service.jobs[characteriser.context.report["side_runs"][f"D->{pin} combinational"]:]
     assert table_jobs
     for job in table_jobs:
         rise, fall = job.settings["events"]
@@ -224,15 +225,15 @@ def test_tables_from_their_own_output_edge(kit, pin, related_rise):
 def test_side_inputs_settle_between_the_events(kit, pin):
     characteriser = characteriser_for(kit, "latch_qn")
     arc = arc_of(characteriser, pin, "D")
-    rises = logic.side_states(characteriser.cell, arc, "rise")
-    falls = logic.side_states(characteriser.cell, arc, "fall")
+    rises = logic.side_states(characteriser.context.cell, arc, "rise")
+    falls = logic.side_states(characteriser.context.cell, arc, "fall")
     rise_state = next(state for state in rises if state["SCD"] == 1)
     fall_state = next(state for state in falls if state["SCD"] == 0)
     entry = kit["cells"]["nokit__latch_qn"]["pins"][pin]["timing"][0]["tables"]["cell_rise"]
 
     for slew in entry["index_1"]:
         for load in (entry["index_2"][0], entry["index_2"][-1]):
-            job = characteriser.delay_job(arc, slew, load, rise_state, fall_state)
+            job = characteriser.delays.delay_job(arc, slew, load, rise_state, fall_state)
             rise, fall = job.settings["events"]
             times, volts = drive_points(job, "SCD")
             ramp_start = next(times[k - 1] for k in range(1, len(times)) if volts[k] != volts[k - 1])
@@ -247,14 +248,14 @@ def test_side_inputs_settle_between_the_events(kit, pin):
 def test_timeline_kept_when_the_sides_agree(kit, pin, start_level):
     characteriser = characteriser_for(kit, "latch_qn")
     arc = arc_of(characteriser, pin, "D")
-    rise_state = logic.side_states(characteriser.cell, arc, "rise")[0]
-    fall_state = logic.side_states(characteriser.cell, arc, "fall")[0]
+    rise_state = logic.side_states(characteriser.context.cell, arc, "rise")[0]
+    fall_state = logic.side_states(characteriser.context.cell, arc, "fall")[0]
     assert all(rise_state[side] == fall_state[side] for side in ("SCD", "SCE", "GATE"))
-    bench = characteriser.bench
+    bench = characteriser.context.bench
 
     entry = kit["cells"]["nokit__latch_qn"]["pins"][pin]["timing"][0]["tables"]["cell_rise"]
     for slew, load in ((entry["index_1"][0], entry["index_2"][0]), (entry["index_1"][-1], entry["index_2"][-1])):
-        job = characteriser.delay_job(arc, slew, load, rise_state, fall_state)
+        job = characteriser.delays.delay_job(arc, slew, load, rise_state, fall_state)
         ramp = bench.ramp(slew)
         first = START + 3 * ramp + GAP
         second = first + ramp + bench.settle(load) + ramp + GAP
@@ -272,21 +273,21 @@ def test_timeline_kept_when_the_sides_agree(kit, pin, start_level):
 def test_non_unate_combinational_arc_refused(kit):
     characteriser = characteriser_for(kit, "latch_qn")
     arc = arc_of(characteriser, "Q_N", "D")
-    rise_state = logic.side_states(characteriser.cell, arc, "rise")[0]
-    fall_state = logic.side_states(characteriser.cell, arc, "fall")[0]
+    rise_state = logic.side_states(characteriser.context.cell, arc, "rise")[0]
+    fall_state = logic.side_states(characteriser.context.cell, arc, "fall")[0]
     arc.timing_sense = "non_unate"
     with pytest.raises(CharacteriseError, match="non_unate combinational arc"):
-        characteriser.delay_job(arc, 0.1, 0.01, rise_state, fall_state)
+        characteriser.delays.delay_job(arc, 0.1, 0.01, rise_state, fall_state)
 
 
 def test_side_state_missing_a_pin_fails(kit):
     characteriser = characteriser_for(kit, "latch_qn")
     arc = arc_of(characteriser, "Q_N", "D")
-    rise_state = logic.side_states(characteriser.cell, arc, "rise")[0]
-    fall_state = {pin: level for pin, level in logic.side_states(characteriser.cell, arc, "fall")[0].items()
+    rise_state = logic.side_states(characteriser.context.cell, arc, "rise")[0]
+    fall_state = {pin: level for pin, level in logic.side_states(characteriser.context.cell, arc, "fall")[0].items()
                   if pin != "SCD"}
     with pytest.raises(KeyError, match="SCD"):
-        characteriser.delay_job(arc, 0.1, 0.01, rise_state, fall_state)
+        characteriser.delays.delay_job(arc, 0.1, 0.01, rise_state, fall_state)
 
 
 # CLOCKED ARCS
@@ -294,10 +295,10 @@ def test_side_state_missing_a_pin_fails(kit):
 @pytest.mark.parametrize("pin", ["Q", "Q_N"])
 def test_clocked_tables_from_their_own_output_edge(kit, pin):
     characteriser = characteriser_for(kit, "flop_qn")
-    service = characteriser.service
+    service = characteriser.context.service
     arc = arc_of(characteriser, pin, "CLK")
 
-    result = characteriser.delay_table(arc)
+    result = characteriser.delays.delay_table(arc)
 
     states = result["states"]
     assert states["rise"]["SCD"] == 1 and states["fall"]["SCD"] == 0
@@ -312,12 +313,13 @@ def test_clocked_tables_from_their_own_output_edge(kit, pin):
 def test_clocked_side_inputs_settle_before_each_quiet_window(kit, pin):
     characteriser = characteriser_for(kit, "flop_qn")
     arc = arc_of(characteriser, pin, "CLK")
-    rise_state = next(state for state in logic.side_states(characteriser.cell, arc, "rise") if state["SCD"] == 1)
-    fall_state = next(state for state in logic.side_states(characteriser.cell, arc, "fall") if state["SCD"] == 0)
+    cell = characteriser.context.cell
+    rise_state = next(state for state in logic.side_states(cell, arc, "rise") if state["SCD"] == 1)
+    fall_state = next(state for state in logic.side_states(cell, arc, "fall") if state["SCD"] == 0)
     entry = kit["cells"]["nokit__flop_qn"]["pins"][pin]["timing"][0]["tables"]["cell_rise"]
 
     for slew in entry["index_1"]:
-        job = characteriser.delay_job(arc, slew, entry["index_2"][-1], rise_state, fall_state)
+        job = characteriser.delays.delay_job(arc, slew, entry["index_2"][-1], rise_state, fall_state)
         for event in job.settings["events"]:
             for side in ("D", "SCD", "SCE"):
                 times, volts = drive_points(job, side)

@@ -1,0 +1,29 @@
+from pathlib import Path
+
+from nodeshift import kit as kits
+
+PREFIX = "sky130_fd_sc_hd__"
+
+
+def full_name(cell: str) -> str:
+    return cell if cell.startswith(PREFIX) else PREFIX + cell
+
+
+def short_name(cell: str) -> str:
+    return cell[len(PREFIX):] if cell.startswith(PREFIX) else cell
+
+
+def fit_dir(corner: str, cell: str) -> Path:
+    return Path("build/fit") / corner / short_name(cell)
+
+
+def grid_path(corner: str, cell: str) -> Path:
+    return Path("grids") / corner / f"{short_name(cell)}.json"
+
+
+def netlist_path(cell: str) -> Path:
+    return Path("build/extract") / f"{full_name(cell)}.spice"
+
+
+def load_kit_json(corner: str) -> dict:
+    return kits.load_kit(Path("build/kit") / f"{corner}.json")
