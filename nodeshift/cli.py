@@ -371,3 +371,33 @@ def report_command(corner, lib_root, signoff_report, signoff_command, step_study
 
 main.add_command(study.step_study)
 main.add_command(families.families_command)
+
+
+@main.command(name="arc-check")
+@click.option("--lib-root", default="lib", show_default=True)
+def arc_check(lib_root):
+    """Fail when a committed Liberty file lacks a described arc that is not on signoff/pending, or a row is stale."""
+    from nodeshift import listing as arcs
+
+    try:
+        found = arcs.check_listing(lib_root, PENDING, BUILT_CELLS)
+    except arcs.ListingError as error:
+        raise Failure(str(error)) from None
+    if found.absent_corners:
+        click.echo(f"no folder under {lib_root} for {', '.join(found.absent_corners)}: those corners stand on "
+                   f"their own seq_library:liberty:CORNER/present rows, not here")
+    for problem in found.missing_files:
+        click.echo(f"no Liberty file for a built cell: {problem}", err=True)
+    for problem in found.undescribed:
+        click.echo(f"written but not described: {problem}", err=True)
+    for problem in found.unlisted:
+        click.echo(f"missing and not on signoff/pending: {problem}", err=True)
+    for row in found.stale:
+        click.echo(f"stale row on signoff/pending: {row}", err=True)
+    if found.problems():
+        raise Failure(f"{len(found.unlisted)} arcs missing and not on signoff/pending, {len(found.stale)} stale arc "
+                      f"rows, {len(found.missing_files)} Liberty files missing, {len(found.undescribed)} arcs "
+                      f"not described")
+    click.echo(f"arc list: {found.files} Liberty files and {found.arcs} arcs read under {lib_root}, every described "
+               f"arc is written or listed, and each of the {found.rows} arc rows of signoff/pending names an arc "
+               f"that its file lacks")

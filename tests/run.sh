@@ -45,6 +45,7 @@ export PATH="$PWD/.venv/bin:$PATH"
 export PYTHONPATH=.
 
 stage "unit tests" python -m pytest -q
+stage "arc list" nodeshift arc-check --lib-root lib
 stage "characterisation" nodeshift run --corner tt_025C_1v80 sdfxtp_1 dlxtp_1
 stage "holdout check" nodeshift holdout --check --corner tt_025C_1v80 sdfxtp_1 dlxtp_1
 stage "signoff seq_sample" signoff run signoff/seq_sample.toml

@@ -7,7 +7,9 @@ from pathlib import Path
 import pytest
 
 from nodeshift.cells import load_cell
+from nodeshift.holdout import pending_key
 from nodeshift.liberty import read_written, write_liberty_file
+from nodeshift.pending import load_pending
 
 PROJECT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "liberty"
@@ -85,18 +87,23 @@ def written_checks(path: Path) -> set[tuple[str, str]]:
             if entry["timing_type"] in ("setup_rising", "hold_rising")}
 
 
+def unlisted_checks(short: str) -> set[tuple[str, str]]:
+    """The gate's setup and hold checks but those whose arc stands on signoff/pending."""
+    pending = load_pending(PROJECT / "signoff" / "pending")
+    return {(pin, check) for pin, check in expected_checks(short)
+            if pending_key(short, COMMITTED.name, f"{pin}<-CLK:{check}_rising") not in pending}
+
+
 @pytest.mark.parametrize("short", list(GATES))
 def test_clock_gating_checks_on_committed_gates(short, tmp_path):
-    # An arc that missed its holdout bound is left out of the file and stands on signoff/pending, so the
-    # checks expected are the ones the file carries, and GATE's setup at least
+    # An arc that missed its holdout bound is left out of the file and stands on signoff/pending
     paths = [COMMITTED / f"sky130_fd_sc_hd__{name}.lib" for name in GATES]
     missing = [path.name for path in paths if not path.is_file()]
     assert not missing, f"committed Liberty missing: {', '.join(missing)}"
-    carried = written_checks(COMMITTED / f"sky130_fd_sc_hd__{short}.lib")
-    assert ("GATE", "setup") in carried
-    assert carried <= expected_checks(short)
+    expected = unlisted_checks(short)
+    assert written_checks(COMMITTED / f"sky130_fd_sc_hd__{short}.lib") == expected
     output = run_clean(tmp_path, {"liberty_files": library_list(paths), "top": GATES[short][0]})
-    assert gating_checks(output) == carried
+    assert gating_checks(output) == expected
 
 
 def test_a_gate_without_its_style_is_no_clock_gate(written_gates, tmp_path):
