@@ -10,6 +10,7 @@ from nodeshift import extract as extraction
 from nodeshift import holdout as held
 from nodeshift import kit as kits
 from nodeshift import liberty
+from nodeshift import listing as arcs
 from nodeshift import pending as pending_list
 from nodeshift import provenance
 from nodeshift import families
@@ -31,7 +32,8 @@ DEFAULT_CORNER = "tt_025C_1v80"
 PENDING = Path("signoff/pending")
 PRODUCT_ERRORS = (logic.CellError, kits.KitError, extraction.ExtractError, NgspiceError, BenchError,
                   CharacteriseError, ConstraintError, SamplerError, SurrogateError, TableError, MeasureError,
-                  liberty.LibertyError, held.HoldoutError, reports.ReportError, provenance.ProvenanceError)
+                  liberty.LibertyError, held.HoldoutError, reports.ReportError, provenance.ProvenanceError,
+                  pending_list.PendingError)
 
 
 class Failure(click.ClickException):
@@ -340,16 +342,10 @@ def report_command(corner, lib_root, signoff_report, signoff_command, step_study
     click.echo(f"report: {out}")
 
 
-main.add_command(study.step_study)
-main.add_command(families.families_command)
-
-
 @main.command(name="arc-check")
 @click.option("--lib-root", default="lib", show_default=True)
 def arc_check(lib_root):
     """Fail when a committed Liberty file lacks a described arc that is not on signoff/pending, or a row is stale."""
-    from nodeshift import listing as arcs
-
     try:
         found = arcs.check_listing(lib_root, PENDING, BUILT_CELLS)
     except arcs.ListingError as error:
@@ -372,3 +368,7 @@ def arc_check(lib_root):
     click.echo(f"arc list: {found.files} Liberty files and {found.arcs} arcs read under {lib_root}, every described "
                f"arc is written or listed, and each of the {found.rows} arc rows of signoff/pending names an arc "
                f"that its file lacks")
+
+
+main.add_command(study.step_study)
+main.add_command(families.families_command)

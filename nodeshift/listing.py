@@ -4,9 +4,9 @@ from pathlib import Path
 from nodeshift import holdout, liberty
 from nodeshift.cells import Cell, CellError, load_cell
 from nodeshift.kit import CORNERS
+from nodeshift.paths import PREFIX, short_name
 from nodeshift.pending import PendingError, load_pending
 
-PREFIX = "sky130_fd_sc_hd__"
 ARC_ROW = "arc:"
 
 
@@ -48,7 +48,7 @@ def _description(short: str, cells_dir) -> Cell:
 def read_file(path: Path, cells_dir) -> tuple[Cell, list[str]]:
     """The described cell of a committed file and the arcs the file carries."""
     corner = path.parent.name
-    cell = _description(path.name.removeprefix(PREFIX).removesuffix(".lib"), cells_dir)
+    cell = _description(short_name(path.name.removesuffix(".lib")), cells_dir)
     try:
         written = liberty.read_written(path)
     except liberty.LibertyError as error:
