@@ -1,3 +1,4 @@
+import ast
 import re
 import subprocess
 import tomllib
@@ -173,3 +174,53 @@ def test_inverted_when_is_judged_by_the_sensitisation_rule():
         assert fault["command"].startswith("nodeshift when-check"), fault
     rows = read_pending((SIGNOFF / "pending").read_text())
     assert not [key for key in rows if key.startswith("seq_sample:faults:sce_when_inverted")]
+
+
+# PACKAGE LAYOUT
+
+CLASS_LINES = 400
+
+
+def layout_problems(name: str, source: str) -> list[str]:
+    """Imports of the command line and classes longer than CLASS_LINES in one module's source."""
+    problems = []
+    for node in ast.walk(ast.parse(source)):
+        if isinstance(node, ast.ImportFrom) and node.module == "nodeshift.cli":
+            problems.append(f"{name} imports nodeshift.cli")
+        if isinstance(node, ast.ImportFrom) and node.module == "nodeshift" and any(
+                alias.name == "cli" for alias in node.names):
+            problems.append(f"{name} imports nodeshift.cli")
+        if isinstance(node, ast.Import) and any(alias.name == "nodeshift.cli" for alias in node.names):
+            problems.append(f"{name} imports nodeshift.cli")
+        if isinstance(node, ast.ClassDef) and node.end_lineno - node.lineno + 1 > CLASS_LINES:
+            problems.append(f"{name} class {node.name} has {node.end_lineno - node.lineno + 1} lines")
+    return problems
+
+
+def test_nothing_imports_the_command_line_and_classes_stay_short():
+    modules = sorted((ROOT / "nodeshift").glob("*.py"))
+    assert modules
+    problems = [problem for path in modules if path.name != "cli.py"
+                for problem in layout_problems(path.name, path.read_text())]
+    assert problems == []
+
+
+def class_source(lines: int) -> str:
+    return "class Long:\n" + "    x = 1\n" * (lines - 1)
+
+
+@pytest.mark.parametrize("source, found", [
+    (class_source(CLASS_LINES), []),
+    (class_source(CLASS_LINES + 1), [f"m.py class Long has {CLASS_LINES + 1} lines"]),
+    ("from nodeshift.cli import main\n", ["m.py imports nodeshift.cli"]),
+    ("from nodeshift import cli\n", ["m.py imports nodeshift.cli"]),
+    ("import nodeshift.cli\n", ["m.py imports nodeshift.cli"]),
+    ("from nodeshift import paths\n", []),
+])
+def test_layout_problems_found(source, found):
+    assert layout_problems("m.py", source) == found
+
+
+def test_layout_of_garbled_source_fails():
+    with pytest.raises(SyntaxError):
+        layout_problems("m.py", "class (:\n")

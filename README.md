@@ -21,6 +21,19 @@ python3 -m venv .venv && .venv/bin/pip install . && .venv/bin/nodeshift run
 
 The Liberty files are written to `build/lib/tt_025C_1v80/`. Single steps are subcommands (`nodeshift extract`, `nodeshift characterise`, `nodeshift holdout`, ...), and `nodeshift --help` lists them. `nodeshift run --regrid` decides the densified index vectors anew and writes `grids/`, which the committed library was built with.
 
+## Code
+
+`nodeshift/characterise.py` runs every table of one cell at one corner. Each table kind has a module of its own, and they all share one `CellContext` (`nodeshift/context.py`), which holds the cell, the kit, the bench, the ngspice service, the grids, the maximum step of constraint decks and the count of runs per table.
+
+| module | tables |
+|---|---|
+| `nodeshift/delays.py` | cell_rise, cell_fall, rise_transition, fall_transition and internal power of every delay arc |
+| `nodeshift/constraint_tables.py` | setup, hold, recovery and removal, one sampled surface per side state, the worst written |
+| `nodeshift/pulses.py` | min_pulse_width of clock and enable pins, and of a clear's asserting pulse |
+| `nodeshift/pins.py` | pin capacitance, input energy and leakage |
+
+The trial rules and bisection are in `nodeshift/constraints.py`, the decks in `nodeshift/bench.py`. The command line (`nodeshift/cli.py`) is the top of the package, and no module imports it.
+
 ## Runs and their files
 
 Each step records the run that made its output: the command, the commit, and whether the tree was clean, which means no change outside the folders that nodeshift writes (`lib/`, `grids/`, `reports/` and the generated notes in `doc/`). `result.json` and `report.json` in `build/fit/CORNER/CELL/` carry it as `run`, `holdout.csv` in the lines above its columns, and the Liberty header names the writer's run, the fits' run and the holdout's run.
