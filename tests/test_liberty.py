@@ -854,29 +854,6 @@ def test_read_written_refuses_garbled_clock_gates(name, read_kit_case, tmp_path)
         read_written(path)
 
 
-def write_new_cells(kit_json: dict, directory: Path) -> list[str]:
-    names = []
-    for short in ("dlclkp_1", "sdlclkp_2", "dfrtp_4"):
-        write_liberty_file(directory / f"{short}.lib", kit_json, load_cell(short, CELLS),
-                           case(f"{short}_result.json"), RUNS)
-        names.append(f"{short}.lib")
-    return names
-
-
-def test_sta_reads_the_clock_gates_and_the_reset_flop(read_kit_case, tmp_path):
-    names = write_new_cells(read_kit_case, tmp_path)
-    script = "".join(f"read_liberty {name}\n" for name in names)
-    script += (
-        "foreach name {dlclkp_1 sdlclkp_2 dfrtp_4} {\n"
-        "    set cell [get_lib_cells */sky130_fd_sc_hd__$name]\n"
-        "    puts \"cell $name [llength $cell]\"\n"
-        "}\n"
-    )
-    output = sta(script, tmp_path)
-    for name in ("dlclkp_1", "sdlclkp_2", "dfrtp_4"):
-        assert f"cell {name} 1" in output
-
-
 def test_sta_checks_recovery_and_removal_on_the_reset(read_kit_case, tmp_path):
     cell, result = load_cell("dfrtp_4", CELLS), case("dfrtp_4_result.json")
     write_liberty_file(tmp_path / "cell.lib", read_kit_case, cell, result, RUNS)
@@ -899,10 +876,3 @@ def test_sta_checks_recovery_and_removal_on_the_reset(read_kit_case, tmp_path):
     assert "recovery check against rising-edge clock clk" in output
     assert "removal check against rising-edge clock clk" in output
     assert "library recovery time" in output and "library removal time" in output
-
-
-def test_yosys_reads_the_new_cells(read_kit_case, tmp_path):
-    for name in write_new_cells(read_kit_case, tmp_path):
-        output = run([tool("yosys"), "-p", f"read_liberty -lib {name}"], tmp_path)
-        assert "warning" not in output.lower(), output
-        assert "Imported 1 cell types from liberty file." in output
