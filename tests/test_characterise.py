@@ -7,6 +7,7 @@ from types import SimpleNamespace
 
 import numpy as np
 import pytest
+from drives import crossings, pwl
 
 from nodeshift import constraints as rules
 from nodeshift import holdout, sampler, surrogate
@@ -78,23 +79,6 @@ def centre(characteriser: Characteriser, arc) -> tuple[float, float]:
 
 def files(root: Path) -> dict[str, int]:
     return {str(path.relative_to(root)): path.stat().st_mtime_ns for path in root.rglob("*") if path.is_file()}
-
-
-def pwl(job, pin: str) -> tuple[list[float], list[float]]:
-    prefix = f"alter @v{pin.lower()}[pwl] = ["
-    line = next(alter for alter in job.alters if alter.startswith(prefix))
-    numbers = [float(word) for word in line[len(prefix):].rstrip(" ]").split()]
-    return numbers[0::2], numbers[1::2]
-
-
-def half_crossing(times: list[float], volts: list[float], vdd: float) -> float:
-    for k in range(1, len(times)):
-        below, above = volts[k - 1] - vdd / 2, volts[k] - vdd / 2
-        if below == 0:
-            return times[k - 1]
-        if below * above < 0:
-            return times[k - 1] + (times[k] - times[k - 1]) * below / (below - above)
-    raise AssertionError("the drive never crosses VDD/2")
 
 
 # NEGATIVE HOLD SURFACE
@@ -675,8 +659,8 @@ def test_latch_trial_timeline(tree, kind, edge, offset):
     data_times, data_volts = pwl(job, "D")
     gate_times, gate_volts = pwl(job, "GATE")
     assert data_times[1] >= START
-    data_edge = half_crossing(data_times, data_volts, vdd)
-    gate_fall = half_crossing(gate_times, gate_volts, vdd)
+    data_edge = crossings(data_times, data_volts, vdd)[0][0]
+    gate_fall = crossings(gate_times, gate_volts, vdd)[0][0]
     expected = gate_fall + offset if kind.startswith("hold") else gate_fall - offset
     assert data_edge == pytest.approx(expected, abs=1e-12)
     assert job.settings["after"] == START

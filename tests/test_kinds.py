@@ -2,6 +2,7 @@ import shutil
 from pathlib import Path
 
 import pytest
+from drives import crossings, pwl
 
 from nodeshift import constraints as rules
 from nodeshift.cells import load_cell
@@ -43,25 +44,6 @@ def make(tree: Path, name: str, service=None) -> Characteriser:
 
 def arc_of(characteriser: Characteriser, pin: str):
     return next(arc for arc in characteriser.cell.constraints if arc.pin == pin)
-
-
-def pwl(job, pin: str) -> tuple[list[float], list[float]]:
-    prefix = f"alter @v{pin.lower()}[pwl] = ["
-    line = next(alter for alter in job.alters if alter.startswith(prefix))
-    numbers = [float(word) for word in line[len(prefix):].rstrip(" ]").split()]
-    return numbers[0::2], numbers[1::2]
-
-
-def crossings(times: list[float], volts: list[float], vdd: float) -> list[tuple[float, str]]:
-    found = []
-    for k in range(1, len(times)):
-        below, above = volts[k - 1] - vdd / 2, volts[k] - vdd / 2
-        if below < 0 <= above or below > 0 >= above:
-            if above == 0 and k + 1 < len(times) and volts[k + 1] - vdd / 2 == 0:
-                continue
-            time = times[k - 1] + (times[k] - times[k - 1]) * below / (below - above)
-            found.append((time, "rise" if above > below else "fall"))
-    return found
 
 
 # SIDE STATES WITH THE STORED VALUE

@@ -3,6 +3,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from drives import crossings, pwl
 
 from nodeshift import cells as logic
 from nodeshift.bench import GAP, QUIET, START
@@ -25,24 +26,6 @@ def figures(edge: str, side: dict, load_pf: float) -> dict:
 
 
 # LOGIC-LEVEL SERVICE
-
-def drive_points(job, pin: str) -> tuple[list[float], list[float]]:
-    prefix = f"alter @v{pin.lower()}[pwl] = ["
-    line = next(alter for alter in job.alters if alter.startswith(prefix))
-    numbers = [float(word) for word in line[len(prefix):].rstrip(" ]").split()]
-    return numbers[0::2], numbers[1::2]
-
-
-def crossings(times: list[float], volts: list[float], half: float) -> list[tuple[float, int]]:
-    """Times at which a drive crosses half the supply, with the level it moves to."""
-    found = []
-    for k in range(1, len(times)):
-        low, high = volts[k - 1], volts[k]
-        if low <= half < high or low >= half > high:
-            time = times[k - 1] + (times[k] - times[k - 1]) * (half - low) / (high - low)
-            found.append((time, int(high > low)))
-    return found
-
 
 class LogicService:
     """Answers edge jobs of a latch or flip-flop from its logic, the stored value stepped through every edge.
@@ -71,9 +54,9 @@ class LogicService:
         data = logic.parse_expression(cell.storage["next_state" if flop else "data_in"])
         levels, changes = {}, []
         for pin in cell.inputs:
-            times, volts = drive_points(job, pin)
+            times, volts = pwl(job, pin)
             levels[pin] = int(volts[0] > self.vdd / 2)
-            changes += [(time, pin, level) for time, level in crossings(times, volts, self.vdd / 2)]
+            changes += [(time, pin, int(edge == "rise")) for time, edge in crossings(times, volts, self.vdd)]
 
         # A flip-flop holds no known value until its first clock edge
         stored = logic.evaluate(data, levels) if not flop and logic.evaluate(clock, levels) else None
@@ -157,15 +140,16 @@ def arc_of(characteriser: Characteriser, pin: str, related: str) -> logic.DelayA
 
 def event_crossing(job, event: dict) -> tuple[float, int]:
     """Time at which the event's input crosses inside its window, and the level it moves to."""
-    times, volts = drive_points(job, event["input"])
+    times, volts = pwl(job, event["input"])
     start, end = event["window"]
-    inside = [found for found in crossings(times, volts, job.settings["vdd"] / 2) if start < found[0] < end]
+    inside = [(time, int(edge == "rise")) for time, edge in crossings(times, volts, job.settings["vdd"])
+              if start < time < end]
     assert len(inside) == 1
     return inside[0]
 
 
 def level_at(job, pin: str, time: float) -> int:
-    times, volts = drive_points(job, pin)
+    times, volts = pwl(job, pin)
     return int(np.interp(time, times, volts) > job.settings["vdd"] / 2)
 
 
@@ -234,13 +218,13 @@ def test_side_inputs_settle_between_the_events(kit, pin):
         for load in (entry["index_2"][0], entry["index_2"][-1]):
             job = characteriser.delay_job(arc, slew, load, rise_state, fall_state)
             rise, fall = job.settings["events"]
-            times, volts = drive_points(job, "SCD")
+            times, volts = pwl(job, "SCD")
             ramp_start = next(times[k - 1] for k in range(1, len(times)) if volts[k] != volts[k - 1])
-            assert len(crossings(times, volts, job.settings["vdd"] / 2)) == 1
+            assert len(crossings(times, volts, job.settings["vdd"])) == 1
             assert ramp_start > rise["window"][1] + GAP / 2, slew
             assert max(times) < fall["quiet"][0], slew
             for pin_name in ("SCE", "GATE"):
-                assert len(drive_points(job, pin_name)[0]) == 1
+                assert len(pwl(job, pin_name)[0]) == 1
 
 
 @pytest.mark.parametrize("pin, start_level", [("Q", 0), ("Q_N", 1)])
@@ -258,10 +242,10 @@ def test_timeline_kept_when_the_sides_agree(kit, pin, start_level):
         ramp = bench.ramp(slew)
         first = START + 3 * ramp + GAP
         second = first + ramp + bench.settle(load) + ramp + GAP
-        times, volts = drive_points(job, "D")
+        times, volts = pwl(job, "D")
         assert volts[0] == start_level * bench.vdd
-        found = crossings(times, volts, bench.vdd / 2)
-        assert [level for _, level in found] == [1 - start_level, start_level]
+        found = crossings(times, volts, bench.vdd)
+        assert [int(edge == "rise") for _, edge in found] == [1 - start_level, start_level]
         assert [time for time, _ in found] == pytest.approx([first, second], abs=2e-13)
         assert job.stop == pytest.approx(second + ramp + bench.settle(load) + ramp)
         rise, fall = job.settings["events"]
@@ -320,7 +304,7 @@ def test_clocked_side_inputs_settle_before_each_quiet_window(kit, pin):
         job = characteriser.delay_job(arc, slew, entry["index_2"][-1], rise_state, fall_state)
         for event in job.settings["events"]:
             for side in ("D", "SCD", "SCE"):
-                times, volts = drive_points(job, side)
+                times, volts = pwl(job, side)
                 ramping = [times[k] for k in range(1, len(times)) if volts[k] != volts[k - 1]
                            and times[k - 1] < event["window"][1]]
                 assert not ramping or max(ramping) < event["quiet"][0], (slew, event["name"], side)
