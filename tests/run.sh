@@ -44,7 +44,12 @@ stage install install_package
 export PATH="$PWD/.venv/bin:$PATH"
 export PYTHONPATH=.
 
-stage "unit tests" python -m pytest -q
+# xdist's -n auto takes psutil's count of physical cores where psutil is
+# installed, which ignores the affinity mask, so the allowed cores are counted
+# here. Each file goes to one worker, so that its module fixtures (extracted
+# cells, kits, ngspice pools) are built once and not on every worker.
+cores=$(python -c 'import os; print(len(os.sched_getaffinity(0)))')
+stage "unit tests" python -m pytest -q -n "$cores" --dist loadfile
 stage "characterisation" nodeshift run --corner tt_025C_1v80 sdfxtp_1 dlxtp_1
 stage "holdout check" nodeshift holdout --check --corner tt_025C_1v80 sdfxtp_1 dlxtp_1
 stage "signoff seq_sample" signoff run signoff/seq_sample.toml
