@@ -70,7 +70,7 @@ The tests install the package with its test dependencies into `.venv`, run the u
 bash tests/run.sh
 ```
 
-After the unit tests, `nodeshift arc-check` compares every committed file in `lib/` with its cell description. An arc that the description calls for and the file lacks must stand on `signoff/pending` under its `arc:` key, and every `arc:` row must name an arc that its file lacks.
+The unit tests run under pytest-xdist, one worker per core that the process may use, each test file on one worker. After them, `nodeshift arc-check` compares every committed file in `lib/` with its cell description. An arc that the description calls for and the file lacks must stand on `signoff/pending` under its `arc:` key, and every `arc:` row must name an arc that its file lacks.
 
 `.ci/run` installs any missing Debian package and then runs the same command. Each stage prints its elapsed time.
 
