@@ -6,7 +6,8 @@ from nodeshift import cells as logic
 from nodeshift import constraints as rules
 from nodeshift import sampler, tables
 from nodeshift.bench import GAP, START, Drive
-from nodeshift.context import TAIL, CellContext, CharacteriseError, delay_tables, edge_name, kit_tables, side_label
+from nodeshift.context import (TAIL, CellContext, CharacteriseError, TableKind, delay_tables, edge_name, kit_tables,
+                               side_label)
 from nodeshift.delays import written_values
 from nodeshift.surrogate import fit_best
 
@@ -113,14 +114,11 @@ def trial_plan(cell: logic.Cell, arc, kind: str, edge: str, side: dict) -> dict:
     return {**plan, "loaded": loaded, "rule": "flop_setup" if early else "flop_hold", "relaxed": True}
 
 
-class ConstraintTables:
+class ConstraintTables(TableKind):
     """Setup, hold, recovery and removal tables: every side state sampled and bisected, the worst written."""
 
     def __init__(self, context: CellContext):
-        self.context = context
-        self.cell = context.cell
-        self.kit = context.kit
-        self.bench = context.bench
+        super().__init__(context)
         self.relaxed_values: dict = {}
         self.relaxed_runs: dict = {}
 

@@ -106,3 +106,13 @@ class CellContext:
                   for level in (0, 1)]
         found = [(level, value) for level, value in levels if value is not None]
         return found[0] if len(found) == 1 else None
+
+
+class TableKind:
+    """One kind of table of the context's cell; the cell, kit and bench never change under it."""
+
+    def __init__(self, context: CellContext):
+        self.context = context
+        self.cell = context.cell
+        self.kit = context.kit
+        self.bench = context.bench

@@ -3,7 +3,7 @@ import numpy as np
 from nodeshift import cells as logic
 from nodeshift import sampler, tables
 from nodeshift.bench import GAP, QUIET, START, Drive
-from nodeshift.context import CellContext, CharacteriseError, delay_tables, edge_name, kit_tables
+from nodeshift.context import CharacteriseError, TableKind, delay_tables, edge_name, kit_tables
 from nodeshift.surrogate import fit as fit_surrogate
 
 TIMING_TARGETS = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
@@ -40,14 +40,8 @@ def written_values(fit, points: np.ndarray, sampled: np.ndarray, values) -> np.n
     return predicted
 
 
-class DelayTables:
+class DelayTables(TableKind):
     """Delay, slew and internal energy of every delay arc, sampled sparsely and written on the kit's grid."""
-
-    def __init__(self, context: CellContext):
-        self.context = context
-        self.cell = context.cell
-        self.kit = context.kit
-        self.bench = context.bench
 
     def delay_job(self, arc: logic.DelayArc, slew: float, load: float, rise_state: dict | None,
                   fall_state: dict | None):

@@ -1,19 +1,13 @@
 from nodeshift import cells as logic
 from nodeshift.bench import GAP, QUIET
-from nodeshift.context import TAIL, CellContext, CharacteriseError, kit_power
+from nodeshift.context import TAIL, CharacteriseError, TableKind, kit_power
 
 LEAKAGE_HOLD = 10e-6  # s
 LEAKAGE_STEP = 20e-9  # s
 
 
-class PinTables:
+class PinTables(TableKind):
     """Input pin capacitance and energy, and the leakage of every static state."""
-
-    def __init__(self, context: CellContext):
-        self.context = context
-        self.cell = context.cell
-        self.kit = context.kit
-        self.bench = context.bench
 
     # CAPACITANCE AND INPUT ENERGY
 

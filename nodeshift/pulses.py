@@ -1,17 +1,11 @@
 from nodeshift import cells as logic
 from nodeshift import constraints as rules
 from nodeshift.bench import GAP
-from nodeshift.context import CellContext, CharacteriseError, edge_name, kit_tables
+from nodeshift.context import CharacteriseError, TableKind, edge_name, kit_tables
 
 
-class PulseTables:
+class PulseTables(TableKind):
     """Minimum pulse widths: clock and enable pulses, and the asserting pulse of a clear or preset."""
-
-    def __init__(self, context: CellContext):
-        self.context = context
-        self.cell = context.cell
-        self.kit = context.kit
-        self.bench = context.bench
 
     def clear_pulse_job(self, pin: str, slew: float, width: float, relaxed: float | None, measure: str = "trial"):
         """Pulse on a clear or preset pin, judged by the forced value reaching Q in time and staying."""
