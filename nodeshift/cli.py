@@ -21,7 +21,7 @@ from nodeshift.characterise import Characteriser, save_json
 from nodeshift.context import CharacteriseError
 from nodeshift.constraints import ConstraintError
 from nodeshift.ngspice import NgspiceError, Service
-from nodeshift.paths import fit_dir, full_name, grid_path, load_kit_json, netlist_path, short_name
+from nodeshift.paths import fit_dir, full_name, grid_path, liberty_path, load_kit_json, netlist_path, short_name
 from nodeshift.sampler import SamplerError
 from nodeshift.surrogate import SurrogateError
 from nodeshift.tables import TableError
@@ -244,7 +244,7 @@ def write_library(cell_name: str, corner: str, out_root: Path) -> Path:
     runs = {"liberty": provenance.stamp(), "fits": result["run"],
             "holdout": {key: meta[key] for key in ("command", "commit", "clean")}}
     result = {**result, "timing": kept}
-    path = out_root / corner / f"{full_name(cell_name)}.lib"
+    path = liberty_path(out_root, corner, cell_name)
     try:
         liberty.write_liberty_file(path, load_kit_json(corner), cell, result, runs)
     except liberty.LibertyError as error:
@@ -298,7 +298,7 @@ def when_check(corner, lib_root, cells):
     failures = []
     for cell_name in cell_list(cells):
         cell = logic.load_cell(cell_name)
-        path = Path(lib_root) / corner / f"{full_name(cell_name)}.lib"
+        path = liberty_path(lib_root, corner, cell_name)
         try:
             written = liberty.read_written(path)
         except liberty.LibertyError as error:

@@ -59,7 +59,6 @@ class CellContext:
         self.step = CONSTRAINT_STEPS[cell.storage["group"]]
         self.lock = threading.Lock()
         self.report: dict = {"tables": {}, "side_states": {}}
-        self.fits: dict = {}
         self.delay_entries: list[dict] = []  # the cell's own delay tables, which relaxed references are timed from
 
     # RUNS

@@ -203,7 +203,6 @@ class DelayTables(TableKind):
                                                    "stop": result.stop_reason, "rounds": result.rounds,
                                                    "points": result.points.tolist(),
                                                    "values": {t: v.tolist() for t, v in result.values.items()}}
-            self.context.fits[name] = result
         self.context.log(f"  {self.cell.short_name} {name}: {result.simulated} points of {len(candidates)}, "
                          f"{result.stop_reason}")
         return result

@@ -10,6 +10,7 @@ from nodeshift import kit as kits
 from nodeshift import sampler
 from nodeshift.constraint_tables import constant_bound
 from nodeshift.context import CharacteriseError, kit_tables, side_label
+from nodeshift.paths import fit_dir, load_kit_json
 from nodeshift.provenance import command_line, commit
 from nodeshift.surrogate import AXIS_KINDS, MODEL_NAMES, Space, SurrogateError, fit, fit_best
 
@@ -162,7 +163,7 @@ def check_values(name: str, entries: list, checks: list, labels: list[str], sour
 def cell_sides(cell_name: str, corner: str, kit: dict, skipped: list[str] | None = None) -> list[TableSide]:
     """Every table side with a full reference; the others are named in skipped, or refused without it."""
     cell = logic.load_cell(cell_name)
-    folder = Path("build/fit") / corner / cell.short_name
+    folder = fit_dir(corner, cell.short_name)
     report = read_json(folder / "report.json")
     holdout_path = folder / "holdout_sides.json"
     held = holdout_values(read_json(holdout_path), cell.short_name, holdout_path)
@@ -294,7 +295,7 @@ def families_command(corner, out, cells):
     """Compare axis warps and model families of constraint fits at points the fits never saw."""
     names = list(cells or DEFAULT_CELLS)
     try:
-        kit = kits.load_kit(Path("build/kit") / f"{corner}.json")
+        kit = load_kit_json(corner)
         skipped: list[str] = []
         sides = [side for name in names for side in cell_sides(name, corner, kit, skipped)]
         errors = [(side.name, side_errors(side)) for side in sides]

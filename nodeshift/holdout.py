@@ -8,6 +8,7 @@ from nodeshift import sampler, tables
 from nodeshift.characterise import Characteriser
 from nodeshift.context import delay_tables, kit_tables, side_label
 from nodeshift.delays import output_edges
+from nodeshift.paths import short_name
 
 COLUMNS = ("cell", "arc", "table", "where", "side", "index_1", "index_2", "simulated", "written", "error", "bound",
            "verdict")
@@ -276,6 +277,6 @@ def unlisted(rows: list[dict], corner: str, pending: dict[str, str]) -> list[str
 
 def unlisted_failures(result: dict, corner: str, pending: dict[str, str]) -> list[str]:
     """Arcs that could not be characterised and do not stand on the pending list."""
-    cell = result["cell"].removeprefix("sky130_fd_sc_hd__")
+    cell = short_name(result["cell"])
     return [f"{cell} {failure['arc']}: {failure['reason']}" for failure in result.get("failed", [])
             if pending_key(cell, corner, failure["arc"]) not in pending]

@@ -4,7 +4,7 @@ from pathlib import Path
 from nodeshift import holdout, liberty
 from nodeshift.cells import Cell, CellError, load_cell
 from nodeshift.kit import CORNERS
-from nodeshift.paths import PREFIX, short_name
+from nodeshift.paths import PREFIX, liberty_path, short_name
 from nodeshift.pending import PendingError, load_pending
 
 ARC_ROW = "arc:"
@@ -80,7 +80,7 @@ def _stale_reason(key: str, written: dict, lib_root: Path, cells_dir) -> str | N
         return f"the cell is named {short}, not {cell.short_name}"
     if arc not in described_arcs(cell):
         return f"cells/{short}.toml calls for no arc {arc}"
-    path = lib_root / corner / f"{cell.name}.lib"
+    path = liberty_path(lib_root, corner, short)
     if (short, corner) not in written:
         return f"{path} does not exist"
     if arc in written[(short, corner)]:
@@ -125,7 +125,7 @@ def check_listing(lib_root, pending_path, cells: tuple[str, ...], cells_dir="cel
     for corner in folders:
         for short in cells:
             if (short, corner) not in written:
-                listing.missing_files.append(f"{short} {corner}: {lib_root / corner / PREFIX}{short}.lib")
+                listing.missing_files.append(f"{short} {corner}: {liberty_path(lib_root, corner, short)}")
 
     # arc rows
     for key in pending:

@@ -21,6 +21,10 @@ def grid_path(corner: str, cell: str) -> Path:
     return Path("grids") / corner / f"{short_name(cell)}.json"
 
 
+def liberty_path(root, corner: str, cell: str) -> Path:
+    return Path(root) / corner / f"{full_name(cell)}.lib"
+
+
 def netlist_path(cell: str) -> Path:
     return Path("build/extract") / f"{full_name(cell)}.spice"
 

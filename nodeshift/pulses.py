@@ -4,6 +4,11 @@ from nodeshift.bench import GAP
 from nodeshift.context import CharacteriseError, TableKind, edge_name, kit_tables
 
 
+def widest_pulse(ramp: float) -> float:
+    """Upper end (s) of a pulse-width search, where every capture passes."""
+    return max(3e-9, 4 * ramp)
+
+
 class PulseTables(TableKind):
     """Minimum pulse widths: clock and enable pulses, and the asserting pulse of a clear or preset."""
 
@@ -111,7 +116,7 @@ class PulseTables(TableKind):
             values = []
             for slew in index:
                 ramp = self.bench.ramp(slew)
-                wide = max(3e-9, 4 * ramp)
+                wide = widest_pulse(ramp)
                 widths = []
 
                 def job(width, relaxed, measure, new, slew=slew):

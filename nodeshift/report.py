@@ -4,6 +4,7 @@ from pathlib import Path
 from nodeshift import holdout as held
 from nodeshift import liberty, provenance, sampler
 from nodeshift.context import side_label
+from nodeshift.paths import liberty_path
 
 CLASSES = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "slew", "fall_transition": "slew"}
 DELAY_TABLES = ("cell_rise", "cell_fall")
@@ -81,7 +82,7 @@ def cell_files(corner: str, cell: str, fit_root: Path, lib_root: Path) -> dict:
     folder = fit_root / cell
     try:
         meta, rows = held.read_holdout(folder / "holdout.csv")
-        written = liberty.read_runs(lib_root / corner / f"sky130_fd_sc_hd__{cell}.lib")
+        written = liberty.read_runs(liberty_path(lib_root, corner, cell))
     except (held.HoldoutError, liberty.LibertyError) as error:
         raise ReportError(str(error)) from None
     return {"result.json": _load(folder / "result.json"), "report.json": _load(folder / "report.json"),
@@ -108,7 +109,7 @@ def check_signoff_age(corner: str, cells: list[str], lib_root: Path, signoff_rep
     if not signoff_report.is_file():
         raise ReportError(f"{signoff_report} not found")
     for cell in cells:
-        path = lib_root / corner / f"sky130_fd_sc_hd__{cell}.lib"
+        path = liberty_path(lib_root, corner, cell)
         if path.stat().st_mtime > signoff_report.stat().st_mtime:
             raise ReportError(f"{signoff_report} is older than {path}; run signoff again")
 

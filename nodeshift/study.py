@@ -18,6 +18,7 @@ from nodeshift.kit import KitError
 from nodeshift.ngspice import NgspiceError, Service
 from nodeshift.paths import fit_dir, load_kit_json, netlist_path, short_name
 from nodeshift.provenance import command_line, commit
+from nodeshift.pulses import widest_pulse
 
 STUDY_STEPS = (20e-12, 10e-12, 5e-12, 2.5e-12)  # s
 STUDY_CELLS = ("sdfxtp_1", "dlxtp_1", "dlclkp_1")
@@ -178,7 +179,7 @@ def pulse_point(characteriser: Characteriser, steps=STUDY_STEPS) -> Point:
     index = kit_tables(context.kit, cell, pin, pin, "min_pulse_width")["rise_constraint"]["index_1"]
     slew = index[0]
     ramp = context.bench.ramp(slew)
-    wide = max(3e-9, 4 * ramp)  # as in PulseTables.pulse_table
+    wide = widest_pulse(ramp)
 
     values = {}
     previous = {}
