@@ -14,7 +14,7 @@ CI must finish within 60 minutes on 2 cores. The budget below is the plan's. The
 | signoff run of both configurations, with faults | signoff seq_sample, extraction of the library, signoff seq_library | 8 min | 538 s, 11 s and 106 s (655 s), of which 509 s are the two faults |
 | total | | 48 min (limit 60) | 1920 s |
 
-The signoff stage is over its share and stands on `signoff/pending`. The unit tests run under pytest-xdist with one worker per core and each test file on one worker. With the same tests they took 123 s in the CI run at db84af1 and 155 s in the one above. Run one after another, at commit eb7f4fa, they took 299 s, mostly in the sampler tests of the per-side constraint method, the second ngspice runs that check the energy and capacitance of each edge, and the deck runs of the clock gate and the reset. The fault `d_scd_swapped` is the longest part of the signoff stage, because it characterises the D tables of sdfxtp_1 again, both side states, in the planted copy and bisects their holdout points afresh. The library configuration judges the six committed cells at tt in 106 s. The other two corners have no lib yet.
+The signoff stage is over its share and stands on `signoff/pending`. The unit tests run under pytest-xdist with one worker per core and each test file on one worker. With the same tests they took 123 s in the CI run at db84af1, 155 s in the one above and 174 s at 9e0d4f1, and 185 s when `taskset -c 0,1 python -m pytest -q -n 2 --dist loadfile` ran them in the work tree at dd71f6d, so their share is met only narrowly on this machine. Run one after another, at commit eb7f4fa, they took 299 s, mostly in the sampler tests of the per-side constraint method, the second ngspice runs that check the energy and capacitance of each edge, and the deck runs of the clock gate and the reset. The fault `d_scd_swapped` is the longest part of the signoff stage, because it characterises the D tables of sdfxtp_1 again, both side states, in the planted copy and bisects their holdout points afresh. The library configuration judges the six committed cells at tt in 106 s. The other two corners have no lib yet.
 
 ## Characterisation stage from one trial deck
 
