@@ -14,6 +14,10 @@ MAX_STEP = 5e-12  # s
 START = 0.3e-9  # s, quiet time before the first edge
 SETTLE_BASE = 0.5e-9  # s
 SETTLE_PER_PF = 20e-9  # s per pF of load
+# The settling allowance was set on tt runs; the slow corner's cells switch about twice as slowly
+# (reports/characterisation.md), so its allowance is stretched with room to spare. A short one fails
+# the run ("not settled"), and a long one only costs simulated time.
+SETTLE_SCALE = {"tt_025C_1v80": 1.0, "ss_100C_1v60": 3.0, "ff_n40C_1v95": 1.0}
 GAP = 1.0e-9  # s between a data edge and the next clock edge in set-up phases
 QUIET = 0.2e-9  # s of static supply power before each measured window
 
@@ -53,6 +57,9 @@ class Bench:
         self.kit = kit
         self.corner = kit["corner"]
         self.vdd = float(kit["vdd"])
+        if self.corner not in SETTLE_SCALE:
+            raise BenchError(f"no settling allowance for corner {self.corner}")
+        self.settle_scale = SETTLE_SCALE[self.corner]
         self.thresholds = kit["thresholds"]
         netlist = Path(netlist)
         if not netlist.is_file():
@@ -128,7 +135,7 @@ class Bench:
         return points
 
     def settle(self, load_pf: float) -> float:
-        return SETTLE_BASE + SETTLE_PER_PF * load_pf
+        return (SETTLE_BASE + SETTLE_PER_PF * load_pf) * self.settle_scale
 
     def job(self, drives: dict[str, Drive], loads: dict[str, float], stop: float, measure: str,
             settings: dict, vectors: list[str] | None = None, step: float = MAX_STEP,

@@ -21,7 +21,8 @@ from nodeshift.characterise import Characteriser, save_json
 from nodeshift.context import CharacteriseError
 from nodeshift.constraints import ConstraintError
 from nodeshift.ngspice import NgspiceError, Service
-from nodeshift.paths import fit_dir, full_name, grid_path, liberty_path, load_kit_json, netlist_path, short_name
+from nodeshift.paths import (fit_dir, full_name, grid_path, liberty_path, load_kit_json, netlist_path, run_record,
+                             short_name)
 from nodeshift.sampler import SamplerError
 from nodeshift.surrogate import SurrogateError
 from nodeshift.tables import TableError
@@ -275,16 +276,27 @@ def run(corners, workers, regrid, cells):
     ctx.invoke(extract, cells=tuple(names))
     for corner in corners:
         ctx.invoke(kit, corners=(corner,), cells=tuple(names))
+        record = run_record(corner)
+        record.unlink(missing_ok=True)
+        stamp = provenance.stamp()
+        corner_started = time.time()
         runner, bar = service(workers)
+        seconds = {}
         with runner:
             for cell in names:
                 started = time.time()
                 characterise_cell(cell, corner, runner, regrid)
                 rows = holdout_cell(cell, corner, runner)
-                click.echo(f"{cell} {corner}: characterised and held out in {time.time() - started:.0f} s, "
+                seconds[cell] = round(time.time() - started, 1)
+                click.echo(f"{cell} {corner}: characterised and held out in {seconds[cell]:.0f} s, "
                            f"{len(held.misses(rows))} arcs miss")
-            click.echo(f"ngspice: {runner.runs} runs, {runner.hits} from the cache")
+            click.echo(f"ngspice: {runner.runs} runs, {runner.hits} from the cache, {runner.loads} deck loads")
         bar.close()
+        # Written only when every cell of the corner is done, so a record is never of part of a run
+        save_json(record, {"generated_by": f"{provenance.describe(stamp)}; do not edit", "run": stamp,
+                           "corner": corner, "cells": names, "workers": runner.workers,
+                           "seconds": round(time.time() - corner_started, 1), "cell_seconds": seconds,
+                           "transients": runner.runs, "cached": runner.hits, "deck_loads": runner.loads})
         for cell in names:
             click.echo(f"liberty {cell}: {write_library(cell, corner, Path('build/lib'))}")
 

@@ -204,10 +204,11 @@ class Simulator:
             raise NgspiceError("ngspice has exited in this worker")
         self.lib.ngSpice_Command(text.encode())
 
-    def load(self, deck: str) -> None:
+    def load(self, deck: str) -> bool:
+        """Load the deck unless it is the one loaded; whether the models and circuit were read again."""
         digest = hashlib.sha256(deck.encode()).hexdigest()
         if self.loaded == digest:
-            return
+            return False
         if self.loaded is not None:
             self.command("remcirc")
         self.command("destroy all")
@@ -222,6 +223,7 @@ class Simulator:
             raise NgspiceError("ngspice refused the deck: " + " | ".join(errors[:5]))
         self.loaded = digest
         self.loads += 1
+        return True
 
     def vector(self, name: str) -> np.ndarray:
         pointer = self.lib.ngGet_Vec_Info(name.encode())
@@ -284,7 +286,7 @@ def _execute(job: Job, simulator: Simulator) -> dict:
     function = getattr(measure, job.measure, None)
     if function is None:
         raise NgspiceError(f"no measurement named {job.measure}")
-    simulator.load(job.deck)
+    loaded = simulator.load(job.deck)
     try:
         data = simulator.transient(job.alters, job.stop, job.step, job.vectors, tuple(job.options))
         result = function(data, job.settings)
@@ -301,7 +303,7 @@ def _execute(job: Job, simulator: Simulator) -> dict:
     finally:
         simulator.command("option method=trap")
         simulator.command("option maxord=2")
-    return {"result": result, "retried": retried}
+    return {"result": result, "retried": retried, "loaded": loaded}
 
 
 def _worker_run(job: Job) -> dict:
@@ -335,6 +337,7 @@ class Service:
         self._settings = settings_digest()
         self.hits = 0
         self.runs = 0
+        self.loads = 0  # deck loads (models and circuit) in the workers, for the runs not in the cache
 
     # cache key
 
@@ -392,6 +395,7 @@ class Service:
                 if not outcome["ok"]:
                     failures.append(f"{jobs[index].measure}: {outcome['error']}")
                     continue
+                self.loads += outcome["loaded"]
                 path = self._cache_path(keys[index])
                 path.parent.mkdir(parents=True, exist_ok=True)
                 temporary = path.with_suffix(".partial")

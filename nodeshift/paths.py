@@ -17,6 +17,11 @@ def fit_dir(corner: str, cell: str) -> Path:
     return Path("build/fit") / corner / short_name(cell)
 
 
+def run_record(corner: str) -> Path:
+    """Wall time, transients and deck loads of the last whole `nodeshift run` at the corner."""
+    return Path("build/fit") / corner / "run.json"
+
+
 def grid_path(corner: str, cell: str) -> Path:
     return Path("grids") / corner / f"{short_name(cell)}.json"
 

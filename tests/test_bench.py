@@ -111,6 +111,18 @@ def test_netlist_without_a_pin_fails(cell, kit, netlist, tmp_path):
         Bench(cell, kit, renamed)
 
 
+def test_settling_allowance_is_stretched_at_ss(cell, kit, netlist, bench):
+    slow = Bench(cell, {**kit, "corner": "ss_100C_1v60", "model_section": "ss", "vdd": 1.6}, netlist)
+    assert bench.settle(0.0) == pytest.approx(0.5 * NS)
+    assert bench.settle(0.1) == pytest.approx(2.5 * NS)
+    assert slow.settle(0.1) == pytest.approx(3 * 2.5 * NS)
+
+
+def test_corner_without_a_settling_allowance_fails(cell, kit, netlist):
+    with pytest.raises(BenchError, match="no settling allowance for corner nokit"):
+        Bench(cell, {**kit, "corner": "nokit"}, netlist)
+
+
 def test_deck_layout(bench, netlist):
     lines = bench.deck.splitlines()
     assert lines[0].startswith("* ") and CELL in lines[0]

@@ -203,6 +203,18 @@ def test_rc_delay_and_cache_hit(service):
     assert second == first
 
 
+def test_deck_loads_are_counted_once_per_deck_and_worker(tmp_path):
+    with Service(build=tmp_path / "build", workers=1) as service:
+        service.run([rc_job(), replace(rc_job(), stop=11e-9)])
+        assert (service.runs, service.loads) == (2, 1)
+        other = rc_job()
+        service.run([replace(other, deck=other.deck.replace("service test rc", "service test, another deck"))])
+        assert (service.runs, service.loads) == (3, 2)
+        # A cache answer loads nothing
+        service.run([rc_job()])
+        assert (service.runs, service.hits, service.loads) == (3, 1, 2)
+
+
 @pytest.mark.parametrize("job, named", [
     (rc_job(swing=0.5), "no rise through 0.9 V"),
     (rc_job(vectors=["d", "q", "absent"]), "vector absent not found"),
@@ -241,7 +253,7 @@ class FlakySimulator:
         self.transients = []
 
     def load(self, deck):
-        pass
+        return True
 
     def command(self, text):
         pass
@@ -259,7 +271,7 @@ def test_retry_is_flagged(monkeypatch):
     monkeypatch.setattr(measure, "span", lambda data, settings: {"stop": float(data["time"][-1])}, raising=False)
     simulator = FlakySimulator()
     outcome = ngspice._execute(replace(rc_job(), measure="span"), simulator)
-    assert outcome == {"result": {"stop": 10e-9}, "retried": True}
+    assert outcome == {"result": {"stop": 10e-9}, "retried": True, "loaded": True}
     assert simulator.transients[1] == (5e-12, ngspice.RETRY_OPTIONS)
 
 
