@@ -337,18 +337,19 @@ def when_check(corner, lib_root, cells):
 
 
 @main.command(name="report")
-@click.option("--corner", default=DEFAULT_CORNER, show_default=True)
+@click.option("--corner", "corners", multiple=True, default=list(kits.CORNERS), show_default=True)
 @click.option("--lib-root", default="build/lib", show_default=True, help="where the judged Liberty files are")
 @click.option("--signoff-report", default="build/signoff/seq_sample/report.json", show_default=True)
 @click.option("--signoff-command", default="signoff run signoff/seq_sample.toml", show_default=True)
-@click.option("--step-study", default="doc/step_study.json", show_default=True,
-              help="the figures that nodeshift step-study wrote")
+@click.option("--step-study", "step_studies", multiple=True, default=["doc/step_study.json"], show_default=True,
+              help="the figures that nodeshift step-study wrote, one file per corner studied")
 @click.option("--out", default="reports/characterisation.md", show_default=True)
 @click.argument("cells", nargs=-1)
-def report_command(corner, lib_root, signoff_report, signoff_command, step_study, out, cells):
+def report_command(corners, lib_root, signoff_report, signoff_command, step_studies, out, cells):
     """Write the characterisation report from the fits, the holdout and signoff's figures, all of one commit."""
-    text = reports.characterisation(corner, cell_list(cells), Path("build/fit") / corner, Path(lib_root),
-                                    Path(signoff_report), signoff_command, provenance.stamp(), Path(step_study))
+    text = reports.characterisation(list(corners), cell_list(cells), Path("build/fit"), Path(lib_root),
+                                    Path(signoff_report), signoff_command, provenance.stamp(),
+                                    [Path(path) for path in step_studies])
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text(text)
     click.echo(f"report: {out}")

@@ -41,7 +41,7 @@ def delay_bias(rows: list[dict], indices: dict[tuple[str, str, str], list[float]
     delays = [row for row in rows if row["table"] in DELAY_TABLES]
     if not delays:
         raise ReportError("the holdout has no delay rows")
-    lines = ["## Direction of the delay errors", "",
+    lines = ["### Direction of the delay errors", "",
              "The table below counts the delay points of the holdout (cell_rise and cell_fall) at which the written "
              "table is faster than ngspice, with the largest shortfall as a share of the simulated delay and the "
              "slew interval of the written table that holds most of the faster points.", "",
@@ -65,8 +65,11 @@ def delay_bias(rows: list[dict], indices: dict[tuple[str, str, str], list[float]
             low, high = max(sorted(intervals), key=lambda interval: intervals[interval])
             busiest = f"{low:g} to {high:g} ({intervals[(low, high)]})"
         lines.append(f"| {title} | {len(group)} | {len(faster)} | {max(0.0, largest) * 100:.1f}% | {busiest} |")
+    missed = [row for row in delays if row["verdict"] != "pass"]
+    verdict = (f"{len(missed)} of the {len(delays)} points miss the bound of 5% or 2 ps, and their arcs are left out "
+               f"of the Liberty." if missed else f"All {len(delays)} points pass the bound of 5% or 2 ps.")
     return lines + ["",
-                    "Every point passes the bound of 5% or 2 ps. A lean towards one side between grid lines is allowed "
+                    f"{verdict} A lean towards one side between grid lines is allowed "
                     "by the way the table is written. At a kit grid point the written delay is the surrogate itself, "
                     "so its error is the surrogate's. Between grid lines the table is interpolated from the surrogate "
                     "sampled on the kit's index and on the midpoints that the interpolation check inserted. That check "
@@ -114,28 +117,97 @@ def check_signoff_age(corner: str, cells: list[str], lib_root: Path, signoff_rep
             raise ReportError(f"{signoff_report} is older than {path}; run signoff again")
 
 
-def characterisation(corner: str, cells: list[str], fit_root: Path, lib_root: Path, signoff_report: Path,
-                     signoff_command: str, own: dict, step_study: Path = Path("doc/step_study.json")) -> str:
-    """The report; own is the run that writes it, which must be at the figures' commit too."""
-    files = {cell: cell_files(corner, cell, fit_root, lib_root) for cell in cells}
-    runs = figure_runs(files)
+def run_record(corner: str, fit_root: Path) -> dict:
+    """The wall time, transients and deck loads that `nodeshift run` recorded for the whole corner."""
+    path = fit_root / corner / "run.json"
+    record = _load(path)
+    for key in ("run", "cells", "workers", "seconds", "transients", "cached", "deck_loads"):
+        if key not in record:
+            raise ReportError(f"{path} has no {key}")
+    return record
+
+
+def full_run(records: dict[str, dict], cells: list[str]) -> list[str]:
+    """One row per corner of the whole run, and the totals against the architecture's estimate."""
+    lines = ["## Full run", "",
+             "Each corner was one pass of the run below over the cells, from an empty run cache, and its figures "
+             "are what the run recorded: wall time from the kit to the last holdout, the transients that ngspice "
+             "ran, the runs that the cache answered (a deck asked for twice in the same run), and the deck loads "
+             "(models and circuit read into a worker).", "",
+             "| corner | cells | workers | wall time (min) | transients | cache answers | deck loads |",
+             "|---|---|---|---|---|---|---|"]
+    seconds, transients, loads = 0.0, 0, 0
+    for corner, record in records.items():
+        missing = [cell for cell in cells if cell not in [short(name) for name in record["cells"]]]
+        if missing:
+            raise ReportError(f"the run recorded at {corner} did not characterise {', '.join(missing)}")
+        seconds += record["seconds"]
+        transients += record["transients"]
+        loads += record["deck_loads"]
+        lines.append(f"| {corner} | {len(record['cells'])} | {record['workers']} | {record['seconds'] / 60:.1f} | "
+                     f"{record['transients']} | {record['cached']} | {record['deck_loads']} |")
+    lines += ["", f"The {len(records)} corners took {seconds / 60:.1f} minutes in all, with {transients} transients "
+                  f"and {loads} deck loads. The architecture's estimate for a full run is about 2.5 hours on 8 "
+                  f"cores for characterisation and about 3,500 defect simulations together, of which about 40 "
+                  f"minutes are constraint bisection (design review, finding R11). The dictionary is not built yet, "
+                  f"so only the characterisation part is measured here.", ""]
+    return lines
+
+
+def short(name: str) -> str:
+    return name.removeprefix("sky130_fd_sc_hd__")
+
+
+def characterisation(corners: list[str], cells: list[str], fit_root: Path, lib_root: Path, signoff_report: Path,
+                     signoff_command: str, own: dict, step_studies: list[Path]) -> str:
+    """The report over corners; own is the run that writes it, which must be at the figures' commit too.
+
+    fit_root holds a folder per corner, with the run record and a folder per cell."""
+    if not corners:
+        raise ReportError("no corner to report")
+    files = {(corner, cell): cell_files(corner, cell, fit_root / corner, lib_root)
+             for corner in corners for cell in cells}
+    records = {corner: run_record(corner, fit_root) for corner in corners}
+    runs = {f"{corner} {key}": run for corner in corners
+            for key, run in figure_runs({cell: files[(corner, cell)] for cell in cells}).items()}
+    for corner, record in records.items():
+        try:
+            runs[f"{corner} run record"] = provenance.check_stamp(record["run"], str(fit_root / corner / "run.json"))
+        except provenance.ProvenanceError as error:
+            raise ReportError(str(error)) from None
     try:
         commit = provenance.one_commit({"this report": own, **runs})
     except provenance.ProvenanceError as error:
         raise ReportError(str(error)) from None
-    check_signoff_age(corner, cells, lib_root, signoff_report)
+    for corner in corners:
+        check_signoff_age(corner, cells, lib_root, signoff_report)
     commands = sorted({run["command"] for key, run in runs.items() if "Liberty (liberty run)" not in key})
     lines = [f"<!-- Generated by nodeshift: {own['command']}, commit {commit}. Do not edit; rebuild with the "
              f"command. -->",
-             "", "# Characterisation at " + corner, "",
+             "", "# Characterisation at " + ", ".join(corners), "",
              f"The figures below were read from the fits, holdout and Liberty files that "
              f"{' and '.join(f'`{text}`' for text in commands)} made at commit {commit} with a clean tree. The kit "
              f"median error is signoff's figure from `{signoff_command}`, read from {signoff_report}, which is "
-             f"newer than the Liberty files it judged. Transient counts are the runs each table asked for, whether "
-             f"ngspice ran them or the cache answered.", ""]
+             f"newer than the Liberty files it judged. Transient counts per table are the runs each table asked "
+             f"for, whether ngspice ran them or the cache answered.", ""]
+    lines += full_run(records, cells)
+    lines += step_section(step_studies)
+    figures = _load(signoff_report).get("figures")
+    if not isinstance(figures, dict):
+        raise ReportError(f"{signoff_report} has no figures")
+    for corner in corners:
+        lines += corner_sections(corner, cells, {cell: files[(corner, cell)] for cell in cells}, figures,
+                                 signoff_report)
+    return "\n".join(lines).rstrip("\n") + "\n"
+
+
+def corner_sections(corner: str, cells: list[str], files: dict[str, dict], figures: dict,
+                    signoff_report: Path) -> list[str]:
+    """Transients, retries, holdout, delay bias and kit median of one corner."""
+    lines = [f"## {corner}", ""]
 
     # TRANSIENTS
-    lines += ["## Transients per table", "",
+    lines += ["### Transients per table", "",
               "One delay transient times both edges of an arc, so it serves the arc's two table pairs (delay and "
               "slew of each edge), and a full 7 by 7 grid costs 49 transients per arc. A clear arc times only the "
               "falling output, so its transients serve one pair. The candidates are the kit grid and the "
@@ -182,7 +254,7 @@ def characterisation(corner: str, cells: list[str], fit_root: Path, lib_root: Pa
         lines += ["", f"Delay and slew table pairs used {delay_transients / delay_tables:.1f} transients each on "
                       f"average, against the goal of at most 16 and the 49 of a full 7 by 7 grid.", ""]
     if constraint_rows:
-        lines += ["## Transients per constraint table and side state", "",
+        lines += ["### Transients per constraint table and side state", "",
                   "Each side state of a constraint table is sampled on its own from the kit grid refined once "
                   "(5 by 5 on the kit's 3 by 3), less the three holdout points. The start design is the whole "
                   "kit grid. A side's count holds every bisection trial of its sampled points, and the relaxed "
@@ -206,7 +278,7 @@ def characterisation(corner: str, cells: list[str], fit_root: Path, lib_root: Pa
             retried_total += count["retried"]
             if count["retried"]:
                 retried_rows.append(f"| {cell} | {name} | {count['runs']} | {count['retried']} |")
-    lines += ["## Runs accepted after a retry", "",
+    lines += ["### Runs accepted after a retry", "",
               "A run whose transient or measurement fails is run once more with gear integration at half the "
               "maximum step, and the second result is accepted when it succeeds. A run that fails twice is an "
               "error for its arc. Runs are counted per table as the table asked for them, cache answers included.",
@@ -217,26 +289,8 @@ def characterisation(corner: str, cells: list[str], fit_root: Path, lib_root: Pa
     else:
         lines += [f"None of the {runs_total} runs needed a retry.", ""]
 
-    # STEP STUDY
-    study = _load(step_study)
-    for key in ("generated_by", "points", "chosen"):
-        if key not in study:
-            raise ReportError(f"{step_study} has no {key}")
-    lines += ["## Time step of constraint and pulse-width decks", "",
-              f"The maximum time step of constraint and pulse-width decks is the largest at which a bisected "
-              f"value moves less than 0.5 ps against half that step, at one point per cell kind. The study was "
-              f"`{study['generated_by']['command']}` at commit {study['generated_by']['commit']}.", "",
-              "| cell | check | point (ns) | step (ps) | value (ps) | move against half the step (ps) |",
-              "|---|---|---|---|---|---|"]
-    for point in study["points"]:
-        move = "" if point.get("move_ps") is None else f"{point['move_ps']:.2f}"
-        lines.append(f"| {point['cell']} | {point['check']} | {point['point']} | {point['step_ps']:g} | "
-                     f"{point['value_ps']:.2f} | {move} |")
-    lines += ["", "Chosen steps: " + ", ".join(f"{kind} {step:g} ps" for kind, step in sorted(study["chosen"].items()))
-              + ".", ""]
-
     # HOLDOUT
-    lines += ["## Worst holdout error per arc class and side state", "",
+    lines += ["### Worst holdout error per arc class and side state", "",
               "The holdout runs ngspice directly at the fixed holdout points of each table and at two off-grid "
               "points, and compares with the value interpolated from the written table. For delays the holdout "
               "is six kit grid points. For constraints it is three points of the refined grid that are not kit "
@@ -266,15 +320,39 @@ def characterisation(corner: str, cells: list[str], fit_root: Path, lib_root: Pa
     lines += [""] + delay_bias(bias_rows, indices)
 
     # KIT MEDIAN
-    figures = _load(signoff_report)["figures"]
     extracted = figures.get(f"kit_median_error_{corner}_extracted_pct")
     if extracted is None:
         raise ReportError(f"{signoff_report} has no kit median figure for {corner}")
     constraints = figures.get(f"kit_median_error_{corner}_constraints_pct")
-    lines += ["## Kit median error", "",
+    lines += ["### Kit median error", "",
               f"signoff's reference check puts the median error of our delays and slews against the kit's tables "
               f"at {extracted:.2f}% (bound 10% on extracted netlists)."]
     if constraints is not None:
         lines.append(f"Constraints, which signoff does not judge against the kit, differ by {constraints:.1f}% at "
                      f"the median.")
-    return "\n".join(lines) + "\n"
+    return lines + [""]
+
+
+def step_section(step_studies: list[Path]) -> list[str]:
+    """The time step studies, one per corner studied; the steps they choose serve every corner."""
+    if not step_studies:
+        raise ReportError("no step study to report")
+    lines = ["## Time step of constraint and pulse-width decks", "",
+             "The maximum time step of constraint and pulse-width decks is the largest at which a bisected value "
+             "moves less than 0.5 ps against half that step, at one point per cell kind.", ""]
+    for path in step_studies:
+        study = _load(path)
+        for key in ("generated_by", "corner", "points", "chosen"):
+            if key not in study:
+                raise ReportError(f"{path} has no {key}")
+        lines += [f"### Step study at {study['corner']}", "",
+                  f"The study was `{study['generated_by']['command']}` at commit {study['generated_by']['commit']}.",
+                  "", "| cell | check | point (ns) | step (ps) | value (ps) | move against half the step (ps) |",
+                  "|---|---|---|---|---|---|"]
+        for point in study["points"]:
+            move = "" if point.get("move_ps") is None else f"{point['move_ps']:.2f}"
+            lines.append(f"| {point['cell']} | {point['check']} | {point['point']} | {point['step_ps']:g} | "
+                         f"{point['value_ps']:.2f} | {move} |")
+        chosen = ", ".join(f"{kind} {step:g} ps" for kind, step in sorted(study["chosen"].items()))
+        lines += ["", f"Chosen steps at {study['corner']}: {chosen}.", ""]
+    return lines

@@ -316,7 +316,7 @@ def note(points: list[Point], corner: str, command: str, commit: str) -> str:
     return "\n".join(lines) + "\n"
 
 
-def figures(points: list[Point], chosen: dict, command: str, commit: str) -> dict:
+def figures(points: list[Point], chosen: dict, command: str, commit: str, corner: str) -> dict:
     """The study's values for the characterisation report, generated with the note."""
     rows = []
     for point in points:
@@ -326,7 +326,7 @@ def figures(points: list[Point], chosen: dict, command: str, commit: str) -> dic
                          "step_ps": step * 1e12, "value_ps": point.values[step] * 1e12,
                          "move_ps": found[step] * 1e12 if step in found else None})
     return {"generated_by": {"command": command, "commit": commit, "note": "generated, do not edit"},
-            "points": rows, "chosen": {kind: None if step is None else step * 1e12 for kind, step in chosen.items()}}
+            "corner": corner, "points": rows, "chosen": {kind: None if step is None else step * 1e12 for kind, step in chosen.items()}}
 
 
 @click.command(name="step-study")
@@ -350,7 +350,7 @@ def step_study(corner, workers, out, cells):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(note(points, corner, command_line(), commit()))
     chosen = kind_steps(points)
-    path.with_suffix(".json").write_text(json.dumps(figures(points, chosen, command_line(), commit()), indent=1) + "\n")
+    path.with_suffix(".json").write_text(json.dumps(figures(points, chosen, command_line(), commit(), corner), indent=1) + "\n")
     for kind, step in chosen.items():
         shown = "no step studied qualifies" if step is None else f"{step * 1e12:g} ps"
         click.echo(f"step study {kind}: {shown}")

@@ -2,7 +2,7 @@
 
 nodeshift characterises the sequential cells of sky130_fd_sc_hd from their layout. Magic extracts each cell from the kit's `.mag`, ngspice simulates the extracted netlist with the combined sky130 model library, and a surrogate model fitted to a sparse set of runs is sampled on the kit's own index grids. The timing view is one Liberty file per cell and corner. The test view, a defect dictionary per cell with the detecting sequences, the supply current and the delay shift of every bridge and open, is built from the same extraction. Every number in both views comes from our own ngspice runs.
 
-The cells built so far are the six of the specification at tt_025C_1v80: the scan flip-flops sdfxtp_1 and sedfxtp_1, the flip-flop with reset dfrtp_4, the latch dlxtp_1 and the clock gates dlclkp_1 and sdlclkp_2 (all sky130_fd_sc_hd). The rest of the specification, the other two corners among it, is listed with its reasons in `signoff/pending`.
+The cells built so far are the six of the specification, at its three corners tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95: the scan flip-flops sdfxtp_1 and sedfxtp_1, the flip-flop with reset dfrtp_4, the latch dlxtp_1 and the clock gates dlclkp_1 and sdlclkp_2 (all sky130_fd_sc_hd). An arc that missed its bound at a corner is left out of that corner's file and stands on `signoff/pending` with its measured error, and the rest of the specification (the defect dictionary among it) is listed there too.
 
 ## Requirements
 
@@ -13,13 +13,14 @@ The cells built so far are the six of the specification at tt_025C_1v80: the sca
 
 ## Running
 
-The main job installs the package and runs every step (kit, extract, characterise with holdout, liberty) for the cells built so far at tt_025C_1v80:
+The main job installs the package and runs every step (kit, extract, characterise with holdout, liberty) for the cells built so far, at tt_025C_1v80 unless `--corner` names others:
 
 ```
 python3 -m venv .venv && .venv/bin/pip install . && .venv/bin/nodeshift run
+.venv/bin/nodeshift run --corner tt_025C_1v80 --corner ss_100C_1v60 --corner ff_n40C_1v95
 ```
 
-The Liberty files are written to `build/lib/tt_025C_1v80/`. Single steps are subcommands (`nodeshift extract`, `nodeshift characterise`, `nodeshift holdout`, ...), and `nodeshift --help` lists them. `nodeshift run --regrid` decides the densified index vectors anew and writes `grids/`, which the committed library was built with.
+The Liberty files are written to `build/lib/CORNER/`, and each corner's wall time, transients and deck loads to `build/fit/CORNER/run.json`. Single steps are subcommands (`nodeshift extract`, `nodeshift characterise`, `nodeshift holdout`, ...), and `nodeshift --help` lists them. `nodeshift run --regrid` decides the densified index vectors anew and writes `grids/`, which the committed library was built with.
 
 ## Code
 
