@@ -477,3 +477,65 @@ def test_when_check_refuses_inverted_data_when(tree):
 
 def test_when_check_missing_liberty(tree):
     refused(invoke("when-check", "sdfxtp_1"), f"{SDFXTP}.lib")
+
+
+# RUN RECORD
+
+class CountingRunner:
+    """Stands in for the ngspice service of `nodeshift run`, with fixed counts."""
+
+    workers, runs, hits, loads = 3, 120, 7, 6
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *args):
+        return False
+
+
+class QuietBar:
+    def close(self):
+        pass
+
+
+def fake_run(monkeypatch, characterised: list, failing: str | None = None):
+    from nodeshift import cli
+
+    def characterise_cell(cell, corner, runner, regrid):
+        if cell == failing:
+            raise cli.Failure(f"{cell} failed")
+        characterised.append((cell, corner))
+        cli.fit_dir(corner, cell).mkdir(parents=True, exist_ok=True)
+
+    monkeypatch.setattr(cli, "extract", lambda cells: None)
+    monkeypatch.setattr(cli, "kit", lambda corners, cells: None)
+    monkeypatch.setattr(cli, "service", lambda workers: (CountingRunner(), QuietBar()))
+    monkeypatch.setattr(cli, "characterise_cell", characterise_cell)
+    monkeypatch.setattr(cli, "holdout_cell", lambda cell, corner, runner: [])
+    monkeypatch.setattr(cli, "write_library", lambda cell, corner, root: root / corner / cell)
+
+
+def test_run_records_each_whole_corner(tree, monkeypatch):
+    characterised = []
+    fake_run(monkeypatch, characterised)
+    result = invoke("run", "--corner", TT, "--corner", "ff_n40C_1v95", "dlxtp_1", "sdfxtp_1")
+    assert result.exit_code == 0, result.output
+    assert "ngspice: 120 runs, 7 from the cache, 6 deck loads" in result.output
+    assert len(characterised) == 4
+    for corner in (TT, "ff_n40C_1v95"):
+        record = json.loads((tree / "build/fit" / corner / "run.json").read_text())
+        assert record["corner"] == corner and record["cells"] == ["dlxtp_1", "sdfxtp_1"]
+        assert (record["workers"], record["transients"], record["cached"], record["deck_loads"]) == (3, 120, 7, 6)
+        assert set(record["cell_seconds"]) == {"dlxtp_1", "sdfxtp_1"}
+        assert record["seconds"] >= 0 and set(record["run"]) == {"command", "commit", "clean"}
+
+
+def test_failed_run_leaves_no_record(tree, monkeypatch):
+    characterised = []
+    fake_run(monkeypatch, characterised, failing="sdfxtp_1")
+    stale = tree / "build/fit" / TT / "run.json"
+    stale.parent.mkdir(parents=True)
+    stale.write_text("{}")
+    result = invoke("run", "--corner", TT, "dlxtp_1", "sdfxtp_1")
+    refused(result, "sdfxtp_1 failed")
+    assert not stale.exists()

@@ -44,12 +44,17 @@ The holdout file also holds the SHA-256 digests of the `result.json` and the gri
 `nodeshift report` writes `reports/characterisation.md` from the fits, the holdout, the Liberty files in `build/lib/` and signoff's `report.json`. It refuses figures from more than one commit, from a tree with uncommitted changes or from outside a git checkout, and a signoff report older than the Liberty files it judged. The committed report is therefore made by committing the sources first and then running, at that commit:
 
 ```
-nodeshift run --regrid
-nodeshift liberty --committed
+nodeshift run --regrid --corner tt_025C_1v80 --corner ss_100C_1v60 --corner ff_n40C_1v95
+nodeshift liberty --committed --corner tt_025C_1v80    # and each other corner
+nodeshift step-study --corner tt_025C_1v80             # ss and ff with --out reports/step_study_CORNER.md
 signoff run signoff/seq_library.toml
 nodeshift report --lib-root lib --signoff-report build/signoff/seq_library/report.json \
-    --signoff-command "signoff run signoff/seq_library.toml"
+    --signoff-command "signoff run signoff/seq_library.toml" \
+    --step-study doc/step_study.json --step-study reports/step_study_ss_100C_1v60.json \
+    --step-study reports/step_study_ff_n40C_1v95.json
 ```
+
+The report opens with the full run: each corner's wall time, transients and deck loads as `nodeshift run` recorded them in `build/fit/CORNER/run.json`, which is written only when every cell of the corner is done.
 
 ## Measuring the method
 
