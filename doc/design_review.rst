@@ -58,7 +58,9 @@ A finding whose part is not built yet names that part and stands on
        ``tests/test_kinds.py::test_removal_and_recovery_of_the_reset`` (dfrtp_4
        at tt: the recovery reference confirmed at twice its distance, removal
        judged by the keep rule with no reference, and a reset released 20 ps
-       inside the removal time failing).
+       inside the removal time failing). The ss corner of the full run at
+       commit 79f5021 times every relaxed reference by this rule
+       (``reports/characterisation.md``).
    * - R4
      - "CLK-to-output at most 10% above relaxed" gives no number for the latch
        setup_falling (D-to-Q from the GATE edge is negative) or for a
@@ -287,5 +289,8 @@ A finding whose part is not built yet names that part and stands on
      - ``tests/test_constraints.py`` (``test_outward_search_reaches_25_55_ns``,
        ``test_bracket_found_on_the_last_step``,
        ``test_bracket_one_step_further_raises``,
-       ``test_bisect_outward_on_the_last_bracket_needs_every_step``). The ss
-       corner itself is not built yet (``nodeshift:corners:ss_100C_1v60``).
+       ``test_bisect_outward_on_the_last_bracket_needs_every_step``), and
+       the ss corner of the full run, ``nodeshift run --corner tt_025C_1v80
+       --corner ss_100C_1v60 --corner ff_n40C_1v95 --regrid --workers 8`` at
+       commit 79f5021 (``reports/characterisation.md``), in which every
+       constraint table at ss was bisected from these brackets.
