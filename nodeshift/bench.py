@@ -19,6 +19,7 @@ SETTLE_PER_PF = 20e-9  # s per pF of load
 # the run ("not settled"), and a long one only costs simulated time.
 SETTLE_SCALE = {"tt_025C_1v80": 1.0, "ss_100C_1v60": 3.0, "ff_n40C_1v95": 1.0}
 GAP = 1.0e-9  # s between a data edge and the next clock edge in set-up phases
+LOADING_FLOOR_PF = 0.01  # pF, the least load whose settling allowance follows a loading edge
 QUIET = 0.2e-9  # s of static supply power before each measured window
 
 
@@ -157,8 +158,12 @@ class Bench:
 
     # state set-up
 
-    def prepare(self, values: dict[str, int], slew: float, start: float = START) -> tuple[dict[str, Drive], float]:
-        """Drives that leave the cell storing values['IQ'] with inputs at values, and the time they are set."""
+    def prepare(self, values: dict[str, int], slew: float, load: float,
+                start: float = START) -> tuple[dict[str, Drive], float]:
+        """Drives that leave the cell storing values['IQ'] with inputs at values, and the time they are set.
+
+        The output drives load (pF) throughout the deck, so the loading edge waits for it to settle under
+        that load, and never less than under LOADING_FLOOR_PF."""
         cell = self.cell
         stored = values.get("IQ")
         clock, active = logic.clock_of(cell)
@@ -177,7 +182,7 @@ class Bench:
         ramp = self.ramp(slew)
         opened = start + ramp
         drives[clock].to(opened, active, slew)
-        ready = opened + ramp + self.settle(0.01)
+        ready = opened + ramp + self.settle(max(load, LOADING_FLOOR_PF))
 
         # A clock that ends active stays so after loading, so no second edge captures the new inputs
         if values[clock] != active:

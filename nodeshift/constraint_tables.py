@@ -195,7 +195,7 @@ class ConstraintTables(TableKind):
         # The state is loaded with the kit's fastest edges, because only the timed edges need the table's
         # slews and a slow loading pulse would double the length of every trial
         fast = self.context.kit_slew()
-        drives, ready = bench.prepare({**first_state, "IQ": plan["loaded"], clock: 0}, fast)
+        drives, ready = bench.prepare({**first_state, "IQ": plan["loaded"], clock: 0}, fast, load)
         if not early:
             drives[arc.pin].to(ready + bench.ramp(fast), before, fast)
             ready += 2 * bench.ramp(fast)

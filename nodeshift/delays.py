@@ -64,7 +64,7 @@ class DelayTables(TableKind):
             (name,) = output_edges(arc)
             state = fall_state if name == "fall" else rise_state
             asserting, _ = self.context.asserting(clock)
-            drives, ready = bench.prepare({**state, clock: 1 - asserting}, slew)
+            drives, ready = bench.prepare({**state, clock: 1 - asserting}, slew, load)
             time = ready + 2 * ramp + GAP
             drives[clock].to(time, asserting, slew)
             events.append(event(name, asserting, time, time + ramp / 2 + settle))
@@ -96,7 +96,8 @@ class DelayTables(TableKind):
         else:
             # Load the opposite of the first measured value, then two measured clock edges
             opening = 1 if arc.timing_type == "rising_edge" else 0
-            drives, ready = bench.prepare({**fall_state, "IQ": rise_state["IQ"], clock: 1 - opening}, slew)
+            loading = {**fall_state, "IQ": rise_state["IQ"], clock: 1 - opening}
+            drives, ready = bench.prepare(loading, slew, load)
             for pin in cell.inputs:
                 if pin != clock and drives[pin].final() != rise_state[pin]:
                     drives[pin].to(ready, rise_state[pin], slew)

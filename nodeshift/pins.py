@@ -38,7 +38,8 @@ class PinTables(TableKind):
         table = f"{pin} capacitance and input power"
         state = self.quiet_state(pin)
         prepare = {**state, pin: 0}
-        drives, ready = bench.prepare(prepare, slew)
+        load = self.context.constraint_load()
+        drives, ready = bench.prepare(prepare, slew, load)
         ramp = bench.ramp(slew)
         rise = ready + ramp + GAP
         fall = rise + ramp + GAP + ramp
@@ -47,7 +48,6 @@ class PinTables(TableKind):
         stop = fall + ramp + GAP
         settings = {"pin": pin.lower(), "windows": windows, "quiet": [rise - ramp - QUIET, rise - ramp],
                     "output": self.context.output().lower()}
-        load = self.context.constraint_load()
         return bench.job(drives, {name: load for name in cell.outputs}, stop, "charge", settings, table=table)
 
     def input_pin(self, pin: str) -> tuple[dict, dict]:
@@ -69,7 +69,8 @@ class PinTables(TableKind):
         cell, bench = self.cell, self.bench
         table = "leakage"
         slew = self.context.kit_slew()
-        drives, ready = bench.prepare(values, slew)
+        load = self.context.constraint_load()
+        drives, ready = bench.prepare(values, slew, load)
 
         # Floating internal nodes discharge for microseconds, so the state is held for 10 us with
         # gear integration and long steps, and the power is read over the last microsecond
@@ -78,7 +79,6 @@ class PinTables(TableKind):
         q = logic.output_values(cell, values, logic.hold(cell, values))[output]
         settings = {"window": [stop - 1e-6, stop], "q": q, "output": output.lower(),
                     "high_inputs": [pin.lower() for pin in cell.inputs if values[pin]]}
-        load = self.context.constraint_load()
         return bench.job(drives, {name: load for name in cell.outputs}, stop + TAIL, "leakage", settings,
                          step=LEAKAGE_STEP, options=("option method=gear",), table=table)
 

@@ -23,7 +23,7 @@ class PulseTables(TableKind):
         settle = bench.settle(load) + ramp
         clock, active = logic.clock_of(cell)
         state = bench.loading_state(1 - value)
-        drives, ready = bench.prepare({**state, clock: 1 - active, "IQ": 1 - value}, slew)
+        drives, ready = bench.prepare({**state, clock: 1 - active, "IQ": 1 - value}, slew, load)
         start = ready + ramp
         drives[pin].to(start, asserting, slew).to(start + width, 1 - asserting, slew)
         end = start + width + ramp + settle
@@ -50,7 +50,7 @@ class PulseTables(TableKind):
             raise CharacteriseError("a high pulse on a clock gate's clock closes its latch, so it has no capture "
                                     "to judge")
         data_state = bench.loading_state(new)
-        drives, ready = bench.prepare({**bench.loading_state(1 - new), pin: 0, "IQ": 1 - new}, slew)
+        drives, ready = bench.prepare({**bench.loading_state(1 - new), pin: 0, "IQ": 1 - new}, slew, load)
         if not high:
             if latch:
                 raise CharacteriseError("a low pulse on a latch enable has no capture to judge")

@@ -128,26 +128,28 @@ def run_record(corner: str, fit_root: Path) -> dict:
 
 
 def full_run(records: dict[str, dict], cells: list[str]) -> list[str]:
-    """One row per corner of the whole run, and the totals against the architecture's estimate."""
+    """One row per corner as its run recorded it, and the totals against the architecture's estimate."""
     lines = ["## Full run", "",
-             "Each corner was one pass of the run below over the cells, from an empty run cache, and its figures "
-             "are what the run recorded: wall time from the kit to the last holdout, the transients that ngspice "
-             "ran, the runs that the cache answered (a deck asked for twice in the same run), and the deck loads "
-             "(models and circuit read into a worker).", "",
-             "| corner | cells | workers | wall time (min) | transients | cache answers | deck loads |",
-             "|---|---|---|---|---|---|---|"]
-    seconds, transients, loads = 0.0, 0, 0
+             "Each row is what `nodeshift run` recorded for a whole corner: the run's command, its workers, the "
+             "wall time from the kit to the last holdout, the transients that ngspice ran, the runs that the run "
+             "cache answered (a deck that an earlier run or the same run had already simulated), and the deck "
+             "loads (models and circuit read into a worker). Runs that overlapped in time shared the machine's "
+             "cores, so their wall times are not added.", "",
+             "| corner | run | cells | workers | wall time (min) | transients | cache answers | deck loads |",
+             "|---|---|---|---|---|---|---|---|"]
+    transients, cached, loads = 0, 0, 0
     for corner, record in records.items():
         missing = [cell for cell in cells if cell not in [short(name) for name in record["cells"]]]
         if missing:
             raise ReportError(f"the run recorded at {corner} did not characterise {', '.join(missing)}")
-        seconds += record["seconds"]
         transients += record["transients"]
+        cached += record["cached"]
         loads += record["deck_loads"]
-        lines.append(f"| {corner} | {len(record['cells'])} | {record['workers']} | {record['seconds'] / 60:.1f} | "
-                     f"{record['transients']} | {record['cached']} | {record['deck_loads']} |")
-    lines += ["", f"The {len(records)} corners took {seconds / 60:.1f} minutes in all, with {transients} transients "
-                  f"and {loads} deck loads. The architecture's estimate for a full run is about 2.5 hours on 8 "
+        lines.append(f"| {corner} | `{record['run']['command']}` | {len(record['cells'])} | {record['workers']} | "
+                     f"{record['seconds'] / 60:.1f} | {record['transients']} | {record['cached']} | "
+                     f"{record['deck_loads']} |")
+    lines += ["", f"The {len(records)} corners ran {transients} transients, took {cached} answers from the cache "
+                  f"and loaded {loads} decks. The architecture's estimate for a full run is about 2.5 hours on 8 "
                   f"cores for characterisation and about 3,500 defect simulations together, of which about 40 "
                   f"minutes are constraint bisection (design review, finding R11). The dictionary is not built yet, "
                   f"so only the characterisation part is measured here.", ""]

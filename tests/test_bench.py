@@ -118,6 +118,14 @@ def test_settling_allowance_is_stretched_at_ss(cell, kit, netlist, bench):
     assert slow.settle(0.1) == pytest.approx(3 * 2.5 * NS)
 
 
+@pytest.mark.parametrize("load, allowance_pf", [(0.0005, 0.01), (0.01, 0.01), (0.0101, 0.0101), (0.5, 0.5)])
+def test_loading_edge_waits_for_the_output_load(bench, load, allowance_pf):
+    # The stored value is loaded through GATE, and the output settles under its own load, never less than 0.01 pF
+    _, ready = bench.prepare({"D": 0, "GATE": 0, "IQ": 1}, 0.01, load)
+    _, floor = bench.prepare({"D": 0, "GATE": 0, "IQ": 1}, 0.01, 0.0)
+    assert ready - floor == pytest.approx(bench.settle(allowance_pf) - bench.settle(0.01), abs=1e-18)
+
+
 def test_corner_without_a_settling_allowance_fails(cell, kit, netlist):
     with pytest.raises(BenchError, match="no settling allowance for corner nokit"):
         Bench(cell, {**kit, "corner": "nokit"}, netlist)

@@ -423,8 +423,8 @@ def test_holdout_verdict_survives_writing(tmp_path, simulated, verdict):
 
 def test_full_run_row_and_totals(tmp_path):
     text = report_text(tmp_path, fit_tree(tmp_path, ONE_ROW))
-    assert f"| {CORNER} | 1 | 8 | 4.5 | 1200 | 4 | 8 |" in text
-    assert "The 1 corners took 4.5 minutes in all, with 1200 transients and 8 deck loads." in text
+    assert f"| {CORNER} | `nodeshift run` | 1 | 8 | 4.5 | 1200 | 4 | 8 |" in text
+    assert "The 1 corners ran 1200 transients, took 4 answers from the cache and loaded 8 decks." in text
 
 
 def test_full_run_adds_up_two_corners(tmp_path):
@@ -438,8 +438,9 @@ def test_full_run_adds_up_two_corners(tmp_path):
     figures = {f"kit_median_error_{CORNER}_extracted_pct": 5.5, f"kit_median_error_{other}_extracted_pct": 7.25}
     text = characterisation([CORNER, other], ["dlxtp_1"], tree, tmp_path / "lib", signoff_report(tmp_path, figures),
                             "signoff run x", OWN, [step_study(tmp_path)])
-    # 270 s and 630 s are 15 minutes; 1200 and 800 transients, 8 and 16 loads
-    assert "The 2 corners took 15.0 minutes in all, with 2000 transients and 24 deck loads." in text
+    # 1200 and 800 transients, 4 cache answers each, 8 and 16 loads; the wall times stand apart
+    assert "The 2 corners ran 2000 transients, took 8 answers from the cache and loaded 24 decks." in text
+    assert "| 10.5 | 800 | 4 | 16 |" in text
     assert f"## {other}" in text and "at 7.25% (bound 10% on extracted netlists)" in text
 
 
