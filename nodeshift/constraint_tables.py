@@ -114,6 +114,27 @@ def trial_plan(cell: logic.Cell, arc, kind: str, edge: str, side: dict) -> dict:
     return {**plan, "loaded": loaded, "rule": "flop_setup" if early else "flop_hold", "relaxed": True}
 
 
+RELAXED_DOUBLINGS = 2  # further doublings of the relaxed distance after the first pair disagrees
+
+
+def confirm_growing(measure, distance: float, doublings: int = RELAXED_DOUBLINGS) -> tuple[float, int]:
+    """Relaxed delay from the first distance, doubled at most doublings times, that agrees with twice itself.
+
+    The first distance is the rule's (both ramps and three output delays, at least 3 ns). Where a slow
+    internal node still moves the output delay at that distance (sdfxtp_1 at ff_n40C_1v95), the pair
+    one doubling further is tried, and the value is the nearer run of the first pair that agrees. The
+    count of transients asked for is returned with it; when no pair agrees, every disagreement is named."""
+    if doublings < 0:
+        raise ValueError(f"doublings must be zero or more, not {doublings!r}")
+    errors = []
+    for step in range(doublings + 1):
+        try:
+            return rules.confirm_relaxed(measure, distance * 2 ** step), 2 * (step + 1)
+        except rules.RelaxedError as error:
+            errors.append(str(error))
+    raise rules.RelaxedError("; ".join(errors))
+
+
 class ConstraintTables(TableKind):
     """Setup, hold, recovery and removal tables: every side state sampled and bisected, the worst written."""
 
@@ -272,12 +293,12 @@ class ConstraintTables(TableKind):
                 return self.context.run_one(self.constraint_job(arc, kind, edge, side, *slews, offset, None,
                                                                 measure="delay"))["delay"]
 
-            value = rules.confirm_relaxed(measure, distance)
+            value, runs = confirm_growing(measure, distance)
         except BaseException as error:
             waiting.set_exception(error)
             raise
         with self.context.lock:
-            self.relaxed_runs[(arc.pin, kind, edge)] = self.relaxed_runs.get((arc.pin, kind, edge), 0) + 2
+            self.relaxed_runs[(arc.pin, kind, edge)] = self.relaxed_runs.get((arc.pin, kind, edge), 0) + runs
         waiting.set_result(value)
         return value
 

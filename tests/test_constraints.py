@@ -27,6 +27,7 @@ from nodeshift.constraints import (
     latch_setup_trial,
     relaxed_distance,
 )
+from nodeshift.constraint_tables import confirm_growing
 from nodeshift.waves import MeasureError, Wave
 
 VDD = 1.8
@@ -705,3 +706,52 @@ def test_confirm_relaxed_disagreement_raises(far):
 def test_confirm_relaxed_nan_raises():
     with pytest.raises(RelaxedError, match="not finite"):
         confirm_relaxed(lambda distance: math.nan, 4e-9)
+
+
+# RELAXED DISTANCE GROWN BY DOUBLING
+
+def settling(delays: dict[float, float]):
+    """A made-up relaxed delay per distance (s), and the distances asked for."""
+    asked = []
+
+    def measure(distance):
+        asked.append(distance)
+        return delays[round(distance * 1e12)]
+
+    return measure, asked
+
+
+def test_first_pair_that_agrees_is_taken():
+    measure, asked = settling({3000: 194.1e-12, 6000: 194.5e-12})
+    assert confirm_growing(measure, 3e-9) == (194.1e-12, 2)
+    assert asked == [3e-9, 6e-9]
+
+
+def test_distance_doubled_once_when_the_first_pair_moves():
+    # sdfxtp_1 at ff_n40C_1v95 moved by 2.3 ps between 3.16 ns and 6.33 ns
+    measure, asked = settling({3000: 194.1e-12, 6000: 196.4e-12, 12000: 196.9e-12})
+    assert confirm_growing(measure, 3e-9) == (196.4e-12, 4)
+    assert asked == [3e-9, 6e-9, 6e-9, 12e-9]
+
+
+def test_last_doubling_that_agrees():
+    measure, _ = settling({3000: 190e-12, 6000: 192e-12, 12000: 194e-12, 24000: 194.9e-12})
+    assert confirm_growing(measure, 3e-9, doublings=2) == (194e-12, 6)
+
+
+def test_no_pair_agrees_names_every_pair():
+    measure, _ = settling({3000: 190e-12, 6000: 192e-12, 12000: 194e-12, 24000: 196e-12})
+    with pytest.raises(RelaxedError) as raised:
+        confirm_growing(measure, 3e-9, doublings=2)
+    assert str(raised.value).count("which differ by more than 1.0 ps") == 3
+
+
+def test_no_doubling_is_the_rule_itself():
+    measure, _ = settling({3000: 194.1e-12, 6000: 196.4e-12})
+    with pytest.raises(RelaxedError, match="194.1 ps .* 196.4 ps"):
+        confirm_growing(measure, 3e-9, doublings=0)
+
+
+def test_negative_doublings_fail():
+    with pytest.raises(ValueError, match="doublings"):
+        confirm_growing(lambda distance: 1e-10, 3e-9, doublings=-1)
