@@ -51,15 +51,20 @@ A finding whose part is not built yet names that part and stands on
      - high
      - The relaxed distance is set per corner and point from both ramps plus
        three output delays, at least 3 ns, and confirmed by a run at twice the
-       distance within 1 ps.
+       distance within 1 ps. Where that pair disagrees, the distance is
+       doubled, at most twice, and the first pair that agrees gives the value
+       (sdfxtp_1 at ff_n40C_1v95 moved by 2.3 ps between 3.16 and 6.33 ns).
      - ``tests/test_characterise.py::test_relaxed_reference_ss`` (a deck run at
-       ss on one point), the relaxed-distance tests of
+       ss on one point, where data 2 ns ahead of the clock gives another
+       CLK-to-Q than the relaxed run), the doubling cases of
+       ``tests/test_constraints.py`` (``test_distance_doubled_once_when_the_first_pair_moves``
+       and the four beside it), the relaxed-distance tests of
        ``tests/test_constraints.py``, and
        ``tests/test_kinds.py::test_removal_and_recovery_of_the_reset`` (dfrtp_4
        at tt: the recovery reference confirmed at twice its distance, removal
        judged by the keep rule with no reference, and a reset released 20 ps
        inside the removal time failing). The ss corner of the full run at
-       commit 79f5021 times every relaxed reference by this rule
+       commit 07f143b times every relaxed reference by this rule
        (``reports/characterisation.md``).
    * - R4
      - "CLK-to-output at most 10% above relaxed" gives no number for the latch
@@ -290,7 +295,8 @@ A finding whose part is not built yet names that part and stands on
        ``test_bracket_found_on_the_last_step``,
        ``test_bracket_one_step_further_raises``,
        ``test_bisect_outward_on_the_last_bracket_needs_every_step``), and
-       the ss corner of the full run, ``nodeshift run --corner tt_025C_1v80
-       --corner ss_100C_1v60 --corner ff_n40C_1v95 --regrid --workers 8`` at
-       commit 79f5021 (``reports/characterisation.md``), in which every
-       constraint table at ss was bisected from these brackets.
+       the ss corner of the full run, ``nodeshift run --corner ss_100C_1v60
+       --regrid --workers 8`` at commit 07f143b
+       (``reports/characterisation.md``), in which no constraint point at ss
+       failed to bracket; the 24 constraint arcs left out there missed the
+       interpolation limit or the holdout (``signoff/pending``).
