@@ -58,11 +58,12 @@ The report opens with the full run: each corner's wall time, transients and deck
 
 ## Measuring the method
 
-Three commands measure the method itself after a run:
+Four commands measure the method itself:
 
 - `nodeshift step-study` bisects one constraint and one pulse-width point per cell at several time steps and writes `doc/step_study.md` and `.json`, from which the step per cell kind is taken.
 - `nodeshift families` refits every constraint table side in each axis warp and model family and writes `doc/constraint_families.md`.
 - `python benchmarks/trial_deck.py` times one constraint trial deck and one delay deck per cell and recomputes the CI characterisation time from the run's transient counts.
+- `python benchmarks/kit_offset.py` simulates the kit's own inv_1 netlist with the combined models at one grid point of the kit's tables at each corner and writes `reports/kit_offset.md`: how far the kit's tables lie from those models before any extraction or fitting of ours.
 
 ## Clock gates in OpenSTA
 

@@ -1,20 +1,20 @@
 # CI budget
 
-CI must finish within 60 minutes on 2 cores. The budget below is the plan's. The measured column comes from one run of `.ci/run` at commit 17ef6ef in a fresh clone, started as `env -i HOME=$(mktemp -d) PATH=$PATH taskset -c 0,1 bash .ci/run` on this machine, where the pool sized itself to 2 workers from the affinity mask. The figures are the elapsed seconds that `tests/run.sh` printed for each of its stages. The clone had no `build/` folder, so every ngspice run was made afresh (7135 runs in the characterisation stage, 164 of them answered by the cache within the same run).
+CI must finish within 60 minutes on 2 cores. The budget below is the plan's. The measured column comes from one run of `.ci/run` at commit c66a5ab in a fresh clone, started as `env -i HOME=$(mktemp -d) PATH=$PATH taskset -c 0,1 bash .ci/run` on this machine, where the pool sized itself to 2 workers from the affinity mask. The figures are the elapsed seconds that `tests/run.sh` printed for each of its stages. The clone had no `build/` folder, so every ngspice run was made afresh (7135 runs in the characterisation stage, 164 of them answered by the cache within the same run).
 
 | stage | `tests/run.sh` stage | budget on 2 cores | measured |
 |---|---|---|---|
-| install | install | 3 min | 62 s |
-| unit tests (pytest) | unit tests | 3 min | 189 s |
-| arc list of the committed library | arc list | none of its own | 4 s |
+| install | install | 3 min | 58 s |
+| unit tests (pytest) | unit tests | 3 min | 176 s |
+| arc list of the committed library | arc list | none of its own | 3 s |
 | extraction of the sample cells | characterisation (`nodeshift run`) | 1 min | inside the next row |
-| characterisation of dlxtp_1 and sdfxtp_1 at tt, with holdout | characterisation, holdout check | 22 min | 923 s and 3 s |
+| characterisation of dlxtp_1 and sdfxtp_1 at tt, with holdout | characterisation, holdout check | 22 min | 950 s and 4 s |
 | dictionary playback of 24 dlxtp_1 and 8 sdfxtp_1 entries | not built yet | 6 min | |
 | proof on the committed library and variant, Yosys map | not built yet | 5 min | |
-| signoff run of both configurations, with faults | signoff seq_sample, extraction of the library, signoff seq_library | 8 min | 497 s, 9 s and 82 s (588 s), of which 470 s are the two faults |
-| total | | 48 min (limit 60) | 1769 s |
+| signoff run of both configurations, with faults | signoff seq_sample, extraction of the library, signoff seq_library | 8 min | 577 s, 10 s and 108 s (695 s), of which 548 s are the two faults |
+| total | | 48 min (limit 60) | 1886 s |
 
-The unit tests and the signoff stage are over their shares, and both stand on `signoff/pending`. The unit tests run under pytest-xdist with one worker per core and each test file on one worker. The same tests took 123 s, 155 s and 174 s in the fresh-clone CI runs at db84af1, b67002c and 9e0d4f1, 185 s when `taskset -c 0,1 python -m pytest -q -n 2 --dist loadfile` ran them in the work tree at dd71f6d, and 189 s in the run above, so on this machine they sit around their 3 minutes. Run one after another, at commit eb7f4fa, they took 299 s, mostly in the sampler tests of the per-side constraint method, the second ngspice runs that check the energy and capacitance of each edge, and the deck runs of the clock gate and the reset. The fault `d_scd_swapped` is the longest part of the signoff stage, because it characterises the D tables of sdfxtp_1 again, both side states, in the planted copy and bisects their holdout points afresh. The library configuration judges the six committed cells at tt in 82 s. The other two corners have no lib yet.
+The signoff stage is over its share, and the unit tests sit at theirs; both stand on `signoff/pending`. The unit tests run under pytest-xdist with one worker per core and each test file on one worker. The same tests took 123 s, 155 s, 174 s and 189 s in the fresh-clone CI runs at db84af1, b67002c, 9e0d4f1 and 17ef6ef, 185 s when `taskset -c 0,1 python -m pytest -q -n 2 --dist loadfile` ran them in the work tree at dd71f6d, and 176 s in the run above, so on this machine they sit around their 3 minutes. Run one after another, at commit eb7f4fa, they took 299 s, mostly in the sampler tests of the per-side constraint method, the second ngspice runs that check the energy and capacitance of each edge, and the deck runs of the clock gate and the reset. The fault `d_scd_swapped` is the longest part of the signoff stage, because it characterises the D tables of sdfxtp_1 again, both side states, in the planted copy and bisects their holdout points afresh. The library configuration judges the six committed cells at tt in 108 s (82 s at 17ef6ef). ss_100C_1v60 and ff_n40C_1v95 are characterised but left out of `lib/` for their kit median error, so the configuration gives them no lib and judges nothing there; judging both in a tree that held them took 67 s for the three corners together on 8 cores (`signoff run signoff/seq_library.toml` at 07f143b).
 
 ## Characterisation stage from one trial deck
 
@@ -25,8 +25,8 @@ The constraint method samples every side state of a table, so its cost was recom
 | sdfxtp_1 | 0.159 | 1.446 | 4920 | 29 | 412 |
 | dlxtp_1 | 0.126 | 0.289 | 839 | 48 | 60 |
 
-The estimate of 472 s leaves out the holdout bisections, the pulse-width, capacitance, leakage and side-state runs and the surrogate fits, which all run in the same stage. The stage took 1016 s in the CI run at commit eb7f4fa, 983 s at db84af1, 1061 s at b67002c and 923 s in the one above, within its 22 minutes, so CI still characterises both sample cells whole and no smaller sample was needed. The state of a flip-flop trial is loaded with the kit's fastest edges, which halved the trial deck at a 0.5 ns slew (0.31 s before, from a one-off timing script on the deck of commit 15c8be3).
+The estimate of 472 s leaves out the holdout bisections, the pulse-width, capacitance, leakage and side-state runs and the surrogate fits, which all run in the same stage. The stage took 1016 s in the CI run at commit eb7f4fa, 983 s at db84af1, 1061 s at b67002c, 923 s at 17ef6ef and 950 s in the one above, within its 22 minutes, so CI still characterises both sample cells whole and no smaller sample was needed. The state of a flip-flop trial is loaded with the kit's fastest edges, which halved the trial deck at a 0.5 ns slew (0.31 s before, from a one-off timing script on the deck of commit 15c8be3).
 
 ## Rebuild
 
-The committed Liberty files and `grids/tt_025C_1v80/` were written by `nodeshift run --regrid --workers 8` and `nodeshift liberty --committed` at commit ef5a38b in a clean work tree. The CI run above, at commit 17ef6ef, held those files. Between ef5a38b and 17ef6ef the code changed only where every job description of the six cells at three slews compared equal before and after (one helper for the delay events, the logic model's public functions, and the characterisation split by table kind). After the split, `nodeshift run --corner tt_025C_1v80 sdfxtp_1 dlxtp_1` at commit 4119651, with the run cache of commit 6849a13, took all 7299 runs from the cache and wrote Liberty equal line for line below the header to the one written at 6849a13. The run rebuilt sdfxtp_1 and dlxtp_1 with 2 workers from the committed grids, and signoff's `[[rebuilt]]` check found both files equal within its bound.
+The committed Liberty files of tt_025C_1v80 and the grids of all three corners were written by `nodeshift run --corner CORNER --regrid --workers 8` and `nodeshift liberty --committed --corner tt_025C_1v80` at commit 07f143b in a clean work tree. Below the header the tt files differ from the ones written at ef5a38b in the internal power of dfrtp_4, dlxtp_1, sdfxtp_1 and sedfxtp_1, because a loading edge now waits for the output to settle under the load of the run (a change that only the delay decks above 0.01 pF see). The commits after 07f143b change no code of the package. The CI run above rebuilt sdfxtp_1 and dlxtp_1 with 2 workers from the committed grids, and signoff's `[[rebuilt]]` check found both files equal within its bound.
