@@ -14,9 +14,10 @@ MAX_STEP = 5e-12  # s
 START = 0.3e-9  # s, quiet time before the first edge
 SETTLE_BASE = 0.5e-9  # s
 SETTLE_PER_PF = 20e-9  # s per pF of load
-# The settling allowance was set on tt runs; the slow corner's cells switch about twice as slowly
-# (reports/characterisation.md), so its allowance is stretched with room to spare. A short one fails
-# the run ("not settled"), and a long one only costs simulated time.
+# The settling allowance was set on tt runs. At ss it left dlxtp_1's Q at 1.41 V of 1.60 V when the
+# measured edge came (nodeshift run --corner ss_100C_1v60 --corner ff_n40C_1v95 --regrid --workers 8
+# dlxtp_1 at a0ebb3d), so there it is three times as long. A short one fails the run ("not settled"),
+# and a long one only costs simulated time.
 SETTLE_SCALE = {"tt_025C_1v80": 1.0, "ss_100C_1v60": 3.0, "ff_n40C_1v95": 1.0}
 GAP = 1.0e-9  # s between a data edge and the next clock edge in set-up phases
 LOADING_FLOOR_PF = 0.01  # pF, the least load whose settling allowance follows a loading edge
