@@ -54,17 +54,10 @@ def kit_values(liberty_text: str, cell: str, pin: str, related: str, point: tupl
     starts = [match for match in kits.CELL_START.finditer(liberty_text) if match.group(1) == cell]
     if len(starts) != 1:
         raise OffsetError(f"cell {cell} appears {len(starts)} times in the kit Liberty")
-    depth, end = 0, None
-    for token in kits.BRACE_TOKEN.finditer(liberty_text, starts[0].end() - 1):
-        if token.group() == "{":
-            depth += 1
-        elif token.group() == "}":
-            depth -= 1
-            if depth == 0:
-                end = token.end()
-                break
-    if end is None:
-        raise OffsetError(f"cell {cell} has no closing brace in the kit Liberty")
+    try:
+        end = kits._group_end(liberty_text, starts[0].end() - 1, Path("kit Liberty"), f"cell {cell}")
+    except kits.KitError as error:
+        raise OffsetError(str(error)) from None
     try:
         group = parse_liberty(liberty_text[starts[0].start():end])
     except Exception as error:  # the parser raises bare exceptions on garbled text
@@ -131,8 +124,7 @@ def simulate(text: str, folder: Path) -> dict:
     path = folder / "deck.sp"
     path.write_text(text)
     try:
-        done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder,
-                              timeout=None)
+        done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder)
     except OSError as error:
         raise OffsetError(f"ngspice can't be started: {error}") from None
     found = {name: float(value) * 1e9 for name, value in MEASURED.findall(done.stdout)}
@@ -178,9 +170,10 @@ def measure(cell: str, corners: list[str], pdk_root: Path) -> list[dict]:
         raise OffsetError(f"can't read the kit's SPICE netlist: {error}") from None
     rows = []
     for corner in corners:
-        section = kits.CORNERS[corner] if corner in kits.CORNERS else None
-        if section is None:
-            raise OffsetError(f"unknown corner {corner}")
+        try:
+            section = kits._check_corner(corner)
+        except kits.KitError as error:
+            raise OffsetError(str(error)) from None
         try:
             liberty_text = kits.kit_liberty_path(corner, str(pdk_root)).read_text()
         except OSError as error:

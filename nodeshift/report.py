@@ -4,7 +4,7 @@ from pathlib import Path
 from nodeshift import holdout as held
 from nodeshift import liberty, provenance, sampler
 from nodeshift.context import side_label
-from nodeshift.paths import liberty_path
+from nodeshift.paths import liberty_path, short_name
 
 CLASSES = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "slew", "fall_transition": "slew"}
 DELAY_TABLES = ("cell_rise", "cell_fall")
@@ -139,7 +139,7 @@ def full_run(records: dict[str, dict], cells: list[str]) -> list[str]:
              "|---|---|---|---|---|---|---|---|"]
     transients, cached, loads = 0, 0, 0
     for corner, record in records.items():
-        missing = [cell for cell in cells if cell not in [short(name) for name in record["cells"]]]
+        missing = [cell for cell in cells if cell not in [short_name(name) for name in record["cells"]]]
         if missing:
             raise ReportError(f"the run recorded at {corner} did not characterise {', '.join(missing)}")
         transients += record["transients"]
@@ -154,10 +154,6 @@ def full_run(records: dict[str, dict], cells: list[str]) -> list[str]:
                   f"minutes are constraint bisection (design review, finding R11). The dictionary is not built yet, "
                   f"so only the characterisation part is measured here.", ""]
     return lines
-
-
-def short(name: str) -> str:
-    return name.removeprefix("sky130_fd_sc_hd__")
 
 
 def characterisation(corners: list[str], cells: list[str], fit_root: Path, lib_root: Path, signoff_report: Path,

@@ -56,7 +56,7 @@ def test_short_values_row_fails():
 
 def test_unclosed_cell_fails():
     garbled = liberty().rstrip().rstrip("}").rstrip().rstrip("}")
-    with pytest.raises(OffsetError, match="closing brace|can't be parsed"):
+    with pytest.raises(OffsetError, match="never closed|can.t be parsed"):
         kit_offset.kit_values(garbled, CELL, "Y", "A", (0, 0))
 
 
