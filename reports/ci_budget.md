@@ -14,7 +14,7 @@ CI must finish within 60 minutes on 2 cores. The budget below is the plan's. The
 | signoff run of both configurations, with faults | signoff seq_sample, extraction of the library, signoff seq_library | 8 min | 577 s, 10 s and 108 s (695 s), of which 548 s are the two faults |
 | total | | 48 min (limit 60) | 1886 s |
 
-The signoff stage is over its share, and the unit tests sit at theirs; both stand on `signoff/pending`. The unit tests run under pytest-xdist with one worker per core and each test file on one worker. The same tests took 123 s, 155 s, 174 s and 189 s in the fresh-clone CI runs at db84af1, b67002c, 9e0d4f1 and 17ef6ef, 185 s when `taskset -c 0,1 python -m pytest -q -n 2 --dist loadfile` ran them in the work tree at dd71f6d, and 176 s in the run above, so on this machine they sit around their 3 minutes. Run one after another, at commit eb7f4fa, they took 299 s, mostly in the sampler tests of the per-side constraint method, the second ngspice runs that check the energy and capacitance of each edge, and the deck runs of the clock gate and the reset. The fault `d_scd_swapped` is the longest part of the signoff stage, because it characterises the D tables of sdfxtp_1 again, both side states, in the planted copy and bisects their holdout points afresh. The library configuration judges the six committed cells at tt in 108 s (82 s at 17ef6ef). ss_100C_1v60 and ff_n40C_1v95 are characterised but left out of `lib/` for their kit median error, so the configuration gives them no lib and judges nothing there; judging both in a tree that held them took 67 s for the three corners together on 8 cores (`signoff run signoff/seq_library.toml` at 07f143b).
+The signoff stage is over its share, and the unit tests sit at theirs; both stand on `signoff/pending`. The unit tests run under pytest-xdist with one worker per core and each test file on one worker. The same tests took 123 s, 155 s, 174 s and 189 s in the fresh-clone CI runs at db84af1, b67002c, 9e0d4f1 and 17ef6ef, 185 s when `taskset -c 0,1 python -m pytest -q -n 2 --dist loadfile` ran them in the work tree at dd71f6d, 176 s in the run above and 211 s in the fresh-clone run at f794228, so on this machine they sit around their 3 minutes. Run one after another, at commit eb7f4fa, they took 299 s, mostly in the sampler tests of the per-side constraint method, the second ngspice runs that check the energy and capacitance of each edge, and the deck runs of the clock gate and the reset. The fault `d_scd_swapped` is the longest part of the signoff stage, because it characterises the D tables of sdfxtp_1 again, both side states, in the planted copy and bisects their holdout points afresh. The library configuration judges the six committed cells at tt in 108 s (82 s at 17ef6ef). ss_100C_1v60 and ff_n40C_1v95 are characterised but left out of `lib/` for their kit median error, so the configuration gives them no lib and judges nothing there; judging both in a tree that held them took 67 s for the three corners together on 8 cores (`signoff run signoff/seq_library.toml` at 07f143b).
 
 ## Characterisation stage from one trial deck
 
