@@ -1,0 +1,238 @@
+from pathlib import Path
+
+import pytest
+
+from nodeshift.cells import CellError, clock_of, load_cell
+from nodeshift.sequences import (
+    Sequence,
+    SequenceError,
+    Step,
+    detects,
+    faults,
+    full_set,
+    outputs,
+    stuck_at_set,
+)
+
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = ROOT / "cells"
+CASES = Path(__file__).resolve().parent / "cases" / "sequences"
+
+# sequences, steps, strobes and stuck-at set size
+COUNTS = {
+    "sdfxtp_1": (16, 112, 80, 2),
+    "sedfxtp_1": (32, 224, 160, 4),
+    "dfrtp_4": (10, 74, 54, 1),
+    "dlxtp_1": (4, 28, 24, 1),
+    "dlclkp_1": (4, 28, 24, 1),
+    "sdlclkp_2": (8, 56, 48, 2),
+}
+
+
+@pytest.fixture(scope="module", params=list(COUNTS))
+def cell(request):
+    return load_cell(request.param, CELLS)
+
+
+@pytest.fixture(scope="module")
+def full(cell):
+    return full_set(cell)
+
+
+def strobed(sequence):
+    return [step for step in sequence.steps if step.strobe]
+
+
+def cut(sequence, count, name):
+    return Sequence(name, sequence.steps[:count], [])
+
+
+# FULL SET
+
+def test_counts(cell, full):
+    sequences, steps, strobes, _ = COUNTS[cell.short_name]
+    assert len(full) == sequences
+    assert sum(len(sequence.steps) for sequence in full) == steps
+    assert sum(len(strobed(sequence)) for sequence in full) == strobes
+
+
+def test_names(cell, full):
+    names = [sequence.name for sequence in full]
+    assert len(set(names)) == len(names)
+    assert names == [sequence.name for sequence in full_set(cell)]
+
+
+def test_sdfxtp_1_names():
+    names = [sequence.name for sequence in full_set(load_cell("sdfxtp_1", CELLS))]
+    assert names[:2] == ["IQ0_D0_SCD0_SCE0", "IQ0_D0_SCD0_SCE1"]
+    assert "IQ0_D1_SCD0_SCE0" in names
+
+
+def test_every_step_sets_every_input(cell, full):
+    for sequence in full:
+        for step in sequence.steps:
+            assert list(step.values) == cell.inputs, sequence.name
+            assert set(step.values.values()) <= {0, 1}
+
+
+def test_clock_moves_alone(cell, full):
+    clock, _ = clock_of(cell)
+    for sequence in full:
+        for before, after in zip(sequence.steps, sequence.steps[1:]):
+            if before.values[clock] != after.values[clock]:
+                moved = [pin for pin in cell.inputs if before.values[pin] != after.values[pin]]
+                assert moved == [clock], (sequence.name, before, after)
+
+
+def test_expected_is_the_model(cell, full):
+    for sequence in full:
+        assert len(sequence.expected) == len(strobed(sequence))
+        assert sequence.expected == outputs(cell, sequence)
+        for values in sequence.expected:
+            assert list(values) == cell.outputs
+
+
+def test_loading_is_not_strobed(cell, full):
+    # the first step starts from an unknown state, and a flip-flop's capture step is loading too
+    for sequence in full:
+        assert not sequence.steps[0].strobe
+        if cell.storage["group"] == "ff":
+            assert not sequence.steps[1].strobe
+
+
+@pytest.mark.parametrize("name", ["sdfxtp_1", "sedfxtp_1", "sdlclkp_2"])
+def test_loading_uses_functional_path(name):
+    for sequence in full_set(load_cell(name, CELLS)):
+        assert sequence.steps[0].values["SCE"] == 0, sequence.name
+
+
+def test_both_clock_phases_strobed(cell, full):
+    clock, _ = clock_of(cell)
+    for sequence in full:
+        assert {step.values[clock] for step in strobed(sequence)} == {0, 1}, sequence.name
+
+
+def test_inputs_move_while_clock_high(cell, full):
+    clock, _ = clock_of(cell)
+    for sequence in full:
+        moved = [after for before, after in zip(sequence.steps, sequence.steps[1:])
+                 if after.strobe and before.values[clock] == after.values[clock] == 1 and before != after]
+        assert moved, sequence.name
+
+
+def test_dfrtp_4_reset():
+    cell = load_cell("dfrtp_4", CELLS)
+    sequences = full_set(cell)
+    seen = set()
+    for sequence in sequences:
+        # loading never asserts the reset
+        assert all(step.values["RESET_B"] == 1 for step in sequence.steps[:2])
+        for before, after in zip(sequence.steps, sequence.steps[1:]):
+            if after.strobe and before.values["RESET_B"] != after.values["RESET_B"]:
+                seen.add((after.values["RESET_B"], after.values["CLK"]))
+    assert seen == {(0, 0), (1, 0), (0, 1), (1, 1)}
+    clear = next(sequence for sequence in sequences if sequence.name == "IQ1_CLEAR")
+    assert [values["Q"] for values in clear.expected] == [1, 0, 0, 1, 0, 0, 0]
+
+
+# INPUTS MOVING IN THE OTHER CLOCK PHASE
+
+def test_transparent_master_caught():
+    flop = load_cell("sdfxtp_1", CELLS)
+    broken = load_cell(CASES / "transparent_master.toml")
+    caught = 0
+    for sequence in full_set(flop):
+        differs = [number for number, (good, bad) in enumerate(zip(sequence.expected, outputs(broken, sequence)))
+                   if good != bad]
+        # strobes 0 to 2 come before the inputs move with CLK high
+        assert all(number >= 3 for number in differs), sequence.name
+        caught += bool(differs)
+    assert caught > 0
+
+
+def test_gclk_low_phase_caught():
+    gate = load_cell("dlclkp_1", CELLS)
+    broken = load_cell(CASES / "ungated_low.toml")
+    caught = 0
+    for sequence in full_set(gate):
+        for step, good, bad in zip(strobed(sequence), sequence.expected, outputs(broken, sequence)):
+            if good != bad:
+                assert step.values["CLK"] == 0
+                caught += 1
+    assert caught > 0
+
+
+# FAULTS AND DETECTION
+
+def test_faults():
+    cell = load_cell("dlxtp_1", CELLS)
+    assert faults(cell) == [("D", 0), ("D", 1), ("GATE", 0), ("GATE", 1), ("Q", 0), ("Q", 1)]
+
+
+def test_detection_needs_both_start_values():
+    cell = load_cell("dlxtp_1", CELLS)
+    loaded = cut(full_set(cell)[1], 2, "loaded")
+    # GATE stuck low never loads, so Q keeps its power-up value
+    assert outputs(cell, loaded, ("GATE", 0)) == [{"Q": None}]
+    assert not detects(cell, loaded, ("GATE", 0))
+    assert detects(cell, loaded, ("D", 1))
+
+
+def test_strobe_before_load():
+    cell = load_cell("sdfxtp_1", CELLS)
+    sequence = full_set(cell)[0]
+    early = Sequence("early", [Step(sequence.steps[0].values, True)] + sequence.steps[1:], [])
+    with pytest.raises(SequenceError, match="early: strobe 1 reads Q"):
+        outputs(cell, early)
+
+
+# STUCK-AT SET
+
+def test_stuck_at_set(cell, full):
+    chosen = stuck_at_set(cell, full)
+    assert len(chosen) == COUNTS[cell.short_name][3]
+    assert chosen == stuck_at_set(cell, full_set(cell))
+    picked = [sequence for sequence in full if sequence.name in chosen]
+    assert len(picked) == len(chosen)
+    for fault in faults(cell):
+        assert any(detects(cell, sequence, fault) for sequence in picked), fault
+
+    # greedy order: the first pick detects the most
+    counts = {sequence.name: sum(detects(cell, sequence, fault) for fault in faults(cell)) for sequence in full}
+    assert counts[chosen[0]] == max(counts.values())
+
+
+@pytest.mark.parametrize("order", [("weak", "strong"), ("strong", "weak")])
+def test_greedy_takes_more_detections(order):
+    cell = load_cell("dlxtp_1", CELLS)
+    strong = full_set(cell)[1]
+    sequences = {"strong": Sequence("strong", strong.steps, []), "weak": cut(strong, 2, "weak")}
+    assert sum(detects(cell, sequences["strong"], fault) for fault in faults(cell)) == 6
+    assert sum(detects(cell, sequences["weak"], fault) for fault in faults(cell)) == 2
+    assert stuck_at_set(cell, [sequences[name] for name in order]) == ["strong"]
+
+
+def test_greedy_tie_takes_earlier():
+    cell = load_cell("dlxtp_1", CELLS)
+    strong = full_set(cell)[1]
+    twins = [Sequence(name, strong.steps, []) for name in ("first", "second")]
+    assert stuck_at_set(cell, twins) == ["first"]
+    assert stuck_at_set(cell, twins[::-1]) == ["second"]
+
+
+def test_repeated_name():
+    cell = load_cell("dlxtp_1", CELLS)
+    sequence = full_set(cell)[1]
+    with pytest.raises(SequenceError, match="repeat"):
+        stuck_at_set(cell, [sequence, sequence])
+
+
+def test_undetectable_fault():
+    cell = load_cell(CASES / "ignored_input.toml")
+    with pytest.raises(SequenceError, match="E stuck-at-0, E stuck-at-1"):
+        stuck_at_set(cell, full_set(cell))
+
+
+def test_missing_description():
+    with pytest.raises(CellError, match="does not exist"):
+        full_set(load_cell(CASES / "missing.toml"))
