@@ -201,3 +201,25 @@ def leakage(data: dict, settings: dict) -> dict:
     output = _wave(data, settings["output"])
     _settled(output, settings["q"], t1, vdd)
     return {"power": power * 1e9}
+
+
+# DEFECT STROBES
+
+def strobes(data: dict, settings: dict) -> dict:
+    """Output volts at each strobe and IDDQ (A) over the window before it, for every copy of a batch."""
+    copies = []
+    for copy in range(settings["copies"]):
+        volts = {}
+        for pin in settings["outputs"]:
+            wave = _wave(data, f"{pin}_{copy}")
+            volts[pin] = [float(np.interp(strobe["time"], wave.time, wave.voltage)) for strobe in settings["strobes"]]
+        iddq = []
+        for strobe in settings["strobes"]:
+            t0, t1 = strobe["window"]
+            delivered = 0.0
+            for source in ["vpwr", "vpb", *strobe["high"]]:
+                grid, current = _window(data, f"v{source}_{copy}#branch", t0, t1)
+                delivered -= np.trapezoid(current, grid)
+            iddq.append(float(delivered / (t1 - t0)))
+        copies.append({"volts": volts, "iddq": iddq})
+    return {"copies": copies}

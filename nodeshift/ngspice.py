@@ -365,17 +365,18 @@ class Service:
                                              initargs=(str((self.build / "runs").resolve()),))
         return self._pool
 
-    def run(self, jobs: list[Job], retried: list | None = None) -> list[dict]:
+    def run(self, jobs: list[Job], retried: list | None = None, fresh: bool = False) -> list[dict]:
         """Results in job order. A failed run raises RunFailed naming the job; nothing is defaulted.
 
-        retried, where given, is filled with one flag per job: whether its result came from the retry."""
+        retried, where given, is filled with one flag per job: whether its result came from the retry.
+        fresh runs every job in ngspice and leaves the cache unread."""
         keys = [self.key(job) for job in jobs]
         results: list[dict | None] = [None] * len(jobs)
         flags = [False] * len(jobs)
         pending = []
         for index, key in enumerate(keys):
             path = self._cache_path(key)
-            if path.is_file():
+            if path.is_file() and not fresh:
                 record = json.loads(path.read_text())
                 if not isinstance(record.get("retried"), bool):
                     raise NgspiceError(f"cache record {path} does not say whether it was retried")

@@ -34,5 +34,17 @@ def netlist_path(cell: str) -> Path:
     return Path("build/extract") / f"{full_name(cell)}.spice"
 
 
+def rc_view_path(cell: str) -> Path:
+    return Path("build/extract") / f"{full_name(cell)}.rc.spice"
+
+
+def sites_path(cell: str) -> Path:
+    return Path("build/extract") / f"{full_name(cell)}.sites.csv"
+
+
+def dictionary_path(root, corner: str, cell: str, suffix: str) -> Path:
+    return Path(root) / corner / f"{short_name(cell)}{suffix}"
+
+
 def load_kit_json(corner: str) -> dict:
     return kits.load_kit(Path("build/kit") / f"{corner}.json")

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 # Files that nodeshift itself writes into the tree; changes there do not make the tree unclean
-OUTPUTS = ("lib/", "grids/", "reports/", "doc/step_study.md", "doc/step_study.json", "doc/constraint_families.md")
+OUTPUTS = ("lib/", "grids/", "dictionary/", "reports/", "doc/step_study.md", "doc/step_study.json", "doc/constraint_families.md")
 UNRECORDED = "unrecorded"
 
 

@@ -20,9 +20,9 @@ CASES = Path(__file__).resolve().parent / "cases" / "sequences"
 
 # sequences, steps, strobes and stuck-at set size
 COUNTS = {
-    "sdfxtp_1": (16, 112, 80, 2),
-    "sedfxtp_1": (32, 224, 160, 4),
-    "dfrtp_4": (10, 74, 54, 1),
+    "sdfxtp_1": (16, 128, 80, 2),
+    "sedfxtp_1": (32, 256, 160, 4),
+    "dfrtp_4": (10, 82, 54, 1),
     "dlxtp_1": (4, 28, 24, 1),
     "dlclkp_1": (4, 28, 24, 1),
     "sdlclkp_2": (8, 56, 48, 2),

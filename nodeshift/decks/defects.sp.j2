@@ -1,0 +1,29 @@
+* nodeshift defects {{ cell }} {{ corner }}
+.lib "{{ model_library }}" {{ section }}
+.temp {{ temperature }}
+.option num_threads=1 klu reltol={{ reltol }}
+
+* FINE STEPS after every edge, forced by breakpoints
+Vtick tick 0 pwl({{ ticks }})
+Rtick tick 0 1k
+{% for copy in copies %}{% set k = loop.index0 %}
+* COPY {{ k }}: {{ copy.label }}
+{{ copy.subckt }}
+Vvpwr_{{ k }} vpwr_{{ k }} 0 {{ vdd }}
+Vvpb_{{ k }} vpb_{{ k }} 0 {{ vdd }}
+Vvgnd_{{ k }} vgnd_{{ k }} 0 0
+Vvnb_{{ k }} vnb_{{ k }} 0 0
+{% for pin, points in drives.items() -%}
+V{{ pin }}_{{ k }} {{ pin }}_{{ k }} 0 pwl({{ points }})
+{% endfor -%}
+X{{ k }} {% for port in ports %}{{ port | lower }}_{{ k }} {% endfor %}{{ copy.name }}
+{% for pin in outputs -%}
+Cl{{ pin }}_{{ k }} {{ pin }}_{{ k }} 0 {{ load }}
+{% endfor -%}
+{% for node in copy.fragment -%}
+.ic v(x{{ k }}.{{ node }})={{ copy.start_volts }}
+{% endfor -%}
+{% endfor %}
+.save time {% for copy in copies %}{% set k = loop.index0 %}{% for pin in outputs %}v({{ pin }}_{{ k }}) {% endfor %}i(Vvpwr_{{ k }}) i(Vvpb_{{ k }}) {% for pin in drives %}i(V{{ pin }}_{{ k }}) {% endfor %}{% endfor %}
+
+.end

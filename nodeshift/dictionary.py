@@ -1,0 +1,499 @@
+import csv
+import json
+import os
+import tomllib
+from pathlib import Path
+
+from nodeshift import cells as logic
+from nodeshift import sequences as patterns
+from nodeshift.bench import MODEL_LIBRARY, Bench, Drive, decks
+from nodeshift.defects import Defect, DefectError, RcView, defects
+from nodeshift.ngspice import Job, Service
+
+SLEW_INDEX = 2  # the reference point of the kit grid: third slew, fourth load
+LOAD_INDEX = 3
+SETTLE = 2e-9  # s from an edge to the end of a step that is not strobed
+TICK = 100e-9  # s between forced time points while the cell resolves after an edge
+RESOLVE = 2e-6  # s after each edge with forced time points
+LEAD = (100e-9, 20e-9)  # s ahead of each edge, forced time points
+MAX_STEP = 10e-6  # s, the largest step of a static hold
+HOLD = 100e-6  # s of static hold before a strobe
+WINDOW = 20e-6  # s over which IDDQ is averaged, ending at the strobe
+GUARD = 2 * MAX_STEP  # s from a strobe to the next edge's start
+# IDDQ is the current once floating internal nodes have settled, which takes microseconds. In steps
+# of 20 ns the defect-free sdfxtp_1 drew up to 10% more or less in a batch than alone after a 5 us
+# hold, so the hold is taken in steps of up to 10 us, which reach the operating point. Long steps
+# into or right after an edge left dlxtp_1's Q at 1.44 V with 16 uA drawn, so a tick source forces
+# time points 100 ns and 20 ns ahead of every edge and every 100 ns for the first 2 us after it.
+RELTOL = 1e-4
+BATCH = 8  # copies per deck, the defect-free copy included
+HIGH = 0.7  # of VDD, a strobe above reads 1
+LOW = 0.3  # of VDD, a strobe below reads 0
+RAIL_BAND = 0.02  # of VDD, the defect-free outputs at every strobe
+CURRENT_FACTOR = 10.0  # over the defect-free worst state, a current detection
+CONTROL_IDDQ = 0.01  # control copy against the standalone defect-free run
+PLAYBACK_IDDQ = 0.02  # a played-back defect against its entry
+DEFECT_FREE = "defect_free"
+COLUMNS = ("defect", "site", "kind", "ohms", "start", "node_a", "node_b", "verdict", "stuck_at_verdict",
+           "detecting", "possible", "iddq_max", "levels")
+
+
+class DictionaryError(Exception):
+    pass
+
+
+# STIMULUS
+
+def reference_point(kit: dict, cell: logic.Cell) -> tuple[float, float]:
+    """Slew (ns) and load (pF) of the kit grid's reference point, from the output's first delay table."""
+    output = cell.outputs[0]
+    for entry in kit["cells"][cell.name]["pins"][output]["timing"]:
+        for name in ("cell_rise", "cell_fall"):
+            if name in entry["tables"]:
+                table = entry["tables"][name]
+                return float(table["index_1"][SLEW_INDEX]), float(table["index_2"][LOAD_INDEX])
+    raise DictionaryError(f"kit has no delay table of {cell.short_name} {output} to take the reference point from")
+
+
+class Stimulus:
+    """The full set run back to back: input drives, strobe times and IDDQ windows."""
+
+    def __init__(self, cell: logic.Cell, bench: Bench, sequences: list, slew: float):
+        self.cell = cell
+        self.sequences = sequences
+        steps = [(number, step) for number, sequence in enumerate(sequences) for step in sequence.steps]
+        if not steps:
+            raise DictionaryError(f"{cell.short_name}: no sequence to run")
+        first = steps[0][1].values
+        self.drives = {pin: Drive(first[pin]) for pin in cell.inputs}
+        ramp = bench.ramp(slew)
+        self.strobes = []
+        ticks = []
+        edge = 0.0
+        for index, (number, step) in enumerate(steps):
+            if index:
+                for pin in cell.inputs:
+                    self.drives[pin].to(edge, step.values[pin], slew)
+                ticks += [edge - ramp - lead for lead in LEAD]
+            end = edge + ramp + SETTLE + (HOLD if step.strobe else 0.0)
+            ticks += [edge + ramp + TICK * k for k in range(round(RESOLVE / TICK) + 1) if edge + ramp + TICK * k < end]
+            if step.strobe:
+                high = [pin.lower() for pin in cell.inputs if step.values[pin]]
+                self.strobes.append({"sequence": number, "time": end, "window": [end - WINDOW, end],
+                                     "high": high})
+            edge = end + GUARD + ramp
+        self.stop = edge
+        self.ticks = " ".join(f"{time:.9g} 0" for time in ticks)
+        self.points = {pin.lower(): " ".join(f"{value:.6g}" for value in bench.pwl(drive))
+                       for pin, drive in self.drives.items()}
+
+
+# DECKS
+
+class Batches:
+    """Decks of one cell at one corner on its RC view, each copy with its own sources."""
+
+    def __init__(self, cell: logic.Cell, kit: dict, rc: RcView, sequences: list):
+        self.cell = cell
+        self.kit = kit
+        self.rc = rc
+        self.bench = Bench(cell, kit, rc.path)
+        self.slew, self.load = reference_point(kit, cell)
+        self.stimulus = Stimulus(cell, self.bench, sequences, self.slew)
+        self.vdd = float(kit["vdd"])
+        library = os.path.expandvars(MODEL_LIBRARY)
+        if "$" in library:
+            raise DictionaryError("PDK_ROOT is not set, so the model library can't be found")
+        self.library = library
+
+    def job(self, members: list[Defect | None]) -> Job:
+        copies = []
+        for number, defect in enumerate(members):
+            name = f"copy{number}"
+            copies.append({
+                "name": name, "label": defect.name if defect else DEFECT_FREE,
+                "subckt": self.rc.with_defect(defect, name),
+                "fragment": defect.fragment if defect and defect.kind == "open" else [],
+                "start_volts": f"{self.vdd * defect.start:g}" if defect and defect.start is not None else "0"})
+        deck = decks().get_template("defects.sp.j2").render(
+            cell=self.cell.name, corner=self.kit["corner"], model_library=self.library,
+            section=self.kit["model_section"], temperature=self.kit["temperature"], reltol=f"{RELTOL:g}",
+            vdd=self.vdd, copies=copies, drives=self.stimulus.points, ticks=self.stimulus.ticks, ports=self.rc.ports,
+            outputs=[pin.lower() for pin in self.cell.outputs], load=f"{self.load * 1e-12:g}")
+        vectors = []
+        for number in range(len(members)):
+            vectors += [f"{pin.lower()}_{number}" for pin in self.cell.outputs]
+            vectors += [f"v{source}_{number}#branch" for source in ["vpwr", "vpb", *self.stimulus.points]]
+        settings = {"copies": len(members), "outputs": [pin.lower() for pin in self.cell.outputs],
+                    "strobes": [{key: strobe[key] for key in ("time", "window", "high")}
+                                for strobe in self.stimulus.strobes]}
+        return Job(deck=deck, alters=[], stop=self.stimulus.stop, step=MAX_STEP, vectors=vectors,
+                   measure="strobes", settings=settings, options=("option method=gear",), table="dictionary")
+
+
+# DETECTION
+
+def level(volts: float, vdd: float) -> str:
+    if volts > HIGH * vdd:
+        return "1"
+    if volts < LOW * vdd:
+        return "0"
+    return "X"
+
+
+def levels(copy: dict, outputs: list[str], vdd: float) -> dict[str, str]:
+    return {pin: "".join(level(value, vdd) for value in copy["volts"][pin.lower()]) for pin in outputs}
+
+
+def worst_state(iddq: list[float]) -> tuple[int, float]:
+    """Strobe and value of the largest defect-free IDDQ."""
+    if not iddq:
+        raise DictionaryError("no IDDQ strobe to take the worst state from")
+    index = max(range(len(iddq)), key=lambda k: iddq[k])
+    return index, iddq[index]
+
+
+def current_flag(iddq: list[float], worst: float) -> bool:
+    return max(iddq) > CURRENT_FACTOR * worst
+
+
+def detections(good: dict[str, str], bad: dict[str, str], strobes: list[dict], names: list[str]) -> tuple[list, list]:
+    """Sequences that detect by voltage, and those with an X where the defect-free value is 0 or 1."""
+    detecting, possible = set(), set()
+    for pin, values in good.items():
+        for index, (expected, seen) in enumerate(zip(values, bad[pin])):
+            if expected == "X":
+                continue
+            if seen == "X":
+                possible.add(strobes[index]["sequence"])
+            elif seen != expected:
+                detecting.add(strobes[index]["sequence"])
+    possible -= detecting
+    return [names[k] for k in sorted(detecting)], [names[k] for k in sorted(possible)]
+
+
+def verdict(rows: list[dict], worst: float, among: set[str] | None = None,
+            strobes: list[dict] | None = None, names: list[str] | None = None) -> str:
+    """Voltage when one sequence detects from every start value, else current when every start value
+    draws over ten times the defect-free worst state, else undetected. among limits the sequences."""
+    sets = [set(row["detecting"]) for row in rows]
+    if among is not None:
+        sets = [found & among for found in sets]
+    if set.intersection(*sets):
+        return "voltage"
+    currents = []
+    for row in rows:
+        iddq = row["iddq"]
+        if among is not None:
+            iddq = [value for value, strobe in zip(iddq, strobes) if names[strobe["sequence"]] in among]
+        currents.append(current_flag(iddq, worst))
+    return "current" if all(currents) else "undetected"
+
+
+# DICTIONARY
+
+class Dictionary:
+    def __init__(self, cell: logic.Cell, kit: dict, rc_path: Path, sites_path: Path, service: Service,
+                 batch: int = BATCH, bridge_ohms: float | None = None):
+        if batch < 2:
+            raise DictionaryError(f"a batch holds the defect-free copy and at least one defect, not {batch} copies")
+        self.cell = cell
+        self.kit = kit
+        self.vdd = float(kit["vdd"])
+        self.service = service
+        self.batch = batch
+        self.rc = RcView(rc_path)
+        options = {} if bridge_ohms is None else {"bridge_ohms": bridge_ohms}
+        self.defects = defects(self.rc, sites_path, **options)
+        try:
+            self.sequences = patterns.full_set(cell)
+            self.stuck_at = patterns.stuck_at_set(cell, self.sequences)
+        except (patterns.SequenceError, logic.CellError) as error:
+            raise DictionaryError(f"{cell.short_name}: {error}") from None
+        self.names = [sequence.name for sequence in self.sequences]
+        self.batches = Batches(cell, kit, self.rc, self.sequences)
+        self.strobes = self.batches.stimulus.strobes
+
+    # runs
+
+    def standalone(self, fresh: bool = False) -> dict:
+        """The defect-free cell in a deck of its own, checked against the logic model and the rails."""
+        result = self.service.run([self.batches.job([None])], fresh=fresh)[0]["copies"][0]
+        self.check_settled(result)
+        return result
+
+    def check_settled(self, result: dict) -> None:
+        expected = [values for sequence in self.sequences for values in sequence.expected]
+        if len(expected) != len(self.strobes):
+            raise DictionaryError(f"{self.cell.short_name}: {len(expected)} expected values for "
+                                  f"{len(self.strobes)} strobes")
+        for pin in self.cell.outputs:
+            for index, volts in enumerate(result["volts"][pin.lower()]):
+                rail = self.vdd * expected[index][pin]
+                if abs(volts - rail) > RAIL_BAND * self.vdd:
+                    strobe = self.strobes[index]
+                    raise DictionaryError(
+                        f"{self.cell.short_name}: defect-free {pin} is {volts:.3f} V at {strobe['time'] * 1e9:.1f} ns "
+                        f"in {self.names[strobe['sequence']]}, not within {RAIL_BAND:.0%} of {rail:g} V, "
+                        f"so the steps are too short for this corner")
+
+    def row(self, defect: Defect, copy: dict, good: dict) -> dict:
+        outputs = self.cell.outputs
+        seen = levels(copy, outputs, self.vdd)
+        detecting, possible = detections(levels(good, outputs, self.vdd), seen, self.strobes, self.names)
+        return {"defect": defect.name, "site": defect.site, "kind": defect.kind, "ohms": defect.ohms,
+                "start": defect.start, "nodes": list(defect.nodes), "fragment": defect.fragment,
+                "detecting": detecting, "possible": possible, "levels": seen, "iddq": copy["iddq"]}
+
+    def build(self, log=print) -> dict:
+        good = self.standalone()
+        size = self.batch - 1
+        groups = [self.defects[k:k + size] for k in range(0, len(self.defects), size)]
+        log(f"{self.cell.short_name}: {len(self.defects)} defects in {len(groups)} batches of up to {self.batch} copies")
+        jobs = [self.batches.job([None, *group]) for group in groups]
+        try:
+            results = self.service.run(jobs)
+        except Exception as error:
+            raise DictionaryError(f"{self.cell.short_name}: a batch failed, so no dictionary is written: {error}") from None
+
+        rows, batches = [], []
+        for group, result in zip(groups, results):
+            control, *copies = result["copies"]
+            if len(copies) != len(group):
+                raise DictionaryError(f"{self.cell.short_name}: a batch returned {len(copies)} copies for {len(group)}")
+            batches.append({"defects": [defect.name for defect in group], "control": control})
+            rows += [self.row(defect, copy, good) for defect, copy in zip(group, copies)]
+        self.check_controls(good, batches)
+        return self.assemble(good, rows, batches)
+
+    def check_controls(self, good: dict, batches: list[dict]) -> None:
+        """Every batch's defect-free copy gives the standalone logic values and IDDQ within 1%."""
+        reference = levels(good, self.cell.outputs, self.vdd)
+        for number, batch in enumerate(batches):
+            control = batch["control"]
+            if levels(control, self.cell.outputs, self.vdd) != reference:
+                raise DictionaryError(f"{self.cell.short_name}: the control copy of batch {number} "
+                                      f"({batch['defects'][0]} ...) reads other logic values than the defect-free run")
+            for index, (value, expected) in enumerate(zip(control["iddq"], good["iddq"])):
+                if abs(value - expected) > CONTROL_IDDQ * abs(expected):
+                    raise DictionaryError(
+                        f"{self.cell.short_name}: the control copy of batch {number} draws {value:.4g} A at strobe "
+                        f"{index}, against {expected:.4g} A alone, more than {CONTROL_IDDQ:.0%} apart")
+
+    def assemble(self, good: dict, rows: list[dict], batches: list[dict]) -> dict:
+        _, worst = worst_state(good["iddq"])
+        by_site: dict[str, list[dict]] = {}
+        for row in rows:
+            by_site.setdefault(row["site"], []).append(row)
+        stuck = set(self.stuck_at)
+        for row in rows:
+            group = by_site[row["site"]]
+            row["verdict"] = verdict(group, worst)
+            row["stuck_at_verdict"] = verdict(group, worst, stuck, self.strobes, self.names)
+        free = {"defect": DEFECT_FREE, "site": "", "kind": "none", "ohms": None, "start": None, "nodes": ["", ""],
+                "fragment": [], "detecting": [], "possible": [], "levels": levels(good, self.cell.outputs, self.vdd),
+                "iddq": good["iddq"], "verdict": "", "stuck_at_verdict": ""}
+        return {
+            "cell": self.cell.name, "corner": self.kit["corner"], "vdd": self.vdd,
+            "thresholds": {"high": HIGH, "low": LOW, "current_factor": CURRENT_FACTOR, "worst_iddq": worst,
+                           "rail_band": RAIL_BAND, "control_iddq": CONTROL_IDDQ},
+            "timing": {"slew_ns": self.batches.slew, "load_pf": self.batches.load, "settle_s": SETTLE,
+                       "hold_s": HOLD, "window_s": WINDOW, "max_step_s": MAX_STEP, "tick_s": TICK,
+                       "resolve_s": RESOLVE, "reltol": RELTOL, "batch": self.batch},
+            "sequences": [{"name": sequence.name, "steps": [{"values": step.values, "strobe": step.strobe}
+                                                             for step in sequence.steps],
+                           "expected": sequence.expected} for sequence in self.sequences],
+            "stuck_at_set": self.stuck_at,
+            "strobes": self.strobes,
+            "defect_free": good,
+            "batches": batches,
+            "rows": [free, *rows],
+        }
+
+
+# FILES
+
+def csv_row(row: dict) -> list:
+    iddq_max = max(row["iddq"])
+    start = "" if row["start"] is None else "LH"[row["start"]]
+    return [row["defect"], row["site"], row["kind"], "" if row["ohms"] is None else f"{row['ohms']:g}", start,
+            row["nodes"][0], row["nodes"][1], row["verdict"], row["stuck_at_verdict"], " ".join(row["detecting"]),
+            " ".join(row["possible"]), f"{iddq_max:.4e}", " ".join(f"{pin}={text}" for pin, text in row["levels"].items())]
+
+
+def write(content: dict, csv_path: Path, json_path: Path, header: list[str]) -> None:
+    """Both files or neither: each is written aside and moved in place once both are whole."""
+    csv_path.parent.mkdir(parents=True, exist_ok=True)
+    staged = []
+    for path in (csv_path, json_path):
+        staged.append(path.with_name(path.name + ".partial"))
+    with open(staged[0], "w", newline="") as stream:
+        for line in header:
+            stream.write(f"# {line}\n")
+        writer = csv.writer(stream, lineterminator="\n")
+        writer.writerow(COLUMNS)
+        for row in content["rows"]:
+            writer.writerow(csv_row(row))
+    staged[1].write_text(json.dumps({"generated": header, **content}, indent=1) + "\n")
+    for temporary, path in zip(staged, (csv_path, json_path)):
+        temporary.replace(path)
+
+
+def load(json_path: Path) -> dict:
+    json_path = Path(json_path)
+    if not json_path.is_file():
+        raise DictionaryError(f"dictionary {json_path} not found; run nodeshift dictionary first")
+    try:
+        content = json.loads(json_path.read_text())
+    except json.JSONDecodeError as error:
+        raise DictionaryError(f"{json_path}: not JSON ({error})") from None
+    for key in ("cell", "corner", "rows", "strobes", "defect_free", "batches", "thresholds"):
+        if key not in content:
+            raise DictionaryError(f"{json_path}: no {key}")
+    if not content["rows"] or content["rows"][0]["defect"] != DEFECT_FREE:
+        raise DictionaryError(f"{json_path}: the first row is not the defect-free cell")
+    return content
+
+
+# CHECK AND PLAYBACK
+
+def check(dictionary: Dictionary, content: dict) -> list[str]:
+    """Differences of the stored defect-free row from a fresh run, and of each control copy from it."""
+    problems = []
+    fresh = dictionary.standalone(fresh=True)
+    stored = content["defect_free"]
+    if fresh != stored:
+        for pin, values in fresh["volts"].items():
+            changed = [k for k, (a, b) in enumerate(zip(values, stored["volts"].get(pin, []))) if a != b]
+            if changed or len(values) != len(stored["volts"].get(pin, [])):
+                problems.append(f"defect-free {pin} differs from a fresh run at {len(changed)} strobes")
+        changed = [k for k, (a, b) in enumerate(zip(fresh["iddq"], stored["iddq"])) if a != b]
+        if changed or len(fresh["iddq"]) != len(stored["iddq"]):
+            problems.append(f"defect-free IDDQ differs from a fresh run at {len(changed)} strobes")
+        problems = problems or ["the defect-free row differs from a fresh run"]
+    try:
+        dictionary.check_controls(fresh, content["batches"])
+    except DictionaryError as error:
+        problems.append(str(error))
+    return problems
+
+
+def compare(entry: dict, row: dict) -> list[str]:
+    """What a lone run of a defect changes against its entry: the detecting set, and IDDQ past 2%."""
+    problems = []
+    if set(row["detecting"]) != set(entry["detecting"]):
+        gained = sorted(set(row["detecting"]) - set(entry["detecting"]))
+        lost = sorted(set(entry["detecting"]) - set(row["detecting"]))
+        problems.append(f"detecting set differs (alone adds {' '.join(gained) or 'none'}, "
+                        f"drops {' '.join(lost) or 'none'})")
+    if len(row["iddq"]) != len(entry["iddq"]):
+        problems.append(f"{len(row['iddq'])} IDDQ strobes against {len(entry['iddq'])}")
+        return problems
+    worst = max(range(len(row["iddq"])),
+                key=lambda k: abs(row["iddq"][k] - entry["iddq"][k]) / max(abs(entry["iddq"][k]), 1e-30))
+    alone, stored = row["iddq"][worst], entry["iddq"][worst]
+    if abs(alone - stored) > PLAYBACK_IDDQ * abs(stored):
+        problems.append(f"IDDQ at strobe {worst} is {alone:.4g} A alone against {stored:.4g} A")
+    return problems
+
+
+def playback(dictionary: Dictionary, content: dict, names: list[str]) -> list[dict]:
+    """Each named entry simulated alone in a deck of its own and compared with the dictionary."""
+    entries = {row["defect"]: row for row in content["rows"]}
+    by_name = {defect.name: defect for defect in dictionary.defects}
+    unknown = [name for name in names if name not in entries or name not in by_name]
+    if unknown:
+        raise DictionaryError(f"{dictionary.cell.short_name}: no entry {' '.join(unknown)}")
+    good = content["defect_free"]
+    jobs = [dictionary.batches.job([by_name[name]]) for name in names]
+    results = dictionary.service.run(jobs)
+    outcomes = []
+    for name, result in zip(names, results):
+        row = dictionary.row(by_name[name], result["copies"][0], good)
+        outcomes.append({"defect": name, "verdict": entries[name]["verdict"],
+                         "problems": compare(entries[name], row)})
+    return outcomes
+
+
+def read_list(path: Path) -> dict[str, list[str]]:
+    """The playback list: a table per cell with the names of its defects."""
+    path = Path(path)
+    if not path.is_file():
+        raise DictionaryError(f"playback list {path} not found")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise DictionaryError(f"{path}: {error}") from None
+    listed = {}
+    for cell, table in data.items():
+        names = table.get("defects") if isinstance(table, dict) else None
+        if not isinstance(names, list) or not names or not all(isinstance(name, str) for name in names):
+            raise DictionaryError(f"{path}: [{cell}] needs a non-empty list of defect names")
+        if set(table) != {"defects"}:
+            raise DictionaryError(f"{path}: [{cell}] holds keys other than defects")
+        if len(set(names)) != len(names):
+            raise DictionaryError(f"{path}: [{cell}] names a defect twice")
+        listed[cell] = names
+    if not listed:
+        raise DictionaryError(f"{path} lists no cell")
+    return listed
+
+
+# REPORT
+
+def read_playback(path: Path) -> tuple[str, list[dict]]:
+    """The stamp line and rows of a playback CSV."""
+    path = Path(path)
+    if not path.is_file():
+        raise DictionaryError(f"playback record {path} not found; run nodeshift dictionary playback first")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("# Generated by "):
+        raise DictionaryError(f"{path}: the first line does not name the run that made it")
+    rows = list(csv.DictReader(lines[1:]))
+    if not rows or set(rows[0]) != {"defect", "verdict", "agrees", "problems"}:
+        raise DictionaryError(f"{path}: not a playback record")
+    return lines[0].removeprefix("# Generated by ").removesuffix("; do not edit."), rows
+
+
+def report(contents: dict[str, dict], playbacks: dict[str, tuple[str, list[dict]]]) -> str:
+    """reports/dictionary.md from the dictionaries and the playback of every entry."""
+    lines = ["# Defect dictionary", ""]
+    lines += ["Each cell's dictionary holds one row per bridge and one per open and start value, simulated on the "
+              "RC view in batches with the defect-free cell as copy 0. The verdicts follow the rules of the "
+              "dictionary files' thresholds (a strobe reads 1 above 0.7 VDD and 0 below 0.3 VDD, and current "
+              "detection is ten times the defect-free worst state).", ""]
+    lines += ["| cell | run | seconds | batch | sites | rows | full set by voltage | with current | undetected | "
+              "stuck-at set by voltage | defect-free worst IDDQ (pA) |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for cell, content in contents.items():
+        rows = content["rows"][1:]
+        sites = {row["site"]: row for row in rows}
+        verdicts = [row["verdict"] for row in sites.values()]
+        stuck = [row["stuck_at_verdict"] for row in sites.values()]
+        run = content["run"]
+        lines.append(
+            f"| {cell} | `{run['command']}` at {run['commit']} | {content['seconds']:.0f} | {content['timing']['batch']} "
+            f"| {len(sites)} | {len(rows)} | {verdicts.count('voltage')} | {verdicts.count('current')} | "
+            f"{verdicts.count('undetected')} | {stuck.count('voltage')} | "
+            f"{content['thresholds']['worst_iddq'] * 1e12:.2f} |")
+    lines += ["", "Verdicts are counted per site: an open counts as detected by voltage only when one sequence "
+              "detects it from both start values, and by current only when both start values draw over the "
+              "threshold.", "", "## Playback of every entry", ""]
+    lines += ["Every row was simulated again alone, in a deck of its own, and compared with its entry (detecting "
+              "set exactly, IDDQ at every strobe within 2%).", ""]
+    lines += ["| cell | run | entries | agree | disagree |", "|---|---|---|---|---|"]
+    misses = []
+    for cell, (stamp, rows) in playbacks.items():
+        entries = len(contents[cell]["rows"]) - 1
+        played = {row["defect"] for row in rows}
+        if len(played) != entries:
+            raise DictionaryError(f"{cell}: the playback record holds {len(played)} entries of {entries}")
+        wrong = [row for row in rows if row["agrees"] != "yes"]
+        misses += [(cell, row) for row in wrong]
+        lines.append(f"| {cell} | `{stamp}` | {entries} | {entries - len(wrong)} | {len(wrong)} |")
+    lines.append("")
+    if misses:
+        lines += ["Entries that disagree with their playback:", ""]
+        lines += [f"- {cell} {row['defect']} ({row['verdict']}): {row['problems']}" for cell, row in misses]
+    else:
+        lines.append("Every entry agrees with its playback.")
+    return "\n".join(lines) + "\n"

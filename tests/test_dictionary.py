@@ -1,0 +1,202 @@
+import json
+from pathlib import Path
+
+import pytest
+
+from nodeshift import dictionary as dictionaries
+from nodeshift.dictionary import (CURRENT_FACTOR, DictionaryError, compare, current_flag, detections, level,
+                                  read_list, verdict, worst_state)
+
+VDD = 1.8
+STROBES = [{"sequence": 0}, {"sequence": 0}, {"sequence": 1}, {"sequence": 2}]
+NAMES = ["first", "second", "third"]
+
+
+# STROBE LEVELS
+
+@pytest.mark.parametrize("volts, expected", [
+    (0.7 * VDD + 1e-6, "1"), (0.7 * VDD - 1e-6, "X"), (0.3 * VDD + 1e-6, "X"), (0.3 * VDD - 1e-6, "0"),
+    (VDD, "1"), (0.0, "0"), (0.5 * VDD, "X")])
+def test_strobe_levels(volts, expected):
+    assert level(volts, VDD) == expected
+
+
+# DETECTION BY VOLTAGE
+
+def test_opposite_value_detects_and_x_is_only_possible():
+    good = {"Q": "0110"}
+    assert detections(good, {"Q": "0110"}, STROBES, NAMES) == ([], [])
+    assert detections(good, {"Q": "1110"}, STROBES, NAMES) == (["first"], [])
+    assert detections(good, {"Q": "01X0"}, STROBES, NAMES) == ([], ["second"])
+    assert detections(good, {"Q": "0X11"}, STROBES, NAMES) == (["third"], ["first"])
+
+
+def test_x_where_the_defect_free_cell_reads_x_is_nothing():
+    assert detections({"Q": "X110"}, {"Q": "0110"}, STROBES, NAMES) == ([], [])
+
+
+def test_a_sequence_that_detects_is_not_also_possible():
+    assert detections({"Q": "0110"}, {"Q": "1X10"}, STROBES, NAMES) == (["first"], [])
+
+
+# DETECTION BY CURRENT
+
+@pytest.mark.parametrize("iddq", [[1e-11, 4e-11, 2e-11], [4e-11, 1e-11, 2e-11], [2e-11, 1e-11, 4e-11]])
+def test_worst_state_is_the_largest_in_any_order(iddq):
+    index, value = worst_state(iddq)
+    assert value == 4e-11 and iddq[index] == 4e-11
+
+
+def test_worst_state_of_nothing_fails():
+    with pytest.raises(DictionaryError):
+        worst_state([])
+
+
+def test_current_threshold_at_ten_times_the_worst_state():
+    worst = 3e-11
+    assert CURRENT_FACTOR == 10
+    assert not current_flag([1e-11, 10 * worst * (1 - 1e-6)], worst)
+    assert not current_flag([10 * worst], worst)
+    assert current_flag([1e-11, 10 * worst * (1 + 1e-6)], worst)
+
+
+def row(detecting=(), iddq=(2e-11, 2e-11, 2e-11, 2e-11)):
+    return {"detecting": list(detecting), "iddq": list(iddq)}
+
+
+def test_bridge_verdicts():
+    worst = 3e-11
+    assert verdict([row(["first"])], worst) == "voltage"
+    assert verdict([row([], [2e-11, 1e-3, 2e-11, 2e-11])], worst) == "current"
+    assert verdict([row()], worst) == "undetected"
+
+
+def test_open_needs_the_same_sequence_from_both_start_values():
+    worst = 3e-11
+    assert verdict([row(["first", "second"]), row(["second"])], worst) == "voltage"
+    assert verdict([row(["first"]), row(["second"])], worst) == "undetected"
+
+
+def test_open_needs_current_from_both_start_values():
+    worst = 3e-11
+    high = [2e-11, 1e-6, 2e-11, 2e-11]
+    assert verdict([row([], high), row([], high)], worst) == "current"
+    assert verdict([row([], high), row()], worst) == "undetected"
+    assert verdict([row(), row([], high)], worst) == "undetected"
+
+
+def test_gate_net_open_that_voltage_misses_stands_undetected():
+    # Design review R5: the 1e15 ohm open draws no current of its own, so a gate fragment left at
+    # its start value leaves IDDQ at the defect-free level
+    worst = 3e-11
+    quiet = [2.1e-11, 2.9e-11, 2.5e-11, 2.0e-11]
+    assert verdict([row([], quiet), row([], quiet)], worst) == "undetected"
+
+
+def test_stuck_at_verdict_looks_at_its_own_sequences_only():
+    worst = 3e-11
+    high_in_third = [2e-11, 2e-11, 2e-11, 1e-3]
+    rows = [row(["second"], high_in_third)]
+    assert verdict(rows, worst, {"first"}, STROBES, NAMES) == "undetected"
+    assert verdict(rows, worst, {"third"}, STROBES, NAMES) == "current"
+    assert verdict(rows, worst, {"second"}, STROBES, NAMES) == "voltage"
+
+
+# PLAYBACK COMPARISON
+
+def test_playback_agrees_within_two_percent():
+    entry = row(["first"], [1e-11, 2e-11, 3e-11, 4e-11])
+    assert compare(entry, row(["first"], [1.019e-11, 2e-11, 3e-11, 3.93e-11])) == []
+
+
+@pytest.mark.parametrize("scale", [1.021, 0.979])
+def test_playback_iddq_past_two_percent_disagrees(scale):
+    entry = row(["first"], [1e-11, 2e-11, 3e-11, 4e-11])
+    problems = compare(entry, row(["first"], [1e-11, 2e-11, 3e-11 * scale, 4e-11]))
+    assert len(problems) == 1 and "strobe 2" in problems[0]
+
+
+def test_playback_detecting_set_must_be_exact():
+    problems = compare(row(["first", "second"]), row(["first", "third"]))
+    assert problems == ["detecting set differs (alone adds third, drops second)"]
+
+
+def test_playback_with_other_strobes_disagrees():
+    assert compare(row(), row([], [2e-11] * 3)) == ["3 IDDQ strobes against 4"]
+
+
+# FILES
+
+def content(rows):
+    return {"cell": "sky130_fd_sc_hd__dlxtp_1", "corner": "tt_025C_1v80", "rows": rows, "strobes": STROBES,
+            "defect_free": {}, "batches": [], "thresholds": {}}
+
+
+def entry(name, detecting=()):
+    return {"defect": name, "site": name, "kind": "bridge", "ohms": 1.0, "start": None, "nodes": ["A.t1", "Y.t0"],
+            "fragment": [], "detecting": list(detecting), "possible": [], "levels": {"Q": "0101"},
+            "iddq": [2e-11] * 4, "verdict": "voltage" if detecting else "undetected", "stuck_at_verdict": ""}
+
+
+def test_dictionary_written_with_the_defect_free_row_first(tmp_path):
+    free = {**entry(dictionaries.DEFECT_FREE), "site": "", "ohms": None, "verdict": ""}
+    made = content([free, entry("B_A__Y", ["first"])])
+    dictionaries.write(made, tmp_path / "d.csv", tmp_path / "d.json", ["Generated by a test; do not edit."])
+    lines = (tmp_path / "d.csv").read_text().splitlines()
+    assert lines[0] == "# Generated by a test; do not edit."
+    assert lines[1].startswith("defect,site,kind")
+    assert lines[2].startswith("defect_free,")
+    assert dictionaries.load(tmp_path / "d.json")["rows"][1]["defect"] == "B_A__Y"
+
+
+def test_a_failed_write_leaves_no_dictionary(tmp_path):
+    broken = entry("B_A__Y")
+    del broken["iddq"]
+    with pytest.raises(KeyError):
+        dictionaries.write(content([entry(dictionaries.DEFECT_FREE), broken]), tmp_path / "d.csv",
+                           tmp_path / "d.json", ["test"])
+    assert not (tmp_path / "d.csv").exists() and not (tmp_path / "d.json").exists()
+
+
+def test_dictionary_whose_first_row_is_a_defect_is_refused(tmp_path):
+    path = tmp_path / "d.json"
+    path.write_text(json.dumps(content([entry("B_A__Y")])))
+    with pytest.raises(DictionaryError, match="first row is not the defect-free cell"):
+        dictionaries.load(path)
+
+
+@pytest.mark.parametrize("text, message", [("{", "not JSON"), ("{}", "no cell")])
+def test_garbled_dictionary_is_refused(tmp_path, text, message):
+    path = tmp_path / "d.json"
+    path.write_text(text)
+    with pytest.raises(DictionaryError, match=message):
+        dictionaries.load(path)
+
+
+def test_missing_dictionary_is_refused(tmp_path):
+    with pytest.raises(DictionaryError, match="run nodeshift dictionary first"):
+        dictionaries.load(tmp_path / "none.json")
+
+
+# PLAYBACK LIST
+
+def test_playback_list(tmp_path):
+    path = tmp_path / "list.toml"
+    path.write_text('[dlxtp_1]\ndefects = ["B_D__VGND", "O_R2_L"]\n')
+    assert read_list(path) == {"dlxtp_1": ["B_D__VGND", "O_R2_L"]}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[dlxtp_1\n", "Expected"), ("", "lists no cell"), ("[dlxtp_1]\ndefects = []\n", "non-empty list"),
+    ('[dlxtp_1]\ndefects = ["B_D__VGND", "B_D__VGND"]\n', "twice"),
+    ('[dlxtp_1]\ndefects = ["B_D__VGND"]\nwhy = "x"\n', "other than defects")])
+def test_garbled_playback_list_fails(tmp_path, text, message):
+    path = tmp_path / "list.toml"
+    path.write_text(text)
+    with pytest.raises(DictionaryError, match=message):
+        read_list(path)
+
+
+def test_missing_playback_list_fails(tmp_path):
+    with pytest.raises(DictionaryError, match="not found"):
+        read_list(tmp_path / "none.toml")
