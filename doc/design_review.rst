@@ -85,7 +85,17 @@ A finding whose part is not built yet names that part and stands on
      - high
      - The open is 1e15 ohm with its fragment started by ``.ic``, and a
        gate-net open that voltage misses must stand as undetected in a test.
-     - Defect dictionary, not built yet (``nodeshift:dictionary:open_model``).
+     - ``tests/test_dictionary.py::test_gate_net_open_that_voltage_misses_stands_undetected``
+       and the verdict tests beside it,
+       ``tests/test_defects.py`` (the fragment that each open starts, low and
+       high), and
+       ``tests/test_dictionary_figures.py::test_gate_net_opens_that_voltage_misses_stand_undetected``,
+       which reads every gate-net open of the committed dlxtp_1 dictionary
+       that voltage misses and requires each to stand as undetected, its
+       IDDQ under ten times the defect-free worst state. The CI playback list
+       (``dictionary/playback.toml``) holds such opens of both cells, and the
+       run of ``nodeshift dictionary`` recorded in ``reports/dictionary.md``
+       made the dictionaries.
    * - R6
      - The sampler's batch followed the worker count, so a rebuild on 2 cores
        sampled other points than the committed 8-core run, and
@@ -143,8 +153,14 @@ A finding whose part is not built yet names that part and stands on
      - The estimate is restated and measured on the first complete cell, only
        strobed outputs and source currents are saved, and the batch size is
        set by memory.
-     - Measured with the first complete dictionary, not built yet
-       (``nodeshift:report:full_run``).
+     - ``python benchmarks/dictionary_batch.py`` times one batch of 1 to 16
+       copies per cell and reads the worker's peak size
+       (``reports/dictionary_batch.md``). The dictionary runs of dlxtp_1 and
+       sdfxtp_1 and their times are in ``reports/dictionary.md``. Only the
+       strobed outputs and the source currents are saved
+       (``nodeshift/decks/defects.sp.j2``). The full run of six cells with
+       their dictionaries stands on ``signoff/pending``
+       (``nodeshift:full_run:one_command``).
    * - 7.1
      - The arc table gives dfrtp_4 no D setup or hold, so a path ending at its
        D pin has no check in OpenSTA.
@@ -187,7 +203,12 @@ A finding whose part is not built yet names that part and stands on
      - medium
      - Strobe in both clock phases, and add steps that change each data or
        enable input while CLK is high.
-     - Sequences, not built yet (``nodeshift:sequences:both_clock_phases``).
+     - ``tests/test_sequences.py`` (``test_both_clock_phases_strobed`` and
+       ``test_inputs_move_while_clock_high`` over all six cells,
+       ``test_transparent_master_caught`` on an sdfxtp_1 description whose
+       master is stuck transparent, and ``test_gclk_low_phase_caught`` on a
+       dlclkp_1 whose GCLK follows the stored value while CLK is low). The
+       committed dictionaries of dlxtp_1 and sdfxtp_1 run these sequences.
    * - 7.5
      - Measurement runs in Python on vectors, so a change to a pass rule or an
        energy window leaves every cache key unchanged and old figures ship.

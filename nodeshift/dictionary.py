@@ -26,6 +26,9 @@ GUARD = 2 * MAX_STEP  # s from a strobe to the next edge's start
 # into or right after an edge left dlxtp_1's Q at 1.44 V with 16 uA drawn, so a tick source forces
 # time points 100 ns and 20 ns ahead of every edge and every 100 ns for the first 2 us after it.
 RELTOL = 1e-4
+# A bridge that closes a loop can oscillate, and a batch that holds one then crawls, so every run
+# stops at ten times the defect-free run's time points and its defects are run alone.
+POINT_FACTOR = 10
 BATCH = 8  # copies per deck, the defect-free copy included
 HIGH = 0.7  # of VDD, a strobe above reads 1
 LOW = 0.3  # of VDD, a strobe below reads 0
@@ -106,7 +109,7 @@ class Batches:
             raise DictionaryError("PDK_ROOT is not set, so the model library can't be found")
         self.library = library
 
-    def job(self, members: list[Defect | None]) -> Job:
+    def job(self, members: list[Defect | None], points: int | None = None) -> Job:
         copies = []
         for number, defect in enumerate(members):
             name = f"copy{number}"
@@ -128,7 +131,8 @@ class Batches:
                     "strobes": [{key: strobe[key] for key in ("time", "window", "high")}
                                 for strobe in self.stimulus.strobes]}
         return Job(deck=deck, alters=[], stop=self.stimulus.stop, step=MAX_STEP, vectors=vectors,
-                   measure="strobes", settings=settings, options=("option method=gear",), table="dictionary")
+                   measure="strobes", settings=settings, options=("option method=gear",), table="dictionary",
+                   points=points)
 
 
 # DETECTION
@@ -176,6 +180,8 @@ def verdict(rows: list[dict], worst: float, among: set[str] | None = None,
             strobes: list[dict] | None = None, names: list[str] | None = None) -> str:
     """Voltage when one sequence detects from every start value, else current when every start value
     draws over ten times the defect-free worst state, else undetected. among limits the sequences."""
+    if any(row.get("unsimulated") for row in rows):
+        return "unsimulated"
     sets = [set(row["detecting"]) for row in rows]
     if among is not None:
         sets = [found & among for found in sets]
@@ -218,9 +224,11 @@ class Dictionary:
 
     def standalone(self, fresh: bool = False) -> dict:
         """The defect-free cell in a deck of its own, checked against the logic model and the rails."""
-        result = self.service.run([self.batches.job([None])], fresh=fresh)[0]["copies"][0]
-        self.check_settled(result)
-        return result
+        result = self.service.run([self.batches.job([None])], fresh=fresh)[0]
+        good = result["copies"][0]
+        self.check_settled(good)
+        self.points = POINT_FACTOR * result["points"]
+        return good
 
     def check_settled(self, result: dict) -> None:
         expected = [values for sequence in self.sequences for values in sequence.expected]
@@ -245,32 +253,64 @@ class Dictionary:
                 "start": defect.start, "nodes": list(defect.nodes), "fragment": defect.fragment,
                 "detecting": detecting, "possible": possible, "levels": seen, "iddq": copy["iddq"]}
 
+    def unsimulated(self, defect: Defect, error: str) -> dict:
+        return {"defect": defect.name, "site": defect.site, "kind": defect.kind, "ohms": defect.ohms,
+                "start": defect.start, "nodes": list(defect.nodes), "fragment": defect.fragment,
+                "detecting": [], "possible": [], "levels": {}, "iddq": [], "unsimulated": error}
+
+    def run(self, jobs: list[Job], what: str) -> tuple[list, dict]:
+        """Results and point-limit errors by job; any other failure ends the dictionary."""
+        failed: dict[int, str] = {}
+        results = self.service.run(jobs, failed=failed)
+        other = {index: error for index, error in failed.items() if not error.startswith("PointLimit")}
+        if other:
+            raise DictionaryError(f"{self.cell.short_name}: a {what} failed, so no dictionary is written "
+                                  f"({len(other)} in all): {next(iter(other.values()))}")
+        return results, failed
+
     def build(self, log=print) -> dict:
         good = self.standalone()
         size = self.batch - 1
         groups = [self.defects[k:k + size] for k in range(0, len(self.defects), size)]
-        log(f"{self.cell.short_name}: {len(self.defects)} defects in {len(groups)} batches of up to {self.batch} copies")
-        jobs = [self.batches.job([None, *group]) for group in groups]
-        try:
-            results = self.service.run(jobs)
-        except Exception as error:
-            raise DictionaryError(f"{self.cell.short_name}: a batch failed, so no dictionary is written: {error}") from None
+        log(f"{self.cell.short_name}: {len(self.defects)} defects in {len(groups)} batches of up to {self.batch} "
+            f"copies, each run stopped at {self.points} time points")
+        results, failed = self.run([self.batches.job([None, *group], self.points) for group in groups], "batch")
 
-        rows, batches = [], []
-        for group, result in zip(groups, results):
+        rows: dict[str, dict] = {}
+        batches = []
+        for number, (group, result) in enumerate(zip(groups, results)):
+            names = [defect.name for defect in group]
+            if result is None:
+                batches.append({"defects": names, "control": None, "failed": failed[number]})
+                continue
             control, *copies = result["copies"]
             if len(copies) != len(group):
                 raise DictionaryError(f"{self.cell.short_name}: a batch returned {len(copies)} copies for {len(group)}")
-            batches.append({"defects": [defect.name for defect in group], "control": control})
-            rows += [self.row(defect, copy, good) for defect, copy in zip(group, copies)]
+            batches.append({"defects": names, "control": control})
+            rows.update({defect.name: self.row(defect, copy, good) for defect, copy in zip(group, copies)})
+
+        # defects of a batch that reached its point limit, each alone
+        lone = [defect for number in sorted(failed) for defect in groups[number]]
+        if lone:
+            log(f"{self.cell.short_name}: {len(failed)} batches reached their point limit, so their "
+                f"{len(lone)} defects run alone")
+            results, alone_failed = self.run([self.batches.job([defect], self.points) for defect in lone], "lone run")
+            for number, (defect, result) in enumerate(zip(lone, results)):
+                if result is None:
+                    rows[defect.name] = self.unsimulated(defect, alone_failed[number])
+                else:
+                    rows[defect.name] = {**self.row(defect, result["copies"][0], good), "alone": True}
+
         self.check_controls(good, batches)
-        return self.assemble(good, rows, batches)
+        return self.assemble(good, [rows[defect.name] for defect in self.defects], batches)
 
     def check_controls(self, good: dict, batches: list[dict]) -> None:
         """Every batch's defect-free copy gives the standalone logic values and IDDQ within 1%."""
         reference = levels(good, self.cell.outputs, self.vdd)
         for number, batch in enumerate(batches):
             control = batch["control"]
+            if control is None:
+                continue
             if levels(control, self.cell.outputs, self.vdd) != reference:
                 raise DictionaryError(f"{self.cell.short_name}: the control copy of batch {number} "
                                       f"({batch['defects'][0]} ...) reads other logic values than the defect-free run")
@@ -299,7 +339,7 @@ class Dictionary:
                            "rail_band": RAIL_BAND, "control_iddq": CONTROL_IDDQ},
             "timing": {"slew_ns": self.batches.slew, "load_pf": self.batches.load, "settle_s": SETTLE,
                        "hold_s": HOLD, "window_s": WINDOW, "max_step_s": MAX_STEP, "tick_s": TICK,
-                       "resolve_s": RESOLVE, "reltol": RELTOL, "batch": self.batch},
+                       "resolve_s": RESOLVE, "reltol": RELTOL, "batch": self.batch, "point_limit": self.points},
             "sequences": [{"name": sequence.name, "steps": [{"values": step.values, "strobe": step.strobe}
                                                              for step in sequence.steps],
                            "expected": sequence.expected} for sequence in self.sequences],
@@ -314,11 +354,11 @@ class Dictionary:
 # FILES
 
 def csv_row(row: dict) -> list:
-    iddq_max = max(row["iddq"])
+    iddq_max = f"{max(row['iddq']):.4e}" if row["iddq"] else ""
     start = "" if row["start"] is None else "LH"[row["start"]]
     return [row["defect"], row["site"], row["kind"], "" if row["ohms"] is None else f"{row['ohms']:g}", start,
             row["nodes"][0], row["nodes"][1], row["verdict"], row["stuck_at_verdict"], " ".join(row["detecting"]),
-            " ".join(row["possible"]), f"{iddq_max:.4e}", " ".join(f"{pin}={text}" for pin, text in row["levels"].items())]
+            " ".join(row["possible"]), iddq_max, " ".join(f"{pin}={text}" for pin, text in row["levels"].items())]
 
 
 def write(content: dict, csv_path: Path, json_path: Path, header: list[str]) -> None:
@@ -405,13 +445,21 @@ def playback(dictionary: Dictionary, content: dict, names: list[str]) -> list[di
     if unknown:
         raise DictionaryError(f"{dictionary.cell.short_name}: no entry {' '.join(unknown)}")
     good = content["defect_free"]
-    jobs = [dictionary.batches.job([by_name[name]]) for name in names]
-    results = dictionary.service.run(jobs)
+    points = content["timing"]["point_limit"]
+    failed: dict[int, str] = {}
+    results = dictionary.service.run([dictionary.batches.job([by_name[name]], points) for name in names],
+                                     failed=failed)
     outcomes = []
-    for name, result in zip(names, results):
-        row = dictionary.row(by_name[name], result["copies"][0], good)
-        outcomes.append({"defect": name, "verdict": entries[name]["verdict"],
-                         "problems": compare(entries[name], row)})
+    for number, (name, result) in enumerate(zip(names, results)):
+        entry = entries[name]
+        if result is None:
+            limited = failed[number].startswith("PointLimit") and entry.get("unsimulated")
+            problems = [] if limited else [f"failed alone: {failed[number]}"]
+        elif entry.get("unsimulated"):
+            problems = ["ran alone within the point limit, where the entry is unsimulated"]
+        else:
+            problems = compare(entry, dictionary.row(by_name[name], result["copies"][0], good))
+        outcomes.append({"defect": name, "verdict": entry["verdict"], "problems": problems})
     return outcomes
 
 

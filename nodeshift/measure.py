@@ -222,4 +222,4 @@ def strobes(data: dict, settings: dict) -> dict:
                 delivered -= np.trapezoid(current, grid)
             iddq.append(float(delivered / (t1 - t0)))
         copies.append({"volts": volts, "iddq": iddq})
-    return {"copies": copies}
+    return {"copies": copies, "points": len(data["time"])}

@@ -31,6 +31,10 @@ class RunFailed(NgspiceError):
     pass
 
 
+class PointLimit(RunFailed):
+    """A transient that reached its limit of accepted time points before its stop time."""
+
+
 # JOBS
 
 @dataclass
@@ -44,11 +48,15 @@ class Job:
     settings: dict = field(default_factory=dict)
     options: tuple = ()            # option commands for this run only, such as method=gear
     table: str = ""                # the table the run serves, for the retry count; not part of the key
+    points: int | None = None      # limit of accepted time points, for decks that may oscillate
 
     def describe(self) -> dict:
-        return {"deck": self.deck, "alters": self.alters, "stop": self.stop, "step": self.step,
-                "vectors": self.vectors, "measure": self.measure, "settings": self.settings,
-                "options": list(self.options)}
+        described = {"deck": self.deck, "alters": self.alters, "stop": self.stop, "step": self.step,
+                     "vectors": self.vectors, "measure": self.measure, "settings": self.settings,
+                     "options": list(self.options)}
+        if self.points is not None:
+            described["points"] = self.points
+        return described
 
 
 # INCLUDED FILES
@@ -235,14 +243,25 @@ class Simulator:
         return np.ctypeslib.as_array(info.v_realdata, (info.v_length,)).copy()
 
     def transient(self, alters: list[str], stop: float, step: float, vectors: list[str],
-                  options: tuple[str, ...] = ()) -> dict[str, np.ndarray]:
+                  options: tuple[str, ...] = (), points: int | None = None) -> dict[str, np.ndarray]:
         self.command("destroy all")
         for option in options:
             self.command(option)
         for alter in alters:
             self.command(alter)
+        if points is not None:
+            self.command(f"stop after {points}")
         self.lines.clear()
-        self.command(f"tran {step:.12g} {stop:.12g} 0 {step:.12g}")
+        try:
+            self.command(f"tran {step:.12g} {stop:.12g} 0 {step:.12g}")
+        finally:
+            if points is not None:
+                self.command("delete all")
+        if points is not None and any("condition met" in line for line in self.lines):
+            reached = self.vector("time")[-1]
+            self.command("reset")
+            raise PointLimit(f"transient reached its limit of {points} time points at {reached:.4g} s "
+                             f"of {stop:.4g} s")
         errors = [line for line in self.lines if _ERROR_LINE.search(line) and "warning" not in line.lower()]
         if errors:
             raise RunFailed("transient failed: " + " | ".join(errors[:5]))
@@ -288,14 +307,17 @@ def _execute(job: Job, simulator: Simulator) -> dict:
         raise NgspiceError(f"no measurement named {job.measure}")
     loaded = simulator.load(job.deck)
     try:
-        data = simulator.transient(job.alters, job.stop, job.step, job.vectors, tuple(job.options))
+        data = simulator.transient(job.alters, job.stop, job.step, job.vectors, tuple(job.options), job.points)
         result = function(data, job.settings)
         retried = False
+    except PointLimit:
+        # gear and a smaller step only cost more points
+        raise
     except (RunFailed, measure.MeasureError) as first:
         # One retry with gear integration and half the step, then the run is an error.
         try:
             data = simulator.transient(job.alters, job.stop, job.step / 2, job.vectors,
-                                       tuple(job.options) + RETRY_OPTIONS)
+                                       tuple(job.options) + RETRY_OPTIONS, job.points)
             result = function(data, job.settings)
             retried = True
         except (RunFailed, measure.MeasureError) as second:
@@ -365,11 +387,13 @@ class Service:
                                              initargs=(str((self.build / "runs").resolve()),))
         return self._pool
 
-    def run(self, jobs: list[Job], retried: list | None = None, fresh: bool = False) -> list[dict]:
+    def run(self, jobs: list[Job], retried: list | None = None, fresh: bool = False,
+            failed: dict | None = None) -> list[dict]:
         """Results in job order. A failed run raises RunFailed naming the job; nothing is defaulted.
 
         retried, where given, is filled with one flag per job: whether its result came from the retry.
-        fresh runs every job in ngspice and leaves the cache unread."""
+        fresh runs every job in ngspice and leaves the cache unread. failed, where given, takes the
+        error of each failed job by its index, and that job's result is None, in place of the raise."""
         keys = [self.key(job) for job in jobs]
         results: list[dict | None] = [None] * len(jobs)
         flags = [False] * len(jobs)
@@ -395,6 +419,8 @@ class Service:
                     self.progress(1)
                 if not outcome["ok"]:
                     failures.append(f"{jobs[index].measure}: {outcome['error']}")
+                    if failed is not None:
+                        failed[index] = outcome["error"]
                     continue
                 self.loads += outcome["loaded"]
                 path = self._cache_path(keys[index])
@@ -404,7 +430,7 @@ class Service:
                 temporary.replace(path)
                 results[index] = outcome["result"]
                 flags[index] = outcome["retried"]
-            if failures:
+            if failures and failed is None:
                 raise RunFailed(f"{len(failures)} of {len(pending)} runs failed: " + "; ".join(failures[:3]))
         if retried is not None:
             retried[:] = flags

@@ -244,6 +244,34 @@ def test_unknown_measurement_fails(service):
     assert cache_files(service) == before
 
 
+# POINT LIMIT
+
+def test_point_limit_stops_the_run_and_is_not_retried(service):
+    limited = replace(rc_job(), points=20)
+    failed: dict = {}
+    assert service.run([limited, rc_job()], failed=failed)[0] is None
+    assert list(failed) == [0]
+    assert failed[0].startswith("PointLimit: transient reached its limit of 20 time points")
+    assert "retry" not in failed[0]
+    assert not service._cache_path(service.key(limited)).exists()
+
+
+def test_run_within_its_point_limit_gives_the_unlimited_result(service):
+    limited = service.run([replace(rc_job(), points=100000)])[0]
+    assert limited["delay"] == pytest.approx(service.run([rc_job()])[0]["delay"], rel=1e-9)
+
+
+def test_point_limit_is_part_of_the_key(tmp_path):
+    service = Service(build=tmp_path / "build", workers=1)
+    keys = {service.key(replace(rc_job(), points=points)) for points in (None, 20, 21)}
+    assert len(keys) == 3
+
+
+def test_failed_run_raises_without_a_failure_map(service):
+    with pytest.raises(RunFailed, match="limit of 20 time points"):
+        service.run([replace(rc_job(), points=20)])
+
+
 # RETRIES
 
 class FlakySimulator:
@@ -258,7 +286,7 @@ class FlakySimulator:
     def command(self, text):
         pass
 
-    def transient(self, alters, stop, step, vectors, options=()):
+    def transient(self, alters, stop, step, vectors, options=(), points=None):
         self.transients.append((step, options))
         if len(self.transients) == 1:
             raise RunFailed("transient failed: timestep too small")

@@ -56,6 +56,22 @@ nodeshift report --lib-root lib --signoff-report build/signoff/seq_library/repor
 
 The report opens with the full run: each corner's wall time, transients and deck loads as `nodeshift run` recorded them in `build/fit/CORNER/run.json`, which is written only when every cell of the corner is done.
 
+## Defect dictionary
+
+`nodeshift dictionary CELL...` writes the cell-aware defect dictionary of dlxtp_1 and sdfxtp_1 at tt_025C_1v80 into `dictionary/CORNER/CELL.csv` and `.json`, which are committed. The defects come from the RC view and its sites file (`nodeshift extract`): a 1 ohm bridge between the two fragments of every coupled net pair, and an open at every resistor, which is replaced by 1e15 ohm and simulated twice with its floating fragment started low and high by `.ic`. The input sequences (`nodeshift/sequences.py`) are taken from the cell description and its logic model. The full set is exhaustive over the stored state and the other inputs, strobes in both clock phases and changes the inputs while the clock is high. The stuck-at set is chosen from it greedily to detect every single stuck-at fault on the cell's pins.
+
+The sequences run back to back in one transient. Each strobe ends a static hold of 100 us, and the output is read there (1 above 0.7 VDD, 0 below 0.3 VDD, X between), while IDDQ is averaged over the last 20 us from every source at VDD (VPWR, VPB and each input held high). Defects are simulated eight copies to a deck, each copy with its own sources, and copy 0 of every batch is the defect-free cell. A defect is detected by voltage where a strobe reads the opposite of the defect-free 0 or 1, by current where no sequence detects it and its largest IDDQ exceeds ten times the defect-free worst state, and otherwise stands as undetected. An open counts as detected only if it is detected from both start values.
+
+```
+nodeshift dictionary dlxtp_1 sdfxtp_1          # build, then commit dictionary/
+nodeshift dictionary check                     # defect-free row against a fresh run, and every control copy
+nodeshift dictionary playback sdfxtp_1         # every entry alone in a deck of its own
+nodeshift dictionary playback --list dictionary/playback.toml
+nodeshift dictionary report                    # reports/dictionary.md from the dictionaries and playbacks
+```
+
+Playback compares the detecting set exactly and IDDQ at every strobe within 2%. CI plays back the fixed list in `dictionary/playback.toml` against the committed dictionary. Delay shifts are not built yet and stand on `signoff/pending`, as do the dictionaries of the other four cells.
+
 ## Measuring the method
 
 Four commands measure the method itself:
