@@ -48,6 +48,8 @@ class RcView:
         self.name, self.ports = words[1], words[2:]
         self.resistors: dict[str, tuple[int, str, str]] = {}
         self.driving: set[str] = set(self.ports)  # nodes with a DC path into the net: ports, drains, sources
+        self.gates: set[str] = set()
+        self.bodies: set[str] = set()
         self.nodes: set[str] = set(self.ports)
         for k in range(self.header + 1, self.end):
             tokens = EXT_TOKEN.findall(self.lines[k])
@@ -62,6 +64,8 @@ class RcView:
             elif kind == "X":
                 drain, gate, source, body = tokens[1:5]
                 self.driving.update((drain, source))
+                self.gates.add(gate)
+                self.bodies.add(body)
                 self.nodes.update((drain, gate, source, body))
             else:
                 raise DefectError(f"{path}: element {tokens[0]} is neither R, C nor a device")

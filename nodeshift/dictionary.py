@@ -178,8 +178,9 @@ def detections(good: dict[str, str], bad: dict[str, str], strobes: list[dict], n
 
 def verdict(rows: list[dict], worst: float, among: set[str] | None = None,
             strobes: list[dict] | None = None, names: list[str] | None = None) -> str:
-    """Voltage when one sequence detects from every start value, else current when every start value
-    draws over ten times the defect-free worst state, else undetected. among limits the sequences."""
+    """Voltage when one sequence detects from every start value. Otherwise current when IDDQ exceeds
+    ten times the defect-free worst state from some start value and every other start value is
+    detected by voltage or current, and otherwise undetected. among limits the sequences."""
     if any(row.get("unsimulated") for row in rows):
         return "unsimulated"
     sets = [set(row["detecting"]) for row in rows]
@@ -187,13 +188,14 @@ def verdict(rows: list[dict], worst: float, among: set[str] | None = None,
         sets = [found & among for found in sets]
     if set.intersection(*sets):
         return "voltage"
-    currents = []
+    flagged = []
     for row in rows:
         iddq = row["iddq"]
         if among is not None:
             iddq = [value for value, strobe in zip(iddq, strobes) if names[strobe["sequence"]] in among]
-        currents.append(current_flag(iddq, worst))
-    return "current" if all(currents) else "undetected"
+        flagged.append(current_flag(iddq, worst))
+    caught = all(found or flag for found, flag in zip(sets, flagged))
+    return "current" if caught and any(flagged) else "undetected"
 
 
 # DICTIONARY

@@ -77,6 +77,13 @@ def test_open_needs_the_same_sequence_from_both_start_values():
     assert verdict([row(["first"]), row(["second"])], worst) == "undetected"
 
 
+def test_open_caught_by_current_at_one_start_value_and_voltage_at_the_other():
+    worst = 3e-11
+    high = [2e-11, 1e-6, 2e-11, 2e-11]
+    assert verdict([row([], high), row(["second"])], worst) == "current"
+    assert verdict([row(["second"]), row([], high)], worst) == "current"
+
+
 def test_open_needs_current_from_both_start_values():
     worst = 3e-11
     high = [2e-11, 1e-6, 2e-11, 2e-11]
@@ -91,6 +98,10 @@ def test_gate_net_open_that_voltage_misses_stands_undetected():
     worst = 3e-11
     quiet = [2.1e-11, 2.9e-11, 2.5e-11, 2.0e-11]
     assert verdict([row([], quiet), row([], quiet)], worst) == "undetected"
+
+
+def test_unsimulated_start_value_makes_the_site_unsimulated():
+    assert verdict([{**row(["first"]), "unsimulated": "PointLimit"}, row(["first"])], 3e-11) == "unsimulated"
 
 
 def test_stuck_at_verdict_looks_at_its_own_sequences_only():

@@ -99,11 +99,17 @@ def test_detecting_set_of_an_output_bridge_to_ground_is_q_stuck_at_0(latch):
 # DESIGN REVIEW R5
 
 def test_gate_net_opens_that_voltage_misses_stand_undetected(view, latch):
+    # Every open whose floating fragment reaches only gates, that no sequence detects by voltage from
+    # either start value, and that draws under the current threshold from one start value at least
     worst = latch["thresholds"]["worst_iddq"]
-    gate_opens = [row for row in latch["rows"][1:] if row["kind"] == "open" and row["fragment"]
-                  and not set(row["fragment"]) & view.driving]
-    missed = [row for row in gate_opens if not row["detecting"]]
+    sites: dict[str, list[dict]] = {}
+    for row in latch["rows"][1:]:
+        fragment = set(row["fragment"])
+        if row["kind"] == "open" and fragment & view.gates and not fragment & (view.driving | view.bodies):
+            sites.setdefault(row["site"], []).append(row)
+    missed = {site: rows for site, rows in sites.items()
+              if not any(row["detecting"] for row in rows)
+              and any(max(row["iddq"]) <= CURRENT_FACTOR * worst for row in rows)}
     assert missed, "no gate-net open of dlxtp_1 that voltage misses"
-    for row in missed:
-        assert max(row["iddq"]) < CURRENT_FACTOR * worst, row["defect"]
-        assert row["verdict"] == "undetected", row["defect"]
+    for site, rows in missed.items():
+        assert all(row["verdict"] == "undetected" for row in rows), site
