@@ -261,9 +261,26 @@ class Dictionary:
                 "detecting": [], "possible": [], "levels": {}, "iddq": [], "unsimulated": error}
 
     def run(self, jobs: list[Job], what: str) -> tuple[list, dict]:
-        """Results and point-limit errors by job; any other failure ends the dictionary."""
+        """Results and point-limit errors by job; any other failure ends the dictionary.
+
+        The service caches only results, so the runs that reached their limit are kept beside the
+        cache under the same key, and a rebuild does not run them again."""
+        limits = self.service.cache_dir / "point_limits"
+        keys = [self.service.key(job) for job in jobs]
+        known = {index: (limits / f"{key}.txt").read_text() for index, key in enumerate(keys)
+                 if (limits / f"{key}.txt").is_file()}
         failed: dict[int, str] = {}
-        results = self.service.run(jobs, failed=failed)
+        pending = [index for index in range(len(jobs)) if index not in known]
+        found = self.service.run([jobs[index] for index in pending], failed=failed)
+        results: list = [None] * len(jobs)
+        for index, result in zip(pending, found):
+            results[index] = result
+        failed = {pending[index]: error for index, error in failed.items()}
+        limits.mkdir(parents=True, exist_ok=True)
+        for index, error in failed.items():
+            if error.startswith("PointLimit"):
+                (limits / f"{keys[index]}.txt").write_text(error)
+        failed.update(known)
         other = {index: error for index, error in failed.items() if not error.startswith("PointLimit")}
         if other:
             raise DictionaryError(f"{self.cell.short_name}: a {what} failed, so no dictionary is written "

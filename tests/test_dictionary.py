@@ -252,3 +252,43 @@ def test_playback_record_without_its_run_is_refused(tmp_path):
 def test_missing_playback_record_is_refused(tmp_path):
     with pytest.raises(DictionaryError, match="run nodeshift dictionary playback first"):
         dictionaries.read_playback(tmp_path / "none.csv")
+
+
+# POINT LIMITS
+
+class LimitedService:
+    """Stands in for Service: the job named 'slow' reaches its point limit, the others give a result."""
+
+    def __init__(self, root: Path):
+        self.cache_dir = root
+        self.calls = []
+
+    def key(self, job):
+        return job
+
+    def run(self, jobs, failed):
+        self.calls.append(list(jobs))
+        for index, job in enumerate(jobs):
+            if job == "slow":
+                failed[index] = "PointLimit: transient reached its limit of 10 time points"
+        return [None if job == "slow" else {"job": job} for job in jobs]
+
+
+def test_a_run_that_reached_its_point_limit_is_not_run_again(tmp_path):
+    built = dictionaries.Dictionary.__new__(dictionaries.Dictionary)
+    built.service = LimitedService(tmp_path)
+    built.cell = type("Cell", (), {"short_name": "dlxtp_1"})()
+    first = built.run(["fast", "slow"], "batch")
+    second = built.run(["slow", "fast"], "batch")
+    assert first == ([{"job": "fast"}, None], {1: "PointLimit: transient reached its limit of 10 time points"})
+    assert second == ([None, {"job": "fast"}], {0: "PointLimit: transient reached its limit of 10 time points"})
+    assert built.service.calls == [["fast", "slow"], ["fast"]]
+
+
+def test_another_failure_in_a_batch_ends_the_dictionary(tmp_path):
+    built = dictionaries.Dictionary.__new__(dictionaries.Dictionary)
+    built.service = LimitedService(tmp_path)
+    built.service.run = lambda jobs, failed: failed.update({0: "RunFailed: transient failed"}) or [None]
+    built.cell = type("Cell", (), {"short_name": "dlxtp_1"})()
+    with pytest.raises(DictionaryError, match="a batch failed, so no dictionary is written"):
+        built.run(["broken"], "batch")
