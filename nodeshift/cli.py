@@ -55,9 +55,9 @@ def cell_list(cells: tuple[str, ...]) -> list[str]:
     return [short_name(cell) for cell in (cells or BUILT_CELLS)]
 
 
-def service(workers: int | None):
+def service(workers: int | None, kind=Service):
     bar = tqdm(desc="ngspice runs", unit="run", leave=False, disable=None)
-    return Service(workers=workers, progress=bar.update), bar
+    return kind(workers=workers, progress=bar.update), bar
 
 
 class Errors(click.Group):
@@ -420,7 +420,7 @@ def dictionary():
 @click.argument("cells", nargs=-1)
 def dictionary_build(corner, workers, batch, out, cells):
     """Simulate every bridge and open of each cell and write CELL.csv and CELL.json."""
-    runner, bar = service(workers)
+    runner, bar = service(workers, dictionaries.FreshWorkers)
     with runner:
         for cell in dictionary_cells(cells):
             stamp = provenance.stamp()
@@ -449,7 +449,7 @@ def dictionary_build(corner, workers, batch, out, cells):
 @click.argument("cells", nargs=-1)
 def dictionary_check(corner, workers, root, cells):
     """The defect-free row against a fresh run, and every batch's control copy against it."""
-    runner, bar = service(workers)
+    runner, bar = service(workers, dictionaries.FreshWorkers)
     problems = []
     with runner:
         for cell in dictionary_cells(cells):
@@ -477,7 +477,7 @@ def dictionary_playback(corner, workers, root, listing, kind, out, cells):
     """Simulate dictionary entries one at a time, each alone in a deck of its own, and compare them."""
     if listing and cells:
         raise Failure("give a playback list or cells, not both")
-    runner, bar = service(workers)
+    runner, bar = service(workers, dictionaries.FreshWorkers)
     disagreements, played = [], 0
     with runner:
         chosen = dictionaries.read_list(Path(listing)) if listing else {cell: None for cell in dictionary_cells(cells)}

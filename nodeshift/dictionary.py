@@ -8,7 +8,10 @@ from nodeshift import cells as logic
 from nodeshift import sequences as patterns
 from nodeshift.bench import MODEL_LIBRARY, Bench, Drive, decks
 from nodeshift.defects import Defect, DefectError, RcView, defects
-from nodeshift.ngspice import Job, Service
+import multiprocessing
+from concurrent.futures import ProcessPoolExecutor
+
+from nodeshift.ngspice import Job, Service, _worker_start
 
 SLEW_INDEX = 2  # the reference point of the kit grid: third slew, fourth load
 LOAD_INDEX = 3
@@ -43,6 +46,21 @@ COLUMNS = ("defect", "site", "kind", "ohms", "start", "node_a", "node_b", "verdi
 
 class DictionaryError(Exception):
     pass
+
+
+class FreshWorkers(Service):
+    """A service whose every job runs in a new worker.
+
+    Each deck that one ngspice instance loads takes longer than the one before (7.5, 24, 42 and 62 s
+    for four lone dlxtp_1 decks in one worker), and a dictionary loads a deck of its own for every
+    batch and every playback, so a worker runs one job and is replaced."""
+
+    def _executor(self):
+        if self._pool is None:
+            self._pool = ProcessPoolExecutor(max_workers=self.workers, mp_context=multiprocessing.get_context("spawn"),
+                                             initializer=_worker_start,
+                                             initargs=(str((self.build / "runs").resolve()),), max_tasks_per_child=1)
+        return self._pool
 
 
 # STIMULUS
@@ -542,9 +560,26 @@ def report(contents: dict[str, dict], playbacks: dict[str, tuple[str, list[dict]
             f"| {len(sites)} | {len(rows)} | {verdicts.count('voltage')} | {verdicts.count('current')} | "
             f"{verdicts.count('undetected')} | {stuck.count('voltage')} | "
             f"{content['thresholds']['worst_iddq'] * 1e12:.2f} |")
-    lines += ["", "Verdicts are counted per site: an open counts as detected by voltage only when one sequence "
-              "detects it from both start values, and by current only when both start values draw over the "
-              "threshold.", "", "## Playback of every entry", ""]
+    lines += ["", "Verdicts are counted per site. An open counts as detected by voltage only when one sequence "
+              "detects it from both start values, and by current when one start value draws over the threshold "
+              "and the other is detected by voltage or current.", ""]
+    unsimulated = [(cell, row) for cell, content in contents.items() for row in content["rows"][1:]
+                   if row.get("unsimulated")]
+    if unsimulated:
+        lines += ["Rows that reached the point limit alone stand as unsimulated:", ""]
+        lines += [f"- {cell} {row['defect']}: {row['unsimulated']}" for cell, row in unsimulated]
+        lines.append("")
+    lines += ["## Comparisons with a hand calculation", "",
+              "`tests/test_dictionary_figures.py` checks one figure of each kind on the committed dlxtp_1 "
+              "dictionary:", "",
+              "- IDDQ: B_Q__VGND, wherever the defect-free Q is high, draws VDD over the on-resistance of the "
+              "output pfet (from a DC operating point of that transistor alone) plus the RC view's wiring "
+              "resistance of Q, VPWR and VGND, within 10%.",
+              "- Detecting set: the sequences that detect B_Q__VGND are those in which the logic model drives "
+              "Q high, as for Q stuck-at-0.",
+              "- Design review R5: every gate-net open that no sequence detects by voltage and that draws under "
+              "the threshold from a start value stands as undetected.", "",
+              "## Playback of every entry", ""]
     lines += ["Every row was simulated again alone, in a deck of its own, and compared with its entry (detecting "
               "set exactly, IDDQ at every strobe within 2%).", ""]
     lines += ["| cell | run | entries | agree | disagree |", "|---|---|---|---|---|"]

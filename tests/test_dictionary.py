@@ -292,3 +292,58 @@ def test_another_failure_in_a_batch_ends_the_dictionary(tmp_path):
     built.cell = type("Cell", (), {"short_name": "dlxtp_1"})()
     with pytest.raises(DictionaryError, match="a batch failed, so no dictionary is written"):
         built.run(["broken"], "batch")
+
+
+# CHECK
+
+class Fresh:
+    """Stands in for a Dictionary whose fresh defect-free run gives the stored one, or changed."""
+
+    def __init__(self, stored: dict, scale: float = 1.0):
+        self.fresh = {"volts": {"q": list(stored["volts"]["q"])}, "iddq": list(stored["iddq"])}
+        self.fresh["iddq"][1] *= scale
+        self.cell = type("Cell", (), {"short_name": "dlxtp_1", "outputs": ["Q"]})()
+        self.vdd = VDD
+
+    def standalone(self, fresh=False):
+        assert fresh
+        return self.fresh
+
+    def check_controls(self, good, batches):
+        dictionaries.Dictionary.check_controls(self, good, batches)
+
+
+def stored_run():
+    return {"volts": {"q": [0.0, 1.8, 1.8, 0.0]}, "iddq": [2e-11, 2.2e-11, 2.1e-11, 2e-11]}
+
+
+def test_check_of_an_unchanged_dictionary_passes():
+    stored = stored_run()
+    content = {"defect_free": stored, "batches": [{"defects": ["B_A__Y"], "control": stored_run()}]}
+    assert dictionaries.check(Fresh(stored), content) == []
+
+
+def test_check_finds_a_defect_free_row_that_moved():
+    stored = stored_run()
+    content = {"defect_free": stored, "batches": []}
+    assert dictionaries.check(Fresh(stored, 1.0001), content) == [
+        "defect-free IDDQ differs from a fresh run at 1 strobes"]
+
+
+@pytest.mark.parametrize("scale, agrees", [(1.0099, True), (1.0101, False), (0.9901, True), (0.9899, False)])
+def test_control_copy_within_one_percent(scale, agrees):
+    stored = stored_run()
+    control = stored_run()
+    control["iddq"][2] *= scale
+    problems = dictionaries.check(Fresh(stored), {"defect_free": stored,
+                                                  "batches": [{"defects": ["B_A__Y"], "control": control}]})
+    assert (problems == []) == agrees
+
+
+def test_control_copy_with_another_logic_value_fails():
+    stored = stored_run()
+    control = stored_run()
+    control["volts"]["q"][1] = 0.9
+    problems = dictionaries.check(Fresh(stored), {"defect_free": stored,
+                                                  "batches": [{"defects": ["B_A__Y"], "control": control}]})
+    assert problems and "other logic values" in problems[0]
