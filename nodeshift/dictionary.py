@@ -547,8 +547,9 @@ def report(contents: dict[str, dict], playbacks: dict[str, tuple[str, list[dict]
               "RC view in batches with the defect-free cell as copy 0. The verdicts follow the rules of the "
               "dictionary files' thresholds (a strobe reads 1 above 0.7 VDD and 0 below 0.3 VDD, and current "
               "detection is ten times the defect-free worst state).", ""]
-    lines += ["| cell | run | seconds | batch | sites | rows | full set by voltage | with current | undetected | "
-              "stuck-at set by voltage | defect-free worst IDDQ (pA) |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+    lines += ["| cell | run | seconds | transients | cache answers | batch | sites | rows | full set by voltage | "
+              "with current | undetected | stuck-at set by voltage | defect-free worst IDDQ (pA) |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for cell, content in contents.items():
         rows = content["rows"][1:]
         sites = {row["site"]: row for row in rows}
@@ -556,11 +557,14 @@ def report(contents: dict[str, dict], playbacks: dict[str, tuple[str, list[dict]
         stuck = [row["stuck_at_verdict"] for row in sites.values()]
         run = content["run"]
         lines.append(
-            f"| {cell} | `{run['command']}` at {run['commit']} | {content['seconds']:.0f} | {content['timing']['batch']} "
+            f"| {cell} | `{run['command']}` at {run['commit']} | {content['seconds']:.0f} | {content['transients']} | "
+            f"{content['cached']} | {content['timing']['batch']} "
             f"| {len(sites)} | {len(rows)} | {verdicts.count('voltage')} | {verdicts.count('current')} | "
             f"{verdicts.count('undetected')} | {stuck.count('voltage')} | "
             f"{content['thresholds']['worst_iddq'] * 1e12:.2f} |")
-    lines += ["", "Verdicts are counted per site. An open counts as detected by voltage only when one sequence "
+    lines += ["", "Seconds and transients are those of the run named, which answered the rest from the run cache "
+              "and from its record of runs that reached the point limit.", "",
+              "Verdicts are counted per site. An open counts as detected by voltage only when one sequence "
               "detects it from both start values, and by current when one start value draws over the threshold "
               "and the other is detected by voltage or current.", ""]
     unsimulated = [(cell, row) for cell, content in contents.items() for row in content["rows"][1:]

@@ -226,6 +226,8 @@ def dictionary_content():
     made = content([entry(dictionaries.DEFECT_FREE), entry("B_A__Y", ["first"]), entry("B_B__Y")])
     made["run"] = {"command": "nodeshift dictionary dlxtp_1", "commit": "abc", "clean": True}
     made["seconds"] = 12.0
+    made["transients"] = 3
+    made["cached"] = 4
     made["timing"] = {"batch": 8}
     made["thresholds"] = {"worst_iddq": 2.2e-11}
     return made
