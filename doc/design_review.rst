@@ -153,14 +153,14 @@ A finding whose part is not built yet names that part and stands on
      - The estimate is restated and measured on the first complete cell, only
        strobed outputs and source currents are saved, and the batch size is
        set by memory.
-     - ``python benchmarks/dictionary_batch.py`` times one batch of 1 to 16
+     - ``python benchmarks/dictionary_batch.py`` times one batch of 1, 4 and 8
        copies per cell and reads the worker's peak size
-       (``reports/dictionary_batch.md``). The dictionary runs of dlxtp_1 and
-       sdfxtp_1 and their times are in ``reports/dictionary.md``. Only the
-       strobed outputs and the source currents are saved
-       (``nodeshift/decks/defects.sp.j2``). The full run of six cells with
-       their dictionaries stands on ``signoff/pending``
-       (``nodeshift:full_run:one_command``).
+       (``reports/dictionary_batch.md``). Only the strobed outputs and the
+       source currents are saved (``nodeshift/decks/defects.sp.j2``). The
+       committed dictionaries were written from the run cache of earlier,
+       interrupted runs, so no uninterrupted dictionary run of a cell is
+       measured yet, and the full run of six cells with their dictionaries
+       stands on ``signoff/pending`` (``nodeshift:full_run:one_command``).
    * - 7.1
      - The arc table gives dfrtp_4 no D setup or hold, so a path ending at its
        D pin has no check in OpenSTA.
