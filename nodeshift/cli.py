@@ -480,10 +480,13 @@ def dictionary_playback(corner, workers, root, listing, kind, out, cells):
     if listing and cells:
         raise Failure("give a playback list or cells, not both")
     runner, bar = service(workers, dictionaries.FreshWorkers)
-    disagreements, played = [], 0
+    disagreements, known, stale, played = [], [], [], 0
     with runner:
-        chosen = dictionaries.read_list(Path(listing)) if listing else {cell: None for cell in dictionary_cells(cells)}
-        for cell, names in chosen.items():
+        if listing:
+            chosen = dictionaries.read_list(Path(listing))
+        else:
+            chosen = {cell: (None, []) for cell in dictionary_cells(cells)}
+        for cell, (names, misses) in chosen.items():
             stamp = provenance.stamp()
             content = dictionaries.load(dictionary_path(root, corner, cell, ".json"))
             built = open_dictionary(cell, corner, runner)
@@ -501,15 +504,23 @@ def dictionary_playback(corner, workers, root, listing, kind, out, cells):
                     problems = "; ".join(outcome["problems"])
                     stream.write(f"{outcome['defect']},{outcome['verdict']},{'no' if problems else 'yes'},"
                                  f"\"{problems}\"\n")
-            missed = [outcome for outcome in outcomes if outcome["problems"]]
+            unlisted, listed, agreeing = dictionaries.judge(outcomes, misses)
             played += len(outcomes)
-            disagreements += [f"{cell} {outcome['defect']}: {'; '.join(outcome['problems'])}" for outcome in missed]
-            click.echo(f"playback {cell}: {len(outcomes)} entries, {len(outcomes) - len(missed)} agree: {path}")
+            disagreements += [f"{cell} {outcome['defect']}: {'; '.join(outcome['problems'])}" for outcome in unlisted]
+            known += [f"{cell} {outcome['defect']}: {'; '.join(outcome['problems'])}" for outcome in listed]
+            stale += [f"{cell} {name}" for name in agreeing]
+            agree = len(outcomes) - len(unlisted) - len(listed)
+            click.echo(f"playback {cell}: {len(outcomes)} entries, {agree} agree, {len(listed)} listed misses: {path}")
     bar.close()
+    for line in known:
+        click.echo(f"listed miss, disagrees as the playback list says: {line}")
+    for line in stale:
+        click.echo(f"listed as a miss but agrees, so it must leave the misses: {line}", err=True)
     for line in disagreements:
         click.echo(f"disagrees with its entry: {line}", err=True)
-    if disagreements:
-        raise Failure(f"{len(disagreements)} of {played} played-back entries disagree with the dictionary")
+    if disagreements or stale:
+        raise Failure(f"{len(disagreements)} of {played} played-back entries disagree with the dictionary and "
+                      f"are not listed misses, and {len(stale)} listed misses agree")
 
 
 @dictionary.command(name="report")

@@ -500,8 +500,8 @@ def playback(dictionary: Dictionary, content: dict, names: list[str]) -> list[di
     return outcomes
 
 
-def read_list(path: Path) -> dict[str, list[str]]:
-    """The playback list: a table per cell with the names of its defects."""
+def read_list(path: Path) -> dict[str, tuple[list[str], list[str]]]:
+    """The playback list: per cell the names of its defects, and those of them known to disagree."""
     path = Path(path)
     if not path.is_file():
         raise DictionaryError(f"playback list {path} not found")
@@ -514,14 +514,27 @@ def read_list(path: Path) -> dict[str, list[str]]:
         names = table.get("defects") if isinstance(table, dict) else None
         if not isinstance(names, list) or not names or not all(isinstance(name, str) for name in names):
             raise DictionaryError(f"{path}: [{cell}] needs a non-empty list of defect names")
-        if set(table) != {"defects"}:
-            raise DictionaryError(f"{path}: [{cell}] holds keys other than defects")
+        if not set(table) <= {"defects", "misses"}:
+            raise DictionaryError(f"{path}: [{cell}] holds keys other than defects and misses")
         if len(set(names)) != len(names):
             raise DictionaryError(f"{path}: [{cell}] names a defect twice")
-        listed[cell] = names
+        misses = table.get("misses", [])
+        if not isinstance(misses, list) or not set(misses) <= set(names) or len(set(misses)) != len(misses):
+            raise DictionaryError(f"{path}: [{cell}] misses must name listed defects, each once")
+        listed[cell] = (names, misses)
     if not listed:
         raise DictionaryError(f"{path} lists no cell")
     return listed
+
+
+def judge(outcomes: list[dict], misses: list[str]) -> tuple[list[dict], list[dict], list[str]]:
+    """Outcomes that disagree and are not listed misses, those that are, and listed misses that agree."""
+    wrong = [outcome for outcome in outcomes if outcome["problems"]]
+    unlisted = [outcome for outcome in wrong if outcome["defect"] not in misses]
+    listed = [outcome for outcome in wrong if outcome["defect"] in misses]
+    played = {outcome["defect"] for outcome in outcomes}
+    stale = [name for name in misses if name in played and name not in {outcome["defect"] for outcome in wrong}]
+    return unlisted, listed, stale
 
 
 # REPORT

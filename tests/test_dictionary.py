@@ -194,13 +194,44 @@ def test_missing_dictionary_is_refused(tmp_path):
 def test_playback_list(tmp_path):
     path = tmp_path / "list.toml"
     path.write_text('[dlxtp_1]\ndefects = ["B_D__VGND", "O_R2_L"]\n')
-    assert read_list(path) == {"dlxtp_1": ["B_D__VGND", "O_R2_L"]}
+    assert read_list(path) == {"dlxtp_1": (["B_D__VGND", "O_R2_L"], [])}
+
+
+def test_playback_list_with_misses(tmp_path):
+    path = tmp_path / "list.toml"
+    path.write_text('[dlxtp_1]\ndefects = ["B_D__VGND", "O_R2_L"]\nmisses = ["O_R2_L"]\n')
+    assert read_list(path) == {"dlxtp_1": (["B_D__VGND", "O_R2_L"], ["O_R2_L"])}
+
+
+@pytest.mark.parametrize("misses", ['["O_R9_L"]', '["O_R2_L", "O_R2_L"]', '"O_R2_L"'])
+def test_misses_must_name_listed_defects(tmp_path, misses):
+    path = tmp_path / "list.toml"
+    path.write_text(f'[dlxtp_1]\ndefects = ["B_D__VGND", "O_R2_L"]\nmisses = {misses}\n')
+    with pytest.raises(DictionaryError, match="misses must name listed defects"):
+        read_list(path)
+
+
+def outcome(name, problems=()):
+    return {"defect": name, "verdict": "voltage", "problems": list(problems)}
+
+
+def test_listed_miss_does_not_fail_and_a_new_one_does():
+    outcomes = [outcome("B_A__Y"), outcome("O_R1_H", ["IDDQ"]), outcome("O_R2_H", ["IDDQ"])]
+    unlisted, listed, stale = dictionaries.judge(outcomes, ["O_R1_H"])
+    assert [item["defect"] for item in unlisted] == ["O_R2_H"]
+    assert [item["defect"] for item in listed] == ["O_R1_H"]
+    assert stale == []
+
+
+def test_listed_miss_that_agrees_is_stale():
+    unlisted, listed, stale = dictionaries.judge([outcome("O_R1_H"), outcome("B_A__Y")], ["O_R1_H"])
+    assert (unlisted, listed, stale) == ([], [], ["O_R1_H"])
 
 
 @pytest.mark.parametrize("text, message", [
     ("[dlxtp_1\n", "Expected"), ("", "lists no cell"), ("[dlxtp_1]\ndefects = []\n", "non-empty list"),
     ('[dlxtp_1]\ndefects = ["B_D__VGND", "B_D__VGND"]\n', "twice"),
-    ('[dlxtp_1]\ndefects = ["B_D__VGND"]\nwhy = "x"\n', "other than defects")])
+    ('[dlxtp_1]\ndefects = ["B_D__VGND"]\nwhy = "x"\n', "other than defects and misses")])
 def test_garbled_playback_list_fails(tmp_path, text, message):
     path = tmp_path / "list.toml"
     path.write_text(text)
