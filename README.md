@@ -70,7 +70,7 @@ nodeshift dictionary playback --list dictionary/playback.toml
 nodeshift dictionary report                    # reports/dictionary.md from the dictionaries and playbacks
 ```
 
-Playback compares the detecting set exactly and IDDQ at every strobe within 2%. CI plays back the fixed list in `dictionary/playback.toml` against the committed dictionary. Delay shifts are not built yet and stand on `signoff/pending`, as do the dictionaries of the other four cells.
+Playback compares the detecting set exactly and IDDQ at every strobe within 2%. CI plays back the fixed list in `dictionary/playback.toml` against the committed dictionary. Entries that disagree stay on the list under `misses`, stand on `signoff/pending`, and fail the playback only when they start to agree. `reports/dictionary.md` gives the coverage of both cells and the playback of every entry, with each disagreement by name. Every deck runs in a new ngspice worker, because each deck that one instance loads takes longer than the one before. Delay shifts are not built yet and stand on `signoff/pending`, as do the dictionaries of the other four cells.
 
 ## Measuring the method
 
