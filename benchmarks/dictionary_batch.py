@@ -34,8 +34,9 @@ def measure(cell_name: str, corner: str, size: int) -> dict:
         built = dictionaries.Dictionary(cell, kit, paths.rc_view_path(cell_name), paths.sites_path(cell_name),
                                         service, batch=max(size, 2))
         members = [None, *built.defects[:size - 1]]
+        starts = built.operating_point()
         started = time.time()
-        service.run([built.batches.job(members)])
+        service.run([built.batches.job(members, starts)])
         seconds = time.time() - started
         service.close()
     rss = resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024

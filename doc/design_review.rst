@@ -4,9 +4,13 @@ Design review
 The design review of the plan, held before any design work, gave findings R1
 to R11, and a second reading of the plan and the specification was filed as
 issue 7 (cases 7.1 to 7.6). The review of the revised constraint design gave
-findings C1 to C4. Each row below gives the failing case in short, the change
-we made and the test or run that covers it. The severities of R1 to R11 and C1
-to C4 are the reviews' own. Issue 7 gave none, so those of 7.1 to 7.6 are ours.
+findings C1 to C4, and the review of the revised dictionary design findings D1
+to D6, of which D1 to D3 are covered here and D4 to D6 come with the delay
+shifts and the proof. Rows N1 to N8 are findings of our own runs. Each row
+below gives the failing case in short, the change we made and the test or run
+that covers it. The severities of R1 to R11, C1 to C4 and D1 to D3 are the
+reviews' own. Issue 7 gave none, so those of 7.1 to 7.6 are ours, as are those
+of the N rows.
 
 A finding whose part is not built yet names that part and stands on
 ``signoff/pending`` under the key given, until a test or run covers it.
@@ -321,3 +325,108 @@ A finding whose part is not built yet names that part and stands on
        (``reports/characterisation.md``), in which no constraint point at ss
        failed to bracket; the 24 constraint arcs left out there missed the
        interpolation limit or the holdout (``signoff/pending``).
+   * - N5
+     - The dictionary decks ran at ngspice's default ``gmin`` (1e-12 S) and
+       ``abstol`` (1e-12 A). The defect-free dlxtp_1 RC view drew 22.04 pA
+       in its worst state there and 6.90 pA at 1e-15, every strobe 13.7 to
+       15.4 pA lower, so the current threshold stood on the simulator's own
+       junction current.
+     - high
+     - Every dictionary deck sets ``gmin`` and ``abstol`` to 1e-15, and the
+       dictionary's JSON records them under ``simulator``.
+     - ``tests/test_dictionary_figures.py::test_worst_state_iddq_against_an_operating_point``
+       (the committed worst state of dlxtp_1 against a DC operating point of
+       the same state within 2%, which the default ``gmin`` would miss
+       threefold).
+   * - N6
+     - Cells still moving at the strobe made batch and lone runs disagree:
+       dlxtp_1 O_R9_H with Q falling 0.29 mV/us to 1.257 V against the
+       1.26 V threshold, O_R138_H with Q rising only at the end of the hold,
+       and sdfxtp_1 O_R142_L with IDDQ rising 6% across the window.
+     - high
+     - The static-state rule of the architecture (slope to a threshold within
+       1 ms, IDDQ within 2% between the window's fifths, a point every
+       microsecond in the window), moving strobes recorded and counted only
+       as possible detections, every defect-free strobe static or no
+       dictionary, and playback of the moving strobes exactly.
+     - ``tests/test_dictionary.py`` (``test_output_moving_within_a_millisecond``
+       at 0.999 and 1.001 ms towards each threshold,
+       ``test_iddq_drift_of_two_percent`` just inside and past 2% in both
+       directions, ``test_opposite_value_at_a_moving_strobe_is_only_possible``,
+       ``test_current_at_a_moving_strobe_is_no_detection``,
+       ``test_playback_moving_strobes_must_be_exact``,
+       ``test_control_copy_that_is_moving_fails``), and the moving strobes of
+       each cell in ``reports/dictionary.md``.
+   * - N7
+     - The defect-free sdfxtp_1 RC view lost its value when CLK fell with the
+       inputs still inverted, so the flip-flop sequences put the inputs back
+       first. The cause was in the deck: PWL times were written to 6 digits,
+       so past 100 us every 89 ps edge became a step (157 of 160 input edges
+       of sdfxtp_1), and ngspice flipped the stored value in a long step onto
+       such a clock edge. The C view and the kit's netlist flipped in the
+       same way under that deck. ngspice only warned.
+     - high
+     - PWL times are written to 12 digits and checked to increase as written,
+       a deck that ngspice warns about for PWL times that do not increase is
+       refused, and the full sequences are restored: the clock falls with the
+       inputs still changed.
+     - ``tests/test_dictionary.py`` (``test_stimulus_times_keep_every_edge_apart``,
+       ``test_stimulus_whose_written_times_do_not_increase_fails``),
+       ``tests/test_ngspice.py::test_deck_whose_pwl_times_do_not_increase_is_refused``,
+       ``tests/test_sequences.py::test_flip_flop_clock_falls_with_the_inputs_still_moved``,
+       and ``nodeshift dictionary check`` in CI, whose fresh defect-free runs
+       of both cells read the logic model's value at every strobe.
+   * - N8
+     - The operating point of a batch is one Newton solve for every copy.
+       In a dlxtp_1 batch of seven opens, gmin stepping failed and ngspice
+       fell back to source stepping, and the defect-free copy started 1.2 pA
+       above its lone start and stayed 0.2 pA above it at every strobe
+       (3 to 7%, past the control check's 1%).
+     - medium
+     - Every copy starts from the defect-free operating point by
+       ``.nodeset`` (an open's fragment keeps its ``.ic``), the Newton limit
+       is 1000 iterations, and a run whose operating point needs failed gmin
+       stepping or source stepping fails.
+     - ``tests/test_dictionary_runs.py::test_every_copy_starts_from_the_defect_free_operating_point``,
+       ``tests/test_ngspice.py`` (``test_refused_output_fails_the_run_and_is_not_cached``,
+       ``test_refused_run_is_not_retried``), and the control check of every
+       batch in ``nodeshift dictionary``, which failed the build before the
+       change.
+   * - D1
+     - An open on one finger of a multi-finger output stage draws contention
+       current from one start value and shows nothing from the other, and
+       "its largest IDDQ exceeds ten times" would call it detected by
+       current.
+     - medium
+     - None in the code, which already asks every start value to be caught
+       by voltage or current before an open counts as detected by current.
+     - ``tests/test_dictionary.py`` (``test_open_needs_current_from_both_start_values``,
+       with the current at either start value, and
+       ``test_open_caught_by_current_at_one_start_value_and_voltage_at_the_other``,
+       in both orders).
+   * - D2
+     - A 1 ohm bridge that closes an odd loop oscillates through every hold,
+       so an eight-copy batch would run for hours and its other defects get
+       no result.
+     - high
+     - Every run stops at ten times the defect-free run's time points, the
+       defects of a batch that reaches the limit run alone, and one that
+       still reaches it stands as unsimulated with the strobes it reached
+       marked moving.
+     - ``tests/test_dictionary.py::test_defects_of_a_batch_at_its_point_limit_run_alone``,
+       ``tests/test_ngspice.py::test_point_limit_gives_the_strobes_reached``
+       and ``tests/test_measure.py::test_strobes_of_a_run_stopped_at_its_point_limit``.
+       dlxtp_1 B_a_299_47__a_659_47 closes a ring of three inverting stages
+       through the latch, which oscillates at about 2.2 GHz whenever D is
+       low and GATE high, and stands as unsimulated in the committed
+       dictionary with its cause in ``reports/dictionary.md``.
+   * - D3
+     - An output at 0.73 VDD falling 0.3 mV/us moves 5 mV between the
+       window's fifths, under 1% of VDD, so it would be called static,
+       although it crosses 0.7 VDD about 180 us later.
+     - medium
+     - A strobe is moving when the output's slope would carry it across the
+       threshold it heads for within 1 ms, and the window holds a point
+       every microsecond.
+     - ``tests/test_dictionary.py`` (``test_slow_drift_near_a_threshold_is_moving``,
+       ``test_window_holds_a_point_every_microsecond``).

@@ -22,13 +22,27 @@ LEAD = (100e-9, 20e-9)  # s ahead of each edge, forced time points
 MAX_STEP = 10e-6  # s, the largest step of a static hold
 HOLD = 100e-6  # s of static hold before a strobe
 WINDOW = 20e-6  # s over which IDDQ is averaged, ending at the strobe
+WINDOW_STEP = 1e-6  # s, the largest step inside the IDDQ window
 GUARD = 2 * MAX_STEP  # s from a strobe to the next edge's start
-# IDDQ is the current once floating internal nodes have settled, which takes microseconds. In steps
-# of 20 ns the defect-free sdfxtp_1 drew up to 10% more or less in a batch than alone after a 5 us
-# hold, so the hold is taken in steps of up to 10 us, which reach the operating point. Long steps
-# into or right after an edge left dlxtp_1's Q at 1.44 V with 16 uA drawn, so a tick source forces
-# time points 100 ns and 20 ns ahead of every edge and every 100 ns for the first 2 us after it.
+# IDDQ is the current once floating internal nodes have settled, which takes microseconds, so each
+# strobe ends a hold taken in steps of up to 10 us. A tick source forces time points 100 ns and 20 ns
+# ahead of every edge and every 100 ns for the first 2 us after it, so that no long step of a hold
+# runs into an edge or through the cell's settling.
 RELTOL = 1e-4
+# At ngspice's default gmin (1e-12 S) and abstol (1e-12 A) the simulator's own junction conductances
+# drew about three quarters of the defect-free dlxtp_1 IDDQ (22.0 pA against 6.9 pA at 1e-15), so
+# the current threshold stood on the simulator and not on the cell.
+GMIN = 1e-15  # S
+ABSTOL = 1e-15  # A
+# The operating point of a batch is one Newton solve for every copy. Where gmin stepping failed and
+# ngspice fell back to source stepping, the defect-free copy of a dlxtp_1 batch started 1.2 pA above
+# its lone start and was still 0.2 pA above it at every strobe. Every copy is therefore started from
+# the defect-free operating point by nodesets, with a Newton limit that lets such a batch converge
+# from there (300 iterations did where 100 did not). Dynamic gmin stepping that completes ends in a
+# Newton solve without the added conductance, so only failed stepping and source stepping fail a run.
+OP_ITERATIONS = 1000
+STEPPING = (r"stepping failed", r"source stepping")
+START_STOP = 1e-9  # s, the run that reads the defect-free operating point
 # A bridge that closes a loop can oscillate, and a batch that holds one then crawls, so every run
 # stops at ten times the defect-free run's time points and its defects are run alone.
 POINT_FACTOR = 10
@@ -36,12 +50,14 @@ BATCH = 8  # copies per deck, the defect-free copy included
 HIGH = 0.7  # of VDD, a strobe above reads 1
 LOW = 0.3  # of VDD, a strobe below reads 0
 RAIL_BAND = 0.02  # of VDD, the defect-free outputs at every strobe
+HORIZON = 1e-3  # s, an output whose slope crosses a threshold within it is moving
+IDDQ_DRIFT = 0.02  # of the first fifth's IDDQ, against the last fifth's
 CURRENT_FACTOR = 10.0  # over the defect-free worst state, a current detection
 CONTROL_IDDQ = 0.01  # control copy against the standalone defect-free run
 PLAYBACK_IDDQ = 0.02  # a played-back defect against its entry
 DEFECT_FREE = "defect_free"
 COLUMNS = ("defect", "site", "kind", "ohms", "start", "node_a", "node_b", "verdict", "stuck_at_verdict",
-           "detecting", "possible", "iddq_max", "levels")
+           "detecting", "possible", "iddq_max", "levels", "moving")
 
 
 class DictionaryError(Exception):
@@ -79,9 +95,10 @@ def reference_point(kit: dict, cell: logic.Cell) -> tuple[float, float]:
 class Stimulus:
     """The full set run back to back: input drives, strobe times and IDDQ windows."""
 
-    def __init__(self, cell: logic.Cell, bench: Bench, sequences: list, slew: float):
+    def __init__(self, cell: logic.Cell, bench: Bench, sequences: list, slew: float, hold: float = HOLD):
         self.cell = cell
         self.sequences = sequences
+        self.hold = hold
         steps = [(number, step) for number, sequence in enumerate(sequences) for step in sequence.steps]
         if not steps:
             raise DictionaryError(f"{cell.short_name}: no sequence to run")
@@ -96,17 +113,27 @@ class Stimulus:
                 for pin in cell.inputs:
                     self.drives[pin].to(edge, step.values[pin], slew)
                 ticks += [edge - ramp - lead for lead in LEAD]
-            end = edge + ramp + SETTLE + (HOLD if step.strobe else 0.0)
+            end = edge + ramp + SETTLE + (hold if step.strobe else 0.0)
             ticks += [edge + ramp + TICK * k for k in range(round(RESOLVE / TICK) + 1) if edge + ramp + TICK * k < end]
             if step.strobe:
+                # IDDQ and the output slopes are read in the window, so it holds a point every microsecond
+                ticks += [end - WINDOW + WINDOW_STEP * k for k in range(round(WINDOW / WINDOW_STEP) + 1)]
                 high = [pin.lower() for pin in cell.inputs if step.values[pin]]
                 self.strobes.append({"sequence": number, "time": end, "window": [end - WINDOW, end],
                                      "high": high})
             edge = end + GUARD + ramp
         self.stop = edge
-        self.ticks = " ".join(f"{time:.9g} 0" for time in ticks)
-        self.points = {pin.lower(): " ".join(f"{value:.6g}" for value in bench.pwl(drive))
+
+        # The sequences run for milliseconds, so PWL times are written to 12 digits. At 6 digits
+        # every edge after the first 100 us shrank to a step, and ngspice stepping onto such a clock
+        # edge flipped the stored value before the clock moved.
+        self.ticks = " ".join(f"{time:.12g} 0" for time in ticks)
+        self.points = {pin.lower(): " ".join(f"{value:.12g}" for value in bench.pwl(drive))
                        for pin, drive in self.drives.items()}
+        for name, text in [("tick", self.ticks), *self.points.items()]:
+            times = [float(word) for word in text.split()[::2]]
+            if any(later <= earlier for earlier, later in zip(times, times[1:])):
+                raise DictionaryError(f"{cell.short_name}: the {name} source's PWL times do not increase as written")
 
 
 # DECKS
@@ -114,33 +141,51 @@ class Stimulus:
 class Batches:
     """Decks of one cell at one corner on its RC view, each copy with its own sources."""
 
-    def __init__(self, cell: logic.Cell, kit: dict, rc: RcView, sequences: list):
+    def __init__(self, cell: logic.Cell, kit: dict, rc: RcView, sequences: list, hold: float = HOLD):
         self.cell = cell
         self.kit = kit
         self.rc = rc
         self.bench = Bench(cell, kit, rc.path)
         self.slew, self.load = reference_point(kit, cell)
-        self.stimulus = Stimulus(cell, self.bench, sequences, self.slew)
+        self.stimulus = Stimulus(cell, self.bench, sequences, self.slew, hold)
         self.vdd = float(kit["vdd"])
         library = os.path.expandvars(MODEL_LIBRARY)
         if "$" in library:
             raise DictionaryError("PDK_ROOT is not set, so the model library can't be found")
         self.library = library
 
-    def job(self, members: list[Defect | None], points: int | None = None) -> Job:
+    def internal_nodes(self) -> list[str]:
+        return sorted(self.rc.nodes - set(self.rc.ports))
+
+    def render(self, members: list[Defect | None], starts: dict[str, float] | None, saved: list[str]) -> str:
         copies = []
         for number, defect in enumerate(members):
             name = f"copy{number}"
+            fragment = defect.fragment if defect and defect.kind == "open" else []
+            nodesets = [] if starts is None else [(node, f"{starts[node]:.9g}") for node in self.internal_nodes()
+                                                  if node not in fragment]
             copies.append({
                 "name": name, "label": defect.name if defect else DEFECT_FREE,
-                "subckt": self.rc.with_defect(defect, name),
-                "fragment": defect.fragment if defect and defect.kind == "open" else [],
+                "subckt": self.rc.with_defect(defect, name), "fragment": fragment, "nodesets": nodesets,
                 "start_volts": f"{self.vdd * defect.start:g}" if defect and defect.start is not None else "0"})
-        deck = decks().get_template("defects.sp.j2").render(
+        return decks().get_template("defects.sp.j2").render(
             cell=self.cell.name, corner=self.kit["corner"], model_library=self.library,
             section=self.kit["model_section"], temperature=self.kit["temperature"], reltol=f"{RELTOL:g}",
+            gmin=f"{GMIN:g}", abstol=f"{ABSTOL:g}", op_iterations=OP_ITERATIONS,
             vdd=self.vdd, copies=copies, drives=self.stimulus.points, ticks=self.stimulus.ticks, ports=self.rc.ports,
-            outputs=[pin.lower() for pin in self.cell.outputs], load=f"{self.load * 1e-12:g}")
+            outputs=[pin.lower() for pin in self.cell.outputs], load=f"{self.load * 1e-12:g}", saved=saved)
+
+    def start_job(self) -> Job:
+        """The defect-free cell alone, run just past its operating point with every internal node saved."""
+        nodes = self.internal_nodes()
+        deck = self.render([None], None, nodes)
+        return Job(deck=deck, alters=[], stop=START_STOP, step=START_STOP, vectors=[f"x0.{node}".lower() for node in nodes],
+                   measure="operating_point", settings={"nodes": [f"x0.{node}".lower() for node in nodes]},
+                   options=("option method=gear",), table="dictionary", refused=STEPPING)
+
+    def job(self, members: list[Defect | None], starts: dict[str, float], points: int | None = None) -> Job:
+        """One run of the full set on the copies, each started from the defect-free operating point."""
+        deck = self.render(members, starts, [])
         vectors = []
         for number in range(len(members)):
             vectors += [f"{pin.lower()}_{number}" for pin in self.cell.outputs]
@@ -150,7 +195,7 @@ class Batches:
                                 for strobe in self.stimulus.strobes]}
         return Job(deck=deck, alters=[], stop=self.stimulus.stop, step=MAX_STEP, vectors=vectors,
                    measure="strobes", settings=settings, options=("option method=gear",), table="dictionary",
-                   points=points)
+                   points=points, refused=STEPPING)
 
 
 # DETECTION
@@ -167,6 +212,54 @@ def levels(copy: dict, outputs: list[str], vdd: float) -> dict[str, str]:
     return {pin: "".join(level(value, vdd) for value in copy["volts"][pin.lower()]) for pin in outputs}
 
 
+def crossing_time(volts: float, slope: float, vdd: float) -> float | None:
+    """Seconds until the output's slope carries it to the threshold it heads for, or None."""
+    if slope > 0:
+        ahead = [threshold for threshold in (LOW * vdd, HIGH * vdd) if threshold > volts]
+    elif slope < 0:
+        ahead = [threshold for threshold in (LOW * vdd, HIGH * vdd) if threshold < volts]
+    else:
+        ahead = []
+    if not ahead:
+        return None
+    nearest = min(ahead, key=lambda threshold: abs(threshold - volts))
+    return abs(nearest - volts) / abs(slope)
+
+
+def drifting(first: float, last: float) -> bool:
+    """IDDQ of the window's last fifth more than 2% from its first fifth's."""
+    return abs(last - first) > IDDQ_DRIFT * abs(first) or (first == 0 and last != 0)
+
+
+def moving(copy: dict, vdd: float) -> dict[int, str]:
+    """Strobes at which the copy is still moving, each with the reason.
+
+    A strobe is static when no output's slope over the IDDQ window would carry it across the
+    threshold it heads for within 1 ms, and IDDQ changes by at most 2% between the window's first
+    and last fifth."""
+    strobes = len(copy["iddq"])
+    for key in ("iddq_first", "iddq_last"):
+        if len(copy.get(key, ())) != strobes:
+            raise DictionaryError(f"a run record gives {len(copy.get(key, ()))} {key} values for {strobes} strobes")
+    for pin, values in copy["volts"].items():
+        if len(values) != strobes or len(copy.get("slopes", {}).get(pin, ())) != strobes:
+            raise DictionaryError(f"a run record does not give {pin}'s level and slope at each of {strobes} strobes")
+    found: dict[int, str] = {}
+    for index, (first, last) in enumerate(zip(copy["iddq_first"], copy["iddq_last"])):
+        reasons = []
+        for pin, values in copy["volts"].items():
+            slope = copy["slopes"][pin][index]
+            time = crossing_time(values[index], slope, vdd)
+            if time is not None and time <= HORIZON:
+                reasons.append(f"{pin} at {values[index]:.3f} V moving {slope * 1e-3:.3g} mV/us, "
+                               f"across a threshold in {time * 1e6:.0f} us")
+        if drifting(first, last):
+            reasons.append(f"IDDQ from {first:.4g} A to {last:.4g} A across the window")
+        if reasons:
+            found[index] = "; ".join(reasons)
+    return found
+
+
 def worst_state(iddq: list[float]) -> tuple[int, float]:
     """Strobe and value of the largest defect-free IDDQ."""
     if not iddq:
@@ -176,17 +269,19 @@ def worst_state(iddq: list[float]) -> tuple[int, float]:
 
 
 def current_flag(iddq: list[float], worst: float) -> bool:
-    return max(iddq) > CURRENT_FACTOR * worst
+    return any(value > CURRENT_FACTOR * worst for value in iddq)
 
 
-def detections(good: dict[str, str], bad: dict[str, str], strobes: list[dict], names: list[str]) -> tuple[list, list]:
-    """Sequences that detect by voltage, and those with an X where the defect-free value is 0 or 1."""
+def detections(good: dict[str, str], bad: dict[str, str], strobes: list[dict], names: list[str],
+               unsettled=()) -> tuple[list, list]:
+    """Sequences that detect by voltage, and those with an X or a moving strobe where the defect-free
+    value is 0 or 1 and the defective one is not."""
     detecting, possible = set(), set()
     for pin, values in good.items():
         for index, (expected, seen) in enumerate(zip(values, bad[pin])):
-            if expected == "X":
+            if expected == "X" or seen == expected:
                 continue
-            if seen == "X":
+            if seen == "X" or index in unsettled:
                 possible.add(strobes[index]["sequence"])
             elif seen != expected:
                 detecting.add(strobes[index]["sequence"])
@@ -196,9 +291,10 @@ def detections(good: dict[str, str], bad: dict[str, str], strobes: list[dict], n
 
 def verdict(rows: list[dict], worst: float, among: set[str] | None = None,
             strobes: list[dict] | None = None, names: list[str] | None = None) -> str:
-    """Voltage when one sequence detects from every start value. Otherwise current when IDDQ exceeds
-    ten times the defect-free worst state from some start value and every other start value is
-    detected by voltage or current, and otherwise undetected. among limits the sequences."""
+    """Voltage when one sequence detects from every start value. Otherwise current when IDDQ at a
+    static strobe exceeds ten times the defect-free worst state from some start value and every other
+    start value is detected by voltage or current, and otherwise undetected. among limits the
+    sequences."""
     if any(row.get("unsimulated") for row in rows):
         return "unsimulated"
     sets = [set(row["detecting"]) for row in rows]
@@ -208,10 +304,10 @@ def verdict(rows: list[dict], worst: float, among: set[str] | None = None,
         return "voltage"
     flagged = []
     for row in rows:
-        iddq = row["iddq"]
+        static = [index for index in range(len(row["iddq"])) if index not in row.get("moving", ())]
         if among is not None:
-            iddq = [value for value, strobe in zip(iddq, strobes) if names[strobe["sequence"]] in among]
-        flagged.append(current_flag(iddq, worst))
+            static = [index for index in static if names[strobes[index]["sequence"]] in among]
+        flagged.append(current_flag([row["iddq"][index] for index in static], worst))
     caught = all(found or flag for found, flag in zip(sets, flagged))
     return "current" if caught and any(flagged) else "undetected"
 
@@ -220,7 +316,7 @@ def verdict(rows: list[dict], worst: float, among: set[str] | None = None,
 
 class Dictionary:
     def __init__(self, cell: logic.Cell, kit: dict, rc_path: Path, sites_path: Path, service: Service,
-                 batch: int = BATCH, bridge_ohms: float | None = None):
+                 batch: int = BATCH, bridge_ohms: float | None = None, hold: float = HOLD):
         if batch < 2:
             raise DictionaryError(f"a batch holds the defect-free copy and at least one defect, not {batch} copies")
         self.cell = cell
@@ -237,14 +333,21 @@ class Dictionary:
         except (patterns.SequenceError, logic.CellError) as error:
             raise DictionaryError(f"{cell.short_name}: {error}") from None
         self.names = [sequence.name for sequence in self.sequences]
-        self.batches = Batches(cell, kit, self.rc, self.sequences)
+        self.batches = Batches(cell, kit, self.rc, self.sequences, hold)
         self.strobes = self.batches.stimulus.strobes
 
     # runs
 
+    def operating_point(self, fresh: bool = False) -> dict[str, float]:
+        """Volts of every internal node of the defect-free cell at its operating point, by RC view name."""
+        result = self.service.run([self.batches.start_job()], fresh=fresh)[0]
+        found = result["volts"]
+        return {node: found[f"x0.{node}".lower()] for node in self.batches.internal_nodes()}
+
     def standalone(self, fresh: bool = False) -> dict:
         """The defect-free cell in a deck of its own, checked against the logic model and the rails."""
-        result = self.service.run([self.batches.job([None])], fresh=fresh)[0]
+        self.starts = self.operating_point(fresh)
+        result = self.service.run([self.batches.job([None], self.starts)], fresh=fresh)[0]
         good = result["copies"][0]
         self.check_settled(good)
         self.points = POINT_FACTOR * result["points"]
@@ -264,42 +367,51 @@ class Dictionary:
                         f"{self.cell.short_name}: defect-free {pin} is {volts:.3f} V at {strobe['time'] * 1e9:.1f} ns "
                         f"in {self.names[strobe['sequence']]}, not within {RAIL_BAND:.0%} of {rail:g} V, "
                         f"so the steps are too short for this corner")
+        unsettled = moving(result, self.vdd)
+        if unsettled:
+            index, reason = next(iter(unsettled.items()))
+            strobe = self.strobes[index]
+            raise DictionaryError(
+                f"{self.cell.short_name}: the defect-free cell is still moving at strobe {index} "
+                f"({strobe['time'] * 1e6:.1f} us, {self.names[strobe['sequence']]}): {reason}, "
+                f"and {len(unsettled)} strobes in all")
 
-    def row(self, defect: Defect, copy: dict, good: dict) -> dict:
+    def row(self, defect: Defect, copy: dict, good: dict, limited: str | None = None) -> dict:
+        """A defect's row. A moving strobe that reads the opposite value, or draws over the current
+        threshold, is a possible detection only. A run stopped at its point limit stands as
+        unsimulated, with every strobe it reached marked moving."""
         outputs = self.cell.outputs
         seen = levels(copy, outputs, self.vdd)
-        detecting, possible = detections(levels(good, outputs, self.vdd), seen, self.strobes, self.names)
-        return {"defect": defect.name, "site": defect.site, "kind": defect.kind, "ohms": defect.ohms,
-                "start": defect.start, "nodes": list(defect.nodes), "fragment": defect.fragment,
-                "detecting": detecting, "possible": possible, "levels": seen, "iddq": copy["iddq"]}
+        if limited:
+            unsettled = {index: "the run reached its point limit" for index in range(len(copy["iddq"]))}
+        else:
+            unsettled = moving(copy, self.vdd)
+        detecting, possible = detections(levels(good, outputs, self.vdd), seen, self.strobes, self.names, unsettled)
+        _, worst = worst_state(good["iddq"])
+        drawing = {self.names[self.strobes[index]["sequence"]] for index in unsettled
+                   if current_flag([copy["iddq"][index]], worst)}
+        flagged = set(possible) | drawing
+        possible = [name for name in self.names if name in flagged and name not in detecting]
+        found = {"defect": defect.name, "site": defect.site, "kind": defect.kind, "ohms": defect.ohms,
+                 "start": defect.start, "nodes": list(defect.nodes), "fragment": defect.fragment,
+                 "detecting": detecting, "possible": possible, "levels": seen, "iddq": copy["iddq"],
+                 "moving": sorted(unsettled), "moving_reasons": {str(index): reason for index, reason in unsettled.items()}}
+        if limited:
+            found["unsimulated"] = limited
+        return found
 
     def unsimulated(self, defect: Defect, error: str) -> dict:
         return {"defect": defect.name, "site": defect.site, "kind": defect.kind, "ohms": defect.ohms,
                 "start": defect.start, "nodes": list(defect.nodes), "fragment": defect.fragment,
-                "detecting": [], "possible": [], "levels": {}, "iddq": [], "unsimulated": error}
+                "detecting": [], "possible": [], "levels": {}, "iddq": [], "moving": [], "moving_reasons": {},
+                "unsimulated": error}
 
-    def run(self, jobs: list[Job], what: str) -> tuple[list, dict]:
-        """Results and point-limit errors by job; any other failure ends the dictionary.
-
-        The service caches only results, so the runs that reached their limit are kept beside the
-        cache under the same key, and a rebuild does not run them again."""
-        limits = self.service.cache_dir / "point_limits"
-        keys = [self.service.key(job) for job in jobs]
-        known = {index: (limits / f"{key}.txt").read_text() for index, key in enumerate(keys)
-                 if (limits / f"{key}.txt").is_file()}
+    def run(self, jobs: list[Job], what: str) -> tuple[list, dict[int, str]]:
+        """Results by job, those that reached their point limit with the strobes they reached, and the
+        runs whose operating point was refused; any other failure ends the dictionary."""
         failed: dict[int, str] = {}
-        pending = [index for index in range(len(jobs)) if index not in known]
-        found = self.service.run([jobs[index] for index in pending], failed=failed)
-        results: list = [None] * len(jobs)
-        for index, result in zip(pending, found):
-            results[index] = result
-        failed = {pending[index]: error for index, error in failed.items()}
-        limits.mkdir(parents=True, exist_ok=True)
-        for index, error in failed.items():
-            if error.startswith("PointLimit"):
-                (limits / f"{keys[index]}.txt").write_text(error)
-        failed.update(known)
-        other = {index: error for index, error in failed.items() if not error.startswith("PointLimit")}
+        results = self.service.run(jobs, failed=failed)
+        other = {index: error for index, error in failed.items() if not error.startswith("Refused")}
         if other:
             raise DictionaryError(f"{self.cell.short_name}: a {what} failed, so no dictionary is written "
                                   f"({len(other)} in all): {next(iter(other.values()))}")
@@ -311,14 +423,17 @@ class Dictionary:
         groups = [self.defects[k:k + size] for k in range(0, len(self.defects), size)]
         log(f"{self.cell.short_name}: {len(self.defects)} defects in {len(groups)} batches of up to {self.batch} "
             f"copies, each run stopped at {self.points} time points")
-        results, failed = self.run([self.batches.job([None, *group], self.points) for group in groups], "batch")
+        results, refused = self.run([self.batches.job([None, *group], self.starts, self.points) for group in groups],
+                                    "batch")
 
         rows: dict[str, dict] = {}
-        batches = []
+        batches, lone = [], []
         for number, (group, result) in enumerate(zip(groups, results)):
             names = [defect.name for defect in group]
-            if result is None:
-                batches.append({"defects": names, "control": None, "failed": failed[number]})
+            if number in refused or "limited" in result:
+                batches.append({"defects": names, "control": None,
+                                "alone": refused[number] if number in refused else result["limited"]})
+                lone += group
                 continue
             control, *copies = result["copies"]
             if len(copies) != len(group):
@@ -326,17 +441,18 @@ class Dictionary:
             batches.append({"defects": names, "control": control})
             rows.update({defect.name: self.row(defect, copy, good) for defect, copy in zip(group, copies)})
 
-        # defects of a batch that reached its point limit, each alone
-        lone = [defect for number in sorted(failed) for defect in groups[number]]
+        # defects of a batch that reached its point limit or whose operating point was refused, each alone
         if lone:
-            log(f"{self.cell.short_name}: {len(failed)} batches reached their point limit, so their "
-                f"{len(lone)} defects run alone")
-            results, alone_failed = self.run([self.batches.job([defect], self.points) for defect in lone], "lone run")
+            log(f"{self.cell.short_name}: {sum('alone' in batch for batch in batches)} batches reached their point "
+                f"limit or stepped in their operating point, so their {len(lone)} defects run alone")
+            results, refused = self.run([self.batches.job([defect], self.starts, self.points) for defect in lone],
+                                        "lone run")
             for number, (defect, result) in enumerate(zip(lone, results)):
-                if result is None:
-                    rows[defect.name] = self.unsimulated(defect, alone_failed[number])
-                else:
-                    rows[defect.name] = {**self.row(defect, result["copies"][0], good), "alone": True}
+                if number in refused:
+                    rows[defect.name] = {**self.unsimulated(defect, refused[number]), "alone": True}
+                    continue
+                row = self.row(defect, result["copies"][0], good, limited=result.get("limited"))
+                rows[defect.name] = {**row, "alone": True}
 
         self.check_controls(good, batches)
         return self.assemble(good, [rows[defect.name] for defect in self.defects], batches)
@@ -351,6 +467,11 @@ class Dictionary:
             if levels(control, self.cell.outputs, self.vdd) != reference:
                 raise DictionaryError(f"{self.cell.short_name}: the control copy of batch {number} "
                                       f"({batch['defects'][0]} ...) reads other logic values than the defect-free run")
+            unsettled = moving(control, self.vdd)
+            if unsettled:
+                raise DictionaryError(f"{self.cell.short_name}: the control copy of batch {number} "
+                                      f"({batch['defects'][0]} ...) is moving at {len(unsettled)} strobes, the first "
+                                      f"{next(iter(unsettled))}: {next(iter(unsettled.values()))}")
             for index, (value, expected) in enumerate(zip(control["iddq"], good["iddq"])):
                 if abs(value - expected) > CONTROL_IDDQ * abs(expected):
                     raise DictionaryError(
@@ -369,14 +490,17 @@ class Dictionary:
             row["stuck_at_verdict"] = verdict(group, worst, stuck, self.strobes, self.names)
         free = {"defect": DEFECT_FREE, "site": "", "kind": "none", "ohms": None, "start": None, "nodes": ["", ""],
                 "fragment": [], "detecting": [], "possible": [], "levels": levels(good, self.cell.outputs, self.vdd),
-                "iddq": good["iddq"], "verdict": "", "stuck_at_verdict": ""}
+                "iddq": good["iddq"], "moving": [], "verdict": "", "stuck_at_verdict": ""}
         return {
             "cell": self.cell.name, "corner": self.kit["corner"], "vdd": self.vdd,
             "thresholds": {"high": HIGH, "low": LOW, "current_factor": CURRENT_FACTOR, "worst_iddq": worst,
-                           "rail_band": RAIL_BAND, "control_iddq": CONTROL_IDDQ},
+                           "rail_band": RAIL_BAND, "control_iddq": CONTROL_IDDQ, "horizon_s": HORIZON,
+                           "iddq_drift": IDDQ_DRIFT},
             "timing": {"slew_ns": self.batches.slew, "load_pf": self.batches.load, "settle_s": SETTLE,
-                       "hold_s": HOLD, "window_s": WINDOW, "max_step_s": MAX_STEP, "tick_s": TICK,
-                       "resolve_s": RESOLVE, "reltol": RELTOL, "batch": self.batch, "point_limit": self.points},
+                       "hold_s": self.batches.stimulus.hold, "window_s": WINDOW, "max_step_s": MAX_STEP, "window_step_s": WINDOW_STEP,
+                       "tick_s": TICK, "resolve_s": RESOLVE, "batch": self.batch, "point_limit": self.points},
+            "simulator": {"gmin": GMIN, "abstol": ABSTOL, "reltol": RELTOL, "method": "gear",
+                          "op_iterations": OP_ITERATIONS, "nodesets": "the defect-free operating point"},
             "sequences": [{"name": sequence.name, "steps": [{"values": step.values, "strobe": step.strobe}
                                                              for step in sequence.steps],
                            "expected": sequence.expected} for sequence in self.sequences],
@@ -395,7 +519,8 @@ def csv_row(row: dict) -> list:
     start = "" if row["start"] is None else "LH"[row["start"]]
     return [row["defect"], row["site"], row["kind"], "" if row["ohms"] is None else f"{row['ohms']:g}", start,
             row["nodes"][0], row["nodes"][1], row["verdict"], row["stuck_at_verdict"], " ".join(row["detecting"]),
-            " ".join(row["possible"]), iddq_max, " ".join(f"{pin}={text}" for pin, text in row["levels"].items())]
+            " ".join(row["possible"]), iddq_max, " ".join(f"{pin}={text}" for pin, text in row["levels"].items()),
+            " ".join(str(index) for index in row["moving"])]
 
 
 def write(content: dict, csv_path: Path, json_path: Path, header: list[str]) -> None:
@@ -424,7 +549,7 @@ def load(json_path: Path) -> dict:
         content = json.loads(json_path.read_text())
     except json.JSONDecodeError as error:
         raise DictionaryError(f"{json_path}: not JSON ({error})") from None
-    for key in ("cell", "corner", "rows", "strobes", "defect_free", "batches", "thresholds"):
+    for key in ("cell", "corner", "rows", "strobes", "defect_free", "batches", "thresholds", "simulator"):
         if key not in content:
             raise DictionaryError(f"{json_path}: no {key}")
     if not content["rows"] or content["rows"][0]["defect"] != DEFECT_FREE:
@@ -456,18 +581,26 @@ def check(dictionary: Dictionary, content: dict) -> list[str]:
 
 
 def compare(entry: dict, row: dict) -> list[str]:
-    """What a lone run of a defect changes against its entry: the detecting set, and IDDQ past 2%."""
+    """What a lone run of a defect changes against its entry: the detecting set, the moving strobes,
+    and IDDQ past 2% at a strobe that is static in both."""
     problems = []
     if set(row["detecting"]) != set(entry["detecting"]):
         gained = sorted(set(row["detecting"]) - set(entry["detecting"]))
         lost = sorted(set(entry["detecting"]) - set(row["detecting"]))
         problems.append(f"detecting set differs (alone adds {' '.join(gained) or 'none'}, "
                         f"drops {' '.join(lost) or 'none'})")
+    if set(row["moving"]) != set(entry["moving"]):
+        gained = sorted(set(row["moving"]) - set(entry["moving"]))
+        lost = sorted(set(entry["moving"]) - set(row["moving"]))
+        problems.append(f"moving strobes differ (alone adds {' '.join(map(str, gained)) or 'none'}, "
+                        f"drops {' '.join(map(str, lost)) or 'none'})")
     if len(row["iddq"]) != len(entry["iddq"]):
         problems.append(f"{len(row['iddq'])} IDDQ strobes against {len(entry['iddq'])}")
         return problems
-    worst = max(range(len(row["iddq"])),
-                key=lambda k: abs(row["iddq"][k] - entry["iddq"][k]) / max(abs(entry["iddq"][k]), 1e-30))
+    static = [k for k in range(len(row["iddq"])) if k not in set(row["moving"]) | set(entry["moving"])]
+    if not static:
+        return problems
+    worst = max(static, key=lambda k: abs(row["iddq"][k] - entry["iddq"][k]) / max(abs(entry["iddq"][k]), 1e-30))
     alone, stored = row["iddq"][worst], entry["iddq"][worst]
     if abs(alone - stored) > PLAYBACK_IDDQ * abs(stored):
         problems.append(f"IDDQ at strobe {worst} is {alone:.4g} A alone against {stored:.4g} A")
@@ -484,18 +617,21 @@ def playback(dictionary: Dictionary, content: dict, names: list[str]) -> list[di
     good = content["defect_free"]
     points = content["timing"]["point_limit"]
     failed: dict[int, str] = {}
-    results = dictionary.service.run([dictionary.batches.job([by_name[name]], points) for name in names],
+    starts = dictionary.operating_point()
+    results = dictionary.service.run([dictionary.batches.job([by_name[name]], starts, points) for name in names],
                                      failed=failed)
     outcomes = []
     for number, (name, result) in enumerate(zip(names, results)):
         entry = entries[name]
         if result is None:
-            limited = failed[number].startswith("PointLimit") and entry.get("unsimulated")
-            problems = [] if limited else [f"failed alone: {failed[number]}"]
-        elif entry.get("unsimulated"):
-            problems = ["ran alone within the point limit, where the entry is unsimulated"]
+            refused = failed[number].startswith("Refused") and entry.get("unsimulated", "").startswith("Refused")
+            problems = [] if refused else [f"failed alone: {failed[number]}"]
+        elif bool(result.get("limited")) != bool(entry.get("unsimulated")):
+            problems = ["reached the point limit alone, where the entry is simulated" if result.get("limited")
+                        else "ran alone within the point limit, where the entry is unsimulated"]
         else:
-            problems = compare(entry, dictionary.row(by_name[name], result["copies"][0], good))
+            row = dictionary.row(by_name[name], result["copies"][0], good, limited=result.get("limited"))
+            problems = compare(entry, row)
         outcomes.append({"defect": name, "verdict": entry["verdict"], "problems": problems})
     return outcomes
 
@@ -553,16 +689,50 @@ def read_playback(path: Path) -> tuple[str, list[dict]]:
     return lines[0].removeprefix("# Generated by ").removesuffix("; do not edit."), rows
 
 
-def report(contents: dict[str, dict], playbacks: dict[str, tuple[str, list[dict]]]) -> str:
-    """reports/dictionary.md from the dictionaries and the playback of every entry."""
+def read_causes(path: Path) -> dict[str, dict[str, str]]:
+    """Per cell, the cause of each entry that disagrees with its playback or stands as unsimulated."""
+    path = Path(path)
+    if not path.is_file():
+        raise DictionaryError(f"list of causes {path} not found")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise DictionaryError(f"{path}: {error}") from None
+    for cell, table in data.items():
+        if not isinstance(table, dict) or not all(isinstance(text, str) and text for text in table.values()):
+            raise DictionaryError(f"{path}: [{cell}] must give each entry's cause as text")
+    return data
+
+
+def moving_counts(content: dict) -> dict[str, int]:
+    """Moving strobes of a dictionary's rows, by what moved."""
+    counts = {"rows": 0, "strobes": 0, "output": 0, "iddq": 0, "limit": 0}
+    for row in content["rows"][1:]:
+        reasons = row.get("moving_reasons", {})
+        counts["rows"] += bool(reasons)
+        counts["strobes"] += len(reasons)
+        for reason in reasons.values():
+            if reason.startswith("the run reached"):
+                counts["limit"] += 1
+                continue
+            counts["output"] += " V moving " in reason
+            counts["iddq"] += "IDDQ from" in reason
+    return counts
+
+
+def report(contents: dict[str, dict], playbacks: dict[str, tuple[str, list[dict]]],
+           causes: dict[str, dict[str, str]]) -> str:
+    """reports/dictionary.md from the dictionaries, the playback of every entry and the causes of
+    the entries that disagree or stand as unsimulated."""
     lines = ["# Defect dictionary", ""]
     lines += ["Each cell's dictionary holds one row per bridge and one per open and start value, simulated on the "
               "RC view in batches with the defect-free cell as copy 0. The verdicts follow the rules of the "
               "dictionary files' thresholds (a strobe reads 1 above 0.7 VDD and 0 below 0.3 VDD, and current "
-              "detection is ten times the defect-free worst state).", ""]
+              "detection is ten times the defect-free worst state at a static strobe). Every deck runs at "
+              "gmin and abstol of 1e-15.", ""]
     lines += ["| cell | run | seconds | transients | cache answers | batch | sites | rows | full set by voltage | "
-              "with current | undetected | stuck-at set by voltage | defect-free worst IDDQ (pA) |",
-              "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+              "with current | undetected | unsimulated | stuck-at set by voltage | defect-free worst IDDQ (pA) |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for cell, content in contents.items():
         rows = content["rows"][1:]
         sites = {row["site"]: row for row in rows}
@@ -573,32 +743,57 @@ def report(contents: dict[str, dict], playbacks: dict[str, tuple[str, list[dict]
             f"| {cell} | `{run['command']}` at {run['commit']} | {content['seconds']:.0f} | {content['transients']} | "
             f"{content['cached']} | {content['timing']['batch']} "
             f"| {len(sites)} | {len(rows)} | {verdicts.count('voltage')} | {verdicts.count('current')} | "
-            f"{verdicts.count('undetected')} | {stuck.count('voltage')} | "
+            f"{verdicts.count('undetected')} | {verdicts.count('unsimulated')} | {stuck.count('voltage')} | "
             f"{content['thresholds']['worst_iddq'] * 1e12:.2f} |")
-    lines += ["", "Seconds and transients are those of the run named, which answered the rest from the run cache "
-              "and from its record of runs that reached the point limit.", "",
-              "Verdicts are counted per site. An open counts as detected by voltage only when one sequence "
-              "detects it from both start values, and by current when one start value draws over the threshold "
-              "and the other is detected by voltage or current.", ""]
+    lines += ["", "Seconds and transients are those of the run named. Verdicts are counted per site. An open counts "
+              "as detected by voltage only when one sequence detects it from both start values, and by current "
+              "when one start value draws over the threshold and the other is detected by voltage or current.", ""]
+
+    lines += ["## Static strobes", "",
+              "A strobe is static when no output's slope over the IDDQ window would carry it across the threshold "
+              "it heads for within 1 ms, and IDDQ changes by at most 2% between the window's first and last fifth. "
+              "Every defect-free strobe is static, or no dictionary is written. A moving strobe's level and current "
+              "count only as possible detections, and a row that reached the point limit alone has every strobe it "
+              "reached marked moving.", "",
+              "| cell | strobes per row | rows with a moving strobe | moving strobes | output moving | IDDQ moving | "
+              "at the point limit |", "|---|---|---|---|---|---|---|"]
+    for cell, content in contents.items():
+        counts = moving_counts(content)
+        lines.append(f"| {cell} | {len(content['strobes'])} | {counts['rows']} of {len(content['rows']) - 1} | "
+                     f"{counts['strobes']} | {counts['output']} | {counts['iddq']} | {counts['limit']} |")
+    lines += ["", "A strobe may be moving by its output and its IDDQ at once, so the last three columns can add up to "
+              "more than the moving strobes.", ""]
+
     unsimulated = [(cell, row) for cell, content in contents.items() for row in content["rows"][1:]
                    if row.get("unsimulated")]
+    explained = []
     if unsimulated:
         lines += ["Rows that reached the point limit alone stand as unsimulated:", ""]
-        lines += [f"- {cell} {row['defect']}: {row['unsimulated']}" for cell, row in unsimulated]
+        for cell, row in unsimulated:
+            cause = causes.get(cell, {}).get(row["defect"])
+            if cause is None:
+                raise DictionaryError(f"{cell} {row['defect']} stands as unsimulated and the list of causes "
+                                      f"gives no cause")
+            explained.append((cell, row["defect"]))
+            lines.append(f"- {cell} {row['defect']}: {row['unsimulated']}. {cause}")
         lines.append("")
-    lines += ["## Comparisons with a hand calculation", "",
+
+    lines += ["## Comparisons with a hand calculation or a second simulation", "",
               "`tests/test_dictionary_figures.py` checks one figure of each kind on the committed dlxtp_1 "
               "dictionary:", "",
-              "- IDDQ: B_Q__VGND, wherever the defect-free Q is high, draws VDD over the on-resistance of the "
-              "output pfet (from a DC operating point of that transistor alone) plus the RC view's wiring "
+              "- IDDQ of the defect-free worst state: a DC operating point of the same state, with the stored "
+              "value forced by a nodeset on the latch node and its inverse, within 2%.",
+              "- IDDQ of a defect: B_Q__VGND, wherever the defect-free Q is high, draws VDD over the on-resistance "
+              "of the output pfet (from a DC operating point of that transistor alone) plus the RC view's wiring "
               "resistance of Q, VPWR and VGND, within 10%.",
               "- Detecting set: the sequences that detect B_Q__VGND are those in which the logic model drives "
               "Q high, as for Q stuck-at-0.",
               "- Design review R5: every gate-net open that no sequence detects by voltage and that draws under "
               "the threshold from a start value stands as undetected.", "",
               "## Playback of every entry", ""]
-    lines += ["Every row was simulated again alone, in a deck of its own, and compared with its entry (detecting "
-              "set exactly, IDDQ at every strobe within 2%).", ""]
+    lines += ["Every row was simulated again alone, in a deck of its own, and compared with its entry: the "
+              "detecting set and the moving strobes exactly, and IDDQ within 2% at every strobe that is static in "
+              "both.", ""]
     lines += ["| cell | run | entries | agree | disagree |", "|---|---|---|---|---|"]
     misses = []
     for cell, (stamp, rows) in playbacks.items():
@@ -611,8 +806,18 @@ def report(contents: dict[str, dict], playbacks: dict[str, tuple[str, list[dict]
         lines.append(f"| {cell} | `{stamp}` | {entries} | {entries - len(wrong)} | {len(wrong)} |")
     lines.append("")
     if misses:
-        lines += ["Entries that disagree with their playback:", ""]
-        lines += [f"- {cell} {row['defect']} ({row['verdict']}): {row['problems']}" for cell, row in misses]
+        lines += ["Entries that disagree with their playback, each with its cause, labelled by reading the entry "
+                  "and its playback:", ""]
+        for cell, row in misses:
+            cause = causes.get(cell, {}).get(row["defect"])
+            if cause is None:
+                raise DictionaryError(f"{cell} {row['defect']} disagrees with its playback and the list of causes "
+                                      f"gives no cause")
+            explained.append((cell, row["defect"]))
+            lines.append(f"- {cell} {row['defect']} ({row['verdict']}): {row['problems']}. {cause}")
     else:
         lines.append("Every entry agrees with its playback.")
+    stale = [f"{cell} {name}" for cell, table in causes.items() for name in table if (cell, name) not in explained]
+    if stale:
+        raise DictionaryError(f"the list of causes explains entries that agree and are simulated: {' '.join(stale)}")
     return "\n".join(lines) + "\n"

@@ -4,6 +4,7 @@ from nodeshift import constraints
 from nodeshift.waves import MeasureError, Wave, crossing, settles_at
 
 SUPPLIES = ("vvpwr#branch", "vvpb#branch")
+PARTIAL = {"strobes"}  # measurements that read a run stopped at its point limit
 
 
 def _wave(data: dict, node: str) -> Wave:
@@ -205,21 +206,53 @@ def leakage(data: dict, settings: dict) -> dict:
 
 # DEFECT STROBES
 
+def _delivered(data: dict, copy: int, sources: list[str], t0: float, t1: float) -> float:
+    """Mean current (A) that the copy's sources deliver between t0 and t1."""
+    delivered = 0.0
+    for source in sources:
+        grid, current = _window(data, f"v{source}_{copy}#branch", t0, t1)
+        delivered -= np.trapezoid(current, grid)
+    return float(delivered / (t1 - t0))
+
+
 def strobes(data: dict, settings: dict) -> dict:
-    """Output volts at each strobe and IDDQ (A) over the window before it, for every copy of a batch."""
+    """Per copy of a batch and per strobe: each output's volts at the strobe and its slope (V/s) over
+    the IDDQ window, and IDDQ (A) over the window and over its first and last fifth.
+
+    A run stopped at its point limit (settings name it as limited) gives the strobes it reached."""
+    reached = settings["strobes"]
+    if settings.get("limited"):
+        reached = [strobe for strobe in reached if strobe["window"][1] <= data["time"][-1]]
     copies = []
     for copy in range(settings["copies"]):
-        volts = {}
+        volts, slopes = {}, {}
         for pin in settings["outputs"]:
-            wave = _wave(data, f"{pin}_{copy}")
-            volts[pin] = [float(np.interp(strobe["time"], wave.time, wave.voltage)) for strobe in settings["strobes"]]
-        iddq = []
-        for strobe in settings["strobes"]:
+            name = f"{pin}_{copy}"
+            volts[pin], slopes[pin] = [], []
+            for strobe in reached:
+                grid, values = _window(data, name, *strobe["window"])
+                volts[pin].append(float(values[-1]))
+                slopes[pin].append(float(np.polyfit(grid - grid[0], values, 1)[0]))
+        iddq, first, last = [], [], []
+        for strobe in reached:
             t0, t1 = strobe["window"]
-            delivered = 0.0
-            for source in ["vpwr", "vpb", *strobe["high"]]:
-                grid, current = _window(data, f"v{source}_{copy}#branch", t0, t1)
-                delivered -= np.trapezoid(current, grid)
-            iddq.append(float(delivered / (t1 - t0)))
-        copies.append({"volts": volts, "iddq": iddq})
-    return {"copies": copies, "points": len(data["time"])}
+            fifth = (t1 - t0) / 5
+            sources = ["vpwr", "vpb", *strobe["high"]]
+            iddq.append(_delivered(data, copy, sources, t0, t1))
+            first.append(_delivered(data, copy, sources, t0, t0 + fifth))
+            last.append(_delivered(data, copy, sources, t1 - fifth, t1))
+        copies.append({"volts": volts, "slopes": slopes, "iddq": iddq, "iddq_first": first, "iddq_last": last})
+    found = {"copies": copies, "points": len(data["time"])}
+    if settings.get("limited"):
+        found["limited"] = settings["limited"]
+    return found
+
+
+def operating_point(data: dict, settings: dict) -> dict:
+    """Node volts at the first time point of the run, which is its operating point."""
+    volts = {}
+    for name in settings["nodes"]:
+        if name not in data:
+            raise MeasureError(f"vector {name} was not saved")
+        volts[name] = float(data[name][0])
+    return {"volts": volts}

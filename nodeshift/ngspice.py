@@ -31,8 +31,17 @@ class RunFailed(NgspiceError):
     pass
 
 
+class Refused(RunFailed):
+    """A transient whose ngspice output holds a line that its job refuses."""
+
+
 class PointLimit(RunFailed):
-    """A transient that reached its limit of accepted time points before its stop time."""
+    """A transient that reached its limit of accepted time points before its stop time, with the
+    vectors up to where it stopped."""
+
+    def __init__(self, message: str, data: dict | None = None):
+        super().__init__(message)
+        self.data = data
 
 
 # JOBS
@@ -49,11 +58,14 @@ class Job:
     options: tuple = ()            # option commands for this run only, such as method=gear
     table: str = ""                # the table the run serves, for the retry count; not part of the key
     points: int | None = None      # limit of accepted time points, for decks that may oscillate
+    refused: tuple = ()            # patterns of ngspice output lines that fail the run
 
     def describe(self) -> dict:
         described = {"deck": self.deck, "alters": self.alters, "stop": self.stop, "step": self.step,
                      "vectors": self.vectors, "measure": self.measure, "settings": self.settings,
                      "options": list(self.options)}
+        if self.refused:
+            described["refused"] = list(self.refused)
         if self.points is not None:
             described["points"] = self.points
         return described
@@ -166,6 +178,13 @@ _Exit = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_boo
 
 _ERROR_LINE = re.compile(r"\berror\b|timestep too small|singular matrix|no convergence|"
                          r"could not find|unknown|aborted", re.IGNORECASE)
+# ngspice only warns where a PWL source's times do not increase, and then runs with edges made steps
+_PWL_LINE = re.compile(r"non-increasing PWL", re.IGNORECASE)
+
+
+def _errors(lines: list[str]) -> list[str]:
+    return [line for line in lines
+            if (_ERROR_LINE.search(line) and "warning" not in line.lower()) or _PWL_LINE.search(line)]
 
 
 class Simulator:
@@ -225,7 +244,7 @@ class Simulator:
         array = (ctypes.c_char_p * (len(lines) + 1))(*lines, None)
         self.lines.clear()
         self.lib.ngSpice_Circ(array)
-        errors = [line for line in self.lines if _ERROR_LINE.search(line) and "warning" not in line.lower()]
+        errors = _errors(self.lines)
         if errors or self.exited:
             self.loaded = None
             raise NgspiceError("ngspice refused the deck: " + " | ".join(errors[:5]))
@@ -243,26 +262,44 @@ class Simulator:
         return np.ctypeslib.as_array(info.v_realdata, (info.v_length,)).copy()
 
     def transient(self, alters: list[str], stop: float, step: float, vectors: list[str],
-                  options: tuple[str, ...] = (), points: int | None = None) -> dict[str, np.ndarray]:
+                  options: tuple[str, ...] = (), points: int | None = None,
+                  refused: tuple[str, ...] = ()) -> dict[str, np.ndarray]:
         self.command("destroy all")
         for option in options:
             self.command(option)
         for alter in alters:
             self.command(alter)
-        if points is not None:
-            self.command(f"stop after {points}")
+        analysis = f"tran {step:.12g} {stop:.12g} 0 {step:.12g}"
         self.lines.clear()
+        opening: list[str] = []
         try:
-            self.command(f"tran {step:.12g} {stop:.12g} 0 {step:.12g}")
+            if refused:
+                # The run pauses after its operating point, so that a refused one costs no transient
+                self.command("stop after 1")
+                self.command(analysis)
+                self.command("delete all")
+                opening = list(self.lines)
+                found = [line for line in opening if any(re.search(pattern, line, re.IGNORECASE) for pattern in refused)]
+                if found:
+                    self.command("reset")
+                    raise Refused("transient refused: " + " | ".join(found[:5]))
+                self.lines.clear()
+                if points is not None:
+                    self.command(f"stop after {points}")
+                self.command("resume")
+            else:
+                if points is not None:
+                    self.command(f"stop after {points}")
+                self.command(analysis)
         finally:
             if points is not None:
                 self.command("delete all")
         if points is not None and any("condition met" in line for line in self.lines):
-            reached = self.vector("time")[-1]
+            data = {name: self.vector(name) for name in ["time", *vectors]}
             self.command("reset")
-            raise PointLimit(f"transient reached its limit of {points} time points at {reached:.4g} s "
-                             f"of {stop:.4g} s")
-        errors = [line for line in self.lines if _ERROR_LINE.search(line) and "warning" not in line.lower()]
+            raise PointLimit(f"transient reached its limit of {points} time points at {data['time'][-1]:.4g} s "
+                             f"of {stop:.4g} s", data)
+        errors = _errors(opening + self.lines)
         if errors:
             raise RunFailed("transient failed: " + " | ".join(errors[:5]))
         data = {name: self.vector(name) for name in ["time", *vectors]}
@@ -307,17 +344,25 @@ def _execute(job: Job, simulator: Simulator) -> dict:
         raise NgspiceError(f"no measurement named {job.measure}")
     loaded = simulator.load(job.deck)
     try:
-        data = simulator.transient(job.alters, job.stop, job.step, job.vectors, tuple(job.options), job.points)
+        data = simulator.transient(job.alters, job.stop, job.step, job.vectors, tuple(job.options), job.points,
+                                   tuple(job.refused))
         result = function(data, job.settings)
         retried = False
-    except PointLimit:
-        # gear and a smaller step only cost more points
+    except Refused:
+        # the retry would take the same operating point
         raise
+    except PointLimit as limit:
+        # gear and a smaller step only cost more points. A measurement that can read part of a run
+        # takes what the run reached, and any other fails.
+        if job.measure not in measure.PARTIAL:
+            raise
+        result = function(limit.data, {**job.settings, "limited": str(limit)})
+        retried = False
     except (RunFailed, measure.MeasureError) as first:
         # One retry with gear integration and half the step, then the run is an error.
         try:
             data = simulator.transient(job.alters, job.stop, job.step / 2, job.vectors,
-                                       tuple(job.options) + RETRY_OPTIONS, job.points)
+                                       tuple(job.options) + RETRY_OPTIONS, job.points, tuple(job.refused))
             result = function(data, job.settings)
             retried = True
         except (RunFailed, measure.MeasureError) as second:

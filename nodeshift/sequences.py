@@ -154,10 +154,6 @@ def _vector_steps(cell, stored: int, vector: dict[str, int]) -> list[Step]:
 
     # A master or a gate latch stuck transparent shows only when the inputs move in this phase
     _then(steps, {pin: 1 - level for pin, level in vector.items()})
-    if cell.storage["group"] == "ff":
-        # The defect-free sdfxtp_1 RC view lost its captured value at some strobes when the clock
-        # fell with the inputs still inverted, so they go back first
-        _then(steps, vector, strobe=False)
     _then(steps, {clock: idle})
     if cell.storage["group"] == "latch":
         _then(steps, vector)  # closed latch ignores D

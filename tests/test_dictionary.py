@@ -4,9 +4,13 @@ from pathlib import Path
 import pytest
 
 from nodeshift import dictionary as dictionaries
-from nodeshift.dictionary import (CURRENT_FACTOR, DictionaryError, compare, current_flag, detections, level,
-                                  read_list, verdict, worst_state)
+from nodeshift import sequences as patterns
+from nodeshift.cells import load_cell
+from nodeshift.defects import Defect
+from nodeshift.dictionary import (CURRENT_FACTOR, DictionaryError, compare, crossing_time, current_flag, detections,
+                                  drifting, level, moving, read_list, verdict, worst_state)
 
+PROJECT = Path(__file__).parents[1]
 VDD = 1.8
 STROBES = [{"sequence": 0}, {"sequence": 0}, {"sequence": 1}, {"sequence": 2}]
 NAMES = ["first", "second", "third"]
@@ -19,6 +23,56 @@ NAMES = ["first", "second", "third"]
     (VDD, "1"), (0.0, "0"), (0.5 * VDD, "X")])
 def test_strobe_levels(volts, expected):
     assert level(volts, VDD) == expected
+
+
+# STIMULUS
+
+class Ramps:
+    """Stands in for Bench: each edge a straight ramp of the given width about its 50% time."""
+
+    def __init__(self, width: float):
+        self.width = width
+
+    def ramp(self, slew):
+        return self.width
+
+    def pwl(self, drive):
+        points = [0.0, drive.level * VDD]
+        for time, level, _ in drive.edges:
+            points += [time - self.width / 2, (1 - level) * VDD, time + self.width / 2, level * VDD]
+        return points
+
+
+def sequences_of(name: str):
+    cell = load_cell(name, PROJECT / "cells")
+    return cell, patterns.full_set(cell)
+
+
+def test_stimulus_times_keep_every_edge_apart():
+    # The sdfxtp_1 set runs past 10 ms, where 6 digits would have written every 89 ps edge as a step
+    cell, sequences = sequences_of("sdfxtp_1")
+    stimulus = dictionaries.Stimulus(cell, Ramps(89e-12), sequences, 0.05)
+    assert stimulus.stop > 10e-3
+    times = [float(word) for word in stimulus.points["clk"].split()[::2]]
+    widths = [later - earlier for earlier, later in zip(times[1::2], times[2::2])]
+    assert min(widths) == pytest.approx(89e-12, rel=1e-3)
+
+
+def test_stimulus_whose_written_times_do_not_increase_fails():
+    # 1e-15 s edges past 10 ms are finer than 12 digits can write
+    cell, sequences = sequences_of("sdfxtp_1")
+    with pytest.raises(DictionaryError, match="PWL times do not increase as written"):
+        dictionaries.Stimulus(cell, Ramps(1e-15), sequences, 0.05)
+
+
+def test_window_holds_a_point_every_microsecond():
+    cell, sequences = sequences_of("dlxtp_1")
+    stimulus = dictionaries.Stimulus(cell, Ramps(89e-12), sequences, 0.05)
+    ticks = [float(word) for word in stimulus.ticks.split()[::2]]
+    for strobe in stimulus.strobes:
+        start, end = strobe["window"]
+        inside = [time for time in ticks if start - 1e-12 <= time <= end + 1e-12]
+        assert len(inside) == 21 and max(b - a for a, b in zip(inside, inside[1:])) == pytest.approx(1e-6, rel=1e-6)
 
 
 # DETECTION BY VOLTAGE
@@ -37,6 +91,67 @@ def test_x_where_the_defect_free_cell_reads_x_is_nothing():
 
 def test_a_sequence_that_detects_is_not_also_possible():
     assert detections({"Q": "0110"}, {"Q": "1X10"}, STROBES, NAMES) == (["first"], [])
+
+
+def test_opposite_value_at_a_moving_strobe_is_only_possible():
+    good = {"Q": "0110"}
+    assert detections(good, {"Q": "0100"}, STROBES, NAMES, {2}) == ([], ["second"])
+    assert detections(good, {"Q": "0100"}, STROBES, NAMES, {1}) == (["second"], [])
+    assert detections(good, {"Q": "0110"}, STROBES, NAMES, {0, 1, 2, 3}) == ([], [])
+
+
+# STATIC STROBES
+
+def record(volts=(1.8,), slopes=(0.0,), first=(1e-11,), last=(1e-11,)):
+    """One copy's run record with one output, q."""
+    return {"volts": {"q": list(volts)}, "slopes": {"q": list(slopes)}, "iddq": list(first),
+            "iddq_first": list(first), "iddq_last": list(last)}
+
+
+@pytest.mark.parametrize("volts, sign, threshold", [(0.9, 1, 0.7), (0.9, -1, 0.3), (0.2, 1, 0.3), (1.5, -1, 0.7)])
+@pytest.mark.parametrize("factor, moves", [(0.999, True), (1.001, False)])
+def test_output_moving_within_a_millisecond(volts, sign, threshold, factor, moves):
+    # a slope that reaches the threshold it heads for in 0.999 ms or 1.001 ms
+    slope = sign * abs(threshold * VDD - volts) / (factor * 1e-3)
+    assert crossing_time(volts, slope, VDD) == pytest.approx(factor * 1e-3)
+    assert (0 in moving(record([volts], [slope]), VDD)) == moves
+
+
+@pytest.mark.parametrize("volts, slope", [(1.8, 1e3), (0.0, -1e3), (1.0, 0.0)])
+def test_output_heading_for_no_threshold_is_static(volts, slope):
+    assert crossing_time(volts, slope, VDD) is None
+    assert moving(record([volts], [slope]), VDD) == {}
+
+
+def test_slow_drift_near_a_threshold_is_moving():
+    # Design review D3: 0.73 VDD falling 0.3 mV/us moves 5 mV between the window's fifths, and
+    # crosses 0.7 VDD about 180 us later
+    found = moving(record([0.73 * VDD], [-0.3e3]), VDD)
+    assert list(found) == [0] and "q at 1.314 V" in found[0]
+
+
+@pytest.mark.parametrize("first, last, moves", [
+    (1e-11, 1.0199e-11, False), (1e-11, 1.0201e-11, True), (1e-11, 0.9801e-11, False), (1e-11, 0.9799e-11, True),
+    (1.0201e-11, 1e-11, False), (0.9799e-11, 1e-11, True), (0.0, 0.0, False), (0.0, 1e-15, True)])
+def test_iddq_drift_of_two_percent(first, last, moves):
+    assert drifting(first, last) == moves
+    assert (0 in moving(record(first=[first], last=[last]), VDD)) == moves
+
+
+def test_moving_strobes_are_named_with_their_reasons():
+    found = moving(record([1.8, 1.0, 0.0], [0.0, 1e3, 0.0], [1e-11, 1e-11, 1e-11], [1e-11, 1e-11, 2e-11]), VDD)
+    assert sorted(found) == [1, 2]
+    assert "q at 1.000 V" in found[1] and "IDDQ from 1e-11 A to 2e-11 A" in found[2]
+
+
+@pytest.mark.parametrize("broken", [
+    lambda copy: copy.pop("slopes"), lambda copy: copy.pop("iddq_last"),
+    lambda copy: copy["slopes"]["q"].pop(), lambda copy: copy["iddq_first"].append(1e-11)])
+def test_run_record_without_slopes_or_fifths_fails(broken):
+    copy = record([1.8, 0.0], [0.0, 0.0], [1e-11, 1e-11], [1e-11, 1e-11])
+    broken(copy)
+    with pytest.raises(DictionaryError, match="run record"):
+        moving(copy, VDD)
 
 
 # DETECTION BY CURRENT
@@ -60,8 +175,8 @@ def test_current_threshold_at_ten_times_the_worst_state():
     assert current_flag([1e-11, 10 * worst * (1 + 1e-6)], worst)
 
 
-def row(detecting=(), iddq=(2e-11, 2e-11, 2e-11, 2e-11)):
-    return {"detecting": list(detecting), "iddq": list(iddq)}
+def row(detecting=(), iddq=(2e-11, 2e-11, 2e-11, 2e-11), unsettled=()):
+    return {"detecting": list(detecting), "iddq": list(iddq), "moving": list(unsettled)}
 
 
 def test_bridge_verdicts():
@@ -100,6 +215,13 @@ def test_gate_net_open_that_voltage_misses_stands_undetected():
     assert verdict([row([], quiet), row([], quiet)], worst) == "undetected"
 
 
+def test_current_at_a_moving_strobe_is_no_detection():
+    worst = 3e-11
+    high = [2e-11, 1e-6, 2e-11, 2e-11]
+    assert verdict([row([], high, [1])], worst) == "undetected"
+    assert verdict([row([], high, [2])], worst) == "current"
+
+
 def test_unsimulated_start_value_makes_the_site_unsimulated():
     assert verdict([{**row(["first"]), "unsimulated": "PointLimit"}, row(["first"])], 3e-11) == "unsimulated"
 
@@ -136,17 +258,31 @@ def test_playback_with_other_strobes_disagrees():
     assert compare(row(), row([], [2e-11] * 3)) == ["3 IDDQ strobes against 4"]
 
 
+def test_playback_moving_strobes_must_be_exact():
+    assert compare(row(unsettled=[1]), row(unsettled=[1])) == []
+    assert compare(row(unsettled=[1]), row(unsettled=[2])) == ["moving strobes differ (alone adds 2, drops 1)"]
+    assert compare(row(), row(unsettled=[3])) == ["moving strobes differ (alone adds 3, drops none)"]
+
+
+def test_playback_iddq_is_compared_where_both_are_static():
+    entry = row([], [1e-11, 2e-11, 3e-11, 4e-11], [2])
+    assert compare(entry, row([], [1e-11, 2e-11, 6e-11, 4e-11], [2])) == []
+    assert compare(entry, row([], [1e-11, 2e-11, 6e-11, 4.1e-11], [2])) == [
+        "IDDQ at strobe 3 is 4.1e-11 A alone against 4e-11 A"]
+
+
 # FILES
 
 def content(rows):
     return {"cell": "sky130_fd_sc_hd__dlxtp_1", "corner": "tt_025C_1v80", "rows": rows, "strobes": STROBES,
-            "defect_free": {}, "batches": [], "thresholds": {}}
+            "defect_free": {}, "batches": [], "thresholds": {}, "simulator": {"gmin": 1e-15, "abstol": 1e-15}}
 
 
 def entry(name, detecting=()):
     return {"defect": name, "site": name, "kind": "bridge", "ohms": 1.0, "start": None, "nodes": ["A.t1", "Y.t0"],
             "fragment": [], "detecting": list(detecting), "possible": [], "levels": {"Q": "0101"},
-            "iddq": [2e-11] * 4, "verdict": "voltage" if detecting else "undetected", "stuck_at_verdict": ""}
+            "iddq": [2e-11] * 4, "moving": [], "verdict": "voltage" if detecting else "undetected",
+            "stuck_at_verdict": ""}
 
 
 def test_dictionary_written_with_the_defect_free_row_first(tmp_path):
@@ -264,17 +400,65 @@ def dictionary_content():
     return made
 
 
-def test_report_names_every_disagreement(tmp_path):
+def test_report_names_every_disagreement_with_its_cause(tmp_path):
     path = playback_file(tmp_path, ['B_A__Y,voltage,yes,""', 'B_B__Y,undetected,no,"IDDQ at strobe 3 is 1e-11 A"'])
-    text = dictionaries.report({"dlxtp_1": dictionary_content()}, {"dlxtp_1": dictionaries.read_playback(path)})
+    causes = {"dlxtp_1": {"B_B__Y": "Its floating fragment drifts."}}
+    text = dictionaries.report({"dlxtp_1": dictionary_content()}, {"dlxtp_1": dictionaries.read_playback(path)},
+                               causes)
     assert "| dlxtp_1 | `nodeshift dictionary playback dlxtp_1, commit abc, clean tree` | 2 | 1 | 1 |" in text
-    assert "- dlxtp_1 B_B__Y (undetected): IDDQ at strobe 3 is 1e-11 A" in text
+    assert "- dlxtp_1 B_B__Y (undetected): IDDQ at strobe 3 is 1e-11 A. Its floating fragment drifts." in text
+
+
+def test_report_counts_moving_strobes():
+    made = dictionary_content()
+    made["rows"][1]["moving_reasons"] = {"0": "q at 1.000 V moving 1 mV/us, across a threshold in 260 us",
+                                         "2": "IDDQ from 1e-11 A to 2e-11 A across the window"}
+    made["rows"][2]["moving_reasons"] = {"1": "the run reached its point limit"}
+    assert dictionaries.moving_counts(made) == {"rows": 2, "strobes": 3, "output": 1, "iddq": 1, "limit": 1}
+
+
+def test_report_refuses_a_disagreement_without_a_cause(tmp_path):
+    path = playback_file(tmp_path, ['B_A__Y,voltage,yes,""', 'B_B__Y,undetected,no,"IDDQ at strobe 3 is 1e-11 A"'])
+    with pytest.raises(DictionaryError, match="B_B__Y disagrees with its playback and the list of causes gives no"):
+        dictionaries.report({"dlxtp_1": dictionary_content()}, {"dlxtp_1": dictionaries.read_playback(path)}, {})
+
+
+def test_report_refuses_a_cause_of_an_entry_that_agrees(tmp_path):
+    path = playback_file(tmp_path, ['B_A__Y,voltage,yes,""', 'B_B__Y,undetected,yes,""'])
+    with pytest.raises(DictionaryError, match="explains entries that agree and are simulated: dlxtp_1 B_A__Y"):
+        dictionaries.report({"dlxtp_1": dictionary_content()}, {"dlxtp_1": dictionaries.read_playback(path)},
+                            {"dlxtp_1": {"B_A__Y": "None."}})
+
+
+def test_report_refuses_an_unsimulated_row_without_a_cause(tmp_path):
+    made = dictionary_content()
+    made["rows"][2]["unsimulated"] = "transient reached its limit of 10 time points"
+    path = playback_file(tmp_path, ['B_A__Y,voltage,yes,""', 'B_B__Y,undetected,yes,""'])
+    with pytest.raises(DictionaryError, match="B_B__Y stands as unsimulated and the list of causes gives no cause"):
+        dictionaries.report({"dlxtp_1": made}, {"dlxtp_1": dictionaries.read_playback(path)}, {})
+    text = dictionaries.report({"dlxtp_1": made}, {"dlxtp_1": dictionaries.read_playback(path)},
+                               {"dlxtp_1": {"B_B__Y": "It oscillates."}})
+    assert "- dlxtp_1 B_B__Y: transient reached its limit of 10 time points. It oscillates." in text
 
 
 def test_report_refuses_a_playback_of_part_of_the_entries(tmp_path):
     path = playback_file(tmp_path, ['B_A__Y,voltage,yes,""'])
     with pytest.raises(DictionaryError, match="holds 1 entries of 2"):
-        dictionaries.report({"dlxtp_1": dictionary_content()}, {"dlxtp_1": dictionaries.read_playback(path)})
+        dictionaries.report({"dlxtp_1": dictionary_content()}, {"dlxtp_1": dictionaries.read_playback(path)}, {})
+
+
+@pytest.mark.parametrize("text, message", [("[dlxtp_1\n", "Expected"), ('[dlxtp_1]\nB_A__Y = ""\n', "as text"),
+                                           ('dlxtp_1 = "x"\n', "as text")])
+def test_garbled_list_of_causes_fails(tmp_path, text, message):
+    path = tmp_path / "causes.toml"
+    path.write_text(text)
+    with pytest.raises(DictionaryError, match=message):
+        dictionaries.read_causes(path)
+
+
+def test_missing_list_of_causes_fails(tmp_path):
+    with pytest.raises(DictionaryError, match="not found"):
+        dictionaries.read_causes(tmp_path / "none.toml")
 
 
 def test_playback_record_without_its_run_is_refused(tmp_path):
@@ -289,40 +473,83 @@ def test_missing_playback_record_is_refused(tmp_path):
 
 # POINT LIMITS
 
-class LimitedService:
-    """Stands in for Service: the job named 'slow' reaches its point limit, the others give a result."""
+class Scripted:
+    """Stands in for Service: answers each job, named by its copies, from a table, and refuses the
+    operating point of those it lists."""
 
-    def __init__(self, root: Path):
-        self.cache_dir = root
+    def __init__(self, answers: dict, refused=()):
+        self.answers = answers
+        self.refused = refused
         self.calls = []
 
-    def key(self, job):
-        return job
-
-    def run(self, jobs, failed):
+    def run(self, jobs, failed=None, fresh=False):
         self.calls.append(list(jobs))
         for index, job in enumerate(jobs):
-            if job == "slow":
-                failed[index] = "PointLimit: transient reached its limit of 10 time points"
-        return [None if job == "slow" else {"job": job} for job in jobs]
+            if job in self.refused:
+                failed[index] = "Refused: transient refused: stderr Warning: source stepping failed"
+        return [None if job in self.refused else self.answers[job] for job in jobs]
 
 
-def test_a_run_that_reached_its_point_limit_is_not_run_again(tmp_path):
+class Copies:
+    """Stands in for Batches: a job is the tuple of its copies' names."""
+
+    def job(self, members, starts, points=None):
+        return tuple("free" if member is None else member.name for member in members)
+
+
+def two_strobes(volts=(0.0, 1.8), iddq=(1e-11, 1e-11)):
+    return record(volts, [0.0] * len(volts), iddq, iddq)
+
+
+def answer(copies, limited=False):
+    found = {"copies": copies, "points": 10}
+    if limited:
+        found["limited"] = "transient reached its limit of 10 time points at 1e-4 s of 3e-4 s"
+    return found
+
+
+def scripted_dictionary(answers: dict, refused=()):
     built = dictionaries.Dictionary.__new__(dictionaries.Dictionary)
-    built.service = LimitedService(tmp_path)
-    built.cell = type("Cell", (), {"short_name": "dlxtp_1"})()
-    first = built.run(["fast", "slow"], "batch")
-    second = built.run(["slow", "fast"], "batch")
-    assert first == ([{"job": "fast"}, None], {1: "PointLimit: transient reached its limit of 10 time points"})
-    assert second == ([None, {"job": "fast"}], {0: "PointLimit: transient reached its limit of 10 time points"})
-    assert built.service.calls == [["fast", "slow"], ["fast"]]
+    built.cell = type("Cell", (), {"short_name": "dlxtp_1", "outputs": ["Q"]})()
+    built.vdd = VDD
+    built.batch = 3
+    built.defects = [Defect(name, name, "bridge", ("a", "b"), 1.0, "C1") for name in ("B_A", "B_B", "B_C", "B_D")]
+    built.batches = Copies()
+    built.strobes = [{"sequence": 0}, {"sequence": 1}]
+    built.names = ["first", "second"]
+    built.points = 10
+    built.service = Scripted(answers, refused)
+    built.standalone = lambda: two_strobes()
+    built.starts = {}
+    built.assemble = lambda good, rows, batches: {"rows": rows, "batches": batches}
+    return built
 
 
-def test_another_failure_in_a_batch_ends_the_dictionary(tmp_path):
-    built = dictionaries.Dictionary.__new__(dictionaries.Dictionary)
-    built.service = LimitedService(tmp_path)
+def test_defects_of_a_batch_at_its_point_limit_or_refused_run_alone():
+    # Design review D2: the batch of B_A and B_B stops at its limit after one strobe, and the
+    # operating point of the batch of B_C and B_D is refused. B_A and B_C then run alone to the end,
+    # B_B reaches the limit alone too, and B_D is refused alone.
+    reached = two_strobes((0.0,), (1e-11,))
+    built = scripted_dictionary({
+        ("free", "B_A", "B_B"): answer([reached, reached, reached], limited=True),
+        ("B_A",): answer([two_strobes((1.8, 1.8))]),
+        ("B_B",): answer([two_strobes((1.8,), (1e-11,))], limited=True),
+        ("B_C",): answer([two_strobes()])}, refused={("free", "B_C", "B_D"), ("B_D",)})
+    made = built.build(log=lambda text: None)
+    assert built.service.calls[1] == [("B_A",), ("B_B",), ("B_C",), ("B_D",)]
+    rows = {row["defect"]: row for row in made["rows"]}
+    assert rows["B_A"]["alone"] and rows["B_A"]["detecting"] == ["first"] and "unsimulated" not in rows["B_A"]
+    assert rows["B_B"]["unsimulated"].startswith("transient reached its limit")
+    assert rows["B_B"]["moving"] == [0] and rows["B_B"]["detecting"] == [] and rows["B_B"]["possible"] == ["first"]
+    assert rows["B_C"]["detecting"] == [] and "unsimulated" not in rows["B_C"]
+    assert rows["B_D"]["unsimulated"].startswith("Refused") and rows["B_D"]["iddq"] == []
+    assert [batch["control"] for batch in made["batches"]] == [None, None]
+    assert made["batches"][0]["alone"].startswith("transient reached") and made["batches"][1]["alone"].startswith("Refused")
+
+
+def test_another_failure_in_a_batch_ends_the_dictionary():
+    built = scripted_dictionary({})
     built.service.run = lambda jobs, failed: failed.update({0: "RunFailed: transient failed"}) or [None]
-    built.cell = type("Cell", (), {"short_name": "dlxtp_1"})()
     with pytest.raises(DictionaryError, match="a batch failed, so no dictionary is written"):
         built.run(["broken"], "batch")
 
@@ -333,7 +560,7 @@ class Fresh:
     """Stands in for a Dictionary whose fresh defect-free run gives the stored one, or changed."""
 
     def __init__(self, stored: dict, scale: float = 1.0):
-        self.fresh = {"volts": {"q": list(stored["volts"]["q"])}, "iddq": list(stored["iddq"])}
+        self.fresh = json.loads(json.dumps(stored))
         self.fresh["iddq"][1] *= scale
         self.cell = type("Cell", (), {"short_name": "dlxtp_1", "outputs": ["Q"]})()
         self.vdd = VDD
@@ -347,7 +574,7 @@ class Fresh:
 
 
 def stored_run():
-    return {"volts": {"q": [0.0, 1.8, 1.8, 0.0]}, "iddq": [2e-11, 2.2e-11, 2.1e-11, 2e-11]}
+    return record([0.0, 1.8, 1.8, 0.0], [0.0] * 4, [2e-11, 2.2e-11, 2.1e-11, 2e-11], [2e-11, 2.2e-11, 2.1e-11, 2e-11])
 
 
 def test_check_of_an_unchanged_dictionary_passes():
@@ -371,6 +598,15 @@ def test_control_copy_within_one_percent(scale, agrees):
     problems = dictionaries.check(Fresh(stored), {"defect_free": stored,
                                                   "batches": [{"defects": ["B_A__Y"], "control": control}]})
     assert (problems == []) == agrees
+
+
+def test_control_copy_that_is_moving_fails():
+    stored = stored_run()
+    control = stored_run()
+    control["iddq_last"][3] *= 1.03
+    problems = dictionaries.check(Fresh(stored), {"defect_free": stored,
+                                                  "batches": [{"defects": ["B_A__Y"], "control": control}]})
+    assert problems and "is moving at 1 strobes" in problems[0]
 
 
 def test_control_copy_with_another_logic_value_fails():

@@ -96,6 +96,49 @@ def test_detecting_set_of_an_output_bridge_to_ground_is_q_stuck_at_0(latch):
     assert entry(latch, "B_Q__VGND")["detecting"] == by_logic
 
 
+# SECOND SIMULATION
+
+STORAGE = ("a_560_47", "a_713_21")  # the latch node of dlxtp_1 and its inverse, which drives Q's inverter
+
+
+def operating_point_iddq(view: RcView, inputs: dict[str, int], stored: int, gmin: float) -> float:
+    """Supply current (A) of the defect-free RC view in a DC operating point, the stored value forced
+    by a nodeset on every fragment of the latch node and its inverse."""
+    nodesets = [f"v(x1.{node})={VDD * level}" for net, level in zip(STORAGE, (stored, 1 - stored))
+                for node in sorted(view.nodes) if net_name(node) == net]
+    assert len(nodesets) > 2
+    deck = "\n".join([
+        "* dlxtp_1 static state", f'.lib "{os.path.expandvars(MODEL_LIBRARY)}" tt', ".temp 25",
+        f".option klu gmin={gmin:g} abstol={gmin:g}", view.with_defect(None, "cell"),
+        f"Vvpwr vpwr 0 {VDD}", f"Vvpb vpb 0 {VDD}", "Vvgnd vgnd 0 0", "Vvnb vnb 0 0",
+        *[f"V{pin} {pin} 0 {VDD * level}" for pin, level in inputs.items()],
+        "X1 " + " ".join(port.lower() for port in view.ports) + " cell", " ".join([".nodeset", *nodesets]),
+        ".control", "op", "print " + " ".join(f"i(v{source})" for source in ["vpwr", "vpb", *inputs]), ".endc", ".end"])
+    done = subprocess.run(["ngspice", "-b", "/dev/stdin"], input=deck, capture_output=True, text=True, timeout=120)
+    currents = {}
+    for source in ["vpwr", "vpb", *inputs]:
+        found = re.search(rf"i\(v{source}\)\s*=\s*([-+0-9.eE]+)", done.stdout)
+        assert found, done.stdout[-2000:] + done.stderr[-2000:]
+        currents[source] = -float(found.group(1))
+    return currents["vpwr"] + currents["vpb"] + sum(currents[pin] for pin, level in inputs.items() if level)
+
+
+def test_worst_state_iddq_against_an_operating_point(view, latch):
+    # The worst static state of the transient, simulated again as a DC operating point. At ngspice's
+    # default gmin the simulator's own current was three times the cell's, far outside 2%.
+    assert latch["simulator"]["gmin"] == 1e-15 and latch["simulator"]["abstol"] == 1e-15
+    free = latch["defect_free"]
+    worst = max(range(len(free["iddq"])), key=lambda index: free["iddq"][index])
+    strobe = latch["strobes"][worst]
+    sequence = latch["sequences"][strobe["sequence"]]
+    position = sum(1 for other in latch["strobes"][:worst] if other["sequence"] == strobe["sequence"])
+    steps = [step for step in sequence["steps"] if step["strobe"]]
+    inputs = {pin.lower(): level for pin, level in steps[position]["values"].items()}
+    stored = sequence["expected"][position]["Q"]
+    assert free["iddq"][worst] == latch["thresholds"]["worst_iddq"]
+    assert operating_point_iddq(view, inputs, stored, 1e-15) == pytest.approx(free["iddq"][worst], rel=0.02, abs=0)
+
+
 # DESIGN REVIEW R5
 
 def test_gate_net_opens_that_voltage_misses_stand_undetected(view, latch):

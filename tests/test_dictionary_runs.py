@@ -1,4 +1,5 @@
 import json
+import re
 import shutil
 from pathlib import Path
 
@@ -6,15 +7,18 @@ import pytest
 from click.testing import CliRunner
 
 from nodeshift import dictionary as dictionaries
+from nodeshift.cells import load_cell
 from nodeshift.cli import main
 from nodeshift.defects import RcView
 from nodeshift.extract import extract_cell
-from nodeshift.kit import write_kit
+from nodeshift.kit import load_kit, write_kit
+from nodeshift.ngspice import Service
 
 PROJECT = Path(__file__).parents[1]
 TT = "tt_025C_1v80"
 DLXTP = "sky130_fd_sc_hd__dlxtp_1"
 FEW = ("B_Q__VGND", "B_D__VGND", "O_R2_H")  # three defects in one batch of four copies
+VDD = 1.8
 
 
 @pytest.fixture(scope="module")
@@ -70,6 +74,23 @@ def test_build_check_and_playback(tree):
     played = invoke("playback", "--workers", "2", "dlxtp_1")
     assert played.exit_code == 0, played.output
     assert "playback dlxtp_1: 3 entries, 3 agree" in played.output
+
+
+def test_every_copy_starts_from_the_defect_free_operating_point(tree):
+    cell = load_cell("dlxtp_1", tree / "cells")
+    with Service(tree / "build", workers=1) as service:
+        built = dictionaries.Dictionary(cell, load_kit(tree / "build/kit" / f"{TT}.json"),
+                                        tree / "build/extract" / f"{DLXTP}.rc.spice",
+                                        tree / "build/extract" / f"{DLXTP}.sites.csv", service)
+        starts = built.operating_point()
+    opened = next(defect for defect in built.defects if defect.name == "O_R2_H")
+    deck = built.batches.job([None, opened], starts).deck
+    nodes = built.batches.internal_nodes()
+    assert set(starts) == set(nodes) and all(-0.01 <= volts <= VDD + 0.01 for volts in starts.values())
+    for copy, skipped in ((0, []), (1, opened.fragment)):
+        set_nodes = re.findall(rf"^\.nodeset v\(x{copy}\.(\S+)\)=", deck, re.MULTILINE)
+        assert sorted(set_nodes) == sorted(node for node in nodes if node not in skipped)
+    assert opened.fragment and all(f".ic v(x1.{node})={VDD:g}" in deck for node in opened.fragment)
 
 
 def test_playback_of_an_unknown_entry_fails(tree):

@@ -325,3 +325,67 @@ def test_leakage_window_outside_run_fails():
 
 def test_supplies_are_vpwr_and_vpb():
     assert measure.SUPPLIES == ("vvpwr#branch", "vvpb#branch")
+
+
+# DEFECT STROBES
+
+US = 1e-6
+STROBE_TIME = np.linspace(0.0, 100 * US, 101)  # 1 us grid
+
+
+def strobe_data() -> dict:
+    # q falls 1 mV/us from 1.8 V; VPWR draws 10 pA, rising to 12 pA from 80 to 81 us; VPB 1 pA; the input 2 pA
+    return {
+        "time": STROBE_TIME,
+        "q_0": VDD - 1e3 * STROBE_TIME,
+        "vvpwr_0#branch": np.where(STROBE_TIME < 80.5 * US, -10e-12, -12e-12),
+        "vvpb_0#branch": np.full(STROBE_TIME.size, -1e-12),
+        "vd_0#branch": np.full(STROBE_TIME.size, -2e-12),
+    }
+
+
+def strobe_settings(**changes) -> dict:
+    strobes = [{"time": 50 * US, "window": [30 * US, 50 * US], "high": []},
+               {"time": 100 * US, "window": [75 * US, 100 * US], "high": ["d"]}]
+    return {"copies": 1, "outputs": ["q"], "strobes": strobes, **changes}
+
+
+def test_strobes_hand_calculation():
+    copy = measure.strobes(strobe_data(), strobe_settings())["copies"][0]
+    assert copy["volts"]["q"] == pytest.approx([VDD - 0.05, VDD - 0.1], rel=1e-12, abs=0)
+    assert copy["slopes"]["q"] == pytest.approx([-1e3, -1e3], rel=1e-9, abs=0)
+    assert copy["iddq"][0] == pytest.approx(11e-12, rel=1e-9, abs=0)
+    # 5 us at 10 pA, 1 us at 11 pA on average and 19 us at 12 pA, plus 1 pA and the high input's 2 pA
+    assert copy["iddq"][1] == pytest.approx((5 * 10e-12 + 11e-12 + 19 * 12e-12) / 25 + 3e-12, rel=1e-9, abs=0)
+    assert copy["iddq_first"] == pytest.approx([11e-12, 13e-12], rel=1e-9, abs=0)
+    assert copy["iddq_last"] == pytest.approx([11e-12, 15e-12], rel=1e-9, abs=0)
+
+
+def test_strobes_of_a_run_stopped_at_its_point_limit():
+    data = {name: values[:61] for name, values in strobe_data().items()}
+    found = measure.strobes(data, strobe_settings(limited="reached its limit"))
+    assert found["limited"] == "reached its limit" and found["points"] == 61
+    assert len(found["copies"][0]["iddq"]) == 1 and len(found["copies"][0]["volts"]["q"]) == 1
+
+
+def test_strobes_of_a_short_run_not_at_its_limit_fail():
+    data = {name: values[:61] for name, values in strobe_data().items()}
+    with pytest.raises(MeasureError, match="outside the run"):
+        measure.strobes(data, strobe_settings())
+
+
+def test_strobes_missing_source_current_fails():
+    data = strobe_data()
+    del data["vd_0#branch"]
+    with pytest.raises(MeasureError, match="vd_0#branch"):
+        measure.strobes(data, strobe_settings())
+
+
+def test_operating_point_is_the_first_time_point():
+    data = {"time": STROBE_TIME, "x0.a_1_1.t0": np.linspace(0.25, 1.8, STROBE_TIME.size)}
+    assert measure.operating_point(data, {"nodes": ["x0.a_1_1.t0"]}) == {"volts": {"x0.a_1_1.t0": 0.25}}
+
+
+def test_operating_point_of_an_unsaved_node_fails():
+    with pytest.raises(MeasureError, match="x0.a_2_2.t0 was not saved"):
+        measure.operating_point({"time": STROBE_TIME}, {"nodes": ["x0.a_2_2.t0"]})

@@ -272,6 +272,26 @@ def test_failed_run_raises_without_a_failure_map(service):
         service.run([replace(rc_job(), points=20)])
 
 
+def test_refused_output_fails_the_run_and_is_not_cached(service):
+    # ngspice prints the initial transient solution of every run, so that line stands in for the
+    # operating point's stepping notes
+    refused = replace(rc_job(), refused=("initial transient solution",))
+    failed: dict = {}
+    assert service.run([refused], failed=failed) == [None]
+    assert "transient refused: stdout Initial Transient Solution" in failed[0]
+    assert not service._cache_path(service.key(refused)).exists()
+    assert service.key(refused) != service.key(rc_job())
+
+
+def test_deck_whose_pwl_times_do_not_increase_is_refused(tmp_path, monkeypatch):
+    # ngspice only warns, and then runs the repeated corner as a step
+    monkeypatch.chdir(tmp_path)
+    deck = rc_deck(CASES / "rc_load.sp").replace("pwl(0 0 1e-9 0)", "pwl(0 0 1e-9 0 1e-9 1.8 2e-9 1.8)")
+    simulator = ngspice.Simulator(tmp_path / "run")
+    with pytest.raises(NgspiceError, match="non-increasing PWL"):
+        simulator.load(deck)
+
+
 # RETRIES
 
 class FlakySimulator:
@@ -286,7 +306,7 @@ class FlakySimulator:
     def command(self, text):
         pass
 
-    def transient(self, alters, stop, step, vectors, options=(), points=None):
+    def transient(self, alters, stop, step, vectors, options=(), points=None, refused=()):
         self.transients.append((step, options))
         if len(self.transients) == 1:
             raise RunFailed("transient failed: timestep too small")
@@ -301,6 +321,48 @@ def test_retry_is_flagged(monkeypatch):
     outcome = ngspice._execute(replace(rc_job(), measure="span"), simulator)
     assert outcome == {"result": {"stop": 10e-9}, "retried": True, "loaded": True}
     assert simulator.transients[1] == (5e-12, ngspice.RETRY_OPTIONS)
+
+
+class LimitedSimulator(FlakySimulator):
+    """Stands in for Simulator: every transient stops at its point limit after 5 us."""
+
+    def transient(self, alters, stop, step, vectors, options=(), points=None, refused=()):
+        self.transients.append((step, options))
+        time = np.linspace(0.0, 5e-6, 6)
+        raise ngspice.PointLimit("transient reached its limit of 6 time points at 5e-06 s of 1e-05 s",
+                                 {"time": time, **{name: np.zeros(time.size) for name in vectors}})
+
+
+class RefusingSimulator(FlakySimulator):
+    """Stands in for Simulator: every transient is refused."""
+
+    def transient(self, alters, stop, step, vectors, options=(), points=None, refused=()):
+        self.transients.append((step, options))
+        raise ngspice.Refused("transient refused: stderr Warning: Dynamic gmin stepping failed")
+
+
+def test_refused_run_is_not_retried():
+    simulator = RefusingSimulator()
+    with pytest.raises(ngspice.Refused):
+        ngspice._execute(replace(rc_job(), refused=("stepping failed",)), simulator)
+    assert len(simulator.transients) == 1
+
+
+def test_point_limit_gives_the_strobes_reached():
+    settings = {"copies": 1, "outputs": ["q"], "strobes": [
+        {"time": 4e-6, "window": [2e-6, 4e-6], "high": []}, {"time": 9e-6, "window": [7e-6, 9e-6], "high": []}]}
+    job = Job(deck="* strobes", alters=[], stop=10e-6, step=1e-6, vectors=["q_0", "vvpwr_0#branch", "vvpb_0#branch"],
+              measure="strobes", settings=settings, points=6)
+    simulator = LimitedSimulator()
+    outcome = ngspice._execute(job, simulator)
+    assert outcome["result"]["limited"].startswith("transient reached its limit of 6")
+    assert len(outcome["result"]["copies"][0]["iddq"]) == 1
+    assert len(simulator.transients) == 1
+
+
+def test_point_limit_of_another_measurement_fails():
+    with pytest.raises(ngspice.PointLimit):
+        ngspice._execute(replace(rc_job(), points=6), LimitedSimulator())
 
 
 def place_record(service: Service, job: Job, record: dict) -> None:

@@ -20,9 +20,9 @@ CASES = Path(__file__).resolve().parent / "cases" / "sequences"
 
 # sequences, steps, strobes and stuck-at set size
 COUNTS = {
-    "sdfxtp_1": (16, 128, 80, 2),
-    "sedfxtp_1": (32, 256, 160, 4),
-    "dfrtp_4": (10, 82, 54, 1),
+    "sdfxtp_1": (16, 112, 80, 2),
+    "sedfxtp_1": (32, 224, 160, 4),
+    "dfrtp_4": (10, 74, 54, 1),
     "dlxtp_1": (4, 28, 24, 1),
     "dlclkp_1": (4, 28, 24, 1),
     "sdlclkp_2": (8, 56, 48, 2),
@@ -118,6 +118,23 @@ def test_inputs_move_while_clock_high(cell, full):
         moved = [after for before, after in zip(sequence.steps, sequence.steps[1:])
                  if after.strobe and before.values[clock] == after.values[clock] == 1 and before != after]
         assert moved, sequence.name
+
+
+@pytest.mark.parametrize("name", ["sdfxtp_1", "sedfxtp_1", "dfrtp_4"])
+def test_flip_flop_clock_falls_with_the_inputs_still_moved(name):
+    # The master opens on the last falling clock while the slave closes, with every input still at
+    # the inverse of the vector that the rising clock captured
+    cell = load_cell(name, CELLS)
+    clock, _ = clock_of(cell)
+    for sequence in full_set(cell):
+        if sequence.name.endswith(("CLEAR", "PRESET")):
+            continue
+        steps = sequence.steps
+        rise = max(k for k in range(1, len(steps)) if steps[k - 1].values[clock] == 0 and steps[k].values[clock] == 1)
+        fall = max(k for k in range(1, len(steps)) if steps[k - 1].values[clock] == 1 and steps[k].values[clock] == 0)
+        captured, before = steps[rise].values, steps[fall - 1].values
+        assert all(before[pin] == 1 - captured[pin] for pin in cell.inputs if pin != clock), sequence.name
+        assert steps[fall].strobe, sequence.name
 
 
 def test_dfrtp_4_reset():

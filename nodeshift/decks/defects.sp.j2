@@ -1,7 +1,7 @@
 * nodeshift defects {{ cell }} {{ corner }}
 .lib "{{ model_library }}" {{ section }}
 .temp {{ temperature }}
-.option num_threads=1 klu reltol={{ reltol }}
+.option num_threads=1 klu reltol={{ reltol }} gmin={{ gmin }} abstol={{ abstol }} itl1={{ op_iterations }}
 
 * FINE STEPS after every edge, forced by breakpoints
 Vtick tick 0 pwl({{ ticks }})
@@ -23,7 +23,10 @@ Cl{{ pin }}_{{ k }} {{ pin }}_{{ k }} 0 {{ load }}
 {% for node in copy.fragment -%}
 .ic v(x{{ k }}.{{ node }})={{ copy.start_volts }}
 {% endfor -%}
+{% for node, volts in copy.nodesets -%}
+.nodeset v(x{{ k }}.{{ node }})={{ volts }}
+{% endfor -%}
 {% endfor %}
-.save time {% for copy in copies %}{% set k = loop.index0 %}{% for pin in outputs %}v({{ pin }}_{{ k }}) {% endfor %}i(Vvpwr_{{ k }}) i(Vvpb_{{ k }}) {% for pin in drives %}i(V{{ pin }}_{{ k }}) {% endfor %}{% endfor %}
+.save time {% for copy in copies %}{% set k = loop.index0 %}{% for pin in outputs %}v({{ pin }}_{{ k }}) {% endfor %}i(Vvpwr_{{ k }}) i(Vvpb_{{ k }}) {% for pin in drives %}i(V{{ pin }}_{{ k }}) {% endfor %}{% endfor %}{% for node in saved %}v(x0.{{ node }}) {% endfor %}
 
 .end

@@ -60,17 +60,19 @@ The report opens with the full run: each corner's wall time, transients and deck
 
 `nodeshift dictionary CELL...` writes the cell-aware defect dictionary of dlxtp_1 and sdfxtp_1 at tt_025C_1v80 into `dictionary/CORNER/CELL.csv` and `.json`, which are committed. The defects come from the RC view and its sites file (`nodeshift extract`): a 1 ohm bridge between the two fragments of every coupled net pair, and an open at every resistor, which is replaced by 1e15 ohm and simulated twice with its floating fragment started low and high by `.ic`. The input sequences (`nodeshift/sequences.py`) are taken from the cell description and its logic model. The full set is exhaustive over the stored state and the other inputs, strobes in both clock phases and changes the inputs while the clock is high. The stuck-at set is chosen from it greedily to detect every single stuck-at fault on the cell's pins.
 
-The sequences run back to back in one transient. Each strobe ends a static hold of 100 us, and the output is read there (1 above 0.7 VDD, 0 below 0.3 VDD, X between), while IDDQ is averaged over the last 20 us from every source at VDD (VPWR, VPB and each input held high). Defects are simulated eight copies to a deck, each copy with its own sources, and copy 0 of every batch is the defect-free cell. A defect is detected by voltage where a strobe reads the opposite of the defect-free 0 or 1, by current where no sequence detects it and its largest IDDQ exceeds ten times the defect-free worst state, and otherwise stands as undetected. An open counts as detected only if it is detected from both start values.
+The sequences run back to back in one transient. Each strobe ends a static hold of 100 us, and the output is read there (1 above 0.7 VDD, 0 below 0.3 VDD, X between), while IDDQ is averaged over the last 20 us from every source at VDD (VPWR, VPB and each input held high). The deck runs at `gmin` and `abstol` of 1e-15, because at ngspice's defaults the simulator's own current was three quarters of the defect-free IDDQ, and it takes a time point every microsecond inside the IDDQ window. Defects are simulated eight copies to a deck, each copy with its own sources, and copy 0 of every batch is the defect-free cell. Every copy starts from the defect-free operating point by `.nodeset` (an open's floating fragment from its `.ic`), and a run whose operating point needs failed gmin stepping or source stepping fails, so that a batch and a lone run start alike.
+
+A strobe is static when no output's slope over the IDDQ window would carry it across the threshold it heads for within 1 ms, and IDDQ changes by at most 2% between the window's first and last fifth. Every defect-free strobe must be static. A defect is detected by voltage where a static strobe reads the opposite of the defect-free 0 or 1, and by current where no sequence detects it and its IDDQ at a static strobe exceeds ten times the defect-free worst state. A moving strobe that reads another value or draws over that threshold is a possible detection only, and the dictionary records every moving strobe with its reason. An open counts as detected only if it is detected from both start values. A run that reaches ten times the defect-free run's time points stops there. The defects of such a batch run alone, and one that still reaches the limit stands as unsimulated, with the strobes it reached marked moving.
 
 ```
 nodeshift dictionary dlxtp_1 sdfxtp_1          # build, then commit dictionary/
 nodeshift dictionary check                     # defect-free row against a fresh run, and every control copy
 nodeshift dictionary playback sdfxtp_1         # every entry alone in a deck of its own
 nodeshift dictionary playback --list dictionary/playback.toml
-nodeshift dictionary report                    # reports/dictionary.md from the dictionaries and playbacks
+nodeshift dictionary report                    # reports/dictionary.md from the dictionaries, playbacks and causes
 ```
 
-Playback compares the detecting set exactly and IDDQ at every strobe within 2%. CI plays back the fixed list in `dictionary/playback.toml` against the committed dictionary. Entries that disagree stay on the list under `misses`, stand on `signoff/pending`, and fail the playback only when they start to agree. `reports/dictionary.md` gives the coverage of both cells and the playback of every entry, with each disagreement by name. Every deck runs in a new ngspice worker, because each deck that one instance loads takes longer than the one before. Delay shifts are not built yet and stand on `signoff/pending`, as do the dictionaries of the other four cells.
+Playback compares the detecting set and the moving strobes exactly, and IDDQ within 2% at every strobe that is static in both. CI plays back the fixed list in `dictionary/playback.toml` against the committed dictionary. Entries that disagree stay on the list under `misses`, stand on `signoff/pending`, and fail the playback only when they start to agree. `reports/dictionary.md` gives the coverage of both cells, their moving strobes and the playback of every entry. Each entry that disagrees, and each unsimulated one, needs its cause in `dictionary/causes.toml`, labelled by reading the entry and its playback, or the report is not written. Every deck runs in a new ngspice worker, because each deck that one instance loads takes longer than the one before. Delay shifts are not built yet and stand on `signoff/pending`, as do the dictionaries of the other four cells.
 
 ## Measuring the method
 
