@@ -384,10 +384,13 @@ A finding whose part is not built yet names that part and stands on
        (3 to 7%, past the control check's 1%).
      - medium
      - Every copy starts from the defect-free operating point by
-       ``.nodeset`` (an open's fragment keeps its ``.ic``), the Newton limit
-       is 1000 iterations, and a run whose operating point needs failed gmin
-       stepping or source stepping fails.
+       ``.nodeset`` (an open's fragment keeps its ``.ic``), and the Newton
+       limit is 1000 iterations. A run whose operating point needs source
+       stepping after failed gmin stepping is refused before its transient,
+       the defects of such a batch run alone, and a lone run that is refused
+       stands as unsimulated.
      - ``tests/test_dictionary_runs.py::test_every_copy_starts_from_the_defect_free_operating_point``,
+       ``tests/test_dictionary.py::test_operating_point_refused_only_where_gmin_stepping_fails``,
        ``tests/test_ngspice.py`` (``test_refused_output_fails_the_run_and_is_not_cached``,
        ``test_refused_run_is_not_retried``), and the control check of every
        batch in ``nodeshift dictionary``, which failed the build before the
@@ -413,7 +416,7 @@ A finding whose part is not built yet names that part and stands on
        defects of a batch that reaches the limit run alone, and one that
        still reaches it stands as unsimulated with the strobes it reached
        marked moving.
-     - ``tests/test_dictionary.py::test_defects_of_a_batch_at_its_point_limit_run_alone``,
+     - ``tests/test_dictionary.py::test_defects_of_a_batch_at_its_point_limit_or_refused_run_alone``,
        ``tests/test_ngspice.py::test_point_limit_gives_the_strobes_reached``
        and ``tests/test_measure.py::test_strobes_of_a_run_stopped_at_its_point_limit``.
        dlxtp_1 B_a_299_47__a_659_47 closes a ring of three inverting stages

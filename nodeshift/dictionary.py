@@ -1,5 +1,6 @@
 import csv
 import json
+import math
 import os
 import tomllib
 from pathlib import Path
@@ -34,14 +35,14 @@ RELTOL = 1e-4
 # the current threshold stood on the simulator and not on the cell.
 GMIN = 1e-15  # S
 ABSTOL = 1e-15  # A
-# The operating point of a batch is one Newton solve for every copy. Where gmin stepping failed and
-# ngspice fell back to source stepping, the defect-free copy of a dlxtp_1 batch started 1.2 pA above
-# its lone start and was still 0.2 pA above it at every strobe. Every copy is therefore started from
-# the defect-free operating point by nodesets, with a Newton limit that lets such a batch converge
-# from there (300 iterations did where 100 did not). Dynamic gmin stepping that completes ends in a
-# Newton solve without the added conductance, so only failed stepping and source stepping fail a run.
+# A batch's operating point that fell back to source stepping started the defect-free copy in another
+# state than alone, so every copy starts from the defect-free operating point by nodesets, and a run
+# whose gmin stepping fails is refused.
 OP_ITERATIONS = 1000
 STEPPING = (r"stepping failed", r"source stepping")
+# An open between the output stage and the pin leaves the output with no DC path at gmin 1e-15, and
+# the operating point of dlxtp_1 O_R2_L failed there, so each load has a leak that draws under 2 fA.
+LOAD_LEAK = 1e15  # ohm
 START_STOP = 1e-9  # s, the run that reads the defect-free operating point
 # A bridge that closes a loop can oscillate, and a batch that holds one then crawls, so every run
 # stops at ten times the defect-free run's time points and its defects are run alone.
@@ -96,6 +97,9 @@ class Stimulus:
     """The full set run back to back: input drives, strobe times and IDDQ windows."""
 
     def __init__(self, cell: logic.Cell, bench: Bench, sequences: list, slew: float, hold: float = HOLD):
+        if hold + SETTLE < WINDOW + RESOLVE:
+            raise DictionaryError(f"a hold of {hold * 1e6:g} us leaves no room for the {WINDOW * 1e6:g} us IDDQ "
+                                  f"window after the {RESOLVE * 1e6:g} us of fine steps")
         self.cell = cell
         self.sequences = sequences
         self.hold = hold
@@ -173,15 +177,16 @@ class Batches:
             section=self.kit["model_section"], temperature=self.kit["temperature"], reltol=f"{RELTOL:g}",
             gmin=f"{GMIN:g}", abstol=f"{ABSTOL:g}", op_iterations=OP_ITERATIONS,
             vdd=self.vdd, copies=copies, drives=self.stimulus.points, ticks=self.stimulus.ticks, ports=self.rc.ports,
-            outputs=[pin.lower() for pin in self.cell.outputs], load=f"{self.load * 1e-12:g}", saved=saved)
+            outputs=[pin.lower() for pin in self.cell.outputs], load=f"{self.load * 1e-12:g}",
+            load_leak=f"{LOAD_LEAK:g}", saved=saved)
 
     def start_job(self) -> Job:
         """The defect-free cell alone, run just past its operating point with every internal node saved."""
         nodes = self.internal_nodes()
-        deck = self.render([None], None, nodes)
-        return Job(deck=deck, alters=[], stop=START_STOP, step=START_STOP, vectors=[f"x0.{node}".lower() for node in nodes],
-                   measure="operating_point", settings={"nodes": [f"x0.{node}".lower() for node in nodes]},
-                   options=("option method=gear",), table="dictionary", refused=STEPPING)
+        names = [f"x0.{node}".lower() for node in nodes]
+        return Job(deck=self.render([None], None, nodes), alters=[], stop=START_STOP, step=START_STOP, vectors=names,
+                   measure="operating_point", settings={"nodes": names}, options=("option method=gear",),
+                   table="dictionary", refused=STEPPING)
 
     def job(self, members: list[Defect | None], starts: dict[str, float], points: int | None = None) -> Job:
         """One run of the full set on the copies, each started from the defect-free operating point."""
@@ -227,17 +232,21 @@ def crossing_time(volts: float, slope: float, vdd: float) -> float | None:
 
 
 def drifting(first: float, last: float) -> bool:
-    """IDDQ of the window's last fifth more than 2% from its first fifth's."""
-    return abs(last - first) > IDDQ_DRIFT * abs(first) or (first == 0 and last != 0)
+    """IDDQ of the window's last fifth 2% or more from its first fifth's."""
+    return last != first and abs(last - first) >= IDDQ_DRIFT * abs(first)
 
 
 def moving(copy: dict, vdd: float) -> dict[int, str]:
     """Strobes at which the copy is still moving, each with the reason.
 
     A strobe is static when no output's slope over the IDDQ window would carry it across the
-    threshold it heads for within 1 ms, and IDDQ changes by at most 2% between the window's first
+    threshold it heads for within 1 ms, and IDDQ changes by less than 2% between the window's first
     and last fifth."""
     strobes = len(copy["iddq"])
+    figures = [copy["iddq"], copy.get("iddq_first", []), copy.get("iddq_last", []),
+               *copy["volts"].values(), *copy.get("slopes", {}).values()]
+    if not all(math.isfinite(value) for values in figures for value in values):
+        raise DictionaryError("a run record holds a NaN or infinite level, slope or IDDQ")
     for key in ("iddq_first", "iddq_last"):
         if len(copy.get(key, ())) != strobes:
             raise DictionaryError(f"a run record gives {len(copy.get(key, ()))} {key} values for {strobes} strobes")
@@ -283,7 +292,7 @@ def detections(good: dict[str, str], bad: dict[str, str], strobes: list[dict], n
                 continue
             if seen == "X" or index in unsettled:
                 possible.add(strobes[index]["sequence"])
-            elif seen != expected:
+            else:
                 detecting.add(strobes[index]["sequence"])
     possible -= detecting
     return [names[k] for k in sorted(detecting)], [names[k] for k in sorted(possible)]
@@ -304,7 +313,7 @@ def verdict(rows: list[dict], worst: float, among: set[str] | None = None,
         return "voltage"
     flagged = []
     for row in rows:
-        static = [index for index in range(len(row["iddq"])) if index not in row.get("moving", ())]
+        static = [index for index in range(len(row["iddq"])) if index not in row["moving"]]
         if among is not None:
             static = [index for index in static if names[strobes[index]["sequence"]] in among]
         flagged.append(current_flag([row["iddq"][index] for index in static], worst))
@@ -364,7 +373,7 @@ class Dictionary:
                 if abs(volts - rail) > RAIL_BAND * self.vdd:
                     strobe = self.strobes[index]
                     raise DictionaryError(
-                        f"{self.cell.short_name}: defect-free {pin} is {volts:.3f} V at {strobe['time'] * 1e9:.1f} ns "
+                        f"{self.cell.short_name}: defect-free {pin} is {volts:.3f} V at {strobe['time'] * 1e6:.1f} us "
                         f"in {self.names[strobe['sequence']]}, not within {RAIL_BAND:.0%} of {rail:g} V, "
                         f"so the steps are too short for this corner")
         unsettled = moving(result, self.vdd)
@@ -395,7 +404,8 @@ class Dictionary:
         found = {"defect": defect.name, "site": defect.site, "kind": defect.kind, "ohms": defect.ohms,
                  "start": defect.start, "nodes": list(defect.nodes), "fragment": defect.fragment,
                  "detecting": detecting, "possible": possible, "levels": seen, "iddq": copy["iddq"],
-                 "moving": sorted(unsettled), "moving_reasons": {str(index): reason for index, reason in unsettled.items()}}
+                 "moving": sorted(unsettled),
+                 "moving_reasons": {str(index): reason for index, reason in unsettled.items()}}
         if limited:
             found["unsimulated"] = limited
         return found
@@ -457,6 +467,35 @@ class Dictionary:
         self.check_controls(good, batches)
         return self.assemble(good, [rows[defect.name] for defect in self.defects], batches)
 
+    # settings
+
+    def timing(self) -> dict:
+        return {"slew_ns": self.batches.slew, "load_pf": self.batches.load, "settle_s": SETTLE,
+                "hold_s": self.batches.stimulus.hold, "window_s": WINDOW, "max_step_s": MAX_STEP,
+                "window_step_s": WINDOW_STEP, "tick_s": TICK, "resolve_s": RESOLVE}
+
+    @staticmethod
+    def simulator() -> dict:
+        return {"gmin": GMIN, "abstol": ABSTOL, "reltol": RELTOL, "method": "gear", "op_iterations": OP_ITERATIONS,
+                "nodesets": "the defect-free operating point", "load_leak_ohms": LOAD_LEAK}
+
+    def sequence_records(self) -> list[dict]:
+        return [{"name": sequence.name,
+                 "steps": [{"values": step.values, "strobe": step.strobe} for step in sequence.steps],
+                 "expected": sequence.expected} for sequence in self.sequences]
+
+    def stale(self, content: dict) -> list[str]:
+        """What a stored dictionary was made with that the current decks would not run alike."""
+        problems = []
+        timing = {key: value for key, value in content["timing"].items() if key not in ("batch", "point_limit")}
+        if timing != self.timing():
+            problems.append("its timing differs from the current decks'")
+        if content["simulator"] != self.simulator():
+            problems.append("its simulator options differ from the current decks'")
+        if content.get("sequences") != self.sequence_records() or content["strobes"] != self.strobes:
+            problems.append("its sequences or strobes differ from the current full set")
+        return problems
+
     def check_controls(self, good: dict, batches: list[dict]) -> None:
         """Every batch's defect-free copy gives the standalone logic values and IDDQ within 1%."""
         reference = levels(good, self.cell.outputs, self.vdd)
@@ -496,14 +535,9 @@ class Dictionary:
             "thresholds": {"high": HIGH, "low": LOW, "current_factor": CURRENT_FACTOR, "worst_iddq": worst,
                            "rail_band": RAIL_BAND, "control_iddq": CONTROL_IDDQ, "horizon_s": HORIZON,
                            "iddq_drift": IDDQ_DRIFT},
-            "timing": {"slew_ns": self.batches.slew, "load_pf": self.batches.load, "settle_s": SETTLE,
-                       "hold_s": self.batches.stimulus.hold, "window_s": WINDOW, "max_step_s": MAX_STEP, "window_step_s": WINDOW_STEP,
-                       "tick_s": TICK, "resolve_s": RESOLVE, "batch": self.batch, "point_limit": self.points},
-            "simulator": {"gmin": GMIN, "abstol": ABSTOL, "reltol": RELTOL, "method": "gear",
-                          "op_iterations": OP_ITERATIONS, "nodesets": "the defect-free operating point"},
-            "sequences": [{"name": sequence.name, "steps": [{"values": step.values, "strobe": step.strobe}
-                                                             for step in sequence.steps],
-                           "expected": sequence.expected} for sequence in self.sequences],
+            "timing": {**self.timing(), "batch": self.batch, "point_limit": self.points},
+            "simulator": self.simulator(),
+            "sequences": self.sequence_records(),
             "stuck_at_set": self.stuck_at,
             "strobes": self.strobes,
             "defect_free": good,
@@ -561,7 +595,7 @@ def load(json_path: Path) -> dict:
 
 def check(dictionary: Dictionary, content: dict) -> list[str]:
     """Differences of the stored defect-free row from a fresh run, and of each control copy from it."""
-    problems = []
+    problems = [f"the stored dictionary is stale: {problem}" for problem in dictionary.stale(content)]
     fresh = dictionary.standalone(fresh=True)
     stored = content["defect_free"]
     if fresh != stored:
@@ -609,6 +643,10 @@ def compare(entry: dict, row: dict) -> list[str]:
 
 def playback(dictionary: Dictionary, content: dict, names: list[str]) -> list[dict]:
     """Each named entry simulated alone in a deck of its own and compared with the dictionary."""
+    stale = dictionary.stale(content)
+    if stale:
+        raise DictionaryError(f"{dictionary.cell.short_name}: the stored dictionary is stale, so its entries can't be "
+                              f"played back: {'; '.join(stale)}")
     entries = {row["defect"]: row for row in content["rows"]}
     by_name = {defect.name: defect for defect in dictionary.defects}
     unknown = [name for name in names if name not in entries or name not in by_name]
@@ -623,12 +661,14 @@ def playback(dictionary: Dictionary, content: dict, names: list[str]) -> list[di
     outcomes = []
     for number, (name, result) in enumerate(zip(names, results)):
         entry = entries[name]
+        refused = entry.get("unsimulated", "").startswith("Refused")
         if result is None:
-            refused = failed[number].startswith("Refused") and entry.get("unsimulated", "").startswith("Refused")
-            problems = [] if refused else [f"failed alone: {failed[number]}"]
+            problems = [] if refused and failed[number].startswith("Refused") else [f"failed alone: {failed[number]}"]
+        elif refused:
+            problems = ["its operating point was refused in the dictionary and not alone"]
         elif bool(result.get("limited")) != bool(entry.get("unsimulated")):
             problems = ["reached the point limit alone, where the entry is simulated" if result.get("limited")
-                        else "ran alone within the point limit, where the entry is unsimulated"]
+                        else "ran alone to its end within the point limit, where the entry reached it"]
         else:
             row = dictionary.row(by_name[name], result["copies"][0], good, limited=result.get("limited"))
             problems = compare(entry, row)
@@ -708,7 +748,7 @@ def moving_counts(content: dict) -> dict[str, int]:
     """Moving strobes of a dictionary's rows, by what moved."""
     counts = {"rows": 0, "strobes": 0, "output": 0, "iddq": 0, "limit": 0}
     for row in content["rows"][1:]:
-        reasons = row.get("moving_reasons", {})
+        reasons = row["moving_reasons"]
         counts["rows"] += bool(reasons)
         counts["strobes"] += len(reasons)
         for reason in reasons.values():
@@ -728,11 +768,11 @@ def report(contents: dict[str, dict], playbacks: dict[str, tuple[str, list[dict]
     lines += ["Each cell's dictionary holds one row per bridge and one per open and start value, simulated on the "
               "RC view in batches with the defect-free cell as copy 0. The verdicts follow the rules of the "
               "dictionary files' thresholds (a strobe reads 1 above 0.7 VDD and 0 below 0.3 VDD, and current "
-              "detection is ten times the defect-free worst state at a static strobe). Every deck runs at "
-              "gmin and abstol of 1e-15.", ""]
-    lines += ["| cell | run | seconds | transients | cache answers | batch | sites | rows | full set by voltage | "
-              "with current | undetected | unsimulated | stuck-at set by voltage | defect-free worst IDDQ (pA) |",
-              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+              "detection is ten times the defect-free worst state at a static strobe).", ""]
+    lines += ["| cell | run | seconds | transients | cache answers | batch | gmin and abstol | sites | rows | "
+              "full set by voltage | with current | undetected | unsimulated | stuck-at set by voltage | "
+              "defect-free worst IDDQ (pA) |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for cell, content in contents.items():
         rows = content["rows"][1:]
         sites = {row["site"]: row for row in rows}
@@ -741,8 +781,8 @@ def report(contents: dict[str, dict], playbacks: dict[str, tuple[str, list[dict]
         run = content["run"]
         lines.append(
             f"| {cell} | `{run['command']}` at {run['commit']} | {content['seconds']:.0f} | {content['transients']} | "
-            f"{content['cached']} | {content['timing']['batch']} "
-            f"| {len(sites)} | {len(rows)} | {verdicts.count('voltage')} | {verdicts.count('current')} | "
+            f"{content['cached']} | {content['timing']['batch']} | "
+            f"{content['simulator']['gmin']:g} S, {content['simulator']['abstol']:g} A | {len(sites)} | {len(rows)} | {verdicts.count('voltage')} | {verdicts.count('current')} | "
             f"{verdicts.count('undetected')} | {verdicts.count('unsimulated')} | {stuck.count('voltage')} | "
             f"{content['thresholds']['worst_iddq'] * 1e12:.2f} |")
     lines += ["", "Seconds and transients are those of the run named. Verdicts are counted per site. An open counts "
@@ -751,7 +791,7 @@ def report(contents: dict[str, dict], playbacks: dict[str, tuple[str, list[dict]
 
     lines += ["## Static strobes", "",
               "A strobe is static when no output's slope over the IDDQ window would carry it across the threshold "
-              "it heads for within 1 ms, and IDDQ changes by at most 2% between the window's first and last fifth. "
+              "it heads for within 1 ms, and IDDQ changes by less than 2% between the window's first and last fifth. "
               "Every defect-free strobe is static, or no dictionary is written. A moving strobe's level and current "
               "count only as possible detections, and a row that reached the point limit alone has every strobe it "
               "reached marked moving.", "",
@@ -768,7 +808,8 @@ def report(contents: dict[str, dict], playbacks: dict[str, tuple[str, list[dict]
                    if row.get("unsimulated")]
     explained = []
     if unsimulated:
-        lines += ["Rows that reached the point limit alone stand as unsimulated:", ""]
+        lines += ["Rows that reached the point limit alone, or whose operating point was refused alone, stand as "
+                  "unsimulated:", ""]
         for cell, row in unsimulated:
             cause = causes.get(cell, {}).get(row["defect"])
             if cause is None:

@@ -32,7 +32,7 @@ class RunFailed(NgspiceError):
 
 
 class Refused(RunFailed):
-    """A transient whose ngspice output holds a line that its job refuses."""
+    """A transient whose output up to its operating point holds a line that its job refuses."""
 
 
 class PointLimit(RunFailed):
@@ -58,7 +58,7 @@ class Job:
     options: tuple = ()            # option commands for this run only, such as method=gear
     table: str = ""                # the table the run serves, for the retry count; not part of the key
     points: int | None = None      # limit of accepted time points, for decks that may oscillate
-    refused: tuple = ()            # patterns of ngspice output lines that fail the run
+    refused: tuple = ()            # patterns of ngspice output up to the operating point that fail the run
 
     def describe(self) -> dict:
         described = {"deck": self.deck, "alters": self.alters, "stop": self.stop, "step": self.step,
@@ -279,10 +279,15 @@ class Simulator:
                 self.command(analysis)
                 self.command("delete all")
                 opening = list(self.lines)
-                found = [line for line in opening if any(re.search(pattern, line, re.IGNORECASE) for pattern in refused)]
+                found = [line for line in opening
+                         if any(re.search(pattern, line, re.IGNORECASE) for pattern in refused)]
                 if found:
                     self.command("reset")
                     raise Refused("transient refused: " + " | ".join(found[:5]))
+                if _errors(opening) or not any("condition met" in line for line in opening):
+                    self.command("reset")
+                    raise RunFailed("transient failed before its first time point: "
+                                    + " | ".join((_errors(opening) or opening)[-5:]))
                 self.lines.clear()
                 if points is not None:
                     self.command(f"stop after {points}")
@@ -294,14 +299,14 @@ class Simulator:
         finally:
             if points is not None:
                 self.command("delete all")
+        errors = _errors(self.lines)
+        if errors:
+            raise RunFailed("transient failed: " + " | ".join(errors[:5]))
         if points is not None and any("condition met" in line for line in self.lines):
             data = {name: self.vector(name) for name in ["time", *vectors]}
             self.command("reset")
             raise PointLimit(f"transient reached its limit of {points} time points at {data['time'][-1]:.4g} s "
                              f"of {stop:.4g} s", data)
-        errors = _errors(opening + self.lines)
-        if errors:
-            raise RunFailed("transient failed: " + " | ".join(errors[:5]))
         data = {name: self.vector(name) for name in ["time", *vectors]}
         if data["time"][-1] < stop * (1 - 1e-6):
             raise RunFailed(f"transient stopped at {data['time'][-1]:.4g} s of {stop:.4g} s")
@@ -343,28 +348,31 @@ def _execute(job: Job, simulator: Simulator) -> dict:
     if function is None:
         raise NgspiceError(f"no measurement named {job.measure}")
     loaded = simulator.load(job.deck)
+
+    def attempt(step: float, options: tuple) -> dict:
+        try:
+            data = simulator.transient(job.alters, job.stop, step, job.vectors, options, job.points,
+                                       tuple(job.refused))
+        except PointLimit as limit:
+            # A measurement that can read part of a run takes what the run reached, and any other fails
+            if job.measure not in measure.PARTIAL:
+                raise
+            return function(limit.data, {**job.settings, "limited": str(limit)})
+        return function(data, job.settings)
+
     try:
-        data = simulator.transient(job.alters, job.stop, job.step, job.vectors, tuple(job.options), job.points,
-                                   tuple(job.refused))
-        result = function(data, job.settings)
+        result = attempt(job.step, tuple(job.options))
         retried = False
-    except Refused:
-        # the retry would take the same operating point
+    except (Refused, PointLimit):
+        # the retry would take the same operating point, or only cost more points
         raise
-    except PointLimit as limit:
-        # gear and a smaller step only cost more points. A measurement that can read part of a run
-        # takes what the run reached, and any other fails.
-        if job.measure not in measure.PARTIAL:
-            raise
-        result = function(limit.data, {**job.settings, "limited": str(limit)})
-        retried = False
     except (RunFailed, measure.MeasureError) as first:
         # One retry with gear integration and half the step, then the run is an error.
         try:
-            data = simulator.transient(job.alters, job.stop, job.step / 2, job.vectors,
-                                       tuple(job.options) + RETRY_OPTIONS, job.points, tuple(job.refused))
-            result = function(data, job.settings)
+            result = attempt(job.step / 2, tuple(job.options) + RETRY_OPTIONS)
             retried = True
+        except Refused:
+            raise
         except (RunFailed, measure.MeasureError) as second:
             raise RunFailed(f"{job.measure} failed twice: {first}; retry: {second}") from None
     finally:

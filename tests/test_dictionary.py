@@ -1,4 +1,5 @@
 import json
+import re
 from pathlib import Path
 
 import pytest
@@ -65,6 +66,13 @@ def test_stimulus_whose_written_times_do_not_increase_fails():
         dictionaries.Stimulus(cell, Ramps(1e-15), sequences, 0.05)
 
 
+def test_hold_shorter_than_the_window_and_fine_steps_fails():
+    cell, sequences = sequences_of("dlxtp_1")
+    with pytest.raises(DictionaryError, match="leaves no room for the 20 us IDDQ window"):
+        dictionaries.Stimulus(cell, Ramps(89e-12), sequences, 0.05, hold=21.99e-6)
+    assert dictionaries.Stimulus(cell, Ramps(89e-12), sequences, 0.05, hold=22e-6).hold == 22e-6
+
+
 def test_window_holds_a_point_every_microsecond():
     cell, sequences = sequences_of("dlxtp_1")
     stimulus = dictionaries.Stimulus(cell, Ramps(89e-12), sequences, 0.05)
@@ -73,6 +81,18 @@ def test_window_holds_a_point_every_microsecond():
         start, end = strobe["window"]
         inside = [time for time in ticks if start - 1e-12 <= time <= end + 1e-12]
         assert len(inside) == 21 and max(b - a for a, b in zip(inside, inside[1:])) == pytest.approx(1e-6, rel=1e-6)
+
+
+# OPERATING POINT
+
+@pytest.mark.parametrize("line, refused", [
+    ("stderr Warning: Dynamic gmin stepping failed", True), ("stderr Warning: True gmin stepping failed", True),
+    ("stderr Note: Starting source stepping", True), ("stderr Warning: source stepping failed", True),
+    ("stderr Note: Starting dynamic gmin stepping", False), ("stderr Note: Dynamic gmin stepping completed", False),
+    ("stdout Initial Transient Solution", False)])
+def test_operating_point_refused_only_where_gmin_stepping_fails(line, refused):
+    # ngspice's own wording of its operating-point fallbacks
+    assert any(re.search(pattern, line, re.IGNORECASE) for pattern in dictionaries.STEPPING) == refused
 
 
 # DETECTION BY VOLTAGE
@@ -132,7 +152,8 @@ def test_slow_drift_near_a_threshold_is_moving():
 
 @pytest.mark.parametrize("first, last, moves", [
     (1e-11, 1.0199e-11, False), (1e-11, 1.0201e-11, True), (1e-11, 0.9801e-11, False), (1e-11, 0.9799e-11, True),
-    (1.0201e-11, 1e-11, False), (0.9799e-11, 1e-11, True), (0.0, 0.0, False), (0.0, 1e-15, True)])
+    (1.0201e-11, 1e-11, False), (0.9799e-11, 1e-11, True), (1.0, 1.02, True), (1.0, 0.98, True),
+    (0.0, 0.0, False), (0.0, 1e-15, True)])
 def test_iddq_drift_of_two_percent(first, last, moves):
     assert drifting(first, last) == moves
     assert (0 in moving(record(first=[first], last=[last]), VDD)) == moves
@@ -142,6 +163,14 @@ def test_moving_strobes_are_named_with_their_reasons():
     found = moving(record([1.8, 1.0, 0.0], [0.0, 1e3, 0.0], [1e-11, 1e-11, 1e-11], [1e-11, 1e-11, 2e-11]), VDD)
     assert sorted(found) == [1, 2]
     assert "q at 1.000 V" in found[1] and "IDDQ from 1e-11 A to 2e-11 A" in found[2]
+
+
+def test_run_record_with_a_nan_fails():
+    copy = record([1.8, float("nan")], [0.0, 0.0], [1e-11, 1e-11], [1e-11, 1e-11])
+    with pytest.raises(DictionaryError, match="NaN or infinite"):
+        moving(copy, VDD)
+    with pytest.raises(DictionaryError, match="NaN or infinite"):
+        moving(record([1.8], [0.0], [1e-11], [float("inf")]), VDD)
 
 
 @pytest.mark.parametrize("broken", [
@@ -222,6 +251,14 @@ def test_current_at_a_moving_strobe_is_no_detection():
     assert verdict([row([], high, [2])], worst) == "current"
 
 
+def test_stuck_at_verdict_takes_static_strobes_of_its_own_sequences():
+    worst = 3e-11
+    high_in_third = [2e-11, 2e-11, 2e-11, 1e-3]
+    assert verdict([row([], high_in_third)], worst, {"third"}, STROBES, NAMES) == "current"
+    assert verdict([row([], high_in_third, [3])], worst, {"third"}, STROBES, NAMES) == "undetected"
+    assert verdict([row([], high_in_third, [0])], worst, {"third"}, STROBES, NAMES) == "current"
+
+
 def test_unsimulated_start_value_makes_the_site_unsimulated():
     assert verdict([{**row(["first"]), "unsimulated": "PointLimit"}, row(["first"])], 3e-11) == "unsimulated"
 
@@ -267,8 +304,27 @@ def test_playback_moving_strobes_must_be_exact():
 def test_playback_iddq_is_compared_where_both_are_static():
     entry = row([], [1e-11, 2e-11, 3e-11, 4e-11], [2])
     assert compare(entry, row([], [1e-11, 2e-11, 6e-11, 4e-11], [2])) == []
-    assert compare(entry, row([], [1e-11, 2e-11, 6e-11, 4.1e-11], [2])) == [
-        "IDDQ at strobe 3 is 4.1e-11 A alone against 4e-11 A"]
+    assert compare(entry, row([], [1e-11, 2e-11, 6e-11, 4.081e-11], [2])) == [
+        "IDDQ at strobe 3 is 4.081e-11 A alone against 4e-11 A"]
+
+
+def test_playback_names_the_worst_strobe_in_either_order():
+    entry = row([], [1e-11, 2e-11, 3e-11, 4e-11])
+    assert compare(entry, row([], [1.03e-11, 2e-11, 3e-11, 4.1e-11])) == [
+        "IDDQ at strobe 0 is 1.03e-11 A alone against 1e-11 A"]
+    assert compare(entry, row([], [1.025e-11, 2e-11, 3e-11, 4.12e-11])) == [
+        "IDDQ at strobe 3 is 4.12e-11 A alone against 4e-11 A"]
+
+
+def test_playback_of_a_strobe_moving_in_one_run_skips_its_iddq():
+    entry = row([], [1e-11, 2e-11, 3e-11, 4e-11], [])
+    assert compare(entry, row([], [1e-11, 9e-11, 3e-11, 4e-11], [1])) == [
+        "moving strobes differ (alone adds 1, drops none)"]
+
+
+def test_playback_with_every_strobe_moving_compares_no_iddq():
+    entry = row([], [1e-11, 2e-11, 3e-11, 4e-11], [0, 1, 2, 3])
+    assert compare(entry, row([], [5e-11, 5e-11, 5e-11, 5e-11], [0, 1, 2, 3])) == []
 
 
 # FILES
@@ -281,8 +337,8 @@ def content(rows):
 def entry(name, detecting=()):
     return {"defect": name, "site": name, "kind": "bridge", "ohms": 1.0, "start": None, "nodes": ["A.t1", "Y.t0"],
             "fragment": [], "detecting": list(detecting), "possible": [], "levels": {"Q": "0101"},
-            "iddq": [2e-11] * 4, "moving": [], "verdict": "voltage" if detecting else "undetected",
-            "stuck_at_verdict": ""}
+            "iddq": [2e-11] * 4, "moving": [], "moving_reasons": {},
+            "verdict": "voltage" if detecting else "undetected", "stuck_at_verdict": ""}
 
 
 def test_dictionary_written_with_the_defect_free_row_first(tmp_path):
@@ -544,7 +600,73 @@ def test_defects_of_a_batch_at_its_point_limit_or_refused_run_alone():
     assert rows["B_C"]["detecting"] == [] and "unsimulated" not in rows["B_C"]
     assert rows["B_D"]["unsimulated"].startswith("Refused") and rows["B_D"]["iddq"] == []
     assert [batch["control"] for batch in made["batches"]] == [None, None]
-    assert made["batches"][0]["alone"].startswith("transient reached") and made["batches"][1]["alone"].startswith("Refused")
+    assert made["batches"][0]["alone"].startswith("transient reached")
+    assert made["batches"][1]["alone"].startswith("Refused")
+
+
+def test_moving_strobe_over_the_current_threshold_is_only_possible():
+    built = scripted_dictionary({})
+    good = two_strobes((0.0, 1.8), (1e-11, 1e-11))
+    drawing = record([0.0, 1.8], [0.0, 0.0], [1e-6, 1e-11], [1.1e-6, 1e-11])
+    row_found = built.row(built.defects[0], drawing, good)
+    assert row_found["moving"] == [0] and row_found["detecting"] == [] and row_found["possible"] == ["first"]
+    steady = record([0.0, 1.8], [0.0, 0.0], [1e-6, 1e-11], [1e-6, 1e-11])
+    assert built.row(built.defects[0], steady, good)["possible"] == []
+
+
+def playback_content(built, entries: dict) -> dict:
+    rows = [{"defect": "defect_free"}]
+    for name, unsimulated in entries.items():
+        found = built.row(next(defect for defect in built.defects if defect.name == name), two_strobes(), two_strobes())
+        rows.append({**found, "verdict": "undetected", **({"unsimulated": unsimulated} if unsimulated else {})})
+    return {"rows": rows, "defect_free": two_strobes(), "timing": {"point_limit": 10}}
+
+
+def test_playback_of_refused_and_limited_entries():
+    limit = "transient reached its limit of 10 time points at 1e-4 s of 3e-4 s"
+    refusal = "Refused: transient refused: stderr Warning: source stepping failed"
+    built = scripted_dictionary({
+        ("B_C",): answer([two_strobes()]),
+        ("B_D",): answer([two_strobes((0.0,), (1e-11,))], limited=True)}, refused={("B_A",), ("B_B",)})
+    built.operating_point = lambda: {}
+    built.stale = lambda content: []
+    stored = playback_content(built, {"B_A": None, "B_B": refusal, "B_C": limit, "B_D": None})
+    outcomes = {outcome["defect"]: outcome["problems"]
+                for outcome in dictionaries.playback(built, stored, ["B_A", "B_B", "B_C", "B_D"])}
+    assert outcomes["B_A"] == [f"failed alone: {refusal}"]
+    assert outcomes["B_B"] == []
+    assert outcomes["B_C"] == ["ran alone to its end within the point limit, where the entry reached it"]
+    assert outcomes["B_D"] == ["reached the point limit alone, where the entry is simulated"]
+
+    answered = scripted_dictionary({("B_B",): answer([two_strobes()])})
+    answered.operating_point = lambda: {}
+    answered.stale = lambda content: []
+    problems = dictionaries.playback(answered, stored, ["B_B"])[0]["problems"]
+    assert problems == ["its operating point was refused in the dictionary and not alone"]
+
+
+@pytest.mark.parametrize("change, named", [
+    (lambda stored: stored["timing"].update(hold_s=3e-4), "timing"),
+    (lambda stored: stored["simulator"].update(gmin=1e-12), "simulator options"),
+    (lambda stored: stored["sequences"][0].update(name="other"), "sequences or strobes"),
+    (lambda stored: stored["strobes"].pop(), "sequences or strobes")])
+def test_stale_dictionary_is_named(change, named):
+    built = scripted_dictionary({})
+    built.timing = lambda: {"hold_s": 1e-4, "window_s": 2e-5}
+    built.sequence_records = lambda: [{"name": "first"}, {"name": "second"}]
+    stored = {"timing": {"hold_s": 1e-4, "window_s": 2e-5, "batch": 4, "point_limit": 99},
+              "simulator": dictionaries.Dictionary.simulator(), "sequences": built.sequence_records(),
+              "strobes": list(built.strobes)}
+    assert built.stale(stored) == []
+    change(stored)
+    assert len(built.stale(stored)) == 1 and named in built.stale(stored)[0]
+
+
+def test_playback_of_a_stale_dictionary_fails():
+    built = scripted_dictionary({})
+    built.stale = lambda content: ["its simulator options differ from the current decks'"]
+    with pytest.raises(DictionaryError, match="stale, so its entries can't be played back: its simulator options"):
+        dictionaries.playback(built, {"rows": []}, [])
 
 
 def test_another_failure_in_a_batch_ends_the_dictionary():
@@ -571,6 +693,9 @@ class Fresh:
 
     def check_controls(self, good, batches):
         dictionaries.Dictionary.check_controls(self, good, batches)
+
+    def stale(self, content):
+        return []
 
 
 def stored_run():

@@ -125,7 +125,7 @@ def operating_point_iddq(view: RcView, inputs: dict[str, int], stored: int, gmin
 
 def test_worst_state_iddq_against_an_operating_point(view, latch):
     # The worst static state of the transient, simulated again as a DC operating point. At ngspice's
-    # default gmin the simulator's own current was three times the cell's, far outside 2%.
+    # default gmin this state read 22.0 pA against the cell's 6.9 pA, far outside 2%.
     assert latch["simulator"]["gmin"] == 1e-15 and latch["simulator"]["abstol"] == 1e-15
     free = latch["defect_free"]
     worst = max(range(len(free["iddq"])), key=lambda index: free["iddq"][index])

@@ -348,13 +348,67 @@ def test_refused_run_is_not_retried():
     assert len(simulator.transients) == 1
 
 
-def test_point_limit_gives_the_strobes_reached():
+class FailingThenLimited(FlakySimulator):
+    """Stands in for Simulator: the first transient fails, the retry stops at its point limit after 5 us."""
+
+    def transient(self, alters, stop, step, vectors, options=(), points=None, refused=()):
+        self.transients.append((step, options))
+        if len(self.transients) == 1:
+            raise RunFailed("transient failed: timestep too small")
+        time = np.linspace(0.0, 5e-6, 6)
+        raise ngspice.PointLimit("transient reached its limit of 6 time points at 5e-06 s of 1e-05 s",
+                                 {"time": time, **{name: np.zeros(time.size) for name in vectors}})
+
+
+class FailingThenRefused(FlakySimulator):
+    """Stands in for Simulator: the first transient fails, the retry is refused."""
+
+    def transient(self, alters, stop, step, vectors, options=(), points=None, refused=()):
+        self.transients.append((step, options))
+        if len(self.transients) == 1:
+            raise RunFailed("transient failed: timestep too small")
+        raise ngspice.Refused("transient refused: stderr Warning: source stepping failed")
+
+
+def strobe_job() -> Job:
     settings = {"copies": 1, "outputs": ["q"], "strobes": [
         {"time": 4e-6, "window": [2e-6, 4e-6], "high": []}, {"time": 9e-6, "window": [7e-6, 9e-6], "high": []}]}
-    job = Job(deck="* strobes", alters=[], stop=10e-6, step=1e-6, vectors=["q_0", "vvpwr_0#branch", "vvpb_0#branch"],
-              measure="strobes", settings=settings, points=6)
+    return Job(deck="* strobes", alters=[], stop=10e-6, step=1e-6, vectors=["q_0", "vvpwr_0#branch", "vvpb_0#branch"],
+               measure="strobes", settings=settings, points=6, refused=("stepping failed",))
+
+
+def test_retry_that_reaches_the_point_limit_gives_the_strobes_reached():
+    outcome = ngspice._execute(strobe_job(), FailingThenLimited())
+    assert outcome["retried"] and outcome["result"]["limited"].startswith("transient reached its limit")
+    assert len(outcome["result"]["copies"][0]["iddq"]) == 1
+
+
+def test_retry_that_is_refused_stays_refused():
+    with pytest.raises(ngspice.Refused):
+        ngspice._execute(strobe_job(), FailingThenRefused())
+
+
+def test_paused_run_matches_an_unpaused_one(tmp_path, monkeypatch):
+    # A job with refusal patterns pauses after its operating point and resumes, with the same point
+    # limit as a run without a pause
+    monkeypatch.chdir(tmp_path)
+    simulator = ngspice.Simulator(tmp_path / "run")
+    job = rc_job()
+    simulator.load(job.deck)
+    plain = simulator.transient(job.alters, job.stop, job.step, job.vectors)
+    paused = simulator.transient(job.alters, job.stop, job.step, job.vectors, refused=("no such line",))
+    assert np.max(np.abs(np.interp(plain["time"], paused["time"], paused["q"]) - plain["q"])) < 0.01
+    limits = []
+    for refused in ((), ("no such line",)):
+        with pytest.raises(ngspice.PointLimit) as raised:
+            simulator.transient(job.alters, job.stop, job.step, job.vectors, points=50, refused=refused)
+        limits.append(len(raised.value.data["time"]))
+    assert limits[0] == limits[1]
+
+
+def test_point_limit_gives_the_strobes_reached():
     simulator = LimitedSimulator()
-    outcome = ngspice._execute(job, simulator)
+    outcome = ngspice._execute(strobe_job(), simulator)
     assert outcome["result"]["limited"].startswith("transient reached its limit of 6")
     assert len(outcome["result"]["copies"][0]["iddq"]) == 1
     assert len(simulator.transients) == 1

@@ -19,6 +19,7 @@ V{{ pin }}_{{ k }} {{ pin }}_{{ k }} 0 pwl({{ points }})
 X{{ k }} {% for port in ports %}{{ port | lower }}_{{ k }} {% endfor %}{{ copy.name }}
 {% for pin in outputs -%}
 Cl{{ pin }}_{{ k }} {{ pin }}_{{ k }} 0 {{ load }}
+Rl{{ pin }}_{{ k }} {{ pin }}_{{ k }} 0 {{ load_leak }}
 {% endfor -%}
 {% for node in copy.fragment -%}
 .ic v(x{{ k }}.{{ node }})={{ copy.start_volts }}
