@@ -330,7 +330,13 @@ A finding whose part is not built yet names that part and stands on
        ``abstol`` (1e-12 A). The defect-free dlxtp_1 RC view drew 22.04 pA
        in its worst state there and 6.90 pA at 1e-15, every strobe 13.7 to
        15.4 pA lower, so the current threshold stood on the simulator's own
-       junction current.
+       junction current. The same conductance pulls an open's floating
+       fragment away from its start value: in the deck of commit 31f6811,
+       dlxtp_1 O_R100_L drew 2.39 nA at its worst strobe with ``gmin`` and
+       ``abstol`` set back to 1e-12 and 12.9 pA at 1e-15 (one lone run each,
+       from a one-off script that is not committed). Six open sites that the
+       dictionary of commit 28848ed called detected by current, O_R100 among
+       them, stand as undetected in the rebuilt one.
      - high
      - Every dictionary deck sets ``gmin`` and ``abstol`` to 1e-15, and the
        dictionary's JSON records them under ``simulator``.

@@ -35,6 +35,9 @@ RELTOL = 1e-4
 # the current threshold stood on the simulator and not on the cell.
 GMIN = 1e-15  # S
 ABSTOL = 1e-15  # A
+# ngspice's default charge tolerance (1e-14 C) lets a 1 fF floating fragment take 10 mV of step error,
+# and dlxtp_1 O_R122_L drew 9% more at its first strobe in a batch than alone; at 1e-16 C they agree.
+CHGTOL = 1e-16  # C
 # A batch's operating point that fell back to source stepping started the defect-free copy in another
 # state than alone, so every copy starts from the defect-free operating point by nodesets, and a run
 # whose gmin stepping fails is refused.
@@ -175,7 +178,7 @@ class Batches:
         return decks().get_template("defects.sp.j2").render(
             cell=self.cell.name, corner=self.kit["corner"], model_library=self.library,
             section=self.kit["model_section"], temperature=self.kit["temperature"], reltol=f"{RELTOL:g}",
-            gmin=f"{GMIN:g}", abstol=f"{ABSTOL:g}", op_iterations=OP_ITERATIONS,
+            gmin=f"{GMIN:g}", abstol=f"{ABSTOL:g}", chgtol=f"{CHGTOL:g}", op_iterations=OP_ITERATIONS,
             vdd=self.vdd, copies=copies, drives=self.stimulus.points, ticks=self.stimulus.ticks, ports=self.rc.ports,
             outputs=[pin.lower() for pin in self.cell.outputs], load=f"{self.load * 1e-12:g}",
             load_leak=f"{LOAD_LEAK:g}", saved=saved)
@@ -476,7 +479,8 @@ class Dictionary:
 
     @staticmethod
     def simulator() -> dict:
-        return {"gmin": GMIN, "abstol": ABSTOL, "reltol": RELTOL, "method": "gear", "op_iterations": OP_ITERATIONS,
+        return {"gmin": GMIN, "abstol": ABSTOL, "chgtol": CHGTOL, "reltol": RELTOL, "method": "gear",
+                "op_iterations": OP_ITERATIONS,
                 "nodesets": "the defect-free operating point", "load_leak_ohms": LOAD_LEAK}
 
     def sequence_records(self) -> list[dict]:

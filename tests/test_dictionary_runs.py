@@ -91,7 +91,7 @@ def test_every_copy_starts_from_the_defect_free_operating_point(tree):
         set_nodes = re.findall(rf"^\.nodeset v\(x{copy}\.(\S+)\)=", deck, re.MULTILINE)
         assert sorted(set_nodes) == sorted(node for node in nodes if node not in skipped)
     assert opened.fragment and all(f".ic v(x1.{node})={VDD:g}" in deck for node in opened.fragment)
-    assert re.search(r"^\.option .*gmin=1e-15 abstol=1e-15 itl1=1000$", deck, re.MULTILINE)
+    assert re.search(r"^\.option .*gmin=1e-15 abstol=1e-15 chgtol=1e-16 itl1=1000$", deck, re.MULTILINE)
 
 
 def test_playback_of_an_unknown_entry_fails(tree):

@@ -1,7 +1,7 @@
 * nodeshift defects {{ cell }} {{ corner }}
 .lib "{{ model_library }}" {{ section }}
 .temp {{ temperature }}
-.option num_threads=1 klu reltol={{ reltol }} gmin={{ gmin }} abstol={{ abstol }} itl1={{ op_iterations }}
+.option num_threads=1 klu reltol={{ reltol }} gmin={{ gmin }} abstol={{ abstol }} chgtol={{ chgtol }} itl1={{ op_iterations }}
 
 * FINE STEPS after every edge, forced by breakpoints
 Vtick tick 0 pwl({{ ticks }})
