@@ -362,7 +362,13 @@ A finding whose part is not built yet names that part and stands on
        ``test_current_at_a_moving_strobe_is_no_detection``,
        ``test_playback_moving_strobes_must_be_exact``,
        ``test_control_copy_that_is_moving_fails``), and the moving strobes of
-       each cell in ``reports/dictionary.md``.
+       each cell in ``reports/dictionary.md``. Most moving strobes are opens
+       whose floating fragment still drifts, which a longer hold does not
+       settle: ``python benchmarks/dictionary_hold.py`` at commit 31f6811
+       (``reports/dictionary_hold.md``) ran seven such dlxtp_1 opens with
+       holds of 100 us, 300 us and 1 ms, and they kept 42, 39 and 31 moving
+       strobes while the batch took 73, 78 and 95 s, so the hold stays
+       100 us.
    * - N7
      - The defect-free sdfxtp_1 RC view lost its value when CLK fell with the
        inputs still inverted, so the flip-flop sequences put the inputs back
@@ -439,3 +445,21 @@ A finding whose part is not built yet names that part and stands on
        every microsecond.
      - ``tests/test_dictionary.py`` (``test_slow_drift_near_a_threshold_is_moving``,
        ``test_window_holds_a_point_every_microsecond``).
+   * - N9
+     - With the options above, dlxtp_1 O_R122_L still drew 9% more at its
+       first strobe in its batch than alone (8.42 pA against 7.71 pA), and
+       15 of the 348 dlxtp_1 entries disagreed with their lone playback, 8
+       of them at the first strobe (``nodeshift dictionary playback
+       --workers 2 dlxtp_1`` at commit 31f6811). ngspice's default charge tolerance
+       (``chgtol``, 1e-14 C) is ten millivolts on a 1 fF floating fragment,
+       so the time grid that a batch shares moved the fragment.
+     - high
+     - Every dictionary deck sets ``chgtol`` to 1e-16 C. O_R122_L then gave
+       7.713 pA in its batch and 7.710 pA alone, and the batch took 34% more
+       time points.
+     - The full playback of both cells in ``reports/dictionary.md``, and
+       the check of the deck's options in
+       ``tests/test_dictionary_runs.py::test_every_copy_starts_from_the_defect_free_operating_point``.
+       The O_R122_L figures come from lone and batch runs of a one-off
+       script on the deck of commit 31f6811 with ``chgtol`` set, which is not
+       committed.

@@ -60,7 +60,7 @@ The report opens with the full run: each corner's wall time, transients and deck
 
 `nodeshift dictionary CELL...` writes the cell-aware defect dictionary of dlxtp_1 and sdfxtp_1 at tt_025C_1v80 into `dictionary/CORNER/CELL.csv` and `.json`, which are committed. The defects come from the RC view and its sites file (`nodeshift extract`): a 1 ohm bridge between the two fragments of every coupled net pair, and an open at every resistor, which is replaced by 1e15 ohm and simulated twice with its floating fragment started low and high by `.ic`. The input sequences (`nodeshift/sequences.py`) are taken from the cell description and its logic model. The full set is exhaustive over the stored state and the other inputs, strobes in both clock phases and changes the inputs while the clock is high. The stuck-at set is chosen from it greedily to detect every single stuck-at fault on the cell's pins.
 
-The sequences run back to back in one transient. Each strobe ends a static hold of 100 us, and the output is read there (1 above 0.7 VDD, 0 below 0.3 VDD, X between), while IDDQ is averaged over the last 20 us from every source at VDD (VPWR, VPB and each input held high). The deck runs at `gmin` and `abstol` of 1e-15, because at ngspice's defaults the simulator's own current was three quarters of the defect-free IDDQ, and it takes a time point every microsecond inside the IDDQ window. Defects are simulated eight copies to a deck, each copy with its own sources, and copy 0 of every batch is the defect-free cell. Every copy starts from the defect-free operating point by `.nodeset` (an open's floating fragment from its `.ic`), so that a batch and a lone run start alike. A run whose operating point needs source stepping after failed gmin stepping is refused before its transient, the defects of such a batch run alone, and a lone run that is refused stands as unsimulated.
+The sequences run back to back in one transient. Each strobe ends a static hold of 100 us, and the output is read there (1 above 0.7 VDD, 0 below 0.3 VDD, X between), while IDDQ is averaged over the last 20 us from every source at VDD (VPWR, VPB and each input held high). The deck runs at `gmin` and `abstol` of 1e-15, because at ngspice's defaults the simulator's own current was three quarters of the defect-free IDDQ, and at a charge tolerance (`chgtol`) of 1e-16 C, because ngspice's default let a floating fragment of 1 fF take millivolts of step error. It takes a time point every microsecond inside the IDDQ window, and each load has a 1e15 ohm leak, so that an output cut off by an open keeps a DC path. Defects are simulated eight copies to a deck, each copy with its own sources, and copy 0 of every batch is the defect-free cell. Every copy starts from the defect-free operating point by `.nodeset` (an open's floating fragment from its `.ic`), so that a batch and a lone run start alike. A run whose operating point needs source stepping after failed gmin stepping is refused before its transient, the defects of such a batch run alone, and a lone run that is refused stands as unsimulated.
 
 A strobe is static when no output's slope over the IDDQ window would carry it across the threshold it heads for within 1 ms, and IDDQ changes by less than 2% between the window's first and last fifth. Every defect-free strobe must be static. A defect is detected by voltage where a static strobe reads the opposite of the defect-free 0 or 1, and by current where no sequence detects it and its IDDQ at a static strobe exceeds ten times the defect-free worst state. IDDQ is the current of a static state, and a moving strobe's current can change by 2% within its own window, so a moving strobe that reads another value or draws over that threshold is a possible detection only. The dictionary records every moving strobe with its reason. An open counts as detected only if it is detected from both start values. A run that reaches ten times the defect-free run's time points stops there. The defects of such a batch run alone, and one that still reaches the limit stands as unsimulated, with the strobes it reached marked moving.
 
