@@ -841,6 +841,7 @@ def report(contents: dict[str, dict], playbacks: dict[str, tuple[str, list[dict]
               "both.", ""]
     lines += ["| cell | run | entries | agree | disagree |", "|---|---|---|---|---|"]
     misses = []
+    unplayed = [cell for cell in contents if cell not in playbacks]
     for cell, (stamp, rows) in playbacks.items():
         entries = len(contents[cell]["rows"]) - 1
         played = {row["defect"] for row in rows}
@@ -849,7 +850,12 @@ def report(contents: dict[str, dict], playbacks: dict[str, tuple[str, list[dict]
         wrong = [row for row in rows if row["agrees"] != "yes"]
         misses += [(cell, row) for row in wrong]
         lines.append(f"| {cell} | `{stamp}` | {entries} | {entries - len(wrong)} | {len(wrong)} |")
+    for cell in unplayed:
+        lines.append(f"| {cell} | not played back yet | {len(contents[cell]['rows']) - 1} | | |")
     lines.append("")
+    if unplayed:
+        lines += [f"The entries of {' and '.join(unplayed)} have not been played back against this dictionary yet, "
+                  "so their agreement is not known and the table gives none.", ""]
     if misses:
         lines += ["Entries that disagree with their playback, each with its cause, labelled by reading the entry "
                   "and its playback:", ""]
@@ -860,8 +866,8 @@ def report(contents: dict[str, dict], playbacks: dict[str, tuple[str, list[dict]
                                       f"gives no cause")
             explained.append((cell, row["defect"]))
             lines.append(f"- {cell} {row['defect']} ({row['verdict']}): {row['problems']}. {cause}")
-    else:
-        lines.append("Every entry agrees with its playback.")
+    elif playbacks:
+        lines.append("Every entry played back agrees with its playback.")
     stale = [f"{cell} {name}" for cell, table in causes.items() for name in table if (cell, name) not in explained]
     if stale:
         raise DictionaryError(f"the list of causes explains entries that agree and are simulated: {' '.join(stale)}")

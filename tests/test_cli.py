@@ -539,3 +539,15 @@ def test_failed_run_leaves_no_record(tree, monkeypatch):
     result = invoke("run", "--corner", TT, "dlxtp_1", "sdfxtp_1")
     refused(result, "sdfxtp_1 failed")
     assert not stale.exists()
+
+
+# DICTIONARY REPORT
+
+def test_dictionary_report_without_a_playback_record_fails(tree):
+    refused(invoke("dictionary", "report", "--root", str(PROJECT / "dictionary"), "--playback", str(tree / "none"),
+                   "dlxtp_1"), "playback record", "not found")
+
+
+def test_dictionary_report_refuses_an_unplayed_cell_it_does_not_cover(tree):
+    refused(invoke("dictionary", "report", "--root", str(PROJECT / "dictionary"), "--unplayed", "sdfxtp_1",
+                   "dlxtp_1"), "--unplayed names sdfxtp_1")
