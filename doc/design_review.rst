@@ -160,11 +160,14 @@ A finding whose part is not built yet names that part and stands on
      - ``python benchmarks/dictionary_batch.py`` times one batch of 1, 4 and 8
        copies per cell and reads the worker's peak size
        (``reports/dictionary_batch.md``). Only the strobed outputs and the
-       source currents are saved (``nodeshift/decks/defects.sp.j2``). The
-       committed dictionaries were written from the run cache of earlier,
-       interrupted runs, so no uninterrupted dictionary run of a cell is
-       measured yet, and the full run of six cells with their dictionaries
-       stands on ``signoff/pending`` (``nodeshift:full_run:one_command``).
+       source currents are saved (``nodeshift/decks/defects.sp.j2``). Each
+       committed dictionary comes from one uninterrupted ``nodeshift
+       dictionary`` run from an empty run cache at commit 59e49ee, with its
+       seconds and transients in ``reports/dictionary.md``: dlxtp_1 took
+       2130 s for 59 transients on 2 workers and sdfxtp_1 9178 s for 96 on
+       6, the two at once on 8 cores. The full run of six cells with their
+       dictionaries stands on ``signoff/pending``
+       (``nodeshift:full_run:one_command``).
    * - 7.1
      - The arc table gives dfrtp_4 no D setup or hold, so a path ending at its
        D pin has no check in OpenSTA.
@@ -457,8 +460,9 @@ A finding whose part is not built yet names that part and stands on
      - Every dictionary deck sets ``chgtol`` to 1e-16 C. O_R122_L then gave
        7.713 pA in its batch and 7.710 pA alone, and the batch took 34% more
        time points.
-     - The full playback of both cells in ``reports/dictionary.md``, and
-       the check of the deck's options in
+     - The full playback of dlxtp_1 at commit 59e49ee in
+       ``reports/dictionary.md``, where 3 of the 348 entries disagree and
+       none at the first strobe, and the check of the deck's options in
        ``tests/test_dictionary_runs.py::test_every_copy_starts_from_the_defect_free_operating_point``.
        The O_R122_L figures come from lone and batch runs of a one-off
        script on the deck of commit 31f6811 with ``chgtol`` set, which is not
