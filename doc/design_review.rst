@@ -460,9 +460,10 @@ A finding whose part is not built yet names that part and stands on
      - Every dictionary deck sets ``chgtol`` to 1e-16 C. O_R122_L then gave
        7.713 pA in its batch and 7.710 pA alone, and the batch took 34% more
        time points.
-     - The full playback of dlxtp_1 at commit 59e49ee in
-       ``reports/dictionary.md``, where 3 of the 348 entries disagree and
-       none at the first strobe, and the check of the deck's options in
+     - The full playback of both cells in ``reports/dictionary.md``, where
+       3 of the 348 dlxtp_1 entries and 15 of the 654 sdfxtp_1 entries
+       disagree, only dlxtp_1 O_R40_H at the first strobe, where its supply
+       current is 28 fA, and the check of the deck's options in
        ``tests/test_dictionary_runs.py::test_every_copy_starts_from_the_defect_free_operating_point``.
        The O_R122_L figures come from lone and batch runs of a one-off
        script on the deck of commit 31f6811 with ``chgtol`` set, which is not

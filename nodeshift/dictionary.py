@@ -836,9 +836,9 @@ def report(contents: dict[str, dict], playbacks: dict[str, tuple[str, list[dict]
               "- Design review R5: every gate-net open that no sequence detects by voltage and that draws under "
               "the threshold from a start value stands as undetected.", "",
               "## Playback of every entry", ""]
-    lines += ["Each row of a cell with a playback run below was simulated again alone, in a deck of its own, and "
-              "compared with its entry: the detecting set and the moving strobes exactly, and IDDQ within 2% at "
-              "every strobe that is static in both.", ""]
+    which = "Each row of a cell with a playback run below" if set(contents) - set(playbacks) else "Every row"
+    lines += [f"{which} was simulated again alone, in a deck of its own, and compared with its entry: the detecting "
+              "set and the moving strobes exactly, and IDDQ within 2% at every strobe that is static in both.", ""]
     lines += ["| cell | run | entries | agree | disagree |", "|---|---|---|---|---|"]
     misses = []
     unplayed = [cell for cell in contents if cell not in playbacks]
