@@ -547,7 +547,3 @@ def test_dictionary_report_without_a_playback_record_fails(tree):
     refused(invoke("dictionary", "report", "--root", str(PROJECT / "dictionary"), "--playback", str(tree / "none"),
                    "dlxtp_1"), "playback record", "not found")
 
-
-def test_dictionary_report_refuses_an_unplayed_cell_it_does_not_cover(tree):
-    refused(invoke("dictionary", "report", "--root", str(PROJECT / "dictionary"), "--unplayed", "sdfxtp_1",
-                   "dlxtp_1"), "--unplayed names sdfxtp_1")

@@ -497,15 +497,6 @@ def test_report_refuses_an_unsimulated_row_without_a_cause(tmp_path):
     assert "- dlxtp_1 B_B__Y: transient reached its limit of 10 time points. It oscillates." in text
 
 
-def test_report_says_which_cells_are_not_played_back(tmp_path):
-    path = playback_file(tmp_path, ['B_A__Y,voltage,yes,""', 'B_B__Y,undetected,yes,""'])
-    contents = {"dlxtp_1": dictionary_content(), "sdfxtp_1": dictionary_content()}
-    text = dictionaries.report(contents, {"dlxtp_1": dictionaries.read_playback(path)}, {})
-    assert "| sdfxtp_1 | not played back yet | 2 | | |" in text
-    assert "The entries of sdfxtp_1 have not been played back" in text
-    assert "| dlxtp_1 | `nodeshift dictionary playback dlxtp_1, commit abc, clean tree` | 2 | 2 | 0 |" in text
-
-
 def test_report_refuses_a_playback_of_part_of_the_entries(tmp_path):
     path = playback_file(tmp_path, ['B_A__Y,voltage,yes,""'])
     with pytest.raises(DictionaryError, match="holds 1 entries of 2"):

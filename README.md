@@ -72,7 +72,7 @@ nodeshift dictionary playback --list dictionary/playback.toml
 nodeshift dictionary report                    # reports/dictionary.md from the dictionaries, playbacks and causes
 ```
 
-Playback compares the detecting set and the moving strobes exactly, and IDDQ within 2% at every strobe that is static in both. CI plays back the fixed list in `dictionary/playback.toml` against the committed dictionary. Entries that disagree stay on the list under `misses`, stand on `signoff/pending`, and fail the playback only when they start to agree. `reports/dictionary.md` gives the coverage of both cells, their moving strobes and the playback of every entry (`nodeshift dictionary report --unplayed CELL` names a cell whose playback has not been run, and the report says so). Each entry that disagrees, and each unsimulated one, needs its cause in `dictionary/causes.toml`, labelled by reading the entry and its playback, or the report is not written. Every deck runs in a new ngspice worker, because each deck that one instance loads takes longer than the one before. Delay shifts are not built yet and stand on `signoff/pending`, as do the dictionaries of the other four cells.
+Playback compares the detecting set and the moving strobes exactly, and IDDQ within 2% at every strobe that is static in both. CI plays back the fixed list in `dictionary/playback.toml` against the committed dictionary. Entries that disagree stay on the list under `misses`, stand on `signoff/pending`, and fail the playback only when they start to agree. `reports/dictionary.md` gives the coverage of both cells, their moving strobes and the playback of every entry. Each entry that disagrees, and each unsimulated one, needs its cause in `dictionary/causes.toml`, labelled by reading the entry and its playback, or the report is not written. Every deck runs in a new ngspice worker, because each deck that one instance loads takes longer than the one before. Delay shifts are not built yet and stand on `signoff/pending`, as do the dictionaries of the other four cells.
 
 ## Measuring the method
 
