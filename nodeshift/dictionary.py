@@ -164,7 +164,8 @@ class Batches:
     def internal_nodes(self) -> list[str]:
         return sorted(self.rc.nodes - set(self.rc.ports))
 
-    def render(self, members: list[Defect | None], starts: dict[str, float] | None, saved: list[str]) -> str:
+    def copy_records(self, members: list[Defect | None], starts: dict[str, float] | None) -> list[dict]:
+        """Each copy's subcircuit, label, open fragment with its start volts, and nodesets."""
         copies = []
         for number, defect in enumerate(members):
             name = f"copy{number}"
@@ -175,6 +176,10 @@ class Batches:
                 "name": name, "label": defect.name if defect else DEFECT_FREE,
                 "subckt": self.rc.with_defect(defect, name), "fragment": fragment, "nodesets": nodesets,
                 "start_volts": f"{self.vdd * defect.start:g}" if defect and defect.start is not None else "0"})
+        return copies
+
+    def render(self, members: list[Defect | None], starts: dict[str, float] | None, saved: list[str]) -> str:
+        copies = self.copy_records(members, starts)
         return decks().get_template("defects.sp.j2").render(
             cell=self.cell.name, corner=self.kit["corner"], model_library=self.library,
             section=self.kit["model_section"], temperature=self.kit["temperature"], reltol=f"{RELTOL:g}",
@@ -552,13 +557,40 @@ class Dictionary:
 
 # FILES
 
-def csv_row(row: dict) -> list:
+def shift_cell(record: dict) -> str:
+    if record["kind"] == "value":
+        return f"{record['ps']:.1f}"
+    if record["kind"] == "slow":
+        return f"slow>{record['bound_ps']:.0f}"
+    if record["kind"] == "over_limit":
+        return f">{record['limit_ps']:.0f}"
+    return "error"
+
+
+def shift_columns(content: dict) -> list[str]:
+    if "shift_run" not in content:
+        return []
+    return ["shift_note", *(f"{name}_ps" for name in content["shift_run"]["quantities"])]
+
+
+def csv_row(row: dict, names=()) -> list:
     iddq_max = f"{max(row['iddq']):.4e}" if row["iddq"] else ""
     start = "" if row["start"] is None else "LH"[row["start"]]
     return [row["defect"], row["site"], row["kind"], "" if row["ohms"] is None else f"{row['ohms']:g}", start,
             row["nodes"][0], row["nodes"][1], row["verdict"], row["stuck_at_verdict"], " ".join(row["detecting"]),
             " ".join(row["possible"]), iddq_max, " ".join(f"{pin}={text}" for pin, text in row["levels"].items()),
-            " ".join(str(index) for index in row["moving"])]
+            " ".join(str(index) for index in row["moving"])] + shift_values(row, names)
+
+
+def shift_values(row: dict, names) -> list[str]:
+    if not names:
+        return []
+    if row["defect"] == DEFECT_FREE:
+        return ["reference", *("0.0" for _ in names)]
+    shifts = row.get("shifts")
+    if shifts is None:
+        return [row.get("no_shift", ""), *("" for _ in names)]
+    return ["", *(shift_cell(shifts[name]) for name in names)]
 
 
 def write(content: dict, csv_path: Path, json_path: Path, header: list[str]) -> None:
@@ -571,9 +603,10 @@ def write(content: dict, csv_path: Path, json_path: Path, header: list[str]) -> 
         for line in header:
             stream.write(f"# {line}\n")
         writer = csv.writer(stream, lineterminator="\n")
-        writer.writerow(COLUMNS)
+        names = list(content.get("shift_run", {}).get("quantities", ()))
+        writer.writerow([*COLUMNS, *shift_columns(content)])
         for row in content["rows"]:
-            writer.writerow(csv_row(row))
+            writer.writerow(csv_row(row, names))
     staged[1].write_text(json.dumps({"generated": header, **content}, indent=1) + "\n")
     for temporary, path in zip(staged, (csv_path, json_path)):
         temporary.replace(path)
@@ -592,6 +625,41 @@ def load(json_path: Path) -> dict:
             raise DictionaryError(f"{json_path}: no {key}")
     if not content["rows"] or content["rows"][0]["defect"] != DEFECT_FREE:
         raise DictionaryError(f"{json_path}: the first row is not the defect-free cell")
+    return content
+
+
+# DELAY SHIFTS
+
+def add_shifts(dictionary: Dictionary, content: dict, log=print) -> dict:
+    """The content with the delay shift of every working row against the defect-free RC view, and
+    the reason of every other row."""
+    from nodeshift import shifts
+
+    stale = dictionary.stale(content)
+    if stale:
+        raise DictionaryError(f"{dictionary.cell.short_name}: the stored dictionary is stale, so no shifts are "
+                              f"added to it: {'; '.join(stale)}")
+    good = content["rows"][0]["levels"]
+    by_name = {defect.name: defect for defect in dictionary.defects}
+    rows = content["rows"][1:]
+    unknown = [row["defect"] for row in rows if row["defect"] not in by_name]
+    if unknown:
+        raise DictionaryError(f"{dictionary.cell.short_name}: the RC view has no defect {' '.join(unknown[:5])}")
+    chosen = [row for row in rows if shifts.working(row, good)]
+    measure = shifts.Shifts(dictionary, log)
+    try:
+        measure.measure_reference()
+        found = measure.measure([by_name[row["defect"]] for row in chosen])
+    except shifts.ShiftError as error:
+        raise DictionaryError(f"{dictionary.cell.short_name}: {error}") from None
+    for row in rows:
+        row.pop("no_shift", None)
+        if shifts.working(row, good):
+            row["shifts"] = found[row["defect"]]
+        else:
+            row["shifts"] = None
+            row["no_shift"] = shifts.no_shift_reason(row, good, content["strobes"], dictionary.names)
+    content["shift_run"] = {**measure.summary(), "alone": sorted(measure.alone), "jobs": measure.transients}
     return content
 
 
@@ -645,8 +713,40 @@ def compare(entry: dict, row: dict) -> list[str]:
     return problems
 
 
-def playback(dictionary: Dictionary, content: dict, names: list[str]) -> list[dict]:
-    """Each named entry simulated alone in a deck of its own and compared with the dictionary."""
+def playback_shifts(dictionary: Dictionary, content: dict, names: list[str]) -> dict[str, list[str]]:
+    """The named entries' shifts measured alone against a fresh reference, and what differs from the
+    dictionary; the reference itself must agree as a shift of zero would."""
+    from nodeshift import shifts
+
+    stored = content.get("shift_run")
+    if stored is None:
+        raise DictionaryError(f"{dictionary.cell.short_name}: the dictionary has no delay shifts to play back")
+    entries = {row["defect"]: row for row in content["rows"]}
+    without = [name for name in names if not entries[name].get("shifts")]
+    if without:
+        raise DictionaryError(f"{dictionary.cell.short_name}: {' '.join(without)} carry no shifts to play back")
+    by_name = {defect.name: defect for defect in dictionary.defects}
+    measure = shifts.Shifts(dictionary)
+    try:
+        measure.measure_reference(shifts.reference_setups(stored, measure.decks.quantities))
+        fresh = measure.summary()
+        problems = []
+        for name, value in stored["reference_ps"].items():
+            found = shifts.agrees({"kind": "value", "ps": value}, {"kind": "value", "ps": fresh["reference_ps"][name]})
+            if found:
+                problems.append(f"defect-free {name} {found}")
+        if problems:
+            raise DictionaryError(f"{dictionary.cell.short_name}: the reference differs from the stored one: "
+                                  f"{'; '.join(problems)}")
+        found = measure.measure_alone([by_name[name] for name in names])
+    except shifts.ShiftError as error:
+        raise DictionaryError(f"{dictionary.cell.short_name}: {error}") from None
+    return {name: shifts.compare(entries[name]["shifts"], found[name]) for name in names}
+
+
+def playback(dictionary: Dictionary, content: dict, names: list[str], shift_names: list[str] | None = None) -> list[dict]:
+    """Each named entry simulated alone in a deck of its own and compared with the dictionary, and
+    the shifts of those of shift_names (every named entry that carries shifts where it is None)."""
     stale = dictionary.stale(content)
     if stale:
         raise DictionaryError(f"{dictionary.cell.short_name}: the stored dictionary is stale, so its entries can't be "
@@ -677,11 +777,24 @@ def playback(dictionary: Dictionary, content: dict, names: list[str]) -> list[di
             row = dictionary.row(by_name[name], result["copies"][0], good, limited=result.get("limited"))
             problems = compare(entry, row)
         outcomes.append({"defect": name, "verdict": entry["verdict"], "problems": problems})
+
+    if shift_names is None:
+        shift_names = [name for name in names if entries[name].get("shifts")] if "shift_run" in content else []
+    outside = [name for name in shift_names if name not in names]
+    if outside:
+        raise DictionaryError(f"{dictionary.cell.short_name}: shifts of {' '.join(outside)} are asked for, "
+                              f"but the entries are not played back")
+    if shift_names:
+        found = playback_shifts(dictionary, content, shift_names)
+        for outcome in outcomes:
+            outcome["problems"] += found.get(outcome["defect"], [])
+            outcome["shifts"] = outcome["defect"] in found
     return outcomes
 
 
-def read_list(path: Path) -> dict[str, tuple[list[str], list[str]]]:
-    """The playback list: per cell the names of its defects, and those of them known to disagree."""
+def read_list(path: Path) -> dict[str, tuple[list[str], list[str], list[str]]]:
+    """The playback list: per cell the names of its defects, those of them known to disagree, and
+    those whose delay shifts are played back too."""
     path = Path(path)
     if not path.is_file():
         raise DictionaryError(f"playback list {path} not found")
@@ -694,14 +807,17 @@ def read_list(path: Path) -> dict[str, tuple[list[str], list[str]]]:
         names = table.get("defects") if isinstance(table, dict) else None
         if not isinstance(names, list) or not names or not all(isinstance(name, str) for name in names):
             raise DictionaryError(f"{path}: [{cell}] needs a non-empty list of defect names")
-        if not set(table) <= {"defects", "misses"}:
-            raise DictionaryError(f"{path}: [{cell}] holds keys other than defects and misses")
+        if not set(table) <= {"defects", "misses", "shifts"}:
+            raise DictionaryError(f"{path}: [{cell}] holds keys other than defects, misses and shifts")
         if len(set(names)) != len(names):
             raise DictionaryError(f"{path}: [{cell}] names a defect twice")
         misses = table.get("misses", [])
         if not isinstance(misses, list) or not set(misses) <= set(names) or len(set(misses)) != len(misses):
             raise DictionaryError(f"{path}: [{cell}] misses must name listed defects, each once")
-        listed[cell] = (names, misses)
+        shifted = table.get("shifts", [])
+        if not isinstance(shifted, list) or not set(shifted) <= set(names) or len(set(shifted)) != len(shifted):
+            raise DictionaryError(f"{path}: [{cell}] shifts must name listed defects, each once")
+        listed[cell] = (names, misses, shifted)
     if not listed:
         raise DictionaryError(f"{path} lists no cell")
     return listed

@@ -256,3 +256,54 @@ def operating_point(data: dict, settings: dict) -> dict:
             raise MeasureError(f"vector {name} was not saved")
         volts[name] = float(data[name][0])
     return {"volts": volts}
+
+
+# DELAY SHIFTS
+
+def _shift_event(data: dict, settings: dict, event: dict, copy: int) -> dict:
+    """One timed edge of one copy: its delay within the bound, and the pass rule's verdict where the
+    event is a setup trial. An output off its start rail when the edge comes is an error of the copy."""
+    vdd = settings["vdd"]
+    threshold = settings["threshold"]
+    middle, band = threshold * vdd, constraints.RAIL_BAND * vdd
+    after, end = event["after"][copy], event["end"]
+    source = _wave(data, f"{event['input']}_{copy}")
+    output = _wave(data, f"{event['output']}_{copy}")
+    t_in = crossing(source, middle, event["input_edge"], after=after, before=end)
+    rail = 0.0 if event["output_edge"] == "rise" else vdd
+    start = settles_at(output, t_in)
+    if abs(start - rail) > band:
+        return {"error": f"{output.name} is at {start:.3f} V when {source.name} crosses {threshold:.0%} of VDD at "
+                         f"{t_in:.6g} s, not within {band:.3f} V of its start rail"}
+    found = {"input": t_in}
+    try:
+        found["delay"] = crossing(output, middle, event["output_edge"], after=t_in,
+                                  before=min(end, t_in + event["bound"])) - t_in
+    except MeasureError:
+        found["delay"] = None
+
+    trial = event["trials"][copy]
+    if trial is None:
+        return found
+    try:
+        if trial["rule"] == "flop_setup":
+            outcome = constraints.flop_setup_trial(source, output, new=trial["new"], relaxed=trial["relaxed"], vdd=vdd,
+                                                   threshold=threshold, end=end, after=after)
+        elif trial["rule"] == "latch_setup":
+            outcome = constraints.latch_setup_trial(source, _wave(data, f"{trial['reference']}_{copy}"), output,
+                                                    new=trial["new"], relaxed=trial["relaxed"], vdd=vdd,
+                                                    threshold=threshold, end=end, after=after)
+        else:
+            raise MeasureError(f"unknown shift pass rule {trial['rule']}")
+    except MeasureError as error:
+        return {**found, "error": str(error)}
+    return {**found, "passed": bool(outcome.passed), "reason": outcome.reason}
+
+
+def shift_edges(data: dict, settings: dict) -> dict:
+    """Per copy of a batch and per timed edge: the delay (s, or None past its bound), and the verdict
+    of a setup trial where the edge is one."""
+    copies = []
+    for copy in range(settings["copies"]):
+        copies.append({event["name"]: _shift_event(data, settings, event, copy) for event in settings["events"]})
+    return {"copies": copies, "points": len(data["time"])}

@@ -386,13 +386,27 @@ def test_missing_dictionary_is_refused(tmp_path):
 def test_playback_list(tmp_path):
     path = tmp_path / "list.toml"
     path.write_text('[dlxtp_1]\ndefects = ["B_D__VGND", "O_R2_L"]\n')
-    assert read_list(path) == {"dlxtp_1": (["B_D__VGND", "O_R2_L"], [])}
+    assert read_list(path) == {"dlxtp_1": (["B_D__VGND", "O_R2_L"], [], [])}
 
 
 def test_playback_list_with_misses(tmp_path):
     path = tmp_path / "list.toml"
     path.write_text('[dlxtp_1]\ndefects = ["B_D__VGND", "O_R2_L"]\nmisses = ["O_R2_L"]\n')
-    assert read_list(path) == {"dlxtp_1": (["B_D__VGND", "O_R2_L"], ["O_R2_L"])}
+    assert read_list(path) == {"dlxtp_1": (["B_D__VGND", "O_R2_L"], ["O_R2_L"], [])}
+
+
+def test_playback_list_with_shifts(tmp_path):
+    path = tmp_path / "list.toml"
+    path.write_text('[dlxtp_1]\ndefects = ["B_D__VGND", "O_R2_L"]\nshifts = ["O_R2_L"]\n')
+    assert read_list(path) == {"dlxtp_1": (["B_D__VGND", "O_R2_L"], [], ["O_R2_L"])}
+
+
+@pytest.mark.parametrize("shifts", ['["O_R9_L"]', '["O_R2_L", "O_R2_L"]', '"O_R2_L"'])
+def test_shifts_must_name_listed_defects(tmp_path, shifts):
+    path = tmp_path / "list.toml"
+    path.write_text(f'[dlxtp_1]\ndefects = ["B_D__VGND", "O_R2_L"]\nshifts = {shifts}\n')
+    with pytest.raises(DictionaryError, match="shifts must name listed defects"):
+        read_list(path)
 
 
 @pytest.mark.parametrize("misses", ['["O_R9_L"]', '["O_R2_L", "O_R2_L"]', '"O_R2_L"'])
@@ -423,7 +437,7 @@ def test_listed_miss_that_agrees_is_stale():
 @pytest.mark.parametrize("text, message", [
     ("[dlxtp_1\n", "Expected"), ("", "lists no cell"), ("[dlxtp_1]\ndefects = []\n", "non-empty list"),
     ('[dlxtp_1]\ndefects = ["B_D__VGND", "B_D__VGND"]\n', "twice"),
-    ('[dlxtp_1]\ndefects = ["B_D__VGND"]\nwhy = "x"\n', "other than defects and misses")])
+    ('[dlxtp_1]\ndefects = ["B_D__VGND"]\nwhy = "x"\n', "other than defects, misses and shifts")])
 def test_garbled_playback_list_fails(tmp_path, text, message):
     path = tmp_path / "list.toml"
     path.write_text(text)
