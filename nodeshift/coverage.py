@@ -72,7 +72,9 @@ def check_record(where: str, record) -> None:
     if kind not in RECORD_FIELDS:
         raise DictionaryError(f"{where}: shift record of kind {kind!r}, not one of {', '.join(RECORD_FIELDS)}")
     fields = RECORD_FIELDS[kind]
-    if set(record) != {"kind", *fields}:
+    # a value timed at the furthest relaxed distance, where no pair agreed, carries a note saying so
+    optional = {"note"} if kind == "value" else set()
+    if set(record) - optional != {"kind", *fields}:
         raise DictionaryError(f"{where}: a {kind} record holds {' '.join(sorted(record))}, "
                               f"not kind {' '.join(fields)}")
     if kind == "error":
@@ -386,11 +388,9 @@ def cost_section(contents: dict[str, dict]) -> list[str]:
         run = content["shift_run"]
         lines.append(f"| {cell} | {run_text(run['run'])} | {run['seconds']:.0f} | {run['transients']} | "
                      f"{run['cached']} |")
-    runs = [content["shift_run"] for content in contents.values()]
-    lines.append(f"| all cells | each cell's run | {sum(run['seconds'] for run in runs):.0f} | "
-                 f"{sum(run['transients'] for run in runs)} | {sum(run['cached'] for run in runs)} |")
     return lines + ["", "Seconds and transients are those of the shift run named, on top of the run that built "
-                        "the dictionary.", ""]
+                        "the dictionary. Seconds are each run's wall time, so runs made at the same time shared the "
+                        "machine's cores and their seconds are not added up.", ""]
 
 
 def undetected_section(contents: dict[str, dict]) -> list[str]:

@@ -728,20 +728,19 @@ def playback_shifts(dictionary: Dictionary, content: dict, names: list[str]) -> 
     by_name = {defect.name: defect for defect in dictionary.defects}
     measure = shifts.Shifts(dictionary)
     try:
-        measure.measure_reference(shifts.reference_setups(stored, measure.decks.quantities))
+        alone = measure.measure_alone([by_name[name] for name in names], stored)
         fresh = measure.summary()
         problems = []
         for name, value in stored["reference_ps"].items():
-            found = shifts.agrees({"kind": "value", "ps": value}, {"kind": "value", "ps": fresh["reference_ps"][name]})
-            if found:
-                problems.append(f"defect-free {name} {found}")
+            differs = shifts.agrees({"kind": "value", "ps": value}, {"kind": "value", "ps": fresh["reference_ps"][name]})
+            if differs:
+                problems.append(f"defect-free {name} {differs}")
         if problems:
             raise DictionaryError(f"{dictionary.cell.short_name}: the reference differs from the stored one: "
                                   f"{'; '.join(problems)}")
-        found = measure.measure_alone([by_name[name] for name in names])
     except shifts.ShiftError as error:
         raise DictionaryError(f"{dictionary.cell.short_name}: {error}") from None
-    return {name: shifts.compare(entries[name]["shifts"], found[name]) for name in names}
+    return {name: shifts.compare(entries[name]["shifts"], alone[name]) for name in names}
 
 
 def playback(dictionary: Dictionary, content: dict, names: list[str], shift_names: list[str] | None = None) -> list[dict]:

@@ -5,7 +5,8 @@ from dataclasses import dataclass
 
 from nodeshift import cells as logic
 from nodeshift import constraints as rules
-from nodeshift.bench import START, Drive
+from nodeshift import dictionary as dictionaries
+from nodeshift.bench import START, Drive, decks
 from nodeshift.constraint_tables import confirm_growing, constraint_sides
 from nodeshift.context import CONSTRAINT_STEPS, TAIL
 from nodeshift.defects import Defect
@@ -283,12 +284,16 @@ class ShiftDecks:
 
     def render(self, members: list[Defect | None], starts: dict[str, float] | None, drives: list[dict],
                saved: list[str] = ()) -> str:
-        from nodeshift.bench import decks
-        from nodeshift import dictionary as dictionaries
-
         copies = self.batches.copy_records(members, starts)
+        ports = set(self.batches.rc.ports)
         for copy, drive in zip(copies, drives):
             copy["drives"] = drive
+            # An open whose net stays whole through another path, or whose far side holds a port, leaves
+            # no node floating, and an .ic against the port's source stalled the first time step of
+            # dlxtp_1 O_R16_H, which starts the whole VGND net at VDD, so such a copy starts from its
+            # operating point alone.
+            if ports & set(copy["fragment"]):
+                copy["fragment"] = []
         return decks().get_template("shifts.sp.j2").render(
             cell=self.cell.name, corner=self.batches.kit["corner"], model_library=self.batches.library,
             section=self.batches.kit["model_section"], temperature=self.batches.kit["temperature"],
@@ -299,8 +304,6 @@ class ShiftDecks:
 
     def start_job(self) -> Job:
         """The defect-free cell alone at the shift deck's first input levels, just past its operating point."""
-        from nodeshift import dictionary as dictionaries
-
         nodes = self.batches.internal_nodes()
         names = [f"x0.{node}".lower() for node in nodes]
         drives, _, _ = self.timeline([{"rise": 0.0, "fall": 0.0}])
@@ -312,8 +315,6 @@ class ShiftDecks:
             trials: list[dict[str, dict | None]]) -> Job:
         """One run of the copies: each copy's data edges at its own offsets, with a pass rule where
         the copy's edge is a setup trial (its relaxed delay given) and none where it is timed alone."""
-        from nodeshift import dictionary as dictionaries
-
         drives, events, stop = self.timeline(offsets)
         for event in events:
             if event["name"] in ("rise", "fall"):
@@ -516,10 +517,9 @@ class Shifts:
 
     # reference
 
-    def measure_reference(self, start: dict[str, float] | None = None) -> dict:
+    def measure_reference(self) -> dict:
         """The defect-free cell alone: a probe that sizes the slot and bounds, then its relaxed delays
-        and setups, every one of which must be measured. The setup search starts from zero, or from
-        start where a stored reference gives it."""
+        and setups, every one of which must be measured, with the setup searched outward from zero."""
         self.starts = self.operating_point()
         self.points = 0
         distance = rules.relaxed_distance(self.decks.slew * 1e-9, self.decks.slew * 1e-9, 0.0)
@@ -537,9 +537,18 @@ class Shifts:
         self.decks = ShiftDecks(self.dictionary.batches, slot, {event: SLOW_FACTOR * delay
                                                                  for event, delay in delays.items()})
 
-        outcomes = self.search([[None]], {"rise": distance, "fall": distance}, start or {"rise": 0.0, "fall": 0.0})
-        reference = {"delays": {}, "setups": {}, "distances": {}, "probe_delays": delays}
-        for (_, _, edge), found in outcomes.items():
+        outcomes = self.search([[None]], {"rise": distance, "fall": distance}, {"rise": 0.0, "fall": 0.0})
+        self.reference = self.reference_from(outcomes, 0)
+        self.reference["probe_delays"] = delays
+        self.decks.points = POINT_FACTOR * self.points
+        return self.reference
+
+    def reference_from(self, outcomes: dict, number: int) -> dict:
+        """The defect-free figures of group number's only copy, every one of which must be measured."""
+        reference = {"delays": {}, "setups": {}, "distances": {}}
+        for (group, _, edge), found in outcomes.items():
+            if group != number:
+                continue
             for figure in ("delay", "setup"):
                 if isinstance(found[figure], Exception):
                     raise ShiftError(f"{self.cell.short_name}: the defect-free {edge} {figure} can't be measured: "
@@ -553,8 +562,6 @@ class Shifts:
                     if "error" in reply or reply["delay"] is None:
                         raise ShiftError(f"{self.cell.short_name}: the defect-free {event} edge has no delay")
                     reference["delays"][event] = reply["delay"]
-        self.decks.points = POINT_FACTOR * self.points
-        self.reference = reference
         return reference
 
     def control_check(self, asked: dict, replies: dict) -> str:
@@ -625,14 +632,22 @@ class Shifts:
     def reason(error: Exception) -> str:
         return f"{type(error).__name__}: {error}"
 
-    def measure_alone(self, defects: list[Defect]) -> dict[str, dict]:
-        """Shift records of each defect in a deck of its own, as playback runs them."""
-        if self.reference is None:
-            raise ShiftError("the reference is measured before any defect")
-        groups = [[defect] for defect in defects]
-        outcomes = self.search(groups, self.reference["distances"], self.reference["setups"])
+    def measure_alone(self, defects: list[Defect], stored: dict) -> dict[str, dict]:
+        """Shift records of each defect in a deck of its own, as playback runs them, and the defect-free
+        cell's figures alone in the same rounds. The decks, the first distances and the start of each
+        setup search are the stored dictionary's."""
+        decks = stored["decks"]
+        self.decks = ShiftDecks(self.dictionary.batches, decks["slot_s"], decks["bounds_s"])
+        self.decks.points = stored["point_limit"]
+        self.starts = self.operating_point()
+        self.points = 0
+        first = {edge: value * 1e-12 for edge, value in stored["distances_ps"].items()}
+        start = reference_setups(stored, self.decks.quantities)
+        groups = [[None], *([defect] for defect in defects)]
+        outcomes = self.search(groups, first, start)
+        self.reference = self.reference_from(outcomes, 0)
         return {defect.name: self.row_shifts({edge: outcomes[(number, 0, edge)] for edge in ("rise", "fall")})
-                for number, (defect,) in enumerate(groups)}
+                for number, (defect,) in enumerate(groups[1:], start=1)}
 
     def measure(self, defects: list[Defect]) -> dict[str, dict]:
         """Shift records of each defect, batched with the defect-free cell, and alone where a batch failed."""

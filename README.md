@@ -70,9 +70,26 @@ nodeshift dictionary check                     # defect-free row against a fresh
 nodeshift dictionary playback sdfxtp_1         # every entry alone in a deck of its own
 nodeshift dictionary playback --list dictionary/playback.toml
 nodeshift dictionary report                    # reports/dictionary.md from the dictionaries, playbacks and causes
+nodeshift dictionary shifts dlxtp_1 sdfxtp_1   # delay shifts of the working rows, in place
+nodeshift dictionary coverage                  # reports/coverage.md and reports/delay_shift.png
 ```
 
-Playback compares the detecting set and the moving strobes exactly, and IDDQ within 2% at every strobe that is static in both. CI plays back the fixed list in `dictionary/playback.toml` against the committed dictionary. Entries that disagree stay on the list under `misses`, stand on `signoff/pending`, and fail the playback only when they start to agree. `reports/dictionary.md` gives the coverage of both cells, their moving strobes and the playback of every entry. Each entry that disagrees, and each unsimulated one, needs its cause in `dictionary/causes.toml`, labelled by reading the entry and its playback, or the report is not written. Every deck runs in a new ngspice worker, because each deck that one instance loads takes longer than the one before. Delay shifts are not built yet and stand on `signoff/pending`, as do the dictionaries of the other four cells.
+Playback compares the detecting set and the moving strobes exactly, and IDDQ within 2% at every strobe that is static in both. CI plays back the fixed list in `dictionary/playback.toml` against the committed dictionary. Entries that disagree stay on the list under `misses`, stand on `signoff/pending`, and fail the playback only when they start to agree. `reports/dictionary.md` gives the coverage of both cells, their moving strobes and the playback of every entry. Each entry that disagrees, and each unsimulated one, needs its cause in `dictionary/causes.toml`, labelled by reading the entry and its playback, or the report is not written. Every deck runs in a new ngspice worker, because each deck that one instance loads takes longer than the one before. The dictionaries of the other four cells are not built yet and stand on `signoff/pending`.
+
+### Delay shifts
+
+`nodeshift dictionary shifts CELL...` adds the delay shift of every working row to the committed dictionary, in place. A row works logically when its levels equal the defect-free levels at every strobe, and every other row gets no shift and says why (the first strobe that reads another level, an X, or that the row is unsimulated). Shifts are taken at the dictionary's reference point (the third slew index and the fourth load index of the kit grid) against the defect-free RC view alone, and they are positive where the defective cell is slower.
+
+| cell | delays | setup |
+|---|---|---|
+| sdfxtp_1 | CLK to Q, Q rising and falling | D to CLK rising, D rising and falling, SCE low |
+| dlxtp_1 | GATE to Q and D to Q, Q rising and falling | D to GATE falling, D rising and falling |
+
+The shift decks (`nodeshift/decks/shifts.sp.j2`) hold up to eight copies with the dictionary's simulator options, the defect-free cell as copy 0, and each copy has its own data source. A flip-flop deck loads 0, times a rising D against a CLK rise, loads 1 and times a falling D. A latch deck times GATE to Q in both directions, then a rising and a falling D against GATE falling. The delay of each copy is its relaxed delay, with the data edge at the defect-free distance first and then at its own (both ramps and three of its own delays, at least 3 ns), doubled until the pair agrees within 1 ps, up to 12 ns. The setup is found by the Liberty's pass rule (10% pushout of the relaxed delay) and bisection, searching outward from the defect-free setup, and every copy of every batch runs its next trial in the same round of decks. The first runs of the defect-free cell alone set each timed edge's bound to ten times its delay. An output that has not crossed 50% within it is recorded as too slow to measure, with the bound, a setup beyond 12 ns is recorded as longer than that, and any other search that does not bracket is an error of the row, named with its reason. The control copy of every batch must time its edges within 0.5 ps of the defect-free cell alone, or nothing is written. The step of the shift decks is that of the constraint decks of the same cell kind.
+
+Playback runs the shifts of each named working entry alone, after the defect-free cell alone, and compares them with the entry within 2 ps or 5% of the shift, the larger. `dictionary/playback.toml` names under `shifts` the working entries of the CI list whose shifts CI plays back.
+
+`nodeshift dictionary coverage` writes `reports/coverage.md` and its histogram `reports/delay_shift.png` from the dictionaries with their shifts: the shares detected by the stuck-at set by voltage, by the full set by voltage and by the full set with current, the undetected defects by name, and the shifts binned per kind, of every working row and of those that no sequence detects by voltage. `nodeshift report` stays the report of the characterisation runs, because its inputs are those runs.
 
 ## Measuring the method
 
