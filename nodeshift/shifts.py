@@ -247,13 +247,15 @@ class ShiftDecks:
                     clock.to(time, 1, self.slew).to(time + slot, 0, self.slew)
             stop = reference + slot + ramp + TAIL
         else:
-            # load 0, GATE to Q rise and fall, then D rise and D fall trials against GATE falling
+            # load 0, GATE to Q rise and fall, then D rise and D fall trials against GATE falling. D
+            # moves a whole slot ahead of each timed GATE rise, so that a defect that slows the D path
+            # does not reach into GATE to Q.
             clock.to(time, 1, self.slew).to(time + slot, 0, self.slew)
             for name, level in (("gate_rise", 1), ("gate_fall", 0)):
                 change = time + slot + step
                 for drive in data:
                     drive.to(change, level, self.slew)
-                time = change + step
+                time = change + slot
                 clock.to(time, 1, self.slew)
                 event(name, self.clock.lower(), "rise", name.removeprefix("gate_"), time, time + slot)
                 if name == "gate_rise":

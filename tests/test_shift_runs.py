@@ -106,3 +106,16 @@ def test_shifts_of_a_stale_dictionary_fail(tree, monkeypatch):
     done = invoke(tree, "--root", "stale", "dlxtp_1")
     assert done.exit_code != 0
     assert "stale" in done.output
+
+
+def test_open_whose_fragment_holds_a_port_starts_from_its_operating_point(tree):
+    shift_decks = decks(tree, "dlxtp_1")
+    rc = shift_decks.batches.rc
+    found = {defect.name: defect for defect in dictionaries.defects(
+        rc, tree / "build/extract" / f"{CELLS['dlxtp_1']}.sites.csv")}
+    whole, floating = found["O_R16_H"], found["O_R125_H"]
+    assert "VGND" in whole.fragment and "VGND" not in floating.fragment
+    drives, _, _ = shift_decks.timeline([{"rise": 3 * NS, "fall": 3 * NS}] * 3)
+    deck = shift_decks.render([None, whole, floating], None, drives)
+    assert ".ic v(x1." not in deck
+    assert f".ic v(x2.{floating.fragment[0]})=1.8" in deck
