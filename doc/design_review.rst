@@ -447,6 +447,38 @@ A finding whose part is not built yet names that part and stands on
        every microsecond.
      - ``tests/test_dictionary.py`` (``test_slow_drift_near_a_threshold_is_moving``,
        ``test_window_holds_a_point_every_microsecond``).
+   * - D4
+     - A working defect whose setup exceeds the relaxed distance (at least
+       3 ns) makes the relaxed pair disagree, or the outward search runs out
+       without a bracket, and either would be an error, so the largest setup
+       shifts would leave the histogram.
+     - medium
+     - Each copy's relaxed distance comes from its own delay (both ramps and
+       three delays, at least 3 ns, first timed at the defect-free distance)
+       and is doubled until its pair agrees within 1 ps, up to 12 ns. A setup
+       search that reaches past 12 ns, or a pair that still disagrees there,
+       is recorded as longer than 12 ns, and an output that has not crossed
+       50% within ten times the defect-free delay as too slow to measure,
+       with that bound. The coverage report counts both in its open top bin.
+     - ``tests/test_shifts.py`` (``test_relaxed_distance_doubles_until_the_pair_agrees``,
+       ``test_relaxed_pair_that_never_agrees_within_the_limit_is_over_it``,
+       ``test_setup_past_the_limit_is_over_the_limit``,
+       ``test_too_slow_just_inside_and_past_its_bound``),
+       ``tests/test_coverage.py`` for the top bin, and the shifts of both
+       committed dictionaries in ``reports/coverage.md``.
+   * - D6
+     - Shifts cost about 15 s per working entry alone and 30 s for the two
+       references, so with all 32 entries of the CI list working the
+       dictionary stage would take 8 to 9 minutes against its 6.
+     - low
+     - One shift playback of each cell was timed from an empty run cache
+       (``benchmarks/shift_trial.py``), the stage was recomputed in
+       ``reports/ci_budget.md``, and ``dictionary/playback.toml`` names under
+       ``shifts`` the working entries whose shifts CI plays back, one per
+       cell. The defect-free cell runs in the same rounds as the entries.
+     - ``reports/ci_budget.md`` with the timed trial and the CI run. The
+       stage is over its 6 minutes even without shifts and stands on
+       ``signoff/pending`` under ``nodeshift:ci_budget:stages``.
    * - N9
      - With the options above, dlxtp_1 O_R122_L still drew 9% more at its
        first strobe in its batch than alone (8.42 pA against 7.71 pA), and

@@ -390,7 +390,8 @@ def cost_section(contents: dict[str, dict]) -> list[str]:
                      f"{run['cached']} |")
     return lines + ["", "Seconds and transients are those of the shift run named, on top of the run that built "
                         "the dictionary. Seconds are each run's wall time, so runs made at the same time shared the "
-                        "machine's cores and their seconds are not added up.", ""]
+                        "machine's cores and their seconds are not added up. A run with cache answers took those runs "
+                        "from an earlier run of the same decks, so its seconds and transients leave them out.", ""]
 
 
 def undetected_section(contents: dict[str, dict]) -> list[str]:
