@@ -5,7 +5,7 @@ The design review of the plan, held before any design work, gave findings R1
 to R11, and a second reading of the plan and the specification was filed as
 issue 7 (cases 7.1 to 7.6). The review of the revised constraint design gave
 findings C1 to C4, and the review of the revised dictionary design findings D1
-to D6, of which D1 to D4 and D6 are covered here and D5 comes with the proof. Rows N1 to N8 are findings of our own runs. Each row
+to D6, of which D1 to D4 and D6 are covered here and D5 comes with the proof. Rows N1 to N10 are findings of our own runs. Each row
 below gives the failing case in short, the change we made and the test or run
 that covers it. The severities of R1 to R11, C1 to C4, D1 to D4 and D6 are the
 reviews' own. Issue 7 gave none, so those of 7.1 to 7.6 are ours, as are those
@@ -499,3 +499,22 @@ A finding whose part is not built yet names that part and stands on
        The O_R122_L figures come from lone and batch runs of a one-off
        script on the deck of commit 31f6811 with ``chgtol`` set, which is not
        committed.
+   * - N10
+     - On this session's machine the dictionary check failed for both cells
+       at commit 42f7408 (``env -i HOME=$(mktemp -d) PATH=$PATH taskset -c
+       0,1 bash .ci/run`` in a fresh clone), with the fresh defect-free
+       levels and IDDQ identical to the stored ones bit for bit. Only the
+       output slopes differed: by 4e-11 of their value at 2 dlxtp_1 strobes,
+       and at 9 sdfxtp_1 strobes by up to 80% of slopes near 1e-8 V/s. A
+       static output moves by femtovolts over its window, so the
+       least-squares slope is rounding noise whose digits follow the CPU's
+       LAPACK kernel.
+     - medium
+     - The check keeps levels and IDDQ (the window's mean and both fifths)
+       identical, and takes slopes as agreeing within 1e-9 of their value or
+       1e-3 V/s (a microvolt over the moving rule's 1 ms horizon), the larger.
+       Every defect-free strobe must still be static in the fresh run.
+     - ``tests/test_dictionary.py`` (``test_defect_free_slopes_agree_within_a_billionth_of_a_large_slope``,
+       ``test_defect_free_slopes_near_zero_agree_within_a_microvolt_per_millisecond``,
+       ``test_defect_free_levels_and_currents_must_be_identical``), and the
+       dictionary check of the CI run.

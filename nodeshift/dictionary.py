@@ -59,6 +59,8 @@ IDDQ_DRIFT = 0.02  # of the first fifth's IDDQ, against the last fifth's
 CURRENT_FACTOR = 10.0  # over the defect-free worst state, a current detection
 CONTROL_IDDQ = 0.01  # control copy against the standalone defect-free run
 PLAYBACK_IDDQ = 0.02  # a played-back defect against its entry
+SLOPE_AGREEMENT = 1e-9  # of the value, a fresh defect-free run's output slopes against the stored ones
+SLOPE_FLOOR = 1e-3  # V/s, a microvolt over the 1 ms horizon, below which two slopes agree
 DEFECT_FREE = "defect_free"
 COLUMNS = ("defect", "site", "kind", "ohms", "start", "node_a", "node_b", "verdict", "stuck_at_verdict",
            "detecting", "possible", "iddq_max", "levels", "moving")
@@ -665,20 +667,41 @@ def add_shifts(dictionary: Dictionary, content: dict, log=print) -> dict:
 
 # CHECK AND PLAYBACK
 
+def defect_free_differences(fresh: dict, stored: dict) -> list[str]:
+    """What a fresh defect-free run changes against the stored row. Levels and IDDQ must be identical.
+    Slopes come from a least-squares fit over a window in which a static output moves by femtovolts,
+    so their digits follow the CPU's LAPACK kernel: on another machine, with identical levels and
+    IDDQ, sdfxtp_1 slopes of about 1e-8 V/s moved by up to 80%. They must agree within 1e-9 of their
+    value or within a microvolt over the 1 ms horizon of the moving rule, the larger."""
+    problems = []
+    if set(fresh) != set(stored):
+        return [f"the defect-free row holds {' '.join(sorted(stored))}, a fresh run {' '.join(sorted(fresh))}"]
+    for key in ("volts", "slopes"):
+        if set(fresh[key]) != set(stored[key]):
+            problems.append(f"defect-free {key} of other outputs than a fresh run's")
+            continue
+        for pin, values in fresh[key].items():
+            kept = stored[key][pin]
+            if key == "volts":
+                changed = [k for k, (a, b) in enumerate(zip(values, kept)) if a != b]
+            else:
+                changed = [k for k, (a, b) in enumerate(zip(values, kept))
+                           if abs(a - b) > max(SLOPE_AGREEMENT * max(abs(a), abs(b)), SLOPE_FLOOR)]
+            if changed or len(values) != len(kept):
+                problems.append(f"defect-free {pin} {key} differ from a fresh run at {len(changed)} strobes")
+    for key, name in (("iddq", "IDDQ"), ("iddq_first", "IDDQ of the window's first fifth"),
+                      ("iddq_last", "IDDQ of the window's last fifth")):
+        changed = [k for k, (a, b) in enumerate(zip(fresh[key], stored[key])) if a != b]
+        if changed or len(fresh[key]) != len(stored[key]):
+            problems.append(f"defect-free {name} differs from a fresh run at {len(changed)} strobes")
+    return problems
+
+
 def check(dictionary: Dictionary, content: dict) -> list[str]:
     """Differences of the stored defect-free row from a fresh run, and of each control copy from it."""
     problems = [f"the stored dictionary is stale: {problem}" for problem in dictionary.stale(content)]
     fresh = dictionary.standalone(fresh=True)
-    stored = content["defect_free"]
-    if fresh != stored:
-        for pin, values in fresh["volts"].items():
-            changed = [k for k, (a, b) in enumerate(zip(values, stored["volts"].get(pin, []))) if a != b]
-            if changed or len(values) != len(stored["volts"].get(pin, [])):
-                problems.append(f"defect-free {pin} differs from a fresh run at {len(changed)} strobes")
-        changed = [k for k, (a, b) in enumerate(zip(fresh["iddq"], stored["iddq"])) if a != b]
-        if changed or len(fresh["iddq"]) != len(stored["iddq"]):
-            problems.append(f"defect-free IDDQ differs from a fresh run at {len(changed)} strobes")
-        problems = problems or ["the defect-free row differs from a fresh run"]
+    problems += defect_free_differences(fresh, content["defect_free"])
     try:
         dictionary.check_controls(fresh, content["batches"])
     except DictionaryError as error:

@@ -755,3 +755,44 @@ def test_control_copy_with_another_logic_value_fails():
     problems = dictionaries.check(Fresh(stored), {"defect_free": stored,
                                                   "batches": [{"defects": ["B_A__Y"], "control": control}]})
     assert problems and "other logic values" in problems[0]
+
+
+# DEFECT-FREE CHECK
+
+def defect_free_row() -> dict:
+    return {"volts": {"q": [0.0, 1.8]}, "slopes": {"q": [2.0e+7, -7.8e-09]},
+            "iddq": [6.9e-12, 5.1e-12], "iddq_first": [6.9e-12, 5.1e-12], "iddq_last": [6.9e-12, 5.1e-12]}
+
+
+@pytest.mark.parametrize("scale, agrees", [(1 + 0.9e-9, True), (1 - 0.9e-9, True), (1 + 1.1e-9, False),
+                                           (1 - 1.1e-9, False)])
+def test_defect_free_slopes_agree_within_a_billionth_of_a_large_slope(scale, agrees):
+    fresh = defect_free_row()
+    fresh["slopes"]["q"][0] *= scale
+    found = dictionaries.defect_free_differences(fresh, defect_free_row())
+    assert (found == []) is agrees
+    assert (dictionaries.defect_free_differences(defect_free_row(), fresh) == []) is agrees
+
+
+@pytest.mark.parametrize("change, agrees", [(0.9e-3, True), (-0.9e-3, True), (1.1e-3, False), (-1.1e-3, False)])
+def test_defect_free_slopes_near_zero_agree_within_a_microvolt_per_millisecond(change, agrees):
+    fresh = defect_free_row()
+    fresh["slopes"]["q"][1] += change
+    assert (dictionaries.defect_free_differences(fresh, defect_free_row()) == []) is agrees
+    assert (dictionaries.defect_free_differences(defect_free_row(), fresh) == []) is agrees
+
+
+@pytest.mark.parametrize("key", ["volts", "iddq", "iddq_first", "iddq_last"])
+def test_defect_free_levels_and_currents_must_be_identical(key):
+    fresh = defect_free_row()
+    if key == "volts":
+        fresh["volts"]["q"][1] = 1.8 * (1 + 1e-15)
+    else:
+        fresh[key][0] *= 1 + 1e-15
+    assert dictionaries.defect_free_differences(fresh, defect_free_row())
+
+
+def test_defect_free_row_missing_a_figure_differs():
+    fresh = defect_free_row()
+    del fresh["iddq_last"]
+    assert "holds" in dictionaries.defect_free_differences(fresh, defect_free_row())[0]

@@ -18,6 +18,17 @@ The signoff stage is over its share, and so are the unit tests and the dictionar
 
 The dictionary stage checks the committed defect-free rows against fresh runs (`nodeshift dictionary check`, both cells, 75 s) and plays back the fixed list of `dictionary/playback.toml` alone, one deck each (328 s). The decks now run at a charge tolerance of 1e-16 C, which costs each run more time points. The stage took 41 s and 225 s at eb8246f with the old decks, and 70 s and 253 s at 3c2dc7a with the new ones, so it lies near its 6 minutes and went over them in the run above. Every listed entry agrees, so the list names no miss.
 
+## Dictionary stage with delay shifts
+
+Before the CI list gained shifts, one shift playback of each cell was timed from an empty run cache on two cores (`python benchmarks/shift_trial.py --workers 2 dlxtp_1=O_R111_L sdfxtp_1=O_R244_H` at commit 85b8775, pinned to two cores while a CI run used two others, `reports/shift_trial.md`). It runs the entry alone in the same lock-step rounds as the defect-free cell alone, as `nodeshift dictionary playback` does.
+
+| cell | entry | seconds | transients |
+|---|---|---|---|
+| dlxtp_1 | O_R111_L | 89 | 23 |
+| sdfxtp_1 | O_R244_H | 74 | 21 |
+
+Each further entry of a cell adds one lone deck to each round, which two workers run beside the defect-free deck, so a second entry per cell would add about as much again. The stage without shifts already took 403 s and 522 s in the last two CI runs against its 6 minutes, so the list holds the least that plays shifts back at all, one working open per cell, and the stage is expected near 570 to 690 s. Opens are chosen so that the planted bridge fault, which plays back the bridges of the list, runs no shift decks.
+
 ## Characterisation stage from one trial deck
 
 The constraint method samples every side state of a table, so its cost was recomputed before the CI run from timed decks at the chosen steps (20 ps for flip-flops, 10 ps for latches). `python benchmarks/trial_deck.py --workers 2` at commit 15c8be3 with the fits of the full run timed one constraint trial deck at the kit grid's corners and centre and one delay deck per cell, and multiplied them by the transient counts of `report.json`:
