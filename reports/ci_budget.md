@@ -1,22 +1,22 @@
 # CI budget
 
-CI must finish within 60 minutes on 2 cores. The budget below is the plan's. The measured column comes from one run of `.ci/run` at commit 35925d4 in a fresh clone, started as `env -i HOME=$(mktemp -d) PATH=$PATH taskset -c 0,1 bash .ci/run` on this machine, where the pool sized itself to 2 workers from the affinity mask, while no other run of ours used the other six cores. The figures are the elapsed seconds that `tests/run.sh` printed for each of its stages. The clone had no `build/` folder, so every ngspice run was made afresh.
+CI must finish within 60 minutes on 2 cores. The budget below is the plan's. The measured column comes from one run of `.ci/run` at commit a76d018 in a fresh clone, started as `env -i HOME=$(mktemp -d) PATH=$PATH taskset -c 0,1 bash .ci/run` on this session's machine, where the pool sized itself to 2 workers from the affinity mask, while no other run of ours used the other six cores. The figures are the elapsed seconds that `tests/run.sh` printed for each of its stages. The clone had no `build/` folder, so every ngspice run was made afresh.
 
 | stage | `tests/run.sh` stage | budget on 2 cores | measured |
 |---|---|---|---|
-| install | install | 3 min | 48 s |
-| unit tests (pytest) | unit tests | 3 min | 252 s |
-| arc list of the committed library | arc list | none of its own | 3 s |
+| install | install | 3 min | 28 s |
+| unit tests (pytest) | unit tests | 3 min | 264 s |
+| arc list of the committed library | arc list | none of its own | 2 s |
 | extraction of the sample cells | characterisation (`nodeshift run`) | 1 min | inside the next row |
-| characterisation of dlxtp_1 and sdfxtp_1 at tt, with holdout | characterisation, holdout check | 22 min | 975 s and 4 s |
-| dictionary playback of 26 dlxtp_1 and 8 sdfxtp_1 entries | dictionary check, dictionary playback | 6 min | 75 s and 328 s (403 s) |
+| characterisation of dlxtp_1 and sdfxtp_1 at tt, with holdout | characterisation, holdout check | 22 min | 442 s and 2 s |
+| dictionary playback of 26 dlxtp_1 and 8 sdfxtp_1 entries, with the shifts of one entry per cell | dictionary check, dictionary playback | 6 min | 41 s and 382 s (423 s) |
 | proof on the committed library and variant, Yosys map | not built yet | 5 min | |
-| signoff run of both configurations, with faults | signoff seq_sample, extraction of the library, signoff seq_library | 8 min | 519 s, 7 s and 67 s (593 s), of which 493 s are the three faults |
-| total | | 48 min (limit 60) | 2279 s |
+| signoff run of both configurations, with faults | signoff seq_sample, extraction of the library, signoff seq_library | 8 min | 327 s, 7 s and 51 s (385 s) |
+| total | | 48 min (limit 60) | 1547 s |
 
-The signoff stage is over its share, and so are the unit tests and the dictionary stage; all three stand on `signoff/pending`. The unit tests run under pytest-xdist with one worker per core and each test file on one worker. They took 176 s at c66a5ab and 211 s at f794228, and the dictionary's tests add runs of the RC view (a batch, a fresh defect-free run and three lone playbacks in `tests/test_dictionary_runs.py`). The same tests took 123 s, 155 s, 174 s, 189 s, 258 s and 234 s in the fresh-clone CI runs at db84af1, b67002c, 9e0d4f1, 17ef6ef, eb8246f and 3c2dc7a. Run one after another, at commit eb7f4fa, they took 299 s, mostly in the sampler tests of the per-side constraint method, the second ngspice runs that check the energy and capacitance of each edge, and the deck runs of the clock gate and the reset. The fault `d_scd_swapped` is the longest part of the signoff stage, because it characterises the D tables of sdfxtp_1 again, both side states, in the planted copy and bisects their holdout points afresh; `bridge_terminals_moved` plays back the 13 bridges of the fixed list in the planted copy. The library configuration judges the six committed cells at tt in 67 s (62 s at 3c2dc7a). ss_100C_1v60 and ff_n40C_1v95 are characterised but left out of `lib/` for their kit median error, so the configuration gives them no lib and judges nothing there; judging both in a tree that held them took 67 s for the three corners together on 8 cores (`signoff run signoff/seq_library.toml` at 07f143b).
+The unit tests and the dictionary stage are over their shares and stand on `signoff/pending`. The signoff stage fits its 8 minutes in this run. Every stage ran faster than in the CI runs of earlier sessions (2279 s in all at 35925d4, with 975 s of characterisation and 593 s of signoff, and 2605 s at 270320f), which were made on another machine, so the two sets of figures compare poorly. The unit tests run under pytest-xdist with one worker per core and each test file on one worker. They now hold a second simulation of the delay shifts (`tests/test_shift_figures.py`, the Liberty decks of both cells on the RC view with a bridge) as well as the runs of the RC view of `tests/test_dictionary_runs.py`. The fault `d_scd_swapped` is the longest part of the signoff stage, because it characterises the D tables of sdfxtp_1 again, both side states, in the planted copy and bisects their holdout points afresh; `bridge_terminals_moved` plays back the 13 bridges of the fixed list in the planted copy. The library configuration judges the six committed cells at tt. ss_100C_1v60 and ff_n40C_1v95 are characterised but left out of `lib/` for their kit median error, so the configuration gives them no lib and judges nothing there; judging both in a tree that held them took 67 s for the three corners together on 8 cores (`signoff run signoff/seq_library.toml` at 07f143b).
 
-The dictionary stage checks the committed defect-free rows against fresh runs (`nodeshift dictionary check`, both cells, 75 s) and plays back the fixed list of `dictionary/playback.toml` alone, one deck each (328 s). The decks now run at a charge tolerance of 1e-16 C, which costs each run more time points. The stage took 41 s and 225 s at eb8246f with the old decks, and 70 s and 253 s at 3c2dc7a with the new ones, so it lies near its 6 minutes and went over them in the run above. Every listed entry agrees, so the list names no miss.
+The dictionary stage checks the committed defect-free rows against fresh runs (`nodeshift dictionary check`, both cells, 41 s) and plays back the fixed list of `dictionary/playback.toml` alone, one deck each, with the delay shifts of dlxtp_1 O_R111_L and sdfxtp_1 O_R244_H (382 s). Every listed entry agrees, so the list names no miss.
 
 ## Dictionary stage with delay shifts
 
@@ -27,7 +27,7 @@ Before the CI list gained shifts, one shift playback of each cell was timed from
 | dlxtp_1 | O_R111_L | 89 | 23 |
 | sdfxtp_1 | O_R244_H | 74 | 21 |
 
-Each further entry of a cell adds one lone deck to each round, which two workers run beside the defect-free deck, so a second entry per cell would add about as much again. The stage without shifts already took 403 s and 522 s in the last two CI runs against its 6 minutes, so the list holds the least that plays shifts back at all, one working open per cell, and the stage is expected near 570 to 690 s. Opens are chosen so that the planted bridge fault, which plays back the bridges of the list, runs no shift decks.
+Each further entry of a cell adds one lone deck to each round, which two workers run beside the defect-free deck, so a second entry per cell would add about as much again. The stage without shifts had taken 403 s and 522 s in the last two CI runs of earlier sessions against its 6 minutes, so the list holds the least that plays shifts back at all, one working open per cell, and the stage was expected near 570 to 690 s from those runs. It took 423 s in the run above. Opens are chosen so that the planted bridge fault, which plays back the bridges of the list, runs no shift decks.
 
 ## Characterisation stage from one trial deck
 
@@ -38,7 +38,7 @@ The constraint method samples every side state of a table, so its cost was recom
 | sdfxtp_1 | 0.159 | 1.446 | 4920 | 29 | 412 |
 | dlxtp_1 | 0.126 | 0.289 | 839 | 48 | 60 |
 
-The estimate of 472 s leaves out the holdout bisections, the pulse-width, capacitance, leakage and side-state runs and the surrogate fits, which all run in the same stage. The stage took 1016 s in the CI run at commit eb7f4fa, 983 s at db84af1, 1061 s at b67002c, 923 s at 17ef6ef, 950 s at eb8246f, 799 s at 3c2dc7a and 975 s in the one above, within its 22 minutes, so CI still characterises both sample cells whole and no smaller sample was needed. The state of a flip-flop trial is loaded with the kit's fastest edges, which halved the trial deck at a 0.5 ns slew (0.31 s before, from a one-off timing script on the deck of commit 15c8be3).
+The estimate of 472 s leaves out the holdout bisections, the pulse-width, capacitance, leakage and side-state runs and the surrogate fits, which all run in the same stage. The stage took 1016 s in the CI run at commit eb7f4fa, 983 s at db84af1, 1061 s at b67002c, 923 s at 17ef6ef, 950 s at eb8246f, 799 s at 3c2dc7a, 975 s at 35925d4 and 442 s in the one above, within its 22 minutes, so CI still characterises both sample cells whole and no smaller sample was needed. The state of a flip-flop trial is loaded with the kit's fastest edges, which halved the trial deck at a 0.5 ns slew (0.31 s before, from a one-off timing script on the deck of commit 15c8be3).
 
 ## Rebuild
 
