@@ -455,14 +455,16 @@ A finding whose part is not built yet names that part and stands on
      - medium
      - Each copy's relaxed distance comes from its own delay (both ramps and
        three delays, at least 3 ns, first timed at the defect-free distance)
-       and is doubled until its pair agrees within 1 ps, up to 12 ns. A setup
-       search that reaches past 12 ns, or a pair that still disagrees there,
-       is recorded as longer than 12 ns, and an output that has not crossed
-       50% within ten times the defect-free delay as too slow to measure,
-       with that bound. The coverage report counts both in its open top bin.
+       and is doubled until its pair agrees within 1 ps, up to 12 ns. An
+       outward step of the setup search that jumps past 12 ns runs a trial
+       at 12 ns instead. A setup that fails there, or a pair that still
+       disagrees there, is recorded as longer than 12 ns, and an output that
+       has not crossed 50% within ten times the defect-free delay as too
+       slow to measure, with that bound. The coverage report counts both in its open top bin.
      - ``tests/test_shifts.py`` (``test_relaxed_distance_doubles_until_the_pair_agrees``,
        ``test_relaxed_pair_that_never_agrees_within_the_limit_is_over_it``,
-       ``test_setup_past_the_limit_is_over_the_limit``,
+       ``test_setup_just_past_the_limit_is_over_the_limit``,
+       ``test_setup_that_an_outward_step_would_pass_is_found_below_the_limit``,
        ``test_too_slow_just_inside_and_past_its_bound``),
        ``tests/test_coverage.py`` for the top bin, and the shifts of both
        committed dictionaries in ``reports/coverage.md``.

@@ -661,7 +661,7 @@ def add_shifts(dictionary: Dictionary, content: dict, log=print) -> dict:
         else:
             row["shifts"] = None
             row["no_shift"] = shifts.no_shift_reason(row, good, content["strobes"], dictionary.names)
-    content["shift_run"] = {**measure.summary(), "alone": sorted(measure.alone), "jobs": measure.transients}
+    content["shift_run"] = {**measure.summary(), "alone": sorted(measure.alone)}
     return content
 
 
@@ -810,7 +810,6 @@ def playback(dictionary: Dictionary, content: dict, names: list[str], shift_name
         found = playback_shifts(dictionary, content, shift_names)
         for outcome in outcomes:
             outcome["problems"] += found.get(outcome["defect"], [])
-            outcome["shifts"] = outcome["defect"] in found
     return outcomes
 
 

@@ -38,7 +38,6 @@ class Quantity:
     name: str      # as in the dictionary, CLK_Q_rise
     kind: str      # delay or setup
     event: str     # the timed edge that gives it
-    output: str    # output edge, rise or fall
 
 
 def quantities(cell: logic.Cell) -> list[Quantity]:
@@ -47,13 +46,13 @@ def quantities(cell: logic.Cell) -> list[Quantity]:
     data = cell.storage.get("data_in", "D")
     found = []
     if group == "latch":
-        found += [Quantity(f"{clock}_Q_{edge}", "delay", f"gate_{edge}", edge) for edge in ("rise", "fall")]
-        found += [Quantity(f"{data}_Q_{edge}", "delay", edge, edge) for edge in ("rise", "fall")]
+        found += [Quantity(f"{clock}_Q_{edge}", "delay", f"gate_{edge}") for edge in ("rise", "fall")]
+        found += [Quantity(f"{data}_Q_{edge}", "delay", edge) for edge in ("rise", "fall")]
     elif group == "ff":
-        found += [Quantity(f"{clock}_Q_{edge}", "delay", edge, edge) for edge in ("rise", "fall")]
+        found += [Quantity(f"{clock}_Q_{edge}", "delay", edge) for edge in ("rise", "fall")]
     else:
         raise ShiftError(f"{cell.short_name}: delay shifts of a {group} are not built")
-    found += [Quantity(f"D_setup_{edge}", "setup", edge, edge) for edge in ("rise", "fall")]
+    found += [Quantity(f"D_setup_{edge}", "setup", edge) for edge in ("rise", "fall")]
     return found
 
 
@@ -114,7 +113,6 @@ class LockStep:
         self.requests: dict = {}
         self.replies: dict = {}
         self.live = 0
-        self.rounds = 0
 
     def run(self, searches: dict) -> dict:
         outcomes: dict = {}
@@ -158,7 +156,6 @@ class LockStep:
             missing = set(asked) - set(replies)
             if missing:
                 replies.update({key: ShiftError("the round gave no answer") for key in missing})
-            self.rounds += 1
             with self.condition:
                 self.replies.update(replies)
                 self.condition.notify_all()
@@ -394,9 +391,17 @@ def setup_search(start: float, relaxed: float, edge: str, floor: float) -> Calla
     """A copy's setup of one data edge, by the Liberty's outward search and bisection from start."""
 
     def search(ask):
+        beyond: dict[str, rules.Trial] = {}
+
         def trial(offset: float) -> rules.Trial:
             if offset > SETUP_LIMIT:
-                raise OverLimit(offset)
+                # The outward steps double, so one can pass the limit from well below it. A later data
+                # edge passes wherever an earlier one does, so past the limit the limit itself is run.
+                if "limit" not in beyond:
+                    beyond["limit"] = trial(SETUP_LIMIT)
+                if not beyond["limit"].passed:
+                    raise OverLimit(offset)
+                return beyond["limit"]
             if offset < floor:
                 raise rules.BracketError(f"the search reached {offset * 1e12:.0f} ps, past the deck's "
                                          f"{floor * 1e12:.0f} ps")
@@ -449,7 +454,7 @@ class Shifts:
         self.decks = ShiftDecks(dictionary.batches)
         self.reference: dict | None = None
         self.starts: dict[str, float] | None = None
-        self.transients = 0
+        self.points = 0
         self.alone: set[str] = set()
 
     def operating_point(self) -> dict[str, float]:
@@ -482,7 +487,6 @@ class Shifts:
                 order.append(number)
             failed: dict[int, str] = {}
             results = self.service.run(jobs, failed=failed)
-            self.transients += len(jobs)
             replies = {}
             for index, number in enumerate(order):
                 for key in [key for key in asked if key[0] == number]:
@@ -527,7 +531,6 @@ class Shifts:
         distance = rules.relaxed_distance(self.decks.slew * 1e-9, self.decks.slew * 1e-9, 0.0)
         probe = self.service.run([self.decks.job([None], self.starts, [{"rise": distance, "fall": distance}],
                                                  [{"rise": None, "fall": None}])])[0]["copies"][0]
-        self.transients += 1
         delays = {}
         for event in self.decks.events():
             reply = probe[event]
@@ -541,7 +544,6 @@ class Shifts:
 
         outcomes = self.search([[None]], {"rise": distance, "fall": distance}, {"rise": 0.0, "fall": 0.0})
         self.reference = self.reference_from(outcomes, 0)
-        self.reference["probe_delays"] = delays
         self.decks.points = POINT_FACTOR * self.points
         return self.reference
 
@@ -612,7 +614,7 @@ class Shifts:
             else:
                 base = reference["setups"][quantity.event]
             if isinstance(figure, Slow):
-                records[quantity.name] = {"kind": "slow", "bound_ps": round(self.decks.bound(quantity.event) * 1e12, 3)}
+                records[quantity.name] = shift_record(None, base, self.decks.bound(quantity.event))
             elif isinstance(figure, OverLimit) and quantity.kind == "setup":
                 records[quantity.name] = {"kind": "over_limit", "limit_ps": round(SETUP_LIMIT * 1e12, 3)}
             elif isinstance(figure, OverLimit):
@@ -690,7 +692,7 @@ class Shifts:
                     (reference["setups"] if quantity.kind == "setup" else reference["delays"])[quantity.event] * 1e12, 3)
                     for quantity in self.decks.quantities},
                 "distances_ps": {edge: round(value * 1e12, 3) for edge, value in reference["distances"].items()},
-                "decks": {key: value for key, value in self.decks.settings().items()},
+                "decks": self.decks.settings(),
                 "batch": self.batch, "point_limit": self.decks.points}
 
 

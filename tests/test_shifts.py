@@ -137,9 +137,16 @@ def test_setup_just_past_the_pushout_fails_and_at_it_passes():
     assert not ask({"offset": 183.2 * PS, "relaxed": 400 * PS})["rise"]["passed"]
 
 
-def test_setup_past_the_limit_is_over_the_limit():
+@pytest.mark.parametrize("setup", [7 * NS, 11.99 * NS])
+def test_setup_that_an_outward_step_would_pass_is_found_below_the_limit(setup):
+    # from 210.9 ps the steps reach 6.56 ns and then 12.96 ns, past the 12 ns limit
+    found = setup_search(210.9 * PS, 400 * PS, "rise", -2 * NS)(pushout_ask(setup))
+    assert setup <= found <= setup + rules.RESOLUTION
+
+
+def test_setup_just_past_the_limit_is_over_the_limit():
     with pytest.raises(OverLimit):
-        setup_search(210.9 * PS, 400 * PS, "rise", -2 * NS)(pushout_ask(20 * NS))
+        setup_search(210.9 * PS, 400 * PS, "rise", -2 * NS)(pushout_ask(12.01 * NS))
 
 
 def test_setup_search_that_passes_past_the_deck_floor_is_an_error():
@@ -236,3 +243,26 @@ def test_playback_compares_every_quantity():
     alone = {"CLK_Q_rise": {"kind": "value", "ps": 3.5}, "D_setup_rise": {"kind": "value", "ps": 60.0}}
     assert compare(stored, alone) == ["shift D_setup_rise: 60.0 ps alone against 50.0 ps"]
     assert compare(stored, {"CLK_Q_rise": alone["CLK_Q_rise"]})[0].startswith("shift quantities")
+
+
+# CONTROL COPY
+
+class Reference:
+    """Stands in for Shifts: a reference delay of 375 ps at a 3 ns distance."""
+
+    reference = {"delays": {"rise": 375 * PS}, "distances": {"rise": 3 * NS}}
+    decks = type("Decks", (), {"events": staticmethod(lambda: ["rise"])})()
+
+
+@pytest.mark.parametrize("delta, agrees", [(0.49, True), (-0.49, True), (0.51, False), (-0.51, False)])
+def test_control_copy_within_half_a_picosecond_of_the_reference(delta, agrees):
+    asked = {(0, 0, "rise"): {"offset": 3 * NS, "relaxed": None}}
+    replies = {(0, 0, "rise"): {"rise": {"delay": (375 + delta) * PS}}}
+    problem = shifts.Shifts.control_check(Reference(), asked, replies)
+    assert (problem == "") is agrees
+
+
+def test_control_copy_without_a_delay_fails():
+    asked = {(0, 0, "rise"): {"offset": 3 * NS, "relaxed": None}}
+    problem = shifts.Shifts.control_check(Reference(), asked, {(0, 0, "rise"): {"rise": {"delay": None}}})
+    assert "has no rise delay" in problem

@@ -85,7 +85,7 @@ Playback compares the detecting set and the moving strobes exactly, and IDDQ wit
 | sdfxtp_1 | CLK to Q, Q rising and falling | D to CLK rising, D rising and falling, SCD and SCE low |
 | dlxtp_1 | GATE to Q and D to Q, Q rising and falling | D to GATE falling, D rising and falling |
 
-The shift decks (`nodeshift/decks/shifts.sp.j2`) hold up to eight copies with the dictionary's simulator options, the defect-free cell as copy 0, and each copy has its own data source. A flip-flop deck loads 0, times a rising D against a CLK rise, loads 1 and times a falling D. A latch deck times GATE to Q in both directions, with D moved a whole slot ahead, then a rising and a falling D against GATE falling. The delay of each copy is its relaxed delay, with the data edge at the defect-free distance first and then at its own (both ramps and three of its own delays, at least 3 ns), doubled until the pair agrees within 1 ps, up to 12 ns. The setup is found by the Liberty's pass rule (10% pushout of the relaxed delay) and bisection, searching outward from the defect-free setup, and every copy of every batch runs its next trial in the same round of decks. The first runs of the defect-free cell alone set each timed edge's bound to ten times its delay. An output that has not crossed 50% within it is recorded as too slow to measure, with the bound, a setup beyond 12 ns is recorded as longer than that, and any other search that does not bracket is an error of the row, named with its reason. The control copy of every batch must time its edges within 0.5 ps of the defect-free cell alone, or nothing is written. The step of the shift decks is that of the constraint decks of the same cell kind. An open is started at its own value by `.ic` as in the dictionary, except where its fragment holds a port (a supply net that stays whole through another path), which no source leaves floating: there the copy starts from its operating point alone, because an `.ic` against the port's source stalled the first time step.
+The shift decks (`nodeshift/decks/shifts.sp.j2`) hold up to eight copies with the dictionary's simulator options, the defect-free cell as copy 0, and each copy has its own data source. A flip-flop deck loads 0, times a rising D against a CLK rise, loads 1 and times a falling D. A latch deck times GATE to Q in both directions, with D moved a whole slot ahead, then a rising and a falling D against GATE falling. The delay of each copy is its relaxed delay, with the data edge at the defect-free distance first and then at its own (both ramps and three of its own delays, at least 3 ns), doubled until the pair agrees within 1 ps, up to 12 ns. The setup is found by the Liberty's pass rule (10% pushout of the relaxed delay) and bisection, searching outward from the defect-free setup, and every copy of every batch runs its next trial in the same round of decks. The first runs of the defect-free cell alone set each timed edge's bound to ten times its delay. An output that has not crossed 50% within it is recorded as too slow to measure, with the bound, a setup that fails at 12 ns is recorded as longer than that (an outward step past 12 ns runs the trial at 12 ns), and any other search that does not bracket is an error of the row, named with its reason. The control copy of every batch must time its edges within 0.5 ps of the defect-free cell alone, or nothing is written. The step of the shift decks is that of the constraint decks of the same cell kind. An open is started at its own value by `.ic` as in the dictionary, except where its fragment holds a port (a supply net that stays whole through another path), which no source leaves floating: there the copy starts from its operating point alone, because an `.ic` against the port's source stalled the first time step (dlxtp_1 O_R16_H in `nodeshift dictionary shifts dlxtp_1` at commit 583fc4b).
 
 Playback runs the shifts of each named working entry alone, with the stored decks and search starts, in the same rounds as the defect-free cell alone, and compares them with the entry within 2 ps or 5% of the shift, the larger. The defect-free figures must agree with the stored ones within the same bound. `dictionary/playback.toml` names under `shifts` the working entries of the CI list whose shifts CI plays back.
 
