@@ -32,7 +32,7 @@ from nodeshift.tables import TableError
 from nodeshift.waves import MeasureError
 
 BUILT_CELLS = ("sdfxtp_1", "sedfxtp_1", "dfrtp_4", "dlxtp_1", "dlclkp_1", "sdlclkp_2")
-DICTIONARY_CELLS = ("dlxtp_1", "sdfxtp_1")
+DICTIONARY_CELLS = ("dlxtp_1", "sdfxtp_1", "dlclkp_1", "sdlclkp_2")
 DEFAULT_CORNER = "tt_025C_1v80"
 PENDING = Path("signoff/pending")
 PRODUCT_ERRORS = (logic.CellError, kits.KitError, extraction.ExtractError, NgspiceError, BenchError,

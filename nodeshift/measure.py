@@ -293,6 +293,11 @@ def _shift_event(data: dict, settings: dict, event: dict, copy: int) -> dict:
             outcome = constraints.latch_setup_trial(source, _wave(data, f"{trial['reference']}_{copy}"), output,
                                                     new=trial["new"], relaxed=trial["relaxed"], vdd=vdd,
                                                     threshold=threshold, end=end, after=after)
+        elif trial["rule"] == "clock_gate_enabling":
+            outcome = constraints.clock_gate_enabling_trial(source, output, relaxed=trial["relaxed"], vdd=vdd,
+                                                            threshold=threshold, after=after)
+        elif trial["rule"] == "clock_gate_disabling":
+            outcome = constraints.clock_gate_disabling_trial(source, output, vdd=vdd, threshold=threshold, after=after)
         else:
             raise MeasureError(f"unknown shift pass rule {trial['rule']}")
     except MeasureError as error:

@@ -40,19 +40,38 @@ class Quantity:
     event: str     # the timed edge that gives it
 
 
+def data_edges(cell: logic.Cell) -> dict[str, tuple[str, int]]:
+    """The timed data edges by name, each with its pin and new level. A clock gate's first enable
+    takes the plain names and a second one its own prefix (sce_rise)."""
+    if cell.storage["group"] == "clock_gate":
+        pins = [pin for role in ("enable", "test") for pin in cell.inputs if cell.pins[pin].clock_gate == role]
+    else:
+        pins = [cell.storage.get("data_in", "D")]
+    edges = {}
+    for number, pin in enumerate(pins):
+        prefix = f"{pin.lower()}_" if number else ""
+        edges.update({f"{prefix}rise": (pin, 1), f"{prefix}fall": (pin, 0)})
+    return edges
+
+
 def quantities(cell: logic.Cell) -> list[Quantity]:
     group = cell.storage["group"]
     clock, _ = logic.clock_of(cell)
-    data = cell.storage.get("data_in", "D")
+    edges = data_edges(cell)
     found = []
     if group == "latch":
         found += [Quantity(f"{clock}_Q_{edge}", "delay", f"gate_{edge}") for edge in ("rise", "fall")]
-        found += [Quantity(f"{data}_Q_{edge}", "delay", edge) for edge in ("rise", "fall")]
+        found += [Quantity(f"{edges['rise'][0]}_Q_{edge}", "delay", edge) for edge in ("rise", "fall")]
     elif group == "ff":
         found += [Quantity(f"{clock}_Q_{edge}", "delay", edge) for edge in ("rise", "fall")]
+    elif group == "clock_gate":
+        output = cell.outputs[0]
+        found += [Quantity(f"{clock}_{output}_rise", "delay", "rise"),
+                  Quantity(f"{clock}_{output}_fall", "delay", "clock_fall")]
     else:
         raise ShiftError(f"{cell.short_name}: delay shifts of a {group} are not built")
-    found += [Quantity(f"D_setup_{edge}", "setup", edge) for edge in ("rise", "fall")]
+    found += [Quantity(f"{pin}_setup_{'rise' if level else 'fall'}", "setup", edge)
+              for edge, (pin, level) in edges.items()]
     return found
 
 
@@ -169,9 +188,9 @@ class LockStep:
 class ShiftDecks:
     """Shift decks of one cell on its RC view at the dictionary's reference point, one copy per member.
 
-    Each copy has its own data source, so that each holds its own data-edge offsets for the rising
-    and the falling trial. An offset is the time from the data edge to the reference edge (CLK rising,
-    GATE falling), positive where data comes first."""
+    Each copy has its own data sources, so that each holds its own data-edge offsets for every timed
+    edge. An offset is the time from the data edge to the reference edge (CLK rising, GATE falling),
+    positive where data comes first."""
 
     def __init__(self, batches, slot: float | None = None, bounds: dict[str, float] | None = None):
         self.batches = batches
@@ -181,12 +200,18 @@ class ShiftDecks:
         self.ramp = self.bench.ramp(self.slew)
         self.group = self.cell.storage["group"]
         self.clock, active = logic.clock_of(self.cell)
-        if active != 1:
-            raise ShiftError(f"{self.cell.short_name}: shifts are timed on an active-high clock or enable")
-        self.data = self.cell.storage.get("data_in", "D")
+        # A posedge clock gate's latch is open while CLK is low, so its clock_of level is 0
+        if active != (0 if self.group == "clock_gate" else 1):
+            raise ShiftError(f"{self.cell.short_name}: shifts are timed on an active-high clock or enable, "
+                             f"and on a clock gate whose latch closes as CLK rises")
+        self.edges = data_edges(self.cell)
+        self.pins = list(dict.fromkeys(pin for pin, _ in self.edges.values()))
         self.output = self.cell.outputs[0]
         self.side = self.side_state()
         self.quantities = quantities(self.cell)
+        # A disabling trial has no output edge, so its edges have no relaxed delay
+        self.untimed = [edge for edge, (_, level) in self.edges.items() if self.group == "clock_gate" and not level]
+        self.extra = {"latch": ["gate_rise", "gate_fall"], "clock_gate": ["clock_fall"]}.get(self.group, [])
         self.slot = slot if slot is not None else self.bench.settle(self.load) + self.ramp
         self.bounds = bounds or {}
         self.points: int | None = None
@@ -194,15 +219,44 @@ class ShiftDecks:
         self.step = CONSTRAINT_STEPS[self.group]
 
     def side_state(self) -> dict[str, int]:
-        """The first side state of D's setup arc that sensitises it, with the stored value left to the run."""
-        for arc in self.cell.constraints:
-            if arc.pin == self.data and any(kind.startswith("setup") for kind in arc.types):
-                side = constraint_sides(self.cell, arc)[0]
-                return {pin: value for pin, value in side.items() if pin != "IQ"}
-        raise ShiftError(f"{self.cell.short_name} has no setup arc of {self.data}")
+        """The first side state of each data pin's setup arc that sensitises it, with the stored value
+        left to the run. A clock gate's enables are timed one at a time, each with the others low."""
+        sides = {}
+        for pin in self.pins:
+            for arc in self.cell.constraints:
+                if arc.pin == pin and any(kind.startswith("setup") for kind in arc.types):
+                    side = constraint_sides(self.cell, arc)[0]
+                    sides[pin] = {name: value for name, value in side.items() if name != "IQ"}
+                    break
+            else:
+                raise ShiftError(f"{self.cell.short_name} has no setup arc of {pin}")
+        if self.group != "clock_gate":
+            return sides[self.pins[0]]
+        for pin, side in sides.items():
+            raised = [name for name, value in side.items() if name in self.pins and value]
+            if raised:
+                raise ShiftError(f"{self.cell.short_name}: the setup of {pin} is sensitised with {' '.join(raised)} "
+                                 f"high, and the shift deck holds every other enable low")
+        return {}
 
     def events(self) -> list[str]:
-        return (["gate_rise", "gate_fall"] if self.group == "latch" else []) + ["rise", "fall"]
+        if self.group == "latch":
+            return ["gate_rise", "gate_fall", *self.edges]
+        if self.group == "clock_gate":
+            named = list(self.edges)
+            return [named[0], "clock_fall", *named[1:]]
+        return list(self.edges)
+
+    def timed_events(self) -> list[str]:
+        """Events whose output edge is timed in the reference run."""
+        return [event for event in self.events() if event not in self.untimed]
+
+    def extra_of(self, edge: str) -> list[str]:
+        """Events read from the run at an edge's first distance: a latch's GATE edges come ahead of
+        either data edge, and a clock gate's GCLK fall follows the first enabling edge."""
+        if self.group == "clock_gate":
+            return self.extra if edge == "rise" else []
+        return self.extra
 
     def bound(self, event: str) -> float:
         return self.bounds.get(event, self.slot)
@@ -210,16 +264,16 @@ class ShiftDecks:
     # timeline
 
     def timeline(self, offsets: list[dict[str, float]]):
-        """Drives per copy, the timed edges and the stop time, for each copy's rise and fall offsets."""
+        """Drives per copy, the timed edges and the stop time, for each copy's offsets."""
         ramp, slot, step = self.ramp, self.slot, self.ramp + MARGIN
-        lead = {edge: max(0.0, *(offset[edge] for offset in offsets)) for edge in ("rise", "fall")}
+        lead = {edge: max(0.0, *(offset[edge] for offset in offsets)) for edge in self.edges}
         for offset in offsets:
-            for edge in ("rise", "fall"):
+            for edge in self.edges:
                 if offset[edge] < -slot / 2:
                     raise ShiftError(f"a data edge {offset[edge] * 1e12:.0f} ps after the reference edge lies past "
                                      f"half the slot of {slot * 1e12:.0f} ps")
         shared = {pin: Drive(self.side.get(pin, 0)) for pin in self.cell.inputs}
-        data = [Drive(0) for _ in offsets]
+        data = {pin: [Drive(0) for _ in offsets] for pin in self.pins}
         clock = shared[self.clock]
         clock.level = 0
         events = []
@@ -233,24 +287,41 @@ class ShiftDecks:
         if self.group == "ff":
             # load 0, D rise trial, reload 1, D fall trial
             clock.to(time, 1, self.slew).to(time + slot, 0, self.slew)
-            for edge, level in (("rise", 1), ("fall", 0)):
+            for edge, (pin, level) in self.edges.items():
                 reference = time + slot + 2 * step + lead[edge]
-                for drive, offset in zip(data, offsets):
+                for drive, offset in zip(data[pin], offsets):
                     drive.to(reference - offset[edge], level, self.slew)
                 clock.to(reference, 1, self.slew).to(reference + slot, 0, self.slew)
                 event(edge, self.clock.lower(), "rise", edge, reference, reference + slot)
                 time = reference + 2 * slot
-                if edge == "rise":
+                if level:
                     clock.to(time, 1, self.slew).to(time + slot, 0, self.slew)
             stop = reference + slot + ramp + TAIL
+        elif self.group == "clock_gate":
+            # A pulse with every enable low, then per enable: the enabling trial at a CLK rise with the
+            # GCLK fall after it, and the disabling trial at the next CLK rise. Each enable moves while
+            # CLK is low, a slot after the CLK fall before it, so that GCLK has fallen.
+            clock.to(time, 1, self.slew).to(time + slot, 0, self.slew)
+            fall = time + slot
+            for edge, (pin, level) in self.edges.items():
+                reference = fall + slot + 2 * step + lead[edge]
+                for drive, offset in zip(data[pin], offsets):
+                    drive.to(reference - offset[edge], level, self.slew)
+                clock.to(reference, 1, self.slew).to(reference + slot, 0, self.slew)
+                event(edge, self.clock.lower(), "rise", "rise", reference, reference + slot)
+                fall = reference + slot
+                if "clock_fall" in self.extra_of(edge):
+                    event("clock_fall", self.clock.lower(), "fall", "fall", fall, fall + slot)
+            stop = fall + ramp + TAIL
         else:
             # load 0, GATE to Q rise and fall, then D rise and D fall trials against GATE falling. D
             # moves a whole slot ahead of each timed GATE rise, so that a defect that slows the D path
             # does not reach into GATE to Q.
+            pin = self.pins[0]
             clock.to(time, 1, self.slew).to(time + slot, 0, self.slew)
             for name, level in (("gate_rise", 1), ("gate_fall", 0)):
                 change = time + slot + step
-                for drive in data:
+                for drive in data[pin]:
                     drive.to(change, level, self.slew)
                 time = change + slot
                 clock.to(time, 1, self.slew)
@@ -258,22 +329,22 @@ class ShiftDecks:
                 if name == "gate_rise":
                     clock.to(time + slot, 0, self.slew)
             opened = time
-            for edge, level in (("rise", 1), ("fall", 0)):
+            for edge, (_, level) in self.edges.items():
                 reference = opened + slot + 2 * step + lead[edge]
                 times = [reference - offset[edge] for offset in offsets]
-                for drive, moment in zip(data, times):
+                for drive, moment in zip(data[pin], times):
                     drive.to(moment, level, self.slew)
                 clock.to(reference, 0, self.slew)
                 after = [min(moment, reference) - ramp for moment in times]
-                event(edge, self.data.lower(), edge, edge, reference, reference + slot, after=after)
+                event(edge, pin.lower(), edge, edge, reference, reference + slot, after=after)
                 opened = reference + 2 * slot
-                if edge == "rise":
+                if level:
                     clock.to(opened, 1, self.slew)
             stop = reference + slot + ramp + TAIL
         drives = []
-        for drive in data:
-            points = {pin.lower(): self.pwl(shared[pin]) for pin in self.cell.inputs if pin != self.data}
-            drives.append({**points, self.data.lower(): self.pwl(drive)})
+        for copy in range(len(offsets)):
+            points = {pin.lower(): self.pwl(shared[pin]) for pin in self.cell.inputs if pin not in self.pins}
+            drives.append({**points, **{pin.lower(): self.pwl(data[pin][copy]) for pin in self.pins}})
         return drives, events, stop
 
     def pwl(self, drive: Drive) -> str:
@@ -305,7 +376,7 @@ class ShiftDecks:
         """The defect-free cell alone at the shift deck's first input levels, just past its operating point."""
         nodes = self.batches.internal_nodes()
         names = [f"x0.{node}".lower() for node in nodes]
-        drives, _, _ = self.timeline([{"rise": 0.0, "fall": 0.0}])
+        drives, _, _ = self.timeline([dict.fromkeys(self.edges, 0.0)])
         return Job(deck=self.render([None], None, drives, nodes), alters=[], stop=dictionaries.START_STOP,
                    step=dictionaries.START_STOP, vectors=names, measure="operating_point", settings={"nodes": names},
                    options=("option method=gear",), table="shifts", refused=dictionaries.STEPPING)
@@ -313,10 +384,10 @@ class ShiftDecks:
     def job(self, members: list[Defect | None], starts: dict[str, float], offsets: list[dict[str, float]],
             trials: list[dict[str, dict | None]]) -> Job:
         """One run of the copies: each copy's data edges at its own offsets, with a pass rule where
-        the copy's edge is a setup trial (its relaxed delay given) and none where it is timed alone."""
+        the copy's edge is a setup trial ({"relaxed": delay}) and none where it is timed alone (None)."""
         drives, events, stop = self.timeline(offsets)
         for event in events:
-            if event["name"] in ("rise", "fall"):
+            if event["name"] in self.edges:
                 event["trials"] = [self.trial(copy[event["name"]], event["name"]) for copy in trials]
             else:
                 event["trials"] = [None] * len(members)
@@ -330,12 +401,16 @@ class ShiftDecks:
                    measure="shift_edges", settings=settings, options=("option method=gear",), table="shifts",
                    points=points, refused=dictionaries.STEPPING)
 
-    def trial(self, relaxed: float | None, edge: str) -> dict | None:
-        if relaxed is None:
+    def trial(self, asked: dict | None, edge: str) -> dict | None:
+        if asked is None:
             return None
-        new = 1 if edge == "rise" else 0
+        relaxed, (_, new) = asked["relaxed"], self.edges[edge]
         if self.group == "ff":
             return {"rule": "flop_setup", "new": new, "relaxed": relaxed}
+        if self.group == "clock_gate":
+            if new:
+                return {"rule": "clock_gate_enabling", "relaxed": relaxed}
+            return {"rule": "clock_gate_disabling"}
         return {"rule": "latch_setup", "new": new, "relaxed": relaxed, "reference": self.clock.lower()}
 
     def settings(self) -> dict:
@@ -357,7 +432,7 @@ def relaxed_search(decks: ShiftDecks, first: float, edge: str, record: dict) -> 
             if distance > 2 * SETUP_LIMIT * (1 + 1e-9):
                 raise OverLimit(distance)
             if distance not in runs:
-                runs[distance] = ask({"offset": distance, "relaxed": None})
+                runs[distance] = ask({"offset": distance, "relaxed": None, "trial": False})
                 record.setdefault("first", runs[distance])
             reply = runs[distance][edge]
             if "error" in reply:
@@ -387,8 +462,9 @@ class Slow(Exception):
     """An output that has not crossed 50% within its bound."""
 
 
-def setup_search(start: float, relaxed: float, edge: str, floor: float) -> Callable:
-    """A copy's setup of one data edge, by the Liberty's outward search and bisection from start."""
+def setup_search(start: float, relaxed: float | None, edge: str, floor: float) -> Callable:
+    """A copy's setup of one data edge, by the Liberty's outward search and bisection from start.
+    relaxed is None for a rule that times no output edge."""
 
     def search(ask):
         beyond: dict[str, rules.Trial] = {}
@@ -405,7 +481,7 @@ def setup_search(start: float, relaxed: float, edge: str, floor: float) -> Calla
             if offset < floor:
                 raise rules.BracketError(f"the search reached {offset * 1e12:.0f} ps, past the deck's "
                                          f"{floor * 1e12:.0f} ps")
-            reply = ask({"offset": offset, "relaxed": relaxed})[edge]
+            reply = ask({"offset": offset, "relaxed": relaxed, "trial": True})[edge]
             if "error" in reply:
                 raise ShiftError(reply["error"])
             return rules.Trial(reply["passed"], {}, reply["reason"] or "")
@@ -425,6 +501,13 @@ def edge_search(decks: ShiftDecks, first: float, start: float, edge: str) -> Cal
     def search(ask):
         record: dict = {}
         found = {"record": record}
+        if edge in decks.untimed:
+            found["delay"] = None
+            try:
+                found["setup"] = setup_search(start, None, edge, -decks.slot / 2)(ask)
+            except Exception as error:
+                found["setup"] = error
+            return found
         try:
             found["delay"] = relaxed_search(decks, first, edge, record)(ask)
         except Exception as error:
@@ -476,12 +559,13 @@ class Shifts:
                 offsets, trials = [], []
                 for copy in range(len(members)):
                     offsets.append({}), trials.append({})
-                    for edge in ("rise", "fall"):
+                    for edge in self.decks.edges:
                         request = asked.get((number, copy, edge))
                         if request is None:
                             offsets[-1][edge], trials[-1][edge] = last[(number, copy, edge)], None
                         else:
-                            offsets[-1][edge], trials[-1][edge] = request["offset"], request["relaxed"]
+                            offsets[-1][edge] = request["offset"]
+                            trials[-1][edge] = {"relaxed": request["relaxed"]} if request["trial"] else None
                             last[(number, copy, edge)] = request["offset"]
                 jobs.append(self.decks.job(members, self.starts, offsets, trials))
                 order.append(number)
@@ -503,7 +587,7 @@ class Shifts:
                control: Callable | None = None) -> dict:
         """Both edges' searches of every copy of every group, in lock step."""
         last = {(number, copy, edge): first[edge] for number, group in enumerate(groups)
-                for copy in range(len(group)) for edge in ("rise", "fall")}
+                for copy in range(len(group)) for edge in self.decks.edges}
         abort: list[str] = []
         respond = self.answer(groups, last, abort)
 
@@ -529,10 +613,11 @@ class Shifts:
         self.starts = self.operating_point()
         self.points = 0
         distance = rules.relaxed_distance(self.decks.slew * 1e-9, self.decks.slew * 1e-9, 0.0)
-        probe = self.service.run([self.decks.job([None], self.starts, [{"rise": distance, "fall": distance}],
-                                                 [{"rise": None, "fall": None}])])[0]["copies"][0]
+        edges = self.decks.edges
+        probe = self.service.run([self.decks.job([None], self.starts, [dict.fromkeys(edges, distance)],
+                                                 [dict.fromkeys(edges)])])[0]["copies"][0]
         delays = {}
-        for event in self.decks.events():
+        for event in self.decks.timed_events():
             reply = probe[event]
             if "error" in reply or reply["delay"] is None:
                 raise ShiftError(f"{self.cell.short_name}: the defect-free {event} edge of the probe has no delay "
@@ -542,30 +627,36 @@ class Shifts:
         self.decks = ShiftDecks(self.dictionary.batches, slot, {event: SLOW_FACTOR * delay
                                                                  for event, delay in delays.items()})
 
-        outcomes = self.search([[None]], {"rise": distance, "fall": distance}, {"rise": 0.0, "fall": 0.0})
-        self.reference = self.reference_from(outcomes, 0)
+        first = dict.fromkeys(edges, distance)
+        outcomes = self.search([[None]], first, dict.fromkeys(edges, 0.0))
+        self.reference = self.reference_from(outcomes, 0, first)
         self.decks.points = POINT_FACTOR * self.points
         return self.reference
 
-    def reference_from(self, outcomes: dict, number: int) -> dict:
+    def reference_from(self, outcomes: dict, number: int, first: dict[str, float]) -> dict:
         """The defect-free figures of group number's only copy, every one of which must be measured."""
         reference = {"delays": {}, "setups": {}, "distances": {}}
         for (group, _, edge), found in outcomes.items():
             if group != number:
                 continue
-            for figure in ("delay", "setup"):
+            figures = ("setup",) if edge in self.decks.untimed else ("delay", "setup")
+            for figure in figures:
                 if isinstance(found[figure], Exception):
                     raise ShiftError(f"{self.cell.short_name}: the defect-free {edge} {figure} can't be measured: "
                                      f"{type(found[figure]).__name__}: {found[figure]}")
-            reference["delays"][edge] = found["delay"]
+            if edge in self.decks.untimed:
+                reference["distances"][edge] = first[edge]
+            else:
+                reference["delays"][edge] = found["delay"]
+                reference["distances"][edge] = found["record"]["distance"]
             reference["setups"][edge] = found["setup"]
-            reference["distances"][edge] = found["record"]["distance"]
-            for event in self.decks.events():
-                if event.startswith("gate_"):
-                    reply = found["record"]["first"][event]
-                    if "error" in reply or reply["delay"] is None:
-                        raise ShiftError(f"{self.cell.short_name}: the defect-free {event} edge has no delay")
-                    reference["delays"][event] = reply["delay"]
+            if edge != "rise":
+                continue
+            for event in self.decks.extra:
+                reply = found["record"]["first"][event]
+                if "error" in reply or reply["delay"] is None:
+                    raise ShiftError(f"{self.cell.short_name}: the defect-free {event} edge has no delay")
+                reference["delays"][event] = reply["delay"]
         return reference
 
     def control_check(self, asked: dict, replies: dict) -> str:
@@ -573,11 +664,11 @@ class Shifts:
         reference = self.reference
         for key, reply in replies.items():
             number, copy, edge = key
-            if copy or isinstance(reply, Exception) or asked[key]["relaxed"] is not None:
+            if copy or isinstance(reply, Exception) or asked[key]["trial"]:
                 continue
             if asked[key]["offset"] != reference["distances"][edge]:
                 continue
-            for event in [edge] + [name for name in self.decks.events() if name.startswith("gate_")]:
+            for event in [edge] + self.decks.extra_of(edge):
                 found = reply[event]
                 if "error" in found or found["delay"] is None:
                     return f"the control copy of batch {number} has no {event} delay: {found.get('error', '')}"
@@ -595,7 +686,7 @@ class Shifts:
         reference = self.reference
         records = {}
         for quantity in self.decks.quantities:
-            if quantity.event.startswith("gate_"):
+            if quantity.event in self.decks.extra:
                 source = found["rise"]["record"].get("first")
                 if source is None:
                     records[quantity.name] = {"kind": "error", "reason": self.reason(found["rise"]["delay"])}
@@ -649,8 +740,8 @@ class Shifts:
         start = reference_setups(stored, self.decks.quantities)
         groups = [[None], *([defect] for defect in defects)]
         outcomes = self.search(groups, first, start)
-        self.reference = self.reference_from(outcomes, 0)
-        return {defect.name: self.row_shifts({edge: outcomes[(number, 0, edge)] for edge in ("rise", "fall")})
+        self.reference = self.reference_from(outcomes, 0, first)
+        return {defect.name: self.row_shifts({edge: outcomes[(number, 0, edge)] for edge in self.decks.edges})
                 for number, (defect,) in enumerate(groups[1:], start=1)}
 
     def measure(self, defects: list[Defect]) -> dict[str, dict]:
@@ -667,7 +758,7 @@ class Shifts:
         rows, lone = {}, []
         for number, group in enumerate(groups):
             for copy, defect in enumerate(group[1:], start=1):
-                found = {edge: outcomes[(number, copy, edge)] for edge in ("rise", "fall")}
+                found = {edge: outcomes[(number, copy, edge)] for edge in self.decks.edges}
                 failed = any(isinstance(value, BatchFailed) for outcome in found.values()
                              for value in (outcome["delay"], outcome["setup"]))
                 if failed:
@@ -679,7 +770,7 @@ class Shifts:
             groups = [[defect] for defect in lone]
             outcomes = self.search(groups, first, start)
             for number, (defect,) in enumerate(groups):
-                found = {edge: outcomes[(number, 0, edge)] for edge in ("rise", "fall")}
+                found = {edge: outcomes[(number, 0, edge)] for edge in self.decks.edges}
                 rows[defect.name] = self.row_shifts(found)
                 self.alone.add(defect.name)
         return rows

@@ -1,11 +1,31 @@
+import re
 import shutil
 from pathlib import Path
 
 import pytest
+from click.testing import CliRunner
 
+from nodeshift.cli import main
 from nodeshift.defects import OPEN_OHMS, DefectError, RcView, defects
+from nodeshift.extract import extract_cell
+from nodeshift.kit import write_kit
+from nodeshift.paths import full_name, rc_view_path, sites_path
 
+PROJECT = Path(__file__).parents[1]
 CASES = Path(__file__).parent / "cases" / "defects"
+CORNER = "tt_025C_1v80"
+GATES = ["dlclkp_1", "sdlclkp_2"]
+
+# Each garbled sites file of a clock gate spoils its third site, on line 4, and the error follows the path
+GARBLED = {
+    "missing_column": ": missing column element",
+    "short_row": ":4: wrong number of fields",
+    "bad_value": ":4: bad value '[0-9.]+a'",
+    "negative": ":4: bad value '-1e-21'",
+    "unknown_kind": ":4: unknown kind 'short'",
+}
+# a site that names a node of the other gate, and one that names a GCLK fragment the view lacks
+STALE = {"dlclkp_1": ("B_GATE__SCE", "SCE.t1"), "sdlclkp_2": ("B_GCLK__VPB", "GCLK.t4")}
 
 
 @pytest.fixture
@@ -147,3 +167,72 @@ def test_sites_of_another_view_fail(tmp_path):
     (tmp_path / "inverter.rc.spice").write_text(text)
     with pytest.raises(DefectError, match="is not resistor R6"):
         defects(RcView(tmp_path / "inverter.rc.spice"), CASES / "inverter.sites.csv")
+
+
+# CLOCK GATE SITES
+
+@pytest.fixture(scope="module", params=GATES)
+def gate(request, tmp_path_factory) -> dict:
+    """The clock gate's description, kit and extraction, laid out as the dictionary build reads them."""
+    name = request.param
+    root = tmp_path_factory.mktemp(f"gate_{name}")
+    shutil.copytree(PROJECT / "cells", root / "cells")
+    found = extract_cell(name, out_dir=root / "build/extract")
+    write_kit(CORNER, [full_name(name)], out_dir=root / "build/kit")
+    return {**found, "cell": name, "root": root}
+
+
+def garbled(name: str, case: str, sites: Path, rc: Path) -> str:
+    if case == "stale":
+        site, node = STALE[name]
+        reason = f": site {site} names {re.escape(node)}, which {re.escape(str(rc))} does not hold"
+    else:
+        reason = GARBLED[case]
+    return f"{re.escape(str(sites))}{reason}$"
+
+
+def files(root: Path) -> dict[str, bytes]:
+    return {str(path.relative_to(root)): path.read_bytes() for path in sorted(root.rglob("*")) if path.is_file()}
+
+
+def test_clock_gate_sites_as_extracted(gate):
+    found = defects(RcView(gate["rc_view"]), gate["sites"])
+    assert len(found) == gate["bridges"] + 2 * gate["opens"]
+
+
+def test_missing_clock_gate_sites_file_fails(gate, tmp_path):
+    path = tmp_path / f"{full_name(gate['cell'])}.sites.csv"
+    with pytest.raises(DefectError, match=f"^sites file not found: {re.escape(str(path))}$"):
+        defects(RcView(gate["rc_view"]), path)
+    assert not any(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("case", [*GARBLED, "stale"])
+def test_garbled_clock_gate_sites_file_fails(gate, case, tmp_path):
+    path = tmp_path / f"{full_name(gate['cell'])}.sites.csv"
+    shutil.copy(CASES / gate["cell"] / f"{case}.sites.csv", path)
+    with pytest.raises(DefectError, match=garbled(gate["cell"], case, path, gate["rc_view"])):
+        defects(RcView(gate["rc_view"]), path)
+    assert list(files(tmp_path)) == [path.name]
+
+
+@pytest.mark.parametrize("case", ["missing", *GARBLED, "stale"])
+def test_clock_gate_dictionary_without_good_sites_writes_nothing(gate, case, tmp_path, monkeypatch):
+    tree = tmp_path / "tree"
+    shutil.copytree(gate["root"], tree)
+    sites, rc = sites_path(gate["cell"]), rc_view_path(gate["cell"])
+    if case == "missing":
+        (tree / sites).unlink()
+        reason = f"sites file not found: {re.escape(str(sites))}$"
+    else:
+        shutil.copy(CASES / gate["cell"] / f"{case}.sites.csv", tree / sites)
+        reason = garbled(gate["cell"], case, sites, rc)
+    before = files(tree)
+    monkeypatch.chdir(tree)
+
+    done = CliRunner().invoke(main, ["dictionary", "--workers", "1", "--out", "dictionary", gate["cell"]])
+    assert done.exit_code != 0
+    assert isinstance(done.exception, SystemExit), f"unhandled {done.exception!r}"
+    assert re.search(f"^Error: DefectError: {reason}", done.output, re.MULTILINE), done.output
+    assert not (tree / "dictionary").exists()
+    assert files(tree) == before

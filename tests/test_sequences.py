@@ -1,3 +1,4 @@
+import itertools
 from pathlib import Path
 
 import pytest
@@ -253,3 +254,118 @@ def test_undetectable_fault():
 def test_missing_description():
     with pytest.raises(CellError, match="does not exist"):
         full_set(load_cell(CASES / "missing.toml"))
+
+
+# CLOCK GATES
+
+# pins of each posedge gate, with the enables that are ORed into its latch
+GATE_PINS = {"dlclkp_1": ["CLK", "GATE", "GCLK"], "sdlclkp_2": ["CLK", "GATE", "SCE", "GCLK"]}
+ENABLES = {"dlclkp_1": ["GATE"], "sdlclkp_2": ["GATE", "SCE"]}
+
+
+def gated(name, steps, start, fault=None):
+    """Latched enable and GCLK after each step: the latch follows the enables while CLK is low."""
+    latched, found = start, []
+    for step in steps:
+        seen = dict(step.values)
+        if fault is not None and fault[0] in seen:
+            seen[fault[0]] = fault[1]
+        if seen["CLK"] == 0:
+            latched = max(seen[pin] for pin in ENABLES[name])
+        gclk = seen["CLK"] & latched
+        if fault is not None and fault[0] == "GCLK":
+            gclk = fault[1]
+        found.append((latched, gclk))
+    return found
+
+
+def enables(name, values):
+    return tuple(values[pin] for pin in ENABLES[name])
+
+
+def gate_strobes(name, sequence, start, fault=None):
+    return [{"GCLK": gclk} for step, (_, gclk) in zip(sequence.steps, gated(name, sequence.steps, start, fault))
+            if step.strobe]
+
+
+@pytest.mark.parametrize("name", list(GATE_PINS))
+def test_clock_gate_expected_follows_the_latch(name):
+    for sequence in full_set(load_cell(name, CELLS)):
+        assert gate_strobes(name, sequence, 0) == gate_strobes(name, sequence, 1) == sequence.expected, sequence.name
+
+
+@pytest.mark.parametrize("name", list(GATE_PINS))
+def test_clock_gate_enables_moved_while_clock_high_are_not_seen(name):
+    latched_values, flips = set(), set()
+    for sequence in full_set(load_cell(name, CELLS)):
+        steps = sequence.steps
+        walks = [gated(name, steps, start) for start in (0, 1)]
+        expected = iter(sequence.expected)
+        risen, moved = None, 0
+        for k, step in enumerate(steps):
+            if k and steps[k - 1].values["CLK"] == 0 and step.values["CLK"] == 1:
+                risen = enables(name, step.values)
+            if not step.strobe:
+                continue
+            wanted = next(expected)["GCLK"]
+            if step.values["CLK"] == 0 or risen is None or enables(name, step.values) == risen:
+                continue
+
+            # the latch closed on the rise with the enables it saw while CLK was low
+            moved += 1
+            assert walks[0][k] == walks[1][k], sequence.name
+            latched = walks[0][k][0]
+            assert latched == max(risen), sequence.name
+            assert wanted == step.values["CLK"] & latched, sequence.name
+            latched_values.add(latched)
+            if max(enables(name, step.values)) != latched:
+                assert wanted != step.values["CLK"] & max(enables(name, step.values)), sequence.name
+                flips.add(latched)
+        assert moved, sequence.name
+    assert latched_values == {0, 1}
+    assert flips == {0, 1}
+
+
+@pytest.mark.parametrize("name", list(GATE_PINS))
+def test_clock_gate_full_set_is_every_stored_value_and_enable(name):
+    cell = load_cell(name, CELLS)
+    sequences = full_set(cell)
+    combinations = list(itertools.product((0, 1), repeat=1 + len(ENABLES[name])))
+    assert [sequence.name for sequence in sequences] == [
+        "_".join([f"IQ{bits[0]}"] + [f"{pin}{bit}" for pin, bit in zip(ENABLES[name], bits[1:])])
+        for bits in combinations]
+    assert len(sequences) == {"dlclkp_1": 4, "sdlclkp_2": 8}[name]
+
+    # the load leaves the named value in the latch, read through GCLK on the first rise
+    for sequence, (stored, *_) in zip(sequences, combinations):
+        rise = next(k for k, step in enumerate(sequence.steps) if step.values["CLK"] == 1)
+        assert [gated(name, sequence.steps, start)[rise][0] for start in (0, 1)] == [stored, stored]
+        assert sequence.steps[rise].strobe and sequence.expected[0] == {"GCLK": stored}, sequence.name
+
+
+@pytest.mark.parametrize("name", list(GATE_PINS))
+def test_clock_gate_vectors_strobed_in_both_clock_phases(name):
+    for sequence in full_set(load_cell(name, CELLS)):
+        vector = tuple(int(part[-1]) for part in sequence.name.split("_")[1:])
+        steps = sequence.steps
+        loaded = next(k for k, step in enumerate(steps) if step.values["CLK"] == 1)
+        applied = next(k for k in range(loaded + 1, len(steps)) if enables(name, steps[k].values) == vector)
+        held = itertools.takewhile(lambda step: enables(name, step.values) == vector, steps[applied:])
+        assert {step.values["CLK"] for step in held if step.strobe} == {0, 1}, sequence.name
+
+
+@pytest.mark.parametrize("name", list(GATE_PINS))
+def test_clock_gate_stuck_at_set_detects_every_pin_fault(name):
+    cell = load_cell(name, CELLS)
+    every = [(pin, value) for pin in GATE_PINS[name] for value in (0, 1)]
+    assert faults(cell) == every
+    sequences = full_set(cell)
+    chosen = [sequence for sequence in sequences if sequence.name in stuck_at_set(cell, sequences)]
+    for fault in every:
+        assert any(detects(cell, sequence, fault) for sequence in chosen), fault
+
+    # the same detections from the gate walk, from either power-up value
+    for sequence in sequences:
+        for fault in every:
+            seen = all(gate_strobes(name, sequence, start, fault) != sequence.expected for start in (0, 1))
+            assert detects(cell, sequence, fault) == seen, (sequence.name, fault)

@@ -116,7 +116,7 @@ def pushout_ask(setup: float, relaxed: float = 400 * PS, edge: str = "rise"):
 
     def ask(request):
         offset = request["offset"]
-        if request["relaxed"] is None:
+        if not request["trial"]:
             return {edge: {"delay": relaxed}}
         delay = relaxed * (1 + 0.1 * (setup + 50 * PS - offset) / (50 * PS)) if offset < setup + 50 * PS else relaxed
         passed = delay <= relaxed * (1 + rules.PUSHOUT)
@@ -133,8 +133,8 @@ def test_setup_search_finds_the_pushout_within_a_picosecond(setup):
 
 def test_setup_just_past_the_pushout_fails_and_at_it_passes():
     ask = pushout_ask(183.3 * PS)
-    assert ask({"offset": 183.3 * PS, "relaxed": 400 * PS})["rise"]["passed"]
-    assert not ask({"offset": 183.2 * PS, "relaxed": 400 * PS})["rise"]["passed"]
+    assert ask({"offset": 183.3 * PS, "relaxed": 400 * PS, "trial": True})["rise"]["passed"]
+    assert not ask({"offset": 183.2 * PS, "relaxed": 400 * PS, "trial": True})["rise"]["passed"]
 
 
 @pytest.mark.parametrize("setup", [7 * NS, 11.99 * NS])
@@ -251,18 +251,18 @@ class Reference:
     """Stands in for Shifts: a reference delay of 375 ps at a 3 ns distance."""
 
     reference = {"delays": {"rise": 375 * PS}, "distances": {"rise": 3 * NS}}
-    decks = type("Decks", (), {"events": staticmethod(lambda: ["rise"])})()
+    decks = type("Decks", (), {"extra_of": staticmethod(lambda edge: [])})()
 
 
 @pytest.mark.parametrize("delta, agrees", [(0.49, True), (-0.49, True), (0.51, False), (-0.51, False)])
 def test_control_copy_within_half_a_picosecond_of_the_reference(delta, agrees):
-    asked = {(0, 0, "rise"): {"offset": 3 * NS, "relaxed": None}}
+    asked = {(0, 0, "rise"): {"offset": 3 * NS, "relaxed": None, "trial": False}}
     replies = {(0, 0, "rise"): {"rise": {"delay": (375 + delta) * PS}}}
     problem = shifts.Shifts.control_check(Reference(), asked, replies)
     assert (problem == "") is agrees
 
 
 def test_control_copy_without_a_delay_fails():
-    asked = {(0, 0, "rise"): {"offset": 3 * NS, "relaxed": None}}
+    asked = {(0, 0, "rise"): {"offset": 3 * NS, "relaxed": None, "trial": False}}
     problem = shifts.Shifts.control_check(Reference(), asked, {(0, 0, "rise"): {"rise": {"delay": None}}})
     assert "has no rise delay" in problem
