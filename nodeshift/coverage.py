@@ -14,7 +14,7 @@ from nodeshift.paths import short_name
 BIN_EDGES = (-2, 2, 5, 10, 20, 50, 100, 200, 500)  # ps, bins [low, high) with an open bin below and above
 TOP_LABEL = f"≥{BIN_EDGES[-1]:g} ps, slow, over limit"
 KINDS = ("delay", "setup")
-KIND_LEGENDS = {"delay": "delay (CLK-to-Q, GATE-to-Q, D-to-Q)", "setup": "setup of D"}
+KIND_LEGENDS = {"delay": "delay (CLK-to-Q, GATE-to-Q, D-to-Q, CLK-to-GCLK)", "setup": "setup of D, GATE and SCE"}
 VERDICTS = ("voltage", "current", "undetected", "unsimulated")
 RECORD_FIELDS = {"value": ("ps", "defect_ps"), "slow": ("bound_ps",), "over_limit": ("limit_ps",),
                  "error": ("reason",)}

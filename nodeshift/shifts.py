@@ -299,8 +299,8 @@ class ShiftDecks:
             stop = reference + slot + ramp + TAIL
         elif self.group == "clock_gate":
             # A pulse with every enable low, then per enable: the enabling trial at a CLK rise with the
-            # GCLK fall after it, and the disabling trial at the next CLK rise. Each enable moves while
-            # CLK is low, a slot after the CLK fall before it, so that GCLK has fallen.
+            # GCLK fall after it, and the disabling trial at the next CLK rise. No enable moves earlier
+            # than a slot after the CLK fall before its own CLK rise, so that GCLK has fallen.
             clock.to(time, 1, self.slew).to(time + slot, 0, self.slew)
             fall = time + slot
             for edge, (pin, level) in self.edges.items():

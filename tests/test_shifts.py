@@ -109,6 +109,50 @@ def test_shift_edges_of_an_unsaved_copy_fails():
             {**event(4 * NS), "after": [0.5 * NS] * 2, "trials": [None, None]}]})
 
 
+# CLOCK-GATE EDGES
+
+ENABLING = {"rule": "clock_gate_enabling", "relaxed": 400 * PS}
+DISABLING = {"rule": "clock_gate_disabling"}
+
+
+def gate_data(gclk: np.ndarray) -> dict:
+    """CLK of copy 0 high from 1 ns to 4 ns, 20 ps ramps, with the given GCLK of copy 0."""
+    return {"time": TIME, "clk_0": trace((0.99, 0.0), (1.01, VDD), (3.99, VDD), (4.01, 0.0)), "gclk_0": gclk}
+
+
+def gate_event(trial: dict) -> dict:
+    return {**event(4 * NS, trial), "output": "gclk", "end": 4 * NS}
+
+
+@pytest.mark.parametrize("delay_ns, passed", [(0.4399, True), (0.4401, False)])
+def test_enabling_trial_just_inside_and_past_the_pushout(delay_ns, passed):
+    # relaxed 400 ps, so the pushout allows 440 ps
+    gclk = trace((0.99 + delay_ns, 0.0), (1.01 + delay_ns, VDD), (4.04, VDD), (4.06, 0.0))
+    found = measure._shift_event(gate_data(gclk), SETTINGS, gate_event(ENABLING), 0)
+    assert found["delay"] == pytest.approx(delay_ns * NS, abs=0.05 * PS)
+    assert found["passed"] is passed
+    if not passed:
+        assert "above the limit of 440.0 ps" in found["reason"]
+
+
+@pytest.mark.parametrize("bump, passed", [(0.179, True), (0.181, False)])
+def test_disabling_trial_just_inside_and_past_the_rail_band(bump, passed):
+    # the band is 0.18 V at 1.8 V
+    gclk = trace((2.0, 0.0), (2.1, bump), (2.3, bump), (2.4, 0.0))
+    found = measure._shift_event(gate_data(gclk), SETTINGS, gate_event(DISABLING), 0)
+    assert found["delay"] is None
+    assert found["passed"] is passed
+    if not passed:
+        assert "moves 0.181 V" in found["reason"]
+
+
+@pytest.mark.parametrize("trial", [ENABLING, DISABLING])
+def test_gclk_high_at_the_clock_rise_is_an_error(trial):
+    found = measure._shift_event(gate_data(np.full_like(TIME, VDD)), SETTINGS, gate_event(trial), 0)
+    assert "not within" in found["error"]
+    assert "passed" not in found
+
+
 # SEARCHES
 
 def pushout_ask(setup: float, relaxed: float = 400 * PS, edge: str = "rise"):
@@ -152,6 +196,54 @@ def test_setup_just_past_the_limit_is_over_the_limit():
 def test_setup_search_that_passes_past_the_deck_floor_is_an_error():
     with pytest.raises(rules.BracketError, match="past the deck"):
         setup_search(210.9 * PS, 400 * PS, "rise", -1 * NS)(pushout_ask(-5 * NS))
+
+
+def disabling_ask(setup: float, asked: list, edge: str = "fall"):
+    """A clock gate whose GCLK pulses where its enable falls less than setup ahead of CLK."""
+
+    def ask(request):
+        asked.append(request)
+        passed = request["offset"] >= setup
+        return {edge: {"delay": None, "passed": passed, "reason": "" if passed else "gclk_0 moves 1.800 V"}}
+
+    return ask
+
+
+def test_disabling_search_asks_for_trials_without_a_relaxed_delay():
+    asked = []
+    setup_search(210.9 * PS, None, "fall", -2 * NS)(disabling_ask(95.7 * PS, asked))
+    assert asked
+    assert all(request["trial"] is True and request["relaxed"] is None for request in asked)
+
+
+@pytest.mark.parametrize("setup", [95.7 * PS, -143.2 * PS])
+def test_disabling_search_finds_the_setup_within_a_picosecond(setup):
+    found = setup_search(210.9 * PS, None, "fall", -2 * NS)(disabling_ask(setup, []))
+    assert setup <= found <= setup + rules.RESOLUTION
+
+
+def test_disabling_setup_just_inside_the_limit_is_found():
+    found = setup_search(210.9 * PS, None, "fall", -2 * NS)(disabling_ask(11.99 * NS, []))
+    assert 11.99 * NS <= found <= 11.99 * NS + rules.RESOLUTION
+
+
+def test_disabling_setup_just_past_the_limit_is_over_the_limit():
+    with pytest.raises(OverLimit):
+        setup_search(210.9 * PS, None, "fall", -2 * NS)(disabling_ask(12.01 * NS, []))
+
+
+def test_disabling_search_that_passes_everywhere_stops_at_the_deck_floor():
+    with pytest.raises(rules.BracketError, match="past the deck"):
+        setup_search(210.9 * PS, None, "fall", -1 * NS)(disabling_ask(-np.inf, []))
+
+
+def test_untimed_edge_search_asks_for_no_relaxed_delay():
+    decks = type("Decks", (), {"untimed": ["fall"], "slot": 2 * NS, "slew": 0.05})()
+    asked = []
+    found = shifts.edge_search(decks, 3 * NS, 210.9 * PS, "fall")(disabling_ask(95.7 * PS, asked))
+    assert not [request for request in asked if not request["trial"]]
+    assert found["delay"] is None
+    assert 95.7 * PS <= found["setup"] <= 95.7 * PS + rules.RESOLUTION
 
 
 def test_relaxed_delay_past_its_bound_is_slow():
