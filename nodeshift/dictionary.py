@@ -999,7 +999,9 @@ def report(contents: dict[str, dict], playbacks: dict[str, tuple[str, list[dict]
             lines.append(f"- {cell} {row['defect']} ({row['verdict']}): {row['problems']}. {cause}")
     else:
         lines.append("Every entry agrees with its playback.")
-    stale = [f"{cell} {name}" for cell, table in causes.items() for name in table if (cell, name) not in explained]
+    # causes of cells that this report leaves out are judged by the report that holds them
+    stale = [f"{cell} {name}" for cell, table in causes.items() if cell in contents for name in table
+             if (cell, name) not in explained]
     if stale:
         raise DictionaryError(f"the list of causes explains entries that agree and are simulated: {' '.join(stale)}")
     return "\n".join(lines) + "\n"

@@ -53,7 +53,9 @@ stage "unit tests" python -m pytest -q -n "$cores" --dist loadfile
 stage "arc list" nodeshift arc-check --lib-root lib
 stage "characterisation" nodeshift run --corner tt_025C_1v80 sdfxtp_1 dlxtp_1
 stage "holdout check" nodeshift holdout --check --corner tt_025C_1v80 sdfxtp_1 dlxtp_1
-stage "dictionary check" nodeshift dictionary check --corner tt_025C_1v80 dlxtp_1 sdfxtp_1
+stage "kit of the dictionary cells" nodeshift kit --corner tt_025C_1v80 sdfxtp_1 dlxtp_1 dlclkp_1 sdlclkp_2
+stage "extraction of the clock gates" nodeshift extract dlclkp_1 sdlclkp_2
+stage "dictionary check" nodeshift dictionary check --corner tt_025C_1v80 dlxtp_1 sdfxtp_1 dlclkp_1 sdlclkp_2
 stage "dictionary playback" nodeshift dictionary playback --corner tt_025C_1v80 --list dictionary/playback.toml
 stage "signoff seq_sample" signoff run signoff/seq_sample.toml
 stage "extraction of the library" nodeshift extract sdfxtp_1 sedfxtp_1 dfrtp_4 dlxtp_1 dlclkp_1 sdlclkp_2

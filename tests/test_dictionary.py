@@ -500,6 +500,17 @@ def test_report_refuses_a_cause_of_an_entry_that_agrees(tmp_path):
                             {"dlxtp_1": {"B_A__Y": "None."}})
 
 
+def test_report_leaves_the_causes_of_another_cell_to_its_own_report(tmp_path):
+    path = playback_file(tmp_path, ['B_A__Y,voltage,yes,""', 'B_B__Y,undetected,yes,""'])
+    causes = {"sdfxtp_1": {"O_R1_L": "Drifts."}, "dlxtp_1": {"B_A__Y": "None."}}
+    with pytest.raises(DictionaryError, match="agree and are simulated: dlxtp_1 B_A__Y$"):
+        dictionaries.report({"dlxtp_1": dictionary_content()}, {"dlxtp_1": dictionaries.read_playback(path)}, causes)
+    del causes["dlxtp_1"]
+    text = dictionaries.report({"dlxtp_1": dictionary_content()}, {"dlxtp_1": dictionaries.read_playback(path)},
+                               causes)
+    assert "O_R1_L" not in text
+
+
 def test_report_refuses_an_unsimulated_row_without_a_cause(tmp_path):
     made = dictionary_content()
     made["rows"][2]["unsimulated"] = "transient reached its limit of 10 time points"

@@ -58,23 +58,23 @@ The report opens with the full run: each corner's wall time, transients and deck
 
 ## Defect dictionary
 
-`nodeshift dictionary CELL...` writes the cell-aware defect dictionary of dlxtp_1 and sdfxtp_1 at tt_025C_1v80 into `dictionary/CORNER/CELL.csv` and `.json`, which are committed. The defects come from the RC view and its sites file (`nodeshift extract`): a 1 ohm bridge between the two fragments of every coupled net pair, and an open at every resistor, which is replaced by 1e15 ohm and simulated twice with its floating fragment started low and high by `.ic`. The input sequences (`nodeshift/sequences.py`) are taken from the cell description and its logic model. The full set is exhaustive over the stored state and the other inputs, strobes in both clock phases and changes the inputs while the clock is high. The stuck-at set is chosen from it greedily to detect every single stuck-at fault on the cell's pins.
+`nodeshift dictionary CELL...` writes the cell-aware defect dictionary of dlxtp_1, sdfxtp_1, dlclkp_1 and sdlclkp_2 at tt_025C_1v80 into `dictionary/CORNER/CELL.csv` and `.json`, which are committed. The defects come from the RC view and its sites file (`nodeshift extract`): a 1 ohm bridge between the two fragments of every coupled net pair, and an open at every resistor, which is replaced by 1e15 ohm and simulated twice with its floating fragment started low and high by `.ic`. The input sequences (`nodeshift/sequences.py`) are taken from the cell description and its logic model. The full set is exhaustive over the stored state and the other inputs, strobes in both clock phases and changes the inputs while the clock is high. In a clock gate the stored state is the enable latch's, each enable vector (GATE, and SCE for sdlclkp_2) is applied while CLK is low, and GCLK is strobed with CLK high and with CLK low. The enables then change while CLK is high, where the latch must hold, so a defect that leaves it open shows on GCLK. The stuck-at set is chosen from it greedily to detect every single stuck-at fault on the cell's pins.
 
 The sequences run back to back in one transient. Each strobe ends a static hold of 100 us, and the output is read there (1 above 0.7 VDD, 0 below 0.3 VDD, X between), while IDDQ is averaged over the last 20 us from every source at VDD (VPWR, VPB and each input held high). The deck runs at `gmin` and `abstol` of 1e-15, because at ngspice's defaults the simulator's own current was three quarters of the defect-free IDDQ, and at a charge tolerance (`chgtol`) of 1e-16 C, because ngspice's default let a floating fragment of 1 fF take millivolts of step error. It takes a time point every microsecond inside the IDDQ window, and each load has a 1e15 ohm leak, so that an output cut off by an open keeps a DC path. Defects are simulated eight copies to a deck, each copy with its own sources, and copy 0 of every batch is the defect-free cell. Every copy starts from the defect-free operating point by `.nodeset` (an open's floating fragment from its `.ic`), so that a batch and a lone run start alike. A run whose operating point needs source stepping after failed gmin stepping is refused before its transient, the defects of such a batch run alone, and a lone run that is refused stands as unsimulated.
 
 A strobe is static when no output's slope over the IDDQ window would carry it across the threshold it heads for within 1 ms, and IDDQ changes by less than 2% between the window's first and last fifth. Every defect-free strobe must be static. A defect is detected by voltage where a static strobe reads the opposite of the defect-free 0 or 1, and by current where no sequence detects it and its IDDQ at a static strobe exceeds ten times the defect-free worst state. IDDQ is the current of a static state, and a moving strobe's current can change by 2% within its own window, so a moving strobe that reads another value or draws over that threshold is a possible detection only. The dictionary records every moving strobe with its reason. An open counts as detected only if it is detected from both start values. A run that reaches ten times the defect-free run's time points stops there. The defects of such a batch run alone, and one that still reaches the limit stands as unsimulated, with the strobes it reached marked moving.
 
 ```
-nodeshift dictionary dlxtp_1 sdfxtp_1          # build, then commit dictionary/
+nodeshift dictionary dlxtp_1 dlclkp_1         # build, then commit dictionary/
 nodeshift dictionary check                     # defect-free row against a fresh run, and every control copy
 nodeshift dictionary playback sdfxtp_1         # every entry alone in a deck of its own
 nodeshift dictionary playback --list dictionary/playback.toml
-nodeshift dictionary report                    # reports/dictionary.md from the dictionaries, playbacks and causes
+nodeshift dictionary report dlxtp_1 sdfxtp_1  # reports/dictionary.md from the dictionaries, playbacks and causes
 nodeshift dictionary shifts dlxtp_1 sdfxtp_1   # delay shifts of the working rows, in place
 nodeshift dictionary coverage                  # reports/coverage.md and reports/delay_shift.png
 ```
 
-Playback compares the detecting set and the moving strobes exactly, and IDDQ within 2% at every strobe that is static in both. CI plays back the fixed list in `dictionary/playback.toml` against the committed dictionary. Entries that disagree stay on the list under `misses`, stand on `signoff/pending`, and fail the playback only when they start to agree. `reports/dictionary.md` gives the coverage of both cells, their moving strobes and the playback of every entry. Each entry that disagrees, and each unsimulated one, needs its cause in `dictionary/causes.toml`, labelled by reading the entry and its playback, or the report is not written. Every deck runs in a new ngspice worker, because each deck that one instance loads takes longer than the one before. The dictionaries of the other four cells are not built yet and stand on `signoff/pending`.
+Playback compares the detecting set and the moving strobes exactly, and IDDQ within 2% at every strobe that is static in both. CI plays back the fixed list in `dictionary/playback.toml` against the committed dictionary. Entries that disagree stay on the list under `misses`, stand on `signoff/pending`, and fail the playback only when they start to agree. `reports/dictionary.md` gives the coverage of dlxtp_1 and sdfxtp_1, their moving strobes and the playback of every entry, and `reports/dictionary_clock_gates.md` gives the same for dlclkp_1 and sdlclkp_2 (`nodeshift dictionary report --out reports/dictionary_clock_gates.md dlclkp_1 sdlclkp_2`). The report reads the playback records in `build/dict/`, which are not committed, and those of the first two cells were not kept, so the clock gates have a report of their own. Each entry that disagrees, and each unsimulated one, needs its cause in `dictionary/causes.toml`, labelled by reading the entry and its playback, or the report is not written. Every deck runs in a new ngspice worker, because each deck that one instance loads takes longer than the one before. The dictionaries of sedfxtp_1 and dfrtp_4 are not built yet and stand on `signoff/pending`.
 
 ### Delay shifts
 
@@ -84,8 +84,10 @@ Playback compares the detecting set and the moving strobes exactly, and IDDQ wit
 |---|---|---|
 | sdfxtp_1 | CLK to Q, Q rising and falling | D to CLK rising, D rising and falling, SCD and SCE low |
 | dlxtp_1 | GATE to Q and D to Q, Q rising and falling | D to GATE falling, D rising and falling |
+| dlclkp_1 | CLK to GCLK, GCLK rising and falling | GATE to CLK rising, enabling (GATE rising) and disabling (GATE falling) |
+| sdlclkp_2 | CLK to GCLK, GCLK rising and falling | GATE to CLK rising with SCE low and SCE to CLK rising with GATE low, each enabling and disabling |
 
-The shift decks (`nodeshift/decks/shifts.sp.j2`) hold up to eight copies with the dictionary's simulator options, the defect-free cell as copy 0, and each copy has its own data source. A flip-flop deck loads 0, times a rising D against a CLK rise, loads 1 and times a falling D. A latch deck times GATE to Q in both directions, with D moved a whole slot ahead, then a rising and a falling D against GATE falling. The delay of each copy is its relaxed delay, with the data edge at the defect-free distance first and then at its own (both ramps and three of its own delays, at least 3 ns), doubled until the pair agrees within 1 ps, up to 12 ns. The setup is found by the Liberty's pass rule (10% pushout of the relaxed delay) and bisection, searching outward from the defect-free setup, and every copy of every batch runs its next trial in the same round of decks. The first runs of the defect-free cell alone set each timed edge's bound to ten times its delay. An output that has not crossed 50% within it is recorded as too slow to measure, with the bound, a setup that fails at 12 ns is recorded as longer than that (an outward step past 12 ns runs the trial at 12 ns), and any other search that does not bracket is an error of the row, named with its reason. The control copy of every batch must time its edges within 0.5 ps of the defect-free cell alone, or nothing is written. The step of the shift decks is that of the constraint decks of the same cell kind. An open is started at its own value by `.ic` as in the dictionary, except where its fragment holds a port (a supply net that stays whole through another path), which no source leaves floating: there the copy starts from its operating point alone, because an `.ic` against the port's source stalled the first time step (dlxtp_1 O_R16_H in `nodeshift dictionary shifts dlxtp_1` at commit 583fc4b).
+The shift decks (`nodeshift/decks/shifts.sp.j2`) hold up to eight copies with the dictionary's simulator options, the defect-free cell as copy 0, and each copy has its own data source. A flip-flop deck loads 0, times a rising D against a CLK rise, loads 1 and times a falling D. A latch deck times GATE to Q in both directions, with D moved a whole slot ahead, then a rising and a falling D against GATE falling. A clock-gate deck pulses CLK with every enable low, then for each enable in turn times an enabling edge against a CLK rise and a disabling edge against the next one, each enable moving no earlier than a slot after the CLK fall before it. CLK to GCLK falling is timed at the CLK fall after GATE's enabling edge. The clock-gate rules are the Liberty's: the enabling trial passes where GCLK gives a full pulse within the pushout of its relaxed CLK to GCLK delay, and the disabling trial where GCLK stays within 10% of VDD of ground for the whole CLK high phase. A disabling edge times no output edge, so it has no relaxed delay and its search starts at once from the defect-free setup. The delay of each copy is its relaxed delay, with the data edge at the defect-free distance first and then at its own (both ramps and three of its own delays, at least 3 ns), doubled until the pair agrees within 1 ps, up to 12 ns. The setup is found by the Liberty's pass rule (10% pushout of the relaxed delay) and bisection, searching outward from the defect-free setup, and every copy of every batch runs its next trial in the same round of decks. The first runs of the defect-free cell alone set each timed edge's bound to ten times its delay. An output that has not crossed 50% within it is recorded as too slow to measure, with the bound, a setup that fails at 12 ns is recorded as longer than that (an outward step past 12 ns runs the trial at 12 ns), and any other search that does not bracket is an error of the row, named with its reason. The control copy of every batch must time its edges within 0.5 ps of the defect-free cell alone, or nothing is written. The step of the shift decks is that of the constraint decks of the same cell kind. An open is started at its own value by `.ic` as in the dictionary, except where its fragment holds a port (a supply net that stays whole through another path), which no source leaves floating: there the copy starts from its operating point alone, because an `.ic` against the port's source stalled the first time step (dlxtp_1 O_R16_H in `nodeshift dictionary shifts dlxtp_1` at commit 583fc4b).
 
 Playback runs the shifts of each named working entry alone, with the stored decks and search starts, in the same rounds as the defect-free cell alone, and compares them with the entry within 2 ps or 5% of the shift, the larger. The defect-free figures must agree with the stored ones within the same bound. `dictionary/playback.toml` names under `shifts` the working entries of the CI list whose shifts CI plays back.
 
