@@ -20,12 +20,32 @@ CORNER = "tt_025C_1v80"
 # shift is expected within 3 ps or 10% of the dictionary's, far tighter than a factor of 2
 ABSOLUTE = 3.0  # ps
 SHARE = 0.10
-# Working bridges whose rise and fall shifts differ by far more than the tolerance in every pair, so
-# that a swapped edge shows, with the setup compared on the data edge of the larger shift
+# Working bridges whose rise and fall shifts differ by far more than the tolerance in every pair
+# compared, so that a swapped edge shows, with the setup compared on the data edge of the larger shift.
+# dlclkp_1 has no working bridge whose enabling and disabling setup shifts both exceed 60 ps, so each
+# clock-gate rule has a bridge of its own.
 CASES = {
-    "dlxtp_1": {"defect": "B_D__VPB", "delays": ("GATE", "D"), "setup": "setup_falling", "edge": "fall"},
-    "sdfxtp_1": {"defect": "B_CLK__a_193_47", "delays": ("CLK",), "setup": "setup_rising", "edge": "fall"},
+    "dlxtp_1": {"cell": "dlxtp_1", "defect": "B_D__VPB", "delays": ("GATE", "D"), "output": "Q", "pin": "D",
+                "setup": "setup_falling", "edges": ("fall",)},
+    "sdfxtp_1": {"cell": "sdfxtp_1", "defect": "B_CLK__a_193_47", "delays": ("CLK",), "output": "Q", "pin": "D",
+                 "setup": "setup_rising", "edges": ("fall",)},
+    "dlclkp_1 enabling": {"cell": "dlclkp_1", "defect": "B_a_193_47__a_642_307", "delays": ("CLK",),
+                          "output": "GCLK", "pin": "GATE", "setup": "setup_rising", "edges": ("rise",)},
+    "dlclkp_1 disabling": {"cell": "dlclkp_1", "defect": "B_VPWR__a_381_369", "delays": (), "output": "GCLK",
+                           "pin": "GATE", "setup": "setup_rising", "edges": ("fall",)},
 }
+# The shift deck holds GATE high while CLK falls, so the GCLK fall is compared in that state
+STATES = {"dlclkp_1": {"GATE": 1, "IQ": 1}}
+
+
+def pick_state(cell, arc, edge: str) -> dict:
+    states = side_states(cell, arc, edge)
+    wanted = STATES.get(cell.short_name)
+    return next(state for state in states if state == wanted) if wanted else states[0]
+
+
+def disabling(cell, edge: str) -> bool:
+    return cell.storage["group"] == "clock_gate" and edge == "fall"
 
 
 def close(found: float, stored: float) -> bool:
@@ -39,8 +59,8 @@ def row(content: dict, name: str) -> dict:
 @pytest.fixture(scope="module", params=sorted(CASES))
 def case(request, tmp_path_factory):
     """Liberty decks of one cell on its RC view, defect-free and with the bridge, at the reference point."""
-    name = request.param
-    chosen = CASES[name]
+    chosen = CASES[request.param]
+    name = chosen["cell"]
     content = json.loads((COMMITTED / f"{name}.json").read_text())
     root = tmp_path_factory.mktemp(f"shift_figures_{name}")
     cell = load_cell(name, PROJECT / "cells")
@@ -58,19 +78,21 @@ def case(request, tmp_path_factory):
         # the dictionary times its shifts at the reference load, not at the constraints' least load
         context.constraint_load = lambda: decks["load_pf"]
         contexts[label] = context
-    yield {"cell": cell, "content": content, "contexts": contexts, "decks": decks, **chosen}
+    yield {**chosen, "cell": cell, "content": content, "contexts": contexts, "decks": decks}
     service.close()
 
 
 def test_chosen_bridge_separates_its_edges(case):
     shifts = row(case["content"], case["defect"])["shifts"]
     assert all(record["kind"] == "value" for record in shifts.values())
-    pairs = [(f"{pin}_Q_rise", f"{pin}_Q_fall") for pin in case["delays"]] + [("D_setup_rise", "D_setup_fall")]
+    pairs = [(f"{pin}_{case['output']}_rise", f"{pin}_{case['output']}_fall") for pin in case["delays"]]
+    pairs.append((f"{case['pin']}_setup_rise", f"{case['pin']}_setup_fall"))
     for first, second in pairs:
         larger = max(abs(shifts[first]["ps"]), abs(shifts[second]["ps"]))
         assert abs(shifts[first]["ps"] - shifts[second]["ps"]) > 2 * max(ABSOLUTE, SHARE * larger)
-    # a factor of 2 shows on the setup that is compared
-    assert abs(shifts[f"D_setup_{case['edge']}"]["ps"]) > 2 * ABSOLUTE / SHARE
+    # a factor of 2 shows on each setup that is compared
+    for edge in case["edges"]:
+        assert abs(shifts[f"{case['pin']}_setup_{edge}"]["ps"]) > 2 * ABSOLUTE / SHARE
 
 
 def test_delay_shift_against_the_liberty_delay_deck(case):
@@ -78,7 +100,7 @@ def test_delay_shift_against_the_liberty_delay_deck(case):
     stored = row(case["content"], case["defect"])["shifts"]
     for related in case["delays"]:
         arc = next(arc for arc in cell.delays if arc.related_pin == related)
-        states = {edge: side_states(cell, arc, edge)[0] for edge in ("rise", "fall")}
+        states = {edge: pick_state(cell, arc, edge) for edge in ("rise", "fall")}
         delays = {}
         for label, context in case["contexts"].items():
             job = DelayTables(context).delay_job(arc, decks["slew_ns"], decks["load_pf"], states["rise"],
@@ -86,17 +108,23 @@ def test_delay_shift_against_the_liberty_delay_deck(case):
             delays[label] = context.run_one(job)
         for edge in ("rise", "fall"):
             found = (delays["bridge"][edge]["delay"] - delays["free"][edge]["delay"]) * 1e12
-            assert close(found, stored[f"{related}_Q_{edge}"]["ps"]), (related, edge, found, stored)
+            assert close(found, stored[f"{related}_{case['output']}_{edge}"]["ps"]), (related, edge, found, stored)
 
 
 def test_setup_shift_against_the_liberty_constraint_deck(case):
-    cell, decks, edge = case["cell"], case["decks"], case["edge"]
-    arc = next(arc for arc in cell.constraints if arc.pin == "D")
+    for edge in case["edges"]:
+        setup_shift(case, edge)
+
+
+def setup_shift(case, edge):
+    cell, decks = case["cell"], case["decks"]
+    arc = next(arc for arc in cell.constraints if arc.pin == case["pin"])
     side = constraint_sides(cell, arc)[0]
     slew = decks["slew_ns"]
-    stored = row(case["content"], case["defect"])["shifts"][f"D_setup_{edge}"]
+    name = f"{case['pin']}_setup_{edge}"
+    stored = row(case["content"], case["defect"])["shifts"][name]
     # each bracket is seeded at the dictionary's own figure, which the bisection must still confirm
-    predicted = {"free": case["content"]["shift_run"]["reference_ps"][f"D_setup_{edge}"] * 1e-12,
+    predicted = {"free": case["content"]["shift_run"]["reference_ps"][name] * 1e-12,
                  "bridge": stored["defect_ps"] * 1e-12}
     setups = {}
     for label, context in case["contexts"].items():
@@ -106,7 +134,8 @@ def test_setup_shift_against_the_liberty_constraint_deck(case):
             job = tables.constraint_job(arc, case["setup"], edge, side, slew, slew, offset, None, measure="delay")
             return context.run_one(job)["delay"]
 
-        relaxed = rules.confirm_relaxed(delay, rules.RELAXED_MINIMUM)
+        # a disabling clock-gate trial times no GCLK edge, so it has no relaxed delay
+        relaxed = None if disabling(cell, edge) else rules.confirm_relaxed(delay, rules.RELAXED_MINIMUM)
 
         def trial(offset):
             job = tables.constraint_job(arc, case["setup"], edge, side, slew, slew, offset, relaxed)
