@@ -299,11 +299,18 @@ class ShiftDecks:
             stop = reference + slot + ramp + TAIL
         elif self.group == "clock_gate":
             # A pulse with every enable low, then per enable: the enabling trial at a CLK rise with the
-            # GCLK fall after it, and the disabling trial at the next CLK rise. No enable moves earlier
+            # GCLK fall after it, and the disabling trial at a later CLK rise. No enable moves earlier
             # than a slot after the CLK fall before its own CLK rise, so that GCLK has fallen.
+            # A trial's GCLK delay depended on whether GCLK had pulsed in the cycle before it (sdlclkp_2
+            # CLK to GCLK at an SCE enabling edge 2.1 ps slower after a failed GATE disabling trial), so
+            # every trial after the first follows a pulse of its own with the enables as the last edge
+            # left them, and no trial's outcome reaches the next one.
             clock.to(time, 1, self.slew).to(time + slot, 0, self.slew)
             fall = time + slot
-            for edge, (pin, level) in self.edges.items():
+            for number, (edge, (pin, level)) in enumerate(self.edges.items()):
+                if number:
+                    clock.to(fall + slot, 1, self.slew).to(fall + 2 * slot, 0, self.slew)
+                    fall += 2 * slot
                 reference = fall + slot + 2 * step + lead[edge]
                 for drive, offset in zip(data[pin], offsets):
                     drive.to(reference - offset[edge], level, self.slew)

@@ -97,9 +97,14 @@ def gate_offsets(shift_decks: ShiftDecks) -> list[dict[str, float]]:
 
 
 def clock_edges(drive: dict) -> tuple[list[float], list[float]]:
-    """CLK rises and falls of one copy: the pulse with every enable low, then one per enable edge."""
+    """CLK rises and falls of one copy: the pulse with every enable low, the first trial, then a
+    pulse of its own ahead of each later trial."""
     moments = crossing_times(drive["clk"], HALF)
     return moments[0::2], moments[1::2]
+
+
+def trial_pulses(rises: list[float], falls: list[float]) -> list[tuple[float, float]]:
+    return [(rises[1], falls[1])] + list(zip(rises[3::2], falls[3::2]))
 
 
 def enable_moves(drive: dict, edges: list[str]) -> dict[str, float]:
@@ -133,10 +138,10 @@ def test_clock_gate_copy_moves_each_enable_at_its_own_offset(tree, cell_name):
     drives, _, _ = shift_decks.timeline(offsets)
     edges = list(shift_decks.edges)
     for drive, offset in zip(drives, offsets):
-        rises, _ = clock_edges(drive)
+        rises, falls = clock_edges(drive)
         moves = enable_moves(drive, edges)
-        assert len(rises) == len(edges) + 1
-        for edge, rise in zip(edges, rises[1:]):
+        assert len(rises) == 2 * len(edges)
+        for edge, (rise, _) in zip(edges, trial_pulses(rises, falls)):
             assert rise - moves[edge] == pytest.approx(offset[edge], abs=1e-13)
 
 
@@ -148,8 +153,22 @@ def test_clock_gate_enable_moves_a_slot_after_the_clock_fall_before_it(tree, cel
     for drive in drives:
         _, falls = clock_edges(drive)
         moves = enable_moves(drive, edges)
-        for edge, fall in zip(edges, falls):
+        for edge, fall in zip(edges, falls[0::2]):
             assert moves[edge] - fall >= shift_decks.slot
+
+
+@pytest.mark.parametrize("cell_name", ["dlclkp_1", "sdlclkp_2"])
+def test_clock_gate_trial_after_the_first_follows_a_pulse_of_its_own(tree, cell_name):
+    shift_decks = decks(tree, cell_name)
+    drives, _, _ = shift_decks.timeline(gate_offsets(shift_decks))
+    edges = list(shift_decks.edges)
+    for drive in drives:
+        rises, falls = clock_edges(drive)
+        moves = enable_moves(drive, edges)
+        trials = trial_pulses(rises, falls)
+        for number, edge in enumerate(edges[1:], start=1):
+            before, after = rises[2 * number], falls[2 * number]
+            assert trials[number - 1][1] < before < after < moves[edge]
 
 
 def test_clock_gate_holds_the_other_enable_low(tree):
