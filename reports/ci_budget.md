@@ -29,6 +29,17 @@ Before the CI list gained shifts, one shift playback of each cell was timed from
 
 Each further entry of a cell adds one lone deck to each round, which two workers run beside the defect-free deck, so a second entry per cell would add about as much again. The stage without shifts had taken 403 s and 522 s in the last two CI runs of earlier sessions against its 6 minutes, so the list holds the least that plays shifts back at all, one working open per cell, and the stage was expected near 570 to 690 s from those runs. It took 423 s in the run above. Opens are chosen so that the planted bridge fault, which plays back the bridges of the list, runs no shift decks.
 
+## Clock gates in the dictionary stage
+
+The dictionary stage now checks the defect-free rows of dlclkp_1 and sdlclkp_2 as well, and the CI list gained 10 dlclkp_1 and 8 sdlclkp_2 entries, with the delay shifts of dlclkp_1 O_R144_L and sdlclkp_2 O_R197_L. Each clock gate's part of the list was played back alone on 2 workers from an empty run cache, with `nodeshift dictionary playback --workers 2 --list` on a file that held only that part, in a fresh clone at the commit named.
+
+| cell | entries | shifts of | commit | seconds | machine |
+|---|---|---|---|---|---|
+| dlclkp_1 | 10 | O_R144_L | bed9806 | 188 | a shift run of 8 workers shared the 8 cores |
+| sdlclkp_2 | 8 | O_R197_L | aca5d83 | 195 | no other run |
+
+Every entry agreed. Most of each run is the shift playback, whose rounds run one after another with two decks each, so the list holds one shift entry per clock gate and no more. The two add about 380 s to the 423 s of the stage in the run above, and the stage stays over its 6 minutes on `signoff/pending`.
+
 ## Characterisation stage from one trial deck
 
 The constraint method samples every side state of a table, so its cost was recomputed before the CI run from timed decks at the chosen steps (20 ps for flip-flops, 10 ps for latches). `python benchmarks/trial_deck.py --workers 2` at commit 15c8be3 with the fits of the full run timed one constraint trial deck at the kit grid's corners and centre and one delay deck per cell, and multiplied them by the transient counts of `report.json`:
