@@ -22,8 +22,8 @@ ABSOLUTE = 3.0  # ps
 SHARE = 0.10
 # Working bridges whose rise and fall shifts differ by far more than the tolerance in every pair
 # compared, so that a swapped edge shows, with the setup compared on the data edge of the larger shift.
-# dlclkp_1 has no working bridge whose enabling and disabling setup shifts both exceed 60 ps, so each
-# clock-gate rule has a bridge of its own.
+# No working dlclkp_1 bridge both separates its CLK to GCLK edges and shifts both setups by over 60 ps,
+# so each clock-gate rule has a bridge of its own.
 CASES = {
     "dlxtp_1": {"cell": "dlxtp_1", "defect": "B_D__VPB", "delays": ("GATE", "D"), "output": "Q", "pin": "D",
                 "setup": "setup_falling", "edges": ("fall",)},
