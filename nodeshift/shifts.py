@@ -507,19 +507,13 @@ def edge_search(decks: ShiftDecks, first: float, start: float, edge: str) -> Cal
 
     def search(ask):
         record: dict = {}
-        found = {"record": record}
-        if edge in decks.untimed:
-            found["delay"] = None
+        found = {"record": record, "delay": None}
+        if edge not in decks.untimed:
             try:
-                found["setup"] = setup_search(start, None, edge, -decks.slot / 2)(ask)
+                found["delay"] = relaxed_search(decks, first, edge, record)(ask)
             except Exception as error:
-                found["setup"] = error
-            return found
-        try:
-            found["delay"] = relaxed_search(decks, first, edge, record)(ask)
-        except Exception as error:
-            found["delay"] = found["setup"] = error
-            return found
+                found["delay"] = found["setup"] = error
+                return found
         try:
             found["setup"] = setup_search(start, found["delay"], edge, -decks.slot / 2)(ask)
         except Exception as error:
@@ -657,9 +651,7 @@ class Shifts:
                 reference["delays"][edge] = found["delay"]
                 reference["distances"][edge] = found["record"]["distance"]
             reference["setups"][edge] = found["setup"]
-            if edge != "rise":
-                continue
-            for event in self.decks.extra:
+            for event in self.decks.extra_of(edge):
                 reply = found["record"]["first"][event]
                 if "error" in reply or reply["delay"] is None:
                     raise ShiftError(f"{self.cell.short_name}: the defect-free {event} edge has no delay")

@@ -7,6 +7,7 @@ from click.testing import CliRunner
 
 from nodeshift import dictionary as dictionaries
 from nodeshift import sequences as patterns
+from nodeshift import shifts as shifts_module
 from nodeshift.cells import load_cell
 from nodeshift.cli import main
 from nodeshift.defects import RcView
@@ -87,7 +88,7 @@ def test_side_state_holds_scan_enable_low(tree):
 
 HALF = 0.9
 ENABLES = {"rise": "gate", "fall": "gate", "sce_rise": "sce", "sce_fall": "sce"}
-# Each copy leads on some edges, so that the lead is taken from either copy
+# Each copy has the larger offset on some edges, so a lead taken from one copy alone would show
 GATE_OFFSETS = [{"rise": 3.0 * NS, "fall": -0.1 * NS, "sce_rise": 2.0 * NS, "sce_fall": 0.15 * NS},
                 {"rise": 0.2 * NS, "fall": 2.5 * NS, "sce_rise": -0.3 * NS, "sce_fall": 1.5 * NS}]
 
@@ -145,30 +146,43 @@ def test_clock_gate_copy_moves_each_enable_at_its_own_offset(tree, cell_name):
             assert rise - moves[edge] == pytest.approx(offset[edge], abs=1e-13)
 
 
+def copy_edges(shift_decks: ShiftDecks) -> list[tuple[list[float], list[float], dict[str, float]]]:
+    """CLK rises, CLK falls and enable moves of each copy of the timeline at GATE_OFFSETS."""
+    drives, _, _ = shift_decks.timeline(gate_offsets(shift_decks))
+    return [(*clock_edges(drive), enable_moves(drive, list(shift_decks.edges))) for drive in drives]
+
+
 @pytest.mark.parametrize("cell_name", ["dlclkp_1", "sdlclkp_2"])
 def test_clock_gate_enable_moves_a_slot_after_the_clock_fall_before_it(tree, cell_name):
     shift_decks = decks(tree, cell_name)
-    drives, _, _ = shift_decks.timeline(gate_offsets(shift_decks))
-    edges = list(shift_decks.edges)
-    for drive in drives:
-        _, falls = clock_edges(drive)
-        moves = enable_moves(drive, edges)
-        for edge, fall in zip(edges, falls[0::2]):
+    for _, falls, moves in copy_edges(shift_decks):
+        for edge, fall in zip(shift_decks.edges, falls[0::2]):
             assert moves[edge] - fall >= shift_decks.slot
 
 
 @pytest.mark.parametrize("cell_name", ["dlclkp_1", "sdlclkp_2"])
 def test_clock_gate_trial_after_the_first_follows_a_pulse_of_its_own(tree, cell_name):
     shift_decks = decks(tree, cell_name)
-    drives, _, _ = shift_decks.timeline(gate_offsets(shift_decks))
     edges = list(shift_decks.edges)
-    for drive in drives:
-        rises, falls = clock_edges(drive)
-        moves = enable_moves(drive, edges)
+    for rises, falls, moves in copy_edges(shift_decks):
         trials = trial_pulses(rises, falls)
         for number, edge in enumerate(edges[1:], start=1):
             before, after = rises[2 * number], falls[2 * number]
             assert trials[number - 1][1] < before < after < moves[edge]
+
+
+def test_clock_gate_enable_sensitised_with_another_enable_high_is_refused(tree, monkeypatch):
+    cell = load_cell("sdlclkp_2", tree / "cells")
+    kit = load_kit(tree / "build/kit" / f"{TT}.json")
+    rc = RcView(tree / "build/extract" / f"{CELLS['sdlclkp_2']}.rc.spice")
+    batches = dictionaries.Batches(cell, kit, rc, patterns.full_set(cell))
+    monkeypatch.setattr(shifts_module, "constraint_sides", lambda cell, arc: [{"GATE": 1, "IQ": 0}]
+                        if arc.pin == "SCE" else [{"SCE": 0}])
+    with pytest.raises(ShiftError, match="setup of SCE is sensitised with GATE high"):
+        ShiftDecks(batches)
+    monkeypatch.setattr(shifts_module, "constraint_sides", lambda cell, arc: [{"GATE": 0, "IQ": 1}]
+                        if arc.pin == "SCE" else [{"SCE": 0}])
+    assert ShiftDecks(batches).side == {}
 
 
 def test_clock_gate_holds_the_other_enable_low(tree):

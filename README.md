@@ -87,7 +87,7 @@ Playback compares the detecting set and the moving strobes exactly, and IDDQ wit
 | dlclkp_1 | CLK to GCLK, GCLK rising and falling | GATE to CLK rising, enabling (GATE rising) and disabling (GATE falling) |
 | sdlclkp_2 | CLK to GCLK, GCLK rising and falling | GATE to CLK rising with SCE low and SCE to CLK rising with GATE low, each enabling and disabling |
 
-The shift decks (`nodeshift/decks/shifts.sp.j2`) hold up to eight copies with the dictionary's simulator options, the defect-free cell as copy 0, and each copy has its own data source. A flip-flop deck loads 0, times a rising D against a CLK rise, loads 1 and times a falling D. A latch deck times GATE to Q in both directions, with D moved a whole slot ahead, then a rising and a falling D against GATE falling. A clock-gate deck pulses CLK with every enable low, then for each enable in turn times an enabling edge against a CLK rise and a disabling edge against a later one, each enable moving no earlier than a slot after the CLK fall before it. Every trial after the first follows a CLK pulse of its own, with the enables as the last edge left them, because a trial's GCLK delay depended on whether GCLK had pulsed in the cycle before (2.1 ps at an SCE enabling edge of sdlclkp_2 after a failed GATE disabling trial, in a one-off run of the deck of commit 4e08c22), which made a setup depend on the search path of another edge. CLK to GCLK falling is timed at the CLK fall after GATE's enabling edge. The clock-gate rules are the Liberty's: the enabling trial passes where GCLK gives a full pulse within the pushout of its relaxed CLK to GCLK delay, and the disabling trial where GCLK stays within 10% of VDD of ground for the whole CLK high phase. A disabling edge times no output edge, so it has no relaxed delay and its search starts at once from the defect-free setup. The delay of each copy is its relaxed delay, with the data edge at the defect-free distance first and then at its own (both ramps and three of its own delays, at least 3 ns), doubled until the pair agrees within 1 ps, up to 12 ns. The setup is found by the Liberty's pass rule (10% pushout of the relaxed delay) and bisection, searching outward from the defect-free setup, and every copy of every batch runs its next trial in the same round of decks. The first runs of the defect-free cell alone set each timed edge's bound to ten times its delay. An output that has not crossed 50% within it is recorded as too slow to measure, with the bound, a setup that fails at 12 ns is recorded as longer than that (an outward step past 12 ns runs the trial at 12 ns), and any other search that does not bracket is an error of the row, named with its reason. The control copy of every batch must time its edges within 0.5 ps of the defect-free cell alone, or nothing is written. The step of the shift decks is that of the constraint decks of the same cell kind. An open is started at its own value by `.ic` as in the dictionary, except where its fragment holds a port (a supply net that stays whole through another path), which no source leaves floating: there the copy starts from its operating point alone, because an `.ic` against the port's source stalled the first time step (dlxtp_1 O_R16_H in `nodeshift dictionary shifts dlxtp_1` at commit 583fc4b).
+The shift decks (`nodeshift/decks/shifts.sp.j2`) hold up to eight copies with the dictionary's simulator options, the defect-free cell as copy 0, and each copy has its own data source. A flip-flop deck loads 0, times a rising D against a CLK rise, loads 1 and times a falling D. A latch deck times GATE to Q in both directions, with D moved a whole slot ahead, then a rising and a falling D against GATE falling. A clock-gate deck pulses CLK with every enable low, then for each enable in turn times an enabling edge against a CLK rise and a disabling edge against a later one, each enable moving no earlier than a slot after the CLK fall before it. Every trial after the first follows a CLK pulse of its own, with the enables as the last edge left them, because a trial's GCLK delay depended on whether GCLK had pulsed in the cycle before, which made the SCE setups of sdlclkp_2 depend on the search path of the GATE edges. CLK to GCLK falling is timed at the CLK fall after GATE's enabling edge. The clock-gate rules are the Liberty's: the enabling trial passes where GCLK gives a full pulse within the pushout of its relaxed CLK to GCLK delay, and the disabling trial where GCLK stays within 10% of VDD of ground for the whole CLK high phase. A disabling edge times no output edge, so it has no relaxed delay and its search starts at once from the defect-free setup. The delay of each copy is its relaxed delay, with the data edge at the defect-free distance first and then at its own (both ramps and three of its own delays, at least 3 ns), doubled until the pair agrees within 1 ps, up to 12 ns. The setup is found by the Liberty's pass rule (10% pushout of the relaxed delay) and bisection, searching outward from the defect-free setup, and every copy of every batch runs its next trial in the same round of decks. The first runs of the defect-free cell alone set each timed edge's bound to ten times its delay. An output that has not crossed 50% within it is recorded as too slow to measure, with the bound, a setup that fails at 12 ns is recorded as longer than that (an outward step past 12 ns runs the trial at 12 ns), and any other search that does not bracket is an error of the row, named with its reason. The control copy of every batch must time its edges within 0.5 ps of the defect-free cell alone, or nothing is written. The step of the shift decks is that of the constraint decks of the same cell kind. An open is started at its own value by `.ic` as in the dictionary, except where its fragment holds a port (a supply net that stays whole through another path), which no source leaves floating: there the copy starts from its operating point alone, because an `.ic` against the port's source stalled the first time step (dlxtp_1 O_R16_H in `nodeshift dictionary shifts dlxtp_1` at commit 583fc4b).
 
 Playback runs the shifts of each named working entry alone, with the stored decks and search starts, in the same rounds as the defect-free cell alone, and compares them with the entry within 2 ps or 5% of the shift, the larger. The defect-free figures must agree with the stored ones within the same bound. `dictionary/playback.toml` names under `shifts` the working entries of the CI list whose shifts CI plays back.
 
