@@ -1,9 +1,11 @@
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 
 from nodeshift import cells as logic
 from nodeshift import sampler, tables
 from nodeshift.bench import GAP, QUIET, START, Drive
-from nodeshift.context import CharacteriseError, TableKind, delay_tables, edge_name, kit_tables
+from nodeshift.context import CharacteriseError, TableKind, edge_name, kit_tables, side_label
 from nodeshift.surrogate import fit as fit_surrogate
 
 TIMING_TARGETS = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
@@ -38,6 +40,26 @@ def written_values(fit, points: np.ndarray, sampled: np.ndarray, values) -> np.n
         match = np.all(np.isclose(points, point, rtol=1e-9, atol=0), axis=1)
         predicted[match] = value
     return predicted
+
+
+def worst_of(fits):
+    """The largest prediction of several fits at each point."""
+    return lambda points: np.max([fit.predict(points)[0] for fit in fits], axis=0)
+
+
+def slowest_at(samples, target: str, point) -> int:
+    """The sample with the largest simulated target at a point, the first one on a tie."""
+    found = []
+    for sample in samples:
+        row = sample.rows.get(tuple(map(float, point)))
+        if row is None:
+            raise CharacteriseError(f"a side state was not simulated at {point}")
+        found.append(row[target])
+    return max(range(len(found)), key=lambda k: (found[k], -k))
+
+
+def pairing_label(pairing: dict) -> str:
+    return ", ".join(f"{edge} {side_label(state)}" for edge, state in pairing.items())
 
 
 class DelayTables(TableKind):
@@ -121,23 +143,11 @@ class DelayTables(TableKind):
         return self.bench.job(drives, loads, stop, "edges", {"events": events},
                               table=f"{arc.related_pin}->{arc.pin} {arc.timing_type}")
 
-    def side_states(self, arc: logic.DelayArc, slew: float, load: float) -> dict:
-        """Slowest side state of each output edge the arc times, at one point."""
-        edges = output_edges(arc)
-        found = {edge: logic.side_states(self.cell, arc, edge) for edge in edges}
+    def pairings(self, arc: logic.DelayArc) -> list[dict]:
+        """Every side state of each output edge the arc times, a rise and a fall state to one deck."""
+        found = {edge: logic.side_states(self.cell, arc, edge) for edge in output_edges(arc)}
         count = max(len(states) for states in found.values())
-
-        def pick(edge, k):
-            states = found.get(edge)
-            return states[k % len(states)] if states else None
-
-        jobs = [self.delay_job(arc, slew, load, pick("rise", k), pick("fall", k)) for k in range(count)]
-        results = self.context.run(jobs)
-        with self.context.lock:
-            self.context.report.setdefault("side_runs", {})[f"{arc.related_pin}->{arc.pin} {arc.timing_type}"] = count
-        slowest = {edge: max(range(count), key=lambda k, edge=edge: (results[k][edge]["delay"], -k))
-                   for edge in edges}
-        return {edge: pick(edge, k) for edge, k in slowest.items()}
+        return [{edge: states[k % len(states)] for edge, states in found.items()} for k in range(count)]
 
     def delay_table(self, arc: logic.DelayArc) -> dict:
         name = f"{arc.related_pin}->{arc.pin} {arc.timing_type}"
@@ -146,34 +156,51 @@ class DelayTables(TableKind):
         first = kit[TIMING_TARGETS[edges[0]][0]]
         index_1 = first["index_1"]
         index_2 = first["index_2"]
-        centre = (index_1[len(index_1) // 2], index_2[len(index_2) // 2])
-        states = self.side_states(arc, *centre)
-        with self.context.lock:
-            self.context.report["side_states"][name] = states
-
-        def simulate(points):
-            results = self.context.run([self.delay_job(arc, s, c, states.get("rise"), states.get("fall"))
-                                        for s, c in points])
-            rows = []
-            for result in results:
-                row = {}
-                for edge in edges:
-                    delay, transition = TIMING_TARGETS[edge]
-                    row.update({delay: result[edge]["delay"] * 1e9, transition: result[edge]["transition"] * 1e9,
-                                f"{edge}_power": result[edge]["energy"]})
-                rows.append(row)
-            return rows
-
+        pairings = self.pairings(arc)
         timing = tuple(target for edge in edges for target in TIMING_TARGETS[edge])
-        sample = self._sample(name, index_1, index_2, "delay", simulate, timing)
-        grid = self._grid(name, index_1, index_2, "delay", sample, timing)
-        tables_out = {target: self._table(sample, target, grid, "delay") for target in timing}
+
+        def simulate_for(pairing):
+            def simulate(points):
+                results = self.context.run([self.delay_job(arc, s, c, pairing.get("rise"), pairing.get("fall"))
+                                            for s, c in points])
+                rows = []
+                for result in results:
+                    row = {}
+                    for edge in edges:
+                        delay, transition = TIMING_TARGETS[edge]
+                        row.update({delay: result[edge]["delay"] * 1e9,
+                                    transition: result[edge]["transition"] * 1e9,
+                                    f"{edge}_power": result[edge]["energy"]})
+                    rows.append(row)
+                return rows
+            return simulate
+
+        # Each side state is sampled on its own, because the arc has no when and STA applies its
+        # tables in every state, so each written point is the slowest state there
+        with ThreadPoolExecutor(len(pairings)) as pool:
+            samples = list(pool.map(lambda pairing: self._sample(name, index_1, index_2, simulate_for(pairing),
+                                                                 timing, pairing), pairings))
+        envelopes = {target: worst_of([sample.fits[target] for sample in samples]) for target in timing}
+        grid = self._grid(name, index_1, index_2, "delay", envelopes)
+        tables_out = {target: self._worst_table(samples, target, grid) for target in timing}
+
+        # Internal energy is that of the state slowest at the grid centre
+        centre = (float(index_1[sampler.centre(len(index_1))]), float(index_2[sampler.centre(len(index_2))]))
+        chosen = {edge: slowest_at(samples, TIMING_TARGETS[edge][0], centre) for edge in edges}
+        power = {f"{edge}_power": self._power_table(samples[k], f"{edge}_power", grid) for edge, k in chosen.items()}
+        states = {edge: pairings[k][edge] for edge, k in chosen.items()}
+
         report = self.context.report
         with self.context.lock:
-            report["tables"][name]["transients"] = sample.simulated + report["side_runs"][name]
-            report["tables"][name]["written"] = [len(grid[0]), len(grid[1])]
-        power = {f"{edge}_power": self._table(sample, f"{edge}_power", grid, "delay", power=True)
-                 for edge in edges}
+            report["side_states"][name] = pairings
+            report["tables"][name] = {
+                "kind": "delay", "sides": [sample.summary for sample in samples],
+                "simulated": sum(sample.simulated for sample in samples),
+                "candidates": samples[0].summary["candidates"],
+                "winners": {target: sorted({sample.winners[target] for sample in samples}) for target in timing},
+                "stop": sorted({sample.stop_reason for sample in samples}),
+                "transients": sum(sample.simulated for sample in samples),
+                "written": [len(grid[0]), len(grid[1])]}
         return {"timing": {"pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type,
                            "timing_sense": arc.timing_sense, "when": None, "tables": tables_out},
                 "power": {"pin": arc.pin, "related_pin": arc.related_pin, "when": None, "tables": power},
@@ -181,11 +208,9 @@ class DelayTables(TableKind):
 
     # SAMPLING AND WRITTEN TABLES
 
-    def _sample(self, name, index_1, index_2, kind, simulate, targets):
-        candidates = sampler.candidates(index_1, index_2, kind) + load_midpoints(index_1, index_2)
-        start = sampler.start_design(index_1, index_2, kind)
-        bound = sampler.bound_for(kind)
-
+    def _sample(self, name, index_1, index_2, simulate, targets, pairing):
+        candidates = sampler.candidates(index_1, index_2, "delay") + load_midpoints(index_1, index_2)
+        start = sampler.start_design(index_1, index_2, "delay")
         extra = {}
 
         def recorded(points):
@@ -194,48 +219,49 @@ class DelayTables(TableKind):
                 extra[tuple(point)] = row
             return [{target: row[target] for target in targets} for row in rows]
 
-        result = sampler.adaptive_sample(candidates, start, recorded, bound, sampler.space_for(kind),
-                                         excluded=sampler.excluded_points(index_1, index_2, kind),
+        result = sampler.adaptive_sample(candidates, start, recorded, sampler.delay_bound, sampler.space_for("delay"),
+                                         excluded=sampler.excluded_points(index_1, index_2, "delay"),
                                          refine=lambda worst: slew_midpoints(index_1, index_2))
         result.rows = extra
-        with self.context.lock:
-            self.context.report["tables"][name] = {"kind": kind, "simulated": result.simulated,
-                                                   "candidates": len(candidates), "winners": result.winners,
-                                                   "stop": result.stop_reason, "rounds": result.rounds,
-                                                   "points": result.points.tolist(),
-                                                   "values": {t: v.tolist() for t, v in result.values.items()}}
-        self.context.log(f"  {self.cell.short_name} {name}: {result.simulated} points of {len(candidates)}, "
-                         f"{result.stop_reason}")
+        result.summary = {"side": pairing, "simulated": result.simulated, "candidates": len(candidates),
+                          "winners": result.winners,
+                          "stop": result.stop_reason, "rounds": result.rounds, "points": result.points.tolist(),
+                          "values": {t: v.tolist() for t, v in result.values.items()}}
+        self.context.log(f"  {self.cell.short_name} {name} {pairing_label(pairing)}: {result.simulated} points of "
+                         f"{len(candidates)}, {result.stop_reason}")
         return result
 
-    def _grid(self, name, index_1, index_2, kind, sample, targets):
+    def _grid(self, name, index_1, index_2, kind, predictors):
         saved = self.context.grids.get(name)
         if saved is not None:
-            for target in targets:
-                fit = sample.fits[target]
-                tables.check_grid(saved["index_1"], saved["index_2"], lambda p, f=fit: f.predict(p)[0], kind)
+            for predict in predictors.values():
+                tables.check_grid(saved["index_1"], saved["index_2"], predict, kind)
             return saved["index_1"], saved["index_2"]
         first, second = list(index_1), list(index_2)
         inserted = []
-        for target in targets:
-            fit = sample.fits[target]
-            first, second, report = tables.densify(first, second, lambda p, f=fit: f.predict(p)[0], kind)
+        for predict in predictors.values():
+            first, second, report = tables.densify(first, second, predict, kind)
             inserted += [str(item) for item in report]
         with self.context.lock:
             self.context.grids[name] = {"index_1": list(map(float, first)), "index_2": list(map(float, second)),
                                         "inserted": inserted}
         return first, second
 
-    def _table(self, sample, target, grid, kind, power=False):
+    def _worst_table(self, samples, target, grid):
+        """Slowest side state at every grid point, each state's simulated value standing where it was sampled."""
         index_1, index_2 = grid
         points = np.array([(a, b) for a in index_1 for b in index_2])
-        if power:
-            rows = [sample.rows[tuple(p)] for p in sample.points.tolist()]
-            values = np.array([row[target] for row in rows])
-            fit = fit_surrogate(sample.points, values, sampler.space_for(kind))
-        else:
-            fit = sample.fits[target]
-            values = sample.values[target]
+        columns = [written_values(sample.fits[target], points, sample.points, sample.values[target])
+                   for sample in samples]
+        values = np.max(columns, axis=0).reshape(len(index_1), len(index_2))
+        return {"index_1": list(map(float, index_1)), "index_2": list(map(float, index_2)),
+                "values": values.tolist()}
+
+    def _power_table(self, sample, target, grid):
+        index_1, index_2 = grid
+        points = np.array([(a, b) for a in index_1 for b in index_2])
+        values = np.array([sample.rows[tuple(p)][target] for p in sample.points.tolist()])
+        fit = fit_surrogate(sample.points, values, sampler.space_for("delay"))
         grid_values = written_values(fit, points, sample.points, values).reshape(len(index_1), len(index_2))
         return {"index_1": list(map(float, index_1)), "index_2": list(map(float, index_2)),
                 "values": grid_values.tolist()}

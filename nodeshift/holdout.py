@@ -31,7 +31,7 @@ def constraint_bound(simulated: float) -> float:
     return sampler.CONSTRAINT_BOUND
 
 
-def _row(cell, arc, table, where, point, simulated, written, bound, side="-") -> dict:
+def _row(cell, arc, table, where, point, simulated, written, bound, side) -> dict:
     error = abs(written - simulated)
     return {"cell": cell, "arc": arc, "table": table, "where": where, "side": side,
             "index_1": point[0], "index_2": point[1],
@@ -48,30 +48,37 @@ def arc_name(entry: dict) -> str:
     return f"{entry['pin']}<-{entry['related_pin']}:{entry['timing_type']}"
 
 
-def delay_rows(characteriser: Characteriser, entry: dict, states: dict) -> list[dict]:
+def delay_rows(characteriser: Characteriser, entry: dict, pairings: list[dict]) -> list[dict]:
+    """Every side state is timed at every point, and the slowest is compared with the table."""
     cell = characteriser.context.cell
     arc = next(a for a in cell.delays if a.pin == entry["pin"] and a.related_pin == entry["related_pin"]
                and a.timing_type == entry["timing_type"])
+    if not pairings:
+        raise HoldoutError(f"{cell.short_name} {arc_name(entry)}: the report has no side states")
     kit = kit_tables(characteriser.context.kit, cell, arc.pin, arc.related_pin, arc.timing_type)
     first = kit[delay_tables(entry)[0]]
     points = _points(first["index_1"], first["index_2"], "delay")
-    jobs = [characteriser.delays.delay_job(arc, s, c, states.get("rise"), states.get("fall")) for _, (s, c) in points]
+    jobs = [characteriser.delays.delay_job(arc, s, c, pairing.get("rise"), pairing.get("fall"))
+            for _, (s, c) in points for pairing in pairings]
     results = characteriser.context.run(jobs)
     rows = []
-    for (where, point), result in zip(points, results):
+    for number, (where, point) in enumerate(points):
+        found = results[number * len(pairings):(number + 1) * len(pairings)]
         for table, (edge, figure) in DELAY_TARGETS.items():
             if edge not in output_edges(arc):
                 continue
+            values = [(side_label(pairing[edge]), result[edge][figure] * 1e9)
+                      for pairing, result in zip(pairings, found)]
+            label, simulated = worst_side(values)
             written = entry["tables"][table]
             value = float(tables.bilinear(written["index_1"], written["index_2"], written["values"], *point))
-            simulated = result[edge][figure] * 1e9
             rows.append(_row(cell.short_name, arc_name(entry), table, where, point, simulated, value,
-                             delay_bound(simulated)))
+                             delay_bound(simulated), label))
     return rows
 
 
 def worst_side(values: list[tuple[str, float]]) -> tuple[str, float]:
-    """The side with the largest constraint, the first one on a tie."""
+    """The side with the largest value, the first one on a tie."""
     if not values:
         raise HoldoutError("no side state was bisected")
     best = values[0]
@@ -138,8 +145,8 @@ def run_holdout(characteriser: Characteriser, result: dict, report: dict) -> lis
             if entry["timing_type"] == "min_pulse_width":
                 continue
             if delay_tables(entry):
-                states = report["side_states"][f"{entry['related_pin']}->{entry['pin']} {entry['timing_type']}"]
-                jobs.append(pool.submit(delay_rows, characteriser, entry, states))
+                pairings = report["side_states"][f"{entry['related_pin']}->{entry['pin']} {entry['timing_type']}"]
+                jobs.append(pool.submit(delay_rows, characteriser, entry, pairings))
             else:
                 jobs.append(pool.submit(constraint_rows, characteriser, entry, report))
         rows = [row for job in jobs for row in job.result()]

@@ -206,15 +206,16 @@ def corner_sections(corner: str, cells: list[str], files: dict[str, dict], figur
 
     # TRANSIENTS
     lines += ["### Transients per table", "",
-              "One delay transient times both edges of an arc, so it serves the arc's two table pairs (delay and "
-              "slew of each edge), and a full 7 by 7 grid costs 49 transients per arc. A clear arc times only the "
-              "falling output, so its transients serve one pair. The candidates are the kit grid and the "
-              "midpoints of its load intervals, less the holdout points, and the grid refined once in both axes "
-              "joins them when they run out first. The written grid is the kit's index plus the midpoints that "
-              "the interpolation check inserted.", "",
-              "| cell | table | points sampled | candidates | transients | candidates and holdout | written grid | "
-              "model | stop |",
-              "|---|---|---|---|---|---|---|---|---|"]
+              "One delay transient times both edges of an arc in one side state of each, so it serves the arc's "
+              "two table pairs (delay and slew of each edge), and a full 7 by 7 grid costs 49 transients per arc "
+              "and side state. A clear arc times only the falling output, so its transients serve one pair. Each "
+              "side state is sampled on its own, and the points sampled are summed over them. The candidates "
+              "are the kit grid and the midpoints of its load intervals, less the holdout points, and the grid "
+              "refined once in both axes joins them when they run out first. The written grid is the kit's index "
+              "plus the midpoints that the interpolation check inserted.", "",
+              "| cell | table | side states | points sampled | candidates | transients | candidates and holdout | "
+              "written grid | model | stop |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
     delay_transients, delay_tables = 0, 0
     constraint_rows = []
     side_transients, side_count = 0, 0
@@ -225,13 +226,16 @@ def corner_sections(corner: str, cells: list[str], files: dict[str, dict], figur
                 raise ReportError(f"{cell} {name}: the report has no transient count")
             written = "x".join(str(size) for size in table["written"])
             if table["kind"] == "delay":
-                winners = ", ".join(sorted(set(table["winners"].values())))
+                if not table.get("sides"):
+                    raise ReportError(f"{cell} {name}: the report has no side states")
+                winners = ", ".join(sorted({winner for found in table["winners"].values() for winner in found}))
                 full = table["candidates"] + sampler.HOLDOUT_COUNT
                 delay_transients += table["transients"]
                 # A clear or preset arc times one edge, so its transients serve one table pair
-                delay_tables += len([target for target in table["values"] if target.startswith("cell_")])
-                lines.append(f"| {cell} | {name} | {table['simulated']} | {table['candidates']} | "
-                             f"{table['transients']} | {full} | {written} | {winners} | {table['stop']} |")
+                delay_tables += len([target for target in table["winners"] if target.startswith("cell_")])
+                lines.append(f"| {cell} | {name} | {len(table['sides'])} | {table['simulated']} | "
+                             f"{table['candidates']} | {table['transients']} | {full} | {written} | {winners} | "
+                             f"{', '.join(table['stop'])} |")
                 continue
             if not table.get("sides"):
                 raise ReportError(f"{cell} {name}: the report has no side states")
@@ -293,8 +297,8 @@ def corner_sections(corner: str, cells: list[str], files: dict[str, dict], figur
               "points, and compares with the value interpolated from the written table. For delays the holdout "
               "is six kit grid points. For constraints it is three points of the refined grid that are not kit "
               "points and were never candidates, and the off-grid points lie a third of an interval in from a "
-              "grid line, outside the candidate pool. Every side state is bisected there, and the worst side is "
-              "compared with the written value. The side column names that worst side (a dash for delays). The "
+              "grid line, outside the candidate pool. Every side state is timed or bisected there, and the worst "
+              "side is compared with the written value. The side column names that worst side. The "
               "bound is 5% or 2 ps for delay and slew and 5 ps for constraints. An arc that misses is left out of "
               "the Liberty and stands on `signoff/pending`.", "",
               "| cell | class | side | worst arc | table | where | error (ps) | bound (ps) | verdict |",

@@ -356,7 +356,7 @@ def test_d_to_q_energy_per_edge_against_second_run_slow(cell, kit, netlist, serv
     # mapping of rise and fall energy into rise_power and fall_power is read without the whole table
     rows, jobs = [], []
 
-    def centre_only(name, index_1, index_2, kind, simulate, targets):
+    def centre_only(name, index_1, index_2, simulate, targets, pairing):
         rows.extend(simulate([(slew, load)]))
         raise Sampled
 

@@ -271,49 +271,141 @@ def test_shared_relaxed_latch_along_gate(tree, tmp_path):
 
 # SIDE STATES
 
-@pytest.mark.parametrize("rise_delays, fall_delays", [
-    ((1, 2, 3, 4), (4, 3, 2, 1)),
-    ((4, 3, 2, 1), (1, 2, 3, 4)),
-    ((2, 4, 1, 3), (3, 1, 4, 2)),
-    ((3, 3, 1, 2), (1, 2, 2, 1)),
-])
-def test_side_state_picks_slowest(tree, rise_delays, fall_delays):
+@dataclass(frozen=True)
+class EdgeJob:
+    """A delay job reduced to what the made-up figures depend on."""
+    slew: float
+    load: float
+    rise: dict | None
+    fall: dict | None
+    measure: str = "edges"
+    table: str = "CLK->Q rising_edge"
+
+
+def with_edge_jobs(characteriser: Characteriser) -> Characteriser:
+    characteriser.delays.delay_job = lambda arc, slew, load, rise, fall: EdgeJob(slew, load, rise, fall)
+    return characteriser
+
+
+def made_up_figures(order: list[int], rank: int, slew: float, load: float, edge: str) -> dict:
+    """Delay, slew and energy (ns, pJ) of one side state, in which the slowest state changes across the table.
+
+    The state at position 0 of order is slowest in delay at fast slews and position 1 at slow slews, while
+    slew is slowest at position 2 at light loads and position 3 at heavy ones. Falls are 30 ps above rises,
+    so a swapped edge shows."""
+    place = order.index(rank)
+    x = math.log(slew / 0.01)
+    delay = 0.2 + 0.4 * load + 0.01 * x + (0.03 if edge == "fall" else 0.0)
+    delay += {0: 0.02, 1: 0.008 * x - 0.01}.get(place, 0.0)
+    transition = 0.05 + 0.8 * load + 0.02 * x
+    transition += {2: 0.015, 3: 0.3 * load - 0.005}.get(place, 0.0)
+    return {"delay": delay, "transition": transition, "energy": 0.001 * (place + 1)}
+
+
+def answer_from(figures):
     def answer(batch, jobs):
-        assert len(jobs) == len(rise_delays)
-        return [edge_result(rise * 1e-10, fall * 1e-10) for rise, fall in zip(rise_delays, fall_delays)]
-
-    fake = FakeService(answer)
-    characteriser = make_characteriser(tree, "sdfxtp_1", fake)
-    arc = characteriser.context.cell.delays[0]
-    rises = side_states(characteriser.context.cell, arc, "rise")
-    falls = side_states(characteriser.context.cell, arc, "fall")
-    assert len(rises) == len(falls) == 4
-    slew, load = centre(characteriser, arc)
-
-    found = characteriser.delays.side_states(arc, slew, load)
-    assert set(found) == {"rise", "fall"}
-    rise, fall = found["rise"], found["fall"]
-
-    slowest_rise = rise_delays.index(max(rise_delays))
-    slowest_fall = fall_delays.index(max(fall_delays))
-    assert rise == rises[slowest_rise]
-    assert fall == falls[slowest_fall]
-    for k, job in enumerate(fake.batches[0]):
-        assert job.describe() == characteriser.delays.delay_job(arc, slew, load, rises[k], falls[k]).describe()
+        return [{edge: {key: value * (1e-9 if key != "energy" else 1.0)
+                        for key, value in figures(job, edge).items()} for edge in ("rise", "fall")}
+                for job in jobs]
+    return answer
 
 
-def test_latch_side_states_are_deterministic(tree):
-    fake = FakeService(lambda batch, jobs: [edge_result(0.3e-9, 0.25e-9) for _ in jobs])
-    characteriser = make_characteriser(tree, "dlxtp_1", fake)
-    for arc in characteriser.context.cell.delays:
-        slew, load = centre(characteriser, arc)
-        fake.batches.clear()
-        first = characteriser.delays.side_states(arc, slew, load)
-        second = characteriser.delays.side_states(arc, slew, load)
-        assert first == second
-        assert first == {"rise": side_states(characteriser.context.cell, arc, "rise")[0],
-                         "fall": side_states(characteriser.context.cell, arc, "fall")[0]}
-        assert [job.describe() for job in fake.batches[0]] == [job.describe() for job in fake.batches[1]]
+@pytest.fixture
+def flop_clock_arc(tree):
+    cell = load_cell("sdfxtp_1", tree / "cells")
+    arc = cell.delays[0]
+    return arc, side_states(cell, arc, "rise"), side_states(cell, arc, "fall")
+
+
+def rank_in(job: EdgeJob, edge: str, rises: list, falls: list) -> int:
+    """Position of the job's state of one edge among that edge's side states."""
+    return rises.index(job.rise) if edge == "rise" else falls.index(job.fall)
+
+
+def test_pairings_give_every_side_state_of_each_edge(tree):
+    cell = load_cell("sdfxtp_1", tree / "cells")
+    characteriser = make_characteriser(tree, "sdfxtp_1", FakeService(None))
+    arc = cell.delays[0]
+    pairings = characteriser.delays.pairings(arc)
+    assert [pairing["rise"] for pairing in pairings] == side_states(cell, arc, "rise")
+    assert [pairing["fall"] for pairing in pairings] == side_states(cell, arc, "fall")
+
+
+@pytest.mark.parametrize("order", [[0, 1, 2, 3], [3, 2, 1, 0], [1, 0, 3, 2]])
+def test_written_tables_hold_the_slowest_state_at_each_point(tree, flop_clock_arc, order):
+    arc, rises, falls = flop_clock_arc
+
+    def figures(job, edge):
+        return made_up_figures(order, rank_in(job, edge, rises, falls), job.slew, job.load, edge)
+
+    characteriser = with_edge_jobs(make_characteriser(tree, "sdfxtp_1", FakeService(answer_from(figures))))
+    result = characteriser.delays.delay_table(arc)
+    tables = result["timing"]["tables"]
+
+    for name, edge, figure in (("cell_rise", "rise", "delay"), ("rise_transition", "rise", "transition"),
+                               ("cell_fall", "fall", "delay"), ("fall_transition", "fall", "transition")):
+        table = tables[name]
+        slowest = np.array([[max(made_up_figures(order, rank, slew, load, edge)[figure] for rank in range(4))
+                             for load in table["index_2"]] for slew in table["index_1"]])
+        assert np.allclose(table["values"], slowest, rtol=0, atol=5e-4), name
+
+        # The state that is slowest changes inside the table, so no one state would have served
+        winners = {max(range(4), key=lambda rank: made_up_figures(order, rank, slew, load, edge)[figure])
+                   for slew in table["index_1"] for load in table["index_2"]}
+        assert len(winners) == 2, name
+
+    report = characteriser.context.report
+    assert report["side_states"]["CLK->Q rising_edge"] == [{"rise": r, "fall": f} for r, f in zip(rises, falls)]
+    assert len(report["tables"]["CLK->Q rising_edge"]["sides"]) == 4
+
+
+@pytest.mark.parametrize("energies, chosen", [((1, 2, 3, 4), 3), ((4, 3, 2, 1), 0), ((2, 4, 4, 1), 1)])
+def test_internal_energy_is_the_state_slowest_at_the_centre(tree, flop_clock_arc, energies, chosen):
+    arc, rises, falls = flop_clock_arc
+
+    # Delay ranks follow the energies, so the slowest state at the centre, the first on a tie, is chosen
+    def figures(job, edge):
+        rank = rank_in(job, edge, rises, falls)
+        delay = 0.2 + 0.4 * job.load + 0.01 * energies[rank]
+        return {"delay": delay, "transition": 0.05 + job.load, "energy": 0.001 * energies[rank] + 0.0001 * rank}
+
+    characteriser = with_edge_jobs(make_characteriser(tree, "sdfxtp_1", FakeService(answer_from(figures))))
+    result = characteriser.delays.delay_table(arc)
+    for edge in ("rise", "fall"):
+        written = np.array(result["power"]["tables"][f"{edge}_power"]["values"])
+        assert np.allclose(written, 0.001 * energies[chosen] + 0.0001 * chosen, rtol=0, atol=1e-7), edge
+    assert result["states"] == {"rise": rises[chosen], "fall": falls[chosen]}
+
+
+@pytest.mark.parametrize("slower", [0, 1])
+def test_delay_holdout_compares_the_slowest_state(tree, flop_clock_arc, slower):
+    arc, rises, falls = flop_clock_arc
+    pairings = [{"rise": rise, "fall": fall} for rise, fall in zip(rises, falls)]
+
+    # Every state is 300 ps but one, which is 100 ps slower in its rise
+    def figures(job, edge):
+        late = edge == "rise" and job.rise == rises[slower]
+        return {"delay": 0.3 + (0.1 if late else 0.0), "transition": 0.05, "energy": 0.001}
+
+    characteriser = with_edge_jobs(make_characteriser(tree, "sdfxtp_1", FakeService(answer_from(figures))))
+    flat = {"index_1": [0.01, 1.5], "index_2": [0.0005, 0.5]}
+    entry = {"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge",
+             "tables": {name: {**flat, "values": [[value, value], [value, value]]}
+                        for name, value in (("cell_rise", 0.3), ("rise_transition", 0.05), ("cell_fall", 0.3),
+                                            ("fall_transition", 0.05))}}
+    rows = holdout.delay_rows(characteriser, entry, pairings)
+    rise_rows = [row for row in rows if row["table"] == "cell_rise"]
+    assert rise_rows and all(row["verdict"] == "miss" for row in rise_rows)
+    assert all(row["simulated"] == pytest.approx(0.4) for row in rise_rows)
+    assert all(row["side"] == side_label(rises[slower]) for row in rise_rows)
+    assert all(row["verdict"] == "pass" for row in rows if row["table"] != "cell_rise")
+
+
+def test_delay_holdout_without_side_states_fails(tree):
+    characteriser = make_characteriser(tree, "sdfxtp_1", FakeService(None))
+    entry = {"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge", "tables": {"cell_rise": {}}}
+    with pytest.raises(holdout.HoldoutError, match="no side states"):
+        holdout.delay_rows(characteriser, entry, [])
 
 
 # FAILED RUNS

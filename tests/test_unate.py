@@ -189,20 +189,22 @@ def test_tables_from_their_own_output_edge(kit, pin, related_rise):
     states = result["states"]
     assert states["rise"]["SCD"] == 1 and states["fall"]["SCD"] == 0
 
-    table_jobs = service.jobs[characteriser.context.report["side_runs"][f"D->{pin} combinational"]:]
-    assert table_jobs
-    for job in table_jobs:
+    pairings = characteriser.context.report["side_states"][f"D->{pin} combinational"]
+    assert service.jobs
+    for job in service.jobs:
         rise, fall = job.settings["events"]
         assert (rise["name"], rise["output_edge"], rise["input_edge"]) == ("rise", "rise", related_rise)
         assert (fall["name"], fall["output_edge"]) == ("fall", "fall")
         assert fall["input_edge"] != rise["input_edge"]
 
-        # D moves the way the event names, each edge from its own side state
-        for event, state in ((rise, states["rise"]), (fall, states["fall"])):
+        # D moves the way the event names, each edge from the side state of one pairing
+        seen = {}
+        for event in (rise, fall):
             time, level = event_crossing(job, event)
             assert level == (event["input_edge"] == "rise")
-            for side in ("SCD", "SCE", "GATE"):
-                assert level_at(job, side, time) == state[side], (event["name"], side)
+            seen[event["name"]] = {side: level_at(job, side, time) for side in ("SCD", "SCE", "GATE")}
+        assert any(all(seen[edge][side] == pairing[edge][side] for edge in seen for side in seen[edge])
+                   for pairing in pairings), seen
 
 
 @pytest.mark.parametrize("pin", ["Q", "Q_N"])
