@@ -54,7 +54,7 @@ def main() -> None:
                                                               (0.2 + 0.01 * k) * 1e-9, 0.5e-9)
                                         for k in range(REPEATS + 1)]) for slew in SLEWS) / len(SLEWS)
             delay_arc = cell.delays[0]
-            states = characteriser.delays.side_states(delay_arc, 0.5, 0.01)
+            states = characteriser.delays.pairings(delay_arc)[0]
             delays = [characteriser.delays.delay_job(delay_arc, 0.5, 0.01 + 0.001 * k, states.get("rise"),
                                                      states.get("fall"))
                       for k in range(REPEATS + 1)]

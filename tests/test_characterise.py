@@ -16,6 +16,7 @@ from nodeshift.cells import load_cell, side_states
 from nodeshift.characterise import Characteriser
 from nodeshift.constraint_tables import bracket_half_width, constraint_sides, dominated_by
 from nodeshift.context import CharacteriseError, side_label
+from nodeshift.delays import slowest_at
 from nodeshift.extract import extract_cell
 from nodeshift.kit import load_kit, read_kit, write_kit
 from nodeshift.ngspice import RunFailed, Service
@@ -399,6 +400,18 @@ def test_delay_holdout_compares_the_slowest_state(tree, flop_clock_arc, slower):
     assert all(row["simulated"] == pytest.approx(0.4) for row in rise_rows)
     assert all(row["side"] == side_label(rises[slower]) for row in rise_rows)
     assert all(row["verdict"] == "pass" for row in rows if row["table"] != "cell_rise")
+
+
+@pytest.mark.parametrize("values, chosen", [((0.3, 0.4), 1), ((0.4, 0.3), 0), ((0.4, 0.4), 0)])
+def test_slowest_at_a_point(values, chosen):
+    samples = [SimpleNamespace(rows={(0.1, 0.02): {"cell_rise": value}}) for value in values]
+    assert slowest_at(samples, "cell_rise", (0.1, 0.02)) == chosen
+
+
+def test_slowest_at_a_point_not_simulated_fails():
+    samples = [SimpleNamespace(rows={(0.1, 0.02): {"cell_rise": 0.3}}), SimpleNamespace(rows={})]
+    with pytest.raises(CharacteriseError, match="not simulated"):
+        slowest_at(samples, "cell_rise", (0.1, 0.02))
 
 
 def test_delay_holdout_without_side_states_fails(tree):

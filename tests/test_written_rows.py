@@ -16,8 +16,8 @@ PROJECT = Path(__file__).parents[1]
 CORNER = "tt_025C_1v80"
 
 # Written values against direct runs on the C view, each in a side state that STA applies the table in.
-# dfrtp_4 has no when on its clear arc, so a file fitted with CLK high alone is also used with CLK low,
-# where the slave latch holds Q until RESET_B is near 0.3 V and Q falls on the tail of the ramp.
+# dfrtp_4 has no when on its clear arc, so STA applies it with CLK low too. There the slave latch holds Q
+# until RESET_B is near 0.3 V, so Q falls on the tail of the ramp and its slew is 60% above CLK high's.
 ROWS = {
     "dfrtp_4 clear with CLK low": {
         "cell": "dfrtp_4", "pin": "Q", "related_pin": "RESET_B", "timing_type": "clear", "edge": "fall",
@@ -26,10 +26,7 @@ ROWS = {
 }
 
 # Rows that the committed files still miss, run and reported, which fail CI once they pass
-MISSES: dict[str, str] = {
-    "dfrtp_4 clear with CLK low": "the committed clear arc was sampled with CLK high alone, the state slowest "
-                                  "at the grid centre",
-}
+MISSES: dict[str, str] = {}
 
 
 @pytest.fixture(scope="module")

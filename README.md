@@ -2,7 +2,7 @@
 
 nodeshift characterises the sequential cells of sky130_fd_sc_hd from their layout. Magic extracts each cell from the kit's `.mag`, ngspice simulates the extracted netlist with the combined sky130 model library, and a surrogate model fitted to a sparse set of runs is sampled on the kit's own index grids. The timing view is one Liberty file per cell and corner. The test view, a defect dictionary per cell with the detecting sequences, the supply current and the delay shift of every bridge and open, is built from the same extraction. Every number in both views comes from our own ngspice runs.
 
-The cells built so far are the six of the specification: the scan flip-flops sdfxtp_1 and sedfxtp_1, the flip-flop with reset dfrtp_4, the latch dlxtp_1 and the clock gates dlclkp_1 and sdlclkp_2 (all sky130_fd_sc_hd). `lib/` holds them at tt_025C_1v80. They are characterised at ss_100C_1v60 and ff_n40C_1v95 too, and those grids are committed, but both corners are left out of `lib/`, because signoff puts their median error against the kit's tables over 10% (12.9% and 14.8%, `signoff run signoff/seq_library.toml` at 07f143b on a tree that held both, in `reports/characterisation.md`). `reports/kit_offset.md` (`python benchmarks/kit_offset.py` at 453dc2b) shows much of that gap on a plain kit inverter. An arc that missed its bound is left out of its file and stands on `signoff/pending` with its measured error, and so does the rest of the specification (the defect dictionary among it).
+The cells built so far are the six of the specification: the scan flip-flops sdfxtp_1 and sedfxtp_1, the flip-flop with reset dfrtp_4, the latch dlxtp_1 and the clock gates dlclkp_1 and sdlclkp_2 (all sky130_fd_sc_hd). `lib/` holds them at tt_025C_1v80. They are characterised at ss_100C_1v60 and ff_n40C_1v95 too, and those grids are committed, but both corners are left out of `lib/`, because signoff puts their median error against the kit's tables over 10% (12.9% and 14.8%, `signoff run signoff/seq_library.toml` at 758fb6c on a tree that held both, in `reports/characterisation.md`). `reports/kit_offset.md` (`python benchmarks/kit_offset.py` at 453dc2b) shows much of that gap on a plain kit inverter. An arc that missed its bound is left out of its file and stands on `signoff/pending` with its measured error, and so does the rest of the specification (the defect dictionary among it).
 
 ## Requirements
 
@@ -28,7 +28,7 @@ The Liberty files are written to `build/lib/CORNER/`, and each corner's wall tim
 
 | module | tables |
 |---|---|
-| `nodeshift/delays.py` | cell_rise, cell_fall, rise_transition, fall_transition and internal power of every delay arc |
+| `nodeshift/delays.py` | cell_rise, cell_fall, rise_transition and fall_transition of every delay arc, one sampled surface per side state, the slowest written, and internal power in the state slowest at the grid centre |
 | `nodeshift/constraint_tables.py` | setup, hold, recovery and removal, one sampled surface per side state, the worst written |
 | `nodeshift/pulses.py` | min_pulse_width of clock and enable pins, and of a clear's asserting pulse |
 | `nodeshift/pins.py` | pin capacitance, input energy and leakage |
@@ -44,7 +44,7 @@ The holdout file also holds the SHA-256 digests of the `result.json` and the gri
 `nodeshift report` writes `reports/characterisation.md` from the fits, the holdout, the Liberty files in `build/lib/` and signoff's `report.json`. It refuses figures from more than one commit, from a tree with uncommitted changes or from outside a git checkout, and a signoff report older than the Liberty files it judged. The committed report is therefore made by committing the sources first and then running, at that commit:
 
 ```
-nodeshift run --regrid --corner tt_025C_1v80 --corner ss_100C_1v60 --corner ff_n40C_1v95
+nodeshift run --corner tt_025C_1v80 --corner ss_100C_1v60 --corner ff_n40C_1v95   # --regrid decides grids/ anew
 nodeshift liberty --committed --corner tt_025C_1v80    # and each other corner
 nodeshift step-study --corner tt_025C_1v80             # ss and ff with --out reports/step_study_CORNER.md
 signoff run signoff/seq_library.toml
@@ -53,6 +53,8 @@ nodeshift report --lib-root lib --signoff-report build/signoff/seq_library/repor
     --step-study doc/step_study.json --step-study reports/step_study_ss_100C_1v60.json \
     --step-study reports/step_study_ff_n40C_1v95.json
 ```
+
+For that signoff run, the `[[corner]]` entries of the corners left out of `lib/` are given their `lib/` paths, and the change is undone before the report, which needs a clean tree.
 
 The report opens with the full run: each corner's wall time, transients and deck loads as `nodeshift run` recorded them in `build/fit/CORNER/run.json`, which is written only when every cell of the corner is done.
 
@@ -118,6 +120,8 @@ bash tests/run.sh
 ```
 
 The unit tests run under pytest-xdist, one worker per core that the process may use, each test file on one worker. After them, `nodeshift arc-check` compares every committed file in `lib/` with its cell description. An arc that the description calls for and the file lacks must stand on `signoff/pending` under its `arc:` key, and every `arc:` row must name an arc that its file lacks.
+
+`tests/test_written_rows.py` times single written values against direct runs on the C view, each in a side state that a timing tool applies the table in. A row that the committed files still miss is listed there with its cause, and fails the tests only once it passes.
 
 `.ci/run` installs any missing Debian package and then runs the same command. Each stage prints its elapsed time.
 
