@@ -8,7 +8,7 @@ from nodeshift import sampler, tables
 from nodeshift.bench import GAP, START, Drive
 from nodeshift.context import (TAIL, CellContext, CharacteriseError, TableKind, delay_tables, edge_name, kit_tables,
                                side_label)
-from nodeshift.delays import written_values
+from nodeshift.delays import worst_of, worst_table
 from nodeshift.surrogate import fit_best
 
 BRACKET_SPREADS = 3  # leave-one-out errors on each side of a prediction
@@ -420,13 +420,9 @@ class ConstraintTables(TableKind):
                         lambda side: self.sample_side(arc, kind, edge, side, index_1, index_2, table_name,
                                                       guide=guide, leaders=(guide,)), sides[1:]))
 
-            fits = [result.fits["value"] for result, _ in samples]
-
-            def worst(points, fits=fits):
-                return np.max([fit.predict(points)[0] for fit in fits], axis=0)
-
-            grid = self._constraint_grid(table_name, index_1, index_2, worst)
-            out[table] = self._worst_table([result for result, _ in samples], grid)
+            grid = self._constraint_grid(table_name, index_1, index_2,
+                                         worst_of([result.fits["value"] for result, _ in samples]))
+            out[table] = worst_table([result for result, _ in samples], "value", grid)
             with self.context.lock:
                 relaxed_runs = self.relaxed_runs.get((arc.pin, kind, edge), 0)
                 self.context.report["side_states"][table_name] = sides
@@ -449,13 +445,3 @@ class ConstraintTables(TableKind):
             self.context.grids[name] = {"index_1": list(map(float, first)), "index_2": list(map(float, second)),
                                         "inserted": [str(item) for item in report]}
         return first, second
-
-    def _worst_table(self, results, grid):
-        """Worst side at every grid point, each side's simulated value standing where it was sampled."""
-        index_1, index_2 = grid
-        points = np.array([(a, b) for a in index_1 for b in index_2])
-        columns = [written_values(result.fits["value"], points, result.points, result.values["value"])
-                   for result in results]
-        values = np.max(columns, axis=0).reshape(len(index_1), len(index_2))
-        return {"index_1": list(map(float, index_1)), "index_2": list(map(float, index_2)),
-                "values": values.tolist()}

@@ -47,6 +47,17 @@ def worst_of(fits):
     return lambda points: np.max([fit.predict(points)[0] for fit in fits], axis=0)
 
 
+def worst_table(samples, target: str, grid) -> dict:
+    """The worst sample at every grid point, each sample's simulated values standing where they were sampled."""
+    index_1, index_2 = grid
+    points = np.array([(a, b) for a in index_1 for b in index_2])
+    columns = [written_values(sample.fits[target], points, sample.points, sample.values[target])
+               for sample in samples]
+    values = np.max(columns, axis=0).reshape(len(index_1), len(index_2))
+    return {"index_1": list(map(float, index_1)), "index_2": list(map(float, index_2)),
+            "values": values.tolist()}
+
+
 def slowest_at(samples, target: str, point) -> int:
     """The sample with the largest simulated target at a point, the first one on a tie."""
     found = []
@@ -182,7 +193,7 @@ class DelayTables(TableKind):
                                                                  timing, pairing), pairings))
         envelopes = {target: worst_of([sample.fits[target] for sample in samples]) for target in timing}
         grid = self._grid(name, index_1, index_2, "delay", envelopes)
-        tables_out = {target: self._worst_table(samples, target, grid) for target in timing}
+        tables_out = {target: worst_table(samples, target, grid) for target in timing}
 
         # Internal energy is that of the state slowest at the grid centre
         centre = (float(index_1[sampler.centre(len(index_1))]), float(index_2[sampler.centre(len(index_2))]))
@@ -246,16 +257,6 @@ class DelayTables(TableKind):
             self.context.grids[name] = {"index_1": list(map(float, first)), "index_2": list(map(float, second)),
                                         "inserted": inserted}
         return first, second
-
-    def _worst_table(self, samples, target, grid):
-        """Slowest side state at every grid point, each state's simulated value standing where it was sampled."""
-        index_1, index_2 = grid
-        points = np.array([(a, b) for a in index_1 for b in index_2])
-        columns = [written_values(sample.fits[target], points, sample.points, sample.values[target])
-                   for sample in samples]
-        values = np.max(columns, axis=0).reshape(len(index_1), len(index_2))
-        return {"index_1": list(map(float, index_1)), "index_2": list(map(float, index_2)),
-                "values": values.tolist()}
 
     def _power_table(self, sample, target, grid):
         index_1, index_2 = grid

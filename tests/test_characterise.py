@@ -16,7 +16,7 @@ from nodeshift.cells import load_cell, side_states
 from nodeshift.characterise import Characteriser
 from nodeshift.constraint_tables import bracket_half_width, constraint_sides, dominated_by
 from nodeshift.context import CharacteriseError, side_label
-from nodeshift.delays import slowest_at
+from nodeshift.delays import slowest_at, worst_table
 from nodeshift.extract import extract_cell
 from nodeshift.kit import load_kit, read_kit, write_kit
 from nodeshift.ngspice import RunFailed, Service
@@ -551,14 +551,12 @@ def side_sample(fit: PlaneFit, points=(), values=()) -> SimpleNamespace:
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_worst_table_per_point(tree, order):
-    characteriser = make_characteriser(tree, "sdfxtp_1", None)
-
+def test_worst_table_per_point(order):
     # One side is worse at the fast clock, the other at the slow clock. The first side's simulated
     # value at (0.01, 1.5) stands in place of its prediction and wins that point.
     first = side_sample(PlaneFit(0.10, 0.10, 0.0), points=[(0.01, 1.5)], values=[0.13])
     second = side_sample(PlaneFit(0.20, 0.0, -0.05), points=[(1.5, 1.5)], values=[0.0])
-    table = characteriser.constraints._worst_table([first, second][::order], ([0.01, 1.5], [0.01, 1.5]))
+    table = worst_table([first, second][::order], "value", ([0.01, 1.5], [0.01, 1.5]))
 
     assert table["index_1"] == [0.01, 1.5] and table["index_2"] == [0.01, 1.5]
     assert np.allclose(table["values"], [[0.1995, 0.13], [0.25, 0.25]], rtol=0, atol=1e-12)

@@ -55,7 +55,18 @@ def runs_of(**changed) -> dict:
     return runs
 
 
-def fit_tree(tmp_path, rows, transients=True, sides=None, runs=None, retries=RETRIES, record=None):
+def delay_summary(state, transients):
+    return {"side": {"rise": state, "fall": state}, "simulated": transients, "candidates": 56,
+            "winners": {"cell_rise": "cubic", "cell_fall": "cubic"}, "stop": "converged"}
+
+
+def delay_table(sides, transients, targets=("cell_rise", "rise_transition", "cell_fall", "fall_transition")):
+    return {"kind": "delay", "sides": sides, "simulated": transients, "candidates": 56,
+            "winners": {target: ["cubic"] for target in targets}, "stop": ["converged"],
+            "transients": transients, "written": [7, 7]}
+
+
+def fit_tree(tmp_path, rows, transients=True, sides=None, runs=None, retries=RETRIES, record=None, delays=None):
     runs = runs or runs_of()
     folder = tmp_path / "fit" / CORNER / "dlxtp_1"
     folder.mkdir(parents=True)
@@ -66,7 +77,7 @@ def fit_tree(tmp_path, rows, transients=True, sides=None, runs=None, retries=RET
     table = {"kind": "constraint", "sides": sides, "relaxed_transients": 20, "written": [5, 5], "step_ps": 10.0}
     if transients:
         table["transients"] = sum(side.get("transients", 0) for side in sides) + 20
-    report = {"tables": {HOLD_TABLE: table}, "run": runs["report.json"]}
+    report = {"tables": {HOLD_TABLE: table, **(delays or {})}, "run": runs["report.json"]}
     if retries is not None:
         report["retries"] = retries
     (folder / "report.json").write_text(json.dumps(report))
@@ -199,6 +210,25 @@ def test_missing_side_transient_count_fails(tmp_path):
 def test_constraint_table_without_sides_fails(tmp_path):
     tree = fit_tree(tmp_path, [row("D<-GATE:hold_falling", "rise_constraint", 0.001)], sides=[])
     with pytest.raises(ReportError, match=f"{HOLD_TABLE}: the report has no side states"):
+        report_text(tmp_path, tree)
+
+
+def test_delay_transients_per_table_pair(tmp_path):
+    # Two states of an arc that times both edges serve two pairs with 120 transients, and a clear arc's
+    # one state serves one pair with 45, so the average is (120 + 45) / 3 = 55.0
+    delays = {"GATE->Q rising_edge": delay_table([delay_summary({"D": 0}, 60), delay_summary({"D": 1}, 60)], 120),
+              "GATE->Q clear": delay_table([delay_summary({"D": 1}, 45)], 45, ("cell_fall", "fall_transition"))}
+    tree = fit_tree(tmp_path, [row("D<-GATE:hold_falling", "rise_constraint", 0.001)], delays=delays)
+    text = report_text(tmp_path, tree)
+    assert "| dlxtp_1 | GATE->Q rising_edge | 2 | 120 | 56 | 120 | 62 | 7x7 | cubic | converged |" in text
+    assert "| dlxtp_1 | GATE->Q clear | 1 | 45 | 56 | 45 | 62 | 7x7 | cubic | converged |" in text
+    assert "Delay and slew table pairs used 55.0 transients each on average" in text
+
+
+def test_delay_table_without_sides_fails(tmp_path):
+    delays = {"GATE->Q rising_edge": delay_table([], 120)}
+    tree = fit_tree(tmp_path, [row("D<-GATE:hold_falling", "rise_constraint", 0.001)], delays=delays)
+    with pytest.raises(ReportError, match="GATE->Q rising_edge: the report has no side states"):
         report_text(tmp_path, tree)
 
 

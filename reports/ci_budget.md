@@ -53,4 +53,4 @@ The estimate of 472 s leaves out the holdout bisections, the pulse-width, capaci
 
 ## Rebuild
 
-The committed Liberty files of tt_025C_1v80 were written by `nodeshift run --corner tt_025C_1v80 --workers 8` and `nodeshift liberty --committed --corner tt_025C_1v80` at commit 758fb6c in a clean work tree, from the committed grids. Below the header they differ from the files of 07f143b in the delay and slew tables of the arcs with more than one side state, which now hold the slowest state at each point (by up to +50.8 ps, dfrtp_4 RESET_B to Q fall_transition), in the internal power of those arcs (by up to 4.6%, sdfxtp_1 CLK to Q), and by up to 1.2 ps in a few constraint tables, whose relaxed distance follows the delay tables. The grids of all three corners are those of 07f143b but two, dfrtp_4 RESET_B to Q at ss and sdlclkp_2 CLK to GCLK at ff, which the new tables could not be interpolated on within 2% and which `nodeshift run` decided anew once their grid files were removed. CI rebuilds sdfxtp_1 and dlxtp_1 with 2 workers from the committed grids, and signoff's `[[rebuilt]]` check compares both with these files.
+The committed Liberty files of tt_025C_1v80 were written by `nodeshift run --corner tt_025C_1v80 --workers 8` and `nodeshift liberty --committed --corner tt_025C_1v80` at commit 758fb6c in a clean work tree, from the committed grids. Below the header they differ from the files of 07f143b in the delay and slew tables of the arcs with more than one side state, which now hold the slowest state at each point (by up to +50.8 ps, dfrtp_4 RESET_B to Q fall_transition), in the internal power of those arcs (by up to 4.6%, sdfxtp_1 CLK to Q), and by up to 1.2 ps in a few constraint tables, whose relaxed distance follows the delay tables. The grids of all three corners are those of 07f143b but two, dfrtp_4 RESET_B to Q at ss and sdlclkp_2 CLK to GCLK at ff, which the new tables could not be interpolated on within 2% and which `nodeshift run` decided anew once their grid files were removed. The commit after 758fb6c moves the worst-state table of delay and constraint tables into one function, `worst_table` in `nodeshift/delays.py`, with the same arithmetic. CI rebuilds sdfxtp_1 and dlxtp_1 with 2 workers from the committed grids, and signoff's `[[rebuilt]]` check compares both with these files.
