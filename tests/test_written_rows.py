@@ -2,12 +2,14 @@ from pathlib import Path
 
 import pytest
 
+from nodeshift import constraints as rules
 from nodeshift import tables
+from nodeshift.bench import GAP, START, Drive
 from nodeshift.cells import load_cell
-from nodeshift.context import CellContext
+from nodeshift.context import TAIL, CellContext
 from nodeshift.delays import DelayTables
 from nodeshift.extract import extract_cell
-from nodeshift.holdout import delay_bound
+from nodeshift.holdout import constraint_bound, delay_bound
 from nodeshift.kit import read_kit
 from nodeshift.liberty import read_written
 from nodeshift.ngspice import Service
@@ -25,22 +27,38 @@ ROWS = {
         "tables": {"cell_fall": "delay", "fall_transition": "transition"}},
 }
 
+# Clock-gate constraints bisected on a deck of the test's own, in the cycle that STA checks: the enables
+# stand at their levels through an earlier CLK pulse, which leaves the gate's internal nodes as a
+# running clock does, and then the constrained pin moves against the timed CLK rise.
+CONSTRAINTS = {
+    "sdlclkp_2 GATE disabling setup after a CLK pulse": {
+        "cell": "sdlclkp_2", "pin": "GATE", "related_pin": "CLK", "timing_type": "setup_rising",
+        "table": "fall_constraint", "levels": {"GATE": 1, "SCE": 0}, "after": 0, "rule": "gate_disabling",
+        "point": (0.01, 1.5)},
+}
+
 # Rows that the committed files still miss, run and reported, which fail CI once they pass
-MISSES: dict[str, str] = {}
+MISSES: dict[str, str] = {
+    "sdlclkp_2 GATE disabling setup after a CLK pulse": "written 718.0 ps, bisected 725.0 ps: the file's trials "
+    "had no earlier CLK pulse, and once GCLK has pulsed a falling GATE must come 7 ps sooner to stop it",
+}
+
+
+def listed(names):
+    return [pytest.param(name, marks=pytest.mark.xfail(strict=True, reason=MISSES[name])) if name in MISSES
+            else name for name in sorted(names)]
 
 
 @pytest.fixture(scope="module")
 def extracted(tmp_path_factory):
     root = tmp_path_factory.mktemp("written_rows")
-    views = {name: extract_cell(name, out_dir=root / "extract")["c_view"]
-             for name in sorted({row["cell"] for row in ROWS.values()})}
+    names = {row["cell"] for row in ROWS.values()} | {row["cell"] for row in CONSTRAINTS.values()}
+    views = {name: extract_cell(name, out_dir=root / "extract")["c_view"] for name in sorted(names)}
     with Service(root / "build", workers=2) as service:
         yield views, service
 
 
-@pytest.mark.parametrize("name", [
-    pytest.param(name, marks=pytest.mark.xfail(strict=True, reason=MISSES[name])) if name in MISSES else name
-    for name in sorted(ROWS)])
+@pytest.mark.parametrize("name", listed(ROWS))
 def test_written_value_against_a_direct_run(extracted, name):
     row = ROWS[name]
     views, service = extracted
@@ -66,3 +84,50 @@ def test_written_value_against_a_direct_run(extracted, name):
             misses.append(f"{table}: written {value * 1e3:.1f} ps, simulated {simulated * 1e3:.1f} ps, "
                           f"bound {delay_bound(simulated) * 1e3:.1f} ps")
     assert not misses, "; ".join(misses)
+
+
+def gate_trial_job(context, row, offset):
+    """A setup trial of a clock gate: a CLK pulse with the pins at row["levels"], then the constrained pin
+    moves to row["after"] offset (s) ahead of the timed CLK rise, which stays high until GCLK has settled."""
+    bench, cell = context.bench, context.cell
+    related, constrained = row["point"]
+    r_clock, r_data = bench.ramp(related), bench.ramp(constrained)
+    load = context.constraint_load()
+    settle = bench.settle(load) + r_clock
+    drives = {pin: Drive(row["levels"].get(pin, 0)) for pin in cell.inputs}
+    clock = drives[row["related_pin"]]
+    pulse = START + r_clock
+    clock.to(pulse, 1, related).to(pulse + settle, 0, related)
+    edge_time = pulse + 2 * settle + GAP + r_data + max(offset, 0.0)
+    drives[row["pin"]].to(edge_time - offset, row["after"], constrained)
+    close = max(edge_time, edge_time - offset) + r_data + settle
+    clock.to(edge_time, 1, related).to(close, 0, related)
+    end = close + r_clock
+    output = context.output()
+    settings = {"rule": row["rule"], "reference": row["related_pin"].lower(), "output": output.lower(),
+                "threshold": bench.threshold(), "end": end, "after": edge_time - r_clock}
+    return bench.job(drives, {output: load}, end + TAIL, "trial", settings, step=context.step, table=row["table"])
+
+
+@pytest.mark.parametrize("name", listed(CONSTRAINTS))
+def test_written_constraint_against_a_direct_run(extracted, name):
+    row = CONSTRAINTS[name]
+    views, service = extracted
+    cell = load_cell(row["cell"], PROJECT / "cells")
+    kit = read_kit(CORNER, [cell.name])
+    written = read_written(PROJECT / "lib" / CORNER / f"{cell.name}.lib")
+    entry = next(entry for entry in written["timing"] if entry["pin"] == row["pin"]
+                 and entry["related_pin"] == row["related_pin"] and entry["timing_type"] == row["timing_type"])
+    found = entry["tables"][row["table"]]
+    value = float(tables.bilinear(found["index_1"], found["index_2"], found["values"], *row["point"]))
+
+    context = CellContext(cell, kit, views[row["cell"]], service, log=lambda *args: None)
+
+    def trial(offset):
+        result = context.run_one(gate_trial_job(context, row, offset))
+        return rules.Trial(result["passed"], result["figures"], result["reason"])
+
+    simulated = rules.bisect_from_prediction(trial, value * 1e-9).value * 1e9
+    error = abs(value - simulated)
+    bound = constraint_bound(simulated)
+    assert error <= bound, f"written {value * 1e3:.1f} ps, simulated {simulated * 1e3:.1f} ps, bound {bound * 1e3:.1f} ps"
