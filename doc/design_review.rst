@@ -5,7 +5,7 @@ The design review of the plan, held before any design work, gave findings R1
 to R11, and a second reading of the plan and the specification was filed as
 issue 7 (cases 7.1 to 7.6). The review of the revised constraint design gave
 findings C1 to C4, and the review of the revised dictionary design findings D1
-to D6, of which D1 to D4 and D6 are covered here and D5 comes with the proof. Rows N1 to N11 are findings of our own runs. Each row
+to D6, of which D1 to D4 and D6 are covered here and D5 comes with the proof. Rows N1 to N12 are findings of our own runs. Each row
 below gives the failing case in short, the change we made and the test or run
 that covers it. The severities of R1 to R11, C1 to C4, D1 to D4 and D6 are the
 reviews' own. Issue 7 gave none, so those of 7.1 to 7.6 are ours, as are those
@@ -527,3 +527,10 @@ A finding whose part is not built yet names that part and stands on
      - Each side state of a delay arc is sampled and the slowest written per
        point.
      - ``tests/test_written_rows.py``, the holdout.
+   * - N12
+     - sdlclkp_2 disabling setups, bisected with no earlier GCLK pulse, were
+       7 ps short once GCLK had pulsed.
+     - high
+     - Every clock-gate trial follows a CLK pulse with the enables at their
+       levels.
+     - ``tests/test_written_rows.py``, ``tests/test_kinds.py``.

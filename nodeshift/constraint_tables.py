@@ -5,7 +5,7 @@ import numpy as np
 from nodeshift import cells as logic
 from nodeshift import constraints as rules
 from nodeshift import sampler, tables
-from nodeshift.bench import GAP, START, Drive
+from nodeshift.bench import GAP, LOADING_FLOOR_PF, START, Drive
 from nodeshift.context import (TAIL, CellContext, CharacteriseError, TableKind, delay_tables, edge_name, kit_tables,
                                side_label)
 from nodeshift.delays import worst_of, worst_table
@@ -187,12 +187,21 @@ class ConstraintTables(TableKind):
                              table=table)
 
         if group == "clock_gate":
-            # The enable latch is transparent from the start with CLK low, and the timed CLK rise closes it
+            # A CLK pulse with the enables at their levels before the move, as in the cycle before the
+            # checked one, because a GCLK pulse leaves a node of sdlclkp_2 that moves its disabling setups
+            # by 7 ps. The pulse has the kit's fastest edges, since its slew moved no setup. The enable latch
+            # is transparent again with CLK low, and the timed CLK rise closes it.
             drives = {pin: Drive(side.get(pin, 0)) for pin in cell.inputs}
             drives[clock] = Drive(0)
             drives[arc.pin] = Drive(before)
+            fast = self.context.kit_slew()
+            r_fast = bench.ramp(fast)
+            pulse_settle = bench.settle(max(load, LOADING_FLOOR_PF)) + r_fast
+            pulse = START + r_fast
+            drives[clock].to(pulse, 1, fast).to(pulse + pulse_settle, 0, fast)
+            ready = pulse + 2 * pulse_settle
             lead = max(offset if early else -offset, 0.0)
-            edge_time = START + lead + r_data + r_clock + GAP
+            edge_time = ready + lead + r_data + r_clock + GAP
             data_time = edge_time - offset if early else edge_time + offset
             drives[arc.pin].to(data_time, after, constrained_slew)
 

@@ -170,16 +170,34 @@ def test_clock_gate_trial_timeline(tree, kind, offset):
 
     clock = crossings(*pwl(job, "CLK"), vdd)
     gate = crossings(*pwl(job, "GATE"), vdd)
-    assert [edge for _, edge in clock] == ["rise", "fall"]
+    assert [edge for _, edge in clock] == ["rise", "fall", "rise", "fall"]
     assert [edge for _, edge in gate] == ["rise"]
-    rise, fall = clock[0][0], clock[1][0]
+    rise, fall = clock[2][0], clock[3][0]
     expected = rise - offset if kind.startswith("setup") else rise + offset
     assert gate[0][0] == pytest.approx(expected, abs=1e-12)
 
-    # The whole GATE ramp lies before CLK falls, so the rule judges a high phase that saw it
+    # An earlier pulse with GATE still low, and its GCLK edges settled before GATE moves or the rule looks
     ramp = characteriser.context.bench.ramp(0.5)
+    settled = clock[1][0] + characteriser.context.bench.settle(0.01)
+    assert settled < gate[0][0] - ramp and settled < job.settings["after"]
+
+    # The whole GATE ramp lies before CLK falls, so the rule judges a high phase that saw it
     assert gate[0][0] + ramp < fall
     assert job.settings["after"] < rise < fall < job.settings["end"] < job.stop
+
+
+def test_clock_gate_relaxed_run_follows_a_pulse(tree):
+    characteriser = make(tree, "sdlclkp_2")
+    arc = arc_of(characteriser, "SCE")
+    job = characteriser.constraints.constraint_job(arc, "hold_rising", "fall", {"GATE": 0}, 0.5, 0.5, 1e-9, None,
+                                                   measure="delay")
+    vdd = characteriser.context.bench.vdd
+    clock = crossings(*pwl(job, "CLK"), vdd)
+    assert [edge for _, edge in clock] == ["rise", "fall", "rise", "fall"]
+    times, levels = pwl(job, "SCE")
+    assert levels[0] == pytest.approx(vdd)
+    assert crossings(times, levels, vdd)[0][0] > clock[2][0]
+    assert clock[1][0] < job.settings["window"][0] < clock[2][0]
 
 
 def test_quiet_states(tree):

@@ -29,7 +29,7 @@ The Liberty files are written to `build/lib/CORNER/`, and each corner's wall tim
 | module | tables |
 |---|---|
 | `nodeshift/delays.py` | cell_rise, cell_fall, rise_transition and fall_transition of every delay arc, one sampled surface per side state, the slowest written, and internal power in the state slowest at the grid centre |
-| `nodeshift/constraint_tables.py` | setup, hold, recovery and removal, one sampled surface per side state, the worst written |
+| `nodeshift/constraint_tables.py` | setup, hold, recovery and removal, one sampled surface per side state, the worst written, and a clock gate's trials each after a CLK pulse with the enables at their levels |
 | `nodeshift/pulses.py` | min_pulse_width of clock and enable pins, and of a clear's asserting pulse |
 | `nodeshift/pins.py` | pin capacitance, input energy and leakage |
 
