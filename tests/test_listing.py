@@ -12,7 +12,7 @@ from nodeshift.cells import load_cell
 PROJECT = Path(__file__).parents[1]
 TT = "tt_025C_1v80"
 PREFIX = "sky130_fd_sc_hd__"
-LISTED = pending_key("dlclkp_1", TT, "GATE<-CLK:hold_rising")  # the committed tree's one arc row
+LISTED = pending_key("sdlclkp_2", TT, "GATE<-CLK:hold_rising")  # the committed tree's one arc row
 
 
 @pytest.fixture
@@ -115,8 +115,8 @@ def test_removed_arc_with_row_passes(tree):
 def test_committed_miss_without_its_row_fails(tree):
     drop_row(tree, LISTED)
     found = check(tree)
-    assert found.unlisted == [f"dlclkp_1 {TT} GATE<-CLK:hold_rising: not in {library(tree, 'dlclkp_1')}"]
-    refused(invoke(), "dlclkp_1", "GATE<-CLK:hold_rising")
+    assert found.unlisted == [f"sdlclkp_2 {TT} GATE<-CLK:hold_rising: not in {library(tree, 'sdlclkp_2')}"]
+    refused(invoke(), "sdlclkp_2", "GATE<-CLK:hold_rising")
 
 
 @pytest.mark.parametrize("short, pin, timing_type", [
@@ -171,10 +171,10 @@ def test_row_naming_nothing_that_exists_fails(tree, key, reason):
 
 
 def test_row_for_a_file_removed_by_its_cell_fails(tree):
-    library(tree, "dlclkp_1").unlink()
+    library(tree, "sdlclkp_2").unlink()
     found = check(tree)
-    assert found.missing_files == [f"dlclkp_1 {TT}: {library(tree, 'dlclkp_1')}"]
-    assert found.stale == [f"{LISTED}: {library(tree, 'dlclkp_1')} does not exist"]
+    assert found.missing_files == [f"sdlclkp_2 {TT}: {library(tree, 'sdlclkp_2')}"]
+    assert found.stale == [f"{LISTED}: {library(tree, 'sdlclkp_2')} does not exist"]
 
 
 # FILES AND FOLDERS

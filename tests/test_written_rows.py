@@ -38,10 +38,7 @@ CONSTRAINTS = {
 }
 
 # Rows that the committed files still miss, run and reported, which fail CI once they pass
-MISSES: dict[str, str] = {
-    "sdlclkp_2 GATE disabling setup after a CLK pulse": "written 718.0 ps, bisected 725.0 ps: the file's trials "
-    "had no earlier CLK pulse, and once GCLK has pulsed a falling GATE must come 7 ps sooner to stop it",
-}
+MISSES: dict[str, str] = {}
 
 
 def listed(names):

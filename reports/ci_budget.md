@@ -53,4 +53,4 @@ The estimate of 472 s leaves out the holdout bisections, the pulse-width, capaci
 
 ## Rebuild
 
-The committed Liberty files of tt_025C_1v80 were written by `nodeshift run --corner tt_025C_1v80 --workers 8` and `nodeshift liberty --committed --corner tt_025C_1v80` at commit 758fb6c in a clean work tree, from the committed grids. Below the header they differ from the files of 07f143b in the delay and slew tables of the arcs with more than one side state, which now hold the slowest state at each point (by up to +50.8 ps, dfrtp_4 RESET_B to Q fall_transition), in the internal power of those arcs (by up to 4.6%, sdfxtp_1 CLK to Q), and by up to 1.2 ps in a few constraint tables, whose relaxed distance follows the delay tables. The grids of all three corners are those of 07f143b but two, dfrtp_4 RESET_B to Q at ss and sdlclkp_2 CLK to GCLK at ff, which the new tables could not be interpolated on within 2% and which `nodeshift run` decided anew once their grid files were removed. The commit after 758fb6c moves the worst-state table of delay and constraint tables into one function, `worst_table` in `nodeshift/delays.py`, with the same arithmetic. CI rebuilds sdfxtp_1 and dlxtp_1 with 2 workers from the committed grids, and signoff's `[[rebuilt]]` check compares both with these files.
+The committed Liberty files of tt_025C_1v80 were written by `nodeshift run --corner tt_025C_1v80 --workers 4` and `nodeshift liberty --corner tt_025C_1v80 --committed` at commit 7c07afc in a clean work tree. Below the header, the files of sdfxtp_1, sedfxtp_1, dfrtp_4 and dlxtp_1 are those of 758fb6c. The clock gates' trials follow a CLK pulse since 7c07afc, so their constraint tables moved: the disabling setups of sdlclkp_2 by up to +7.3 ps, its SCE enabling hold by up to -8.3 ps and the other setups and holds of both gates by at most 3.2 ps. dlclkp_1 now carries its GATE hold, and sdlclkp_2 leaves out its GATE hold, which missed its holdout bound. The clock gates' grids at all three corners and dfrtp_4's at ss were decided anew by `nodeshift run` once their grid files were removed, which moved sdlclkp_2 CLK to GCLK by up to 0.9 ps on its new grid, and every other grid file is that of 758fb6c. CI rebuilds sdfxtp_1 and dlxtp_1 with 2 workers from the committed grids, and signoff's `[[rebuilt]]` check compares both with these files.
