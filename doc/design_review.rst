@@ -529,7 +529,8 @@ A finding whose part is not built yet names that part and stands on
      - ``tests/test_written_rows.py``, the holdout.
    * - N12
      - sdlclkp_2 disabling setups, bisected with no earlier GCLK pulse, were
-       7 ps short once GCLK had pulsed.
+       7 ps short once GCLK had pulsed (GATE 718.0 against 725.0 ps,
+       ``tests/test_written_rows.py`` at f87445f).
      - high
      - Every clock-gate trial follows a CLK pulse with the enables at their
        levels.

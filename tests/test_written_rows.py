@@ -55,15 +55,21 @@ def extracted(tmp_path_factory):
         yield views, service
 
 
-@pytest.mark.parametrize("name", listed(ROWS))
-def test_written_value_against_a_direct_run(extracted, name):
-    row = ROWS[name]
-    views, service = extracted
+def written_entry(row):
+    """The row's cell, its kit at CORNER and the committed timing group of the row's arc."""
     cell = load_cell(row["cell"], PROJECT / "cells")
     kit = read_kit(CORNER, [cell.name])
     written = read_written(PROJECT / "lib" / CORNER / f"{cell.name}.lib")
     entry = next(entry for entry in written["timing"] if entry["pin"] == row["pin"]
                  and entry["related_pin"] == row["related_pin"] and entry["timing_type"] == row["timing_type"])
+    return cell, kit, entry
+
+
+@pytest.mark.parametrize("name", listed(ROWS))
+def test_written_value_against_a_direct_run(extracted, name):
+    row = ROWS[name]
+    views, service = extracted
+    cell, kit, entry = written_entry(row)
     arc = next(arc for arc in cell.delays if arc.pin == row["pin"] and arc.related_pin == row["related_pin"]
                and arc.timing_type == row["timing_type"])
 
@@ -110,11 +116,7 @@ def gate_trial_job(context, row, offset):
 def test_written_constraint_against_a_direct_run(extracted, name):
     row = CONSTRAINTS[name]
     views, service = extracted
-    cell = load_cell(row["cell"], PROJECT / "cells")
-    kit = read_kit(CORNER, [cell.name])
-    written = read_written(PROJECT / "lib" / CORNER / f"{cell.name}.lib")
-    entry = next(entry for entry in written["timing"] if entry["pin"] == row["pin"]
-                 and entry["related_pin"] == row["related_pin"] and entry["timing_type"] == row["timing_type"])
+    cell, kit, entry = written_entry(row)
     found = entry["tables"][row["table"]]
     value = float(tables.bilinear(found["index_1"], found["index_2"], found["values"], *row["point"]))
 
