@@ -6,7 +6,8 @@ from nodeshift import constraints as rules
 from nodeshift import tables
 from nodeshift.bench import GAP, START, Drive
 from nodeshift.cells import load_cell
-from nodeshift.context import TAIL, CellContext
+from nodeshift.constraint_tables import ConstraintTables, constraint_sides
+from nodeshift.context import TAIL, CellContext, kit_tables
 from nodeshift.delays import DelayTables
 from nodeshift.extract import extract_cell
 from nodeshift.holdout import constraint_bound, delay_bound
@@ -37,8 +38,19 @@ CONSTRAINTS = {
         "point": (0.01, 1.5)},
 }
 
+# Flip-flop constraints bisected with the characteriser's own trial in every side state, the worst of
+# which is the written value, at written points of the table that the fit never saw
+FLOP_CONSTRAINTS = {
+    "sedfxtp_1 DE hold fall between the refined lines": {
+        "cell": "sedfxtp_1", "pin": "DE", "related_pin": "CLK", "timing_type": "hold_rising",
+        "table": "fall_constraint", "point": (0.178033, 0.2853553)},
+}
+
 # Rows that the committed files still miss, run and reported, which fail CI once they pass
-MISSES: dict[str, str] = {}
+MISSES: dict[str, str] = {
+    "sedfxtp_1 DE hold fall between the refined lines":
+        "written -335.3 ps against -341.6 ps bisected, 6.3 ps above the worst side with a bound of 5 ps",
+}
 
 
 def listed(names):
@@ -49,7 +61,7 @@ def listed(names):
 @pytest.fixture(scope="module")
 def extracted(tmp_path_factory):
     root = tmp_path_factory.mktemp("written_rows")
-    names = {row["cell"] for row in ROWS.values()} | {row["cell"] for row in CONSTRAINTS.values()}
+    names = {row["cell"] for rows in (ROWS, CONSTRAINTS, FLOP_CONSTRAINTS) for row in rows.values()}
     views = {name: extract_cell(name, out_dir=root / "extract")["c_view"] for name in sorted(names)}
     with Service(root / "build", workers=2) as service:
         yield views, service
@@ -130,3 +142,32 @@ def test_written_constraint_against_a_direct_run(extracted, name):
     error = abs(value - simulated)
     bound = constraint_bound(simulated)
     assert error <= bound, f"written {value * 1e3:.1f} ps, simulated {simulated * 1e3:.1f} ps, bound {bound * 1e3:.1f} ps"
+
+
+@pytest.mark.parametrize("name", listed(FLOP_CONSTRAINTS))
+def test_written_flop_constraint_against_direct_runs(extracted, name):
+    row = FLOP_CONSTRAINTS[name]
+    views, service = extracted
+    cell, kit, entry = written_entry(row)
+    found = entry["tables"][row["table"]]
+    value = float(tables.bilinear(found["index_1"], found["index_2"], found["values"], *row["point"]))
+
+    context = CellContext(cell, kit, views[row["cell"]], service, log=lambda *args: None)
+    written = read_written(PROJECT / "lib" / CORNER / f"{cell.name}.lib")
+    context.delay_entries = [item for item in written["timing"] if "cell_rise" in item["tables"]]
+    parts = ConstraintTables(context)
+    arc = next(arc for arc in cell.constraints if arc.pin == row["pin"] and arc.related_pin == row["related_pin"])
+    kind, edge = row["timing_type"], row["table"].split("_")[0]
+    grid = kit_tables(kit, cell, arc.pin, arc.related_pin, kind)[row["table"]]
+    span = parts.other_span(kind, grid["index_1"], grid["index_2"])
+    values = {}
+    for side in constraint_sides(cell, arc):
+        found = parts.bisect_point(arc, kind, edge, side, *row["point"], span, predicted=value * 1e-9)
+        values[str(side)] = found["value"] * 1e9
+
+    simulated = max(values.values())
+    error = abs(value - simulated)
+    bound = constraint_bound(simulated)
+    sides = ", ".join(f"{side}: {figure * 1e3:.1f} ps" for side, figure in values.items())
+    assert error <= bound, f"written {value * 1e3:.1f} ps, worst side {simulated * 1e3:.1f} ps ({sides}), " \
+                           f"bound {bound * 1e3:.1f} ps"
