@@ -25,7 +25,7 @@ STOP_CONVERGED = "converged"
 STOP_EXHAUSTED = "candidates exhausted"
 STOP_LIMIT = "point limit"
 STOP_DOMINATED = "dominated by another side"
-REFINE_COUNT = 8  # points added to an exhausted constraint pool, once
+REFINE_COUNT = 16  # points sampled from a constraint pool once it has grown
 
 Point = tuple[float, ...]
 Simulate = Callable[[list[Point]], Sequence[Mapping[str, float]]]
@@ -186,32 +186,15 @@ def excluded_points(index_1, index_2, kind: str) -> list[Point]:
     return holdout_coordinates(index_1, index_2, kind) + offgrid_points(index_1, index_2, kind)
 
 
-def pool_refinement(index_1, index_2, worst: Sequence[Point], count: int = REFINE_COUNT,
-                    kind: str = "constraint") -> list[Point]:
-    """Up to count points a quarter interval from each worst point toward its refined-grid neighbours."""
+def pool_refinement(index_1, index_2, kind: str = "constraint") -> list[Point]:
+    """The points of the table grid refined once more that are not on it and not judged against it."""
     check_kind(kind)
     first, second = table_grid(index_1, index_2, kind)
-    axis_1, axis_2 = AXES[kind]
+    finer_1, finer_2 = refine(first, AXES[kind][0]), refine(second, AXES[kind][1])
     excluded = as_points(excluded_points(index_1, index_2, kind), 2)
     grid = {(float(x), float(y)) for x in first for y in second}
-    added: list[Point] = []
-    for point in worst:
-        i = int(np.argmin(np.abs(first - point[0])))
-        j = int(np.argmin(np.abs(second - point[1])))
-        if not (np.isclose(first[i], point[0], rtol=1e-9) and np.isclose(second[j], point[1], rtol=1e-9)):
-            continue
-        for di, dj in ((-1, 0), (1, 0), (0, -1), (0, 1), (-1, -1), (-1, 1), (1, -1), (1, 1)):
-            if not (0 <= i + di < len(first) and 0 <= j + dj < len(second)):
-                continue
-            x = midpoint(first[i], first[i + di], axis_1) if di else float(first[i])
-            y = midpoint(second[j], second[j + dj], axis_2) if dj else float(second[j])
-            new = (float(x), float(y))
-            if new in grid or new in added or near_any(new, excluded):
-                continue
-            added.append(new)
-            if len(added) == count:
-                return added
-    return added
+    return [(float(x), float(y)) for x in finer_1 for y in finer_2
+            if (float(x), float(y)) not in grid and not near_any((float(x), float(y)), excluded)]
 
 
 def near_any(point: Point, others: np.ndarray, tolerance: float = 1e-6) -> bool:
@@ -312,10 +295,10 @@ def adaptive_sample(candidates: Sequence[Point], start: Sequence[Point], simulat
                     bound: Bound, space: Space, batch: int = BATCH,
                     max_points: int | None = None, excluded: Sequence[Point] = (),
                     refine: Refine | None = None, dominated: Dominated | None = None,
-                    fitted: Fitted | None = None) -> SampleResult:
-    """Sample candidates by predicted error; refine() may add points once when they run out,
-    dominated() may end the sampling of a side that can't decide the written value, and fitted()
-    is handed every round's fits."""
+                    fitted: Fitted | None = None, refine_count: int | None = None) -> SampleResult:
+    """Sample candidates by predicted error; refine() may add points once when they run out, of which
+    refine_count more are sampled at most, dominated() may end the sampling of a side that can't decide
+    the written value, and fitted() is handed every round's fits."""
     spaces = (space,) if isinstance(space, Space) else tuple(space)
     if not spaces or len({item.dimension for item in spaces}) != 1:
         raise SamplerError("the model spaces must be one or more of the same dimension")
@@ -334,6 +317,9 @@ def adaptive_sample(candidates: Sequence[Point], start: Sequence[Point], simulat
     if max_points is not None and max_points < len(first):
         raise SamplerError(f"max_points {max_points} is below the {len(first)} start points")
 
+    if refine_count is not None and refine_count < 1:
+        raise SamplerError(f"refine_count must be at least 1, got {refine_count}")
+    limit = max_points
     recorder = Recorder(pool, simulate)
     recorder.run(first)
     rounds = 0
@@ -385,15 +371,18 @@ def adaptive_sample(candidates: Sequence[Point], start: Sequence[Point], simulat
                 reason = STOP_EXHAUSTED
             else:
                 recorder.extend(added, held)
+                if refine_count is not None:
+                    grown = len(recorder.order) + refine_count
+                    limit = grown if limit is None else min(limit, grown)
                 continue
         elif not remaining:
             reason = STOP_EXHAUSTED
-        elif max_points is not None and len(recorder.order) >= max_points:
+        elif limit is not None and len(recorder.order) >= limit:
             reason = STOP_LIMIT
         else:
             take = min(batch, len(remaining))
-            if max_points is not None:
-                take = min(take, max_points - len(recorder.order))
+            if limit is not None:
+                take = min(take, limit - len(recorder.order))
             recorder.run([remaining[k] for k in rank(scores, take)])
             continue
 
