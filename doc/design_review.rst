@@ -5,7 +5,7 @@ The design review of the plan, held before any design work, gave findings R1
 to R11, and a second reading of the plan and the specification was filed as
 issue 7 (cases 7.1 to 7.6). The review of the revised constraint design gave
 findings C1 to C4, and the review of the revised dictionary design findings D1
-to D6, of which D1 to D4 and D6 are covered here and D5 comes with the proof. Rows N1 to N12 are findings of our own runs. Each row
+to D6, of which D1 to D4 and D6 are covered here and D5 comes with the proof. Rows N1 to N13 are findings of our own runs. Each row
 below gives the failing case in short, the change we made and the test or run
 that covers it. The severities of R1 to R11, C1 to C4, D1 to D4 and D6 are the
 reviews' own. Issue 7 gave none, so those of 7.1 to 7.6 are ours, as are those
@@ -291,7 +291,7 @@ A finding whose part is not built yet names that part and stands on
      - high
      - The second side is bracketed from the first side's fit, the kit
        corners and centre are searched from zero and the rest of the start
-       design from their fit, the pool refinement adds at most 8 points, the
+       design from their fit, a pool that grows samples at most 16 more, the
        state of a flip-flop trial is loaded with the kit's fastest edges, and
        the stage is recomputed from one timed trial deck at the chosen step.
      - ``benchmarks/trial_deck.py`` and ``reports/ci_budget.md``.
@@ -535,3 +535,11 @@ A finding whose part is not built yet names that part and stands on
      - Every clock-gate trial follows a CLK pulse with the enables at their
        levels.
      - ``tests/test_written_rows.py``, ``tests/test_kinds.py``.
+   * - N13
+     - sedfxtp_1 DE hold fall was 6.3 ps above the bisected worst side
+       between refined lines, where no refinement point went
+       (``tests/test_written_rows.py`` at f92e6d9).
+     - high
+     - An exhausted pool grows by the grid refined again, sampled by
+       predicted error.
+     - ``tests/test_written_rows.py``, ``tests/test_sampler.py``.

@@ -393,7 +393,7 @@ class ConstraintTables(TableKind):
 
         result = sampler.adaptive_sample(
             candidates, start, simulate, sampler.constraint_bound, sampler.space_for("constraint"),
-            excluded=excluded, refine=lambda worst: sampler.pool_refinement(index_1, index_2),
+            excluded=excluded, refine=lambda: sampler.pool_refinement(index_1, index_2),
             refine_count=sampler.REFINE_COUNT,
             dominated=dominated, fitted=lambda fits: holder.update(fit=fits["value"]))
         self.context.log(f"  {self.cell.short_name} {table_name} side {side_label(side)}: {result.simulated} points "

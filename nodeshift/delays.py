@@ -232,7 +232,7 @@ class DelayTables(TableKind):
 
         result = sampler.adaptive_sample(candidates, start, recorded, sampler.delay_bound, sampler.space_for("delay"),
                                          excluded=sampler.excluded_points(index_1, index_2, "delay"),
-                                         refine=lambda worst: slew_midpoints(index_1, index_2))
+                                         refine=lambda: slew_midpoints(index_1, index_2))
         result.rows = extra
         result.summary = {"side": pairing, "simulated": result.simulated, "candidates": len(candidates),
                           "winners": result.winners,

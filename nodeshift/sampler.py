@@ -30,7 +30,7 @@ REFINE_COUNT = 16  # points sampled from a constraint pool once it has grown
 Point = tuple[float, ...]
 Simulate = Callable[[list[Point]], Sequence[Mapping[str, float]]]
 Bound = Callable[[str, float], float]
-Refine = Callable[[list[Point]], list[Point]]
+Refine = Callable[[], list[Point]]
 Dominated = Callable[[dict], bool]
 Fitted = Callable[[dict], None]
 
@@ -334,14 +334,12 @@ def adaptive_sample(candidates: Sequence[Point], start: Sequence[Point], simulat
         fits: dict[str, Fit] = {}
         scores = np.zeros(len(remaining))
         worst: dict[str, float] = {}
-        loo_ratio = np.zeros(len(points))
         for target in recorder.targets:
             values = np.asarray(recorder.values[target])
             fits[target] = fit_best(points, values, spaces,
                                     bound=lambda v, t=target: bound_array(bound, t, v))
             result = fits[target]
             sampled_ratio = np.abs(result.winner_loo.residuals) / bound_array(bound, target, values)
-            loo_ratio = np.maximum(loo_ratio, sampled_ratio)
             worst[target] = float(sampled_ratio.max()) / STOP_FRACTION
 
             # Candidate error is two GP standard deviations whichever model won, because
@@ -363,9 +361,7 @@ def adaptive_sample(candidates: Sequence[Point], start: Sequence[Point], simulat
         elif rounds > 1 and dominated is not None and dominated(fits):
             reason = STOP_DOMINATED
         elif not remaining and refine is not None and refined_count == 0:
-            order = np.argsort(-loo_ratio, kind="stable")
-            added = as_points(refine([tuple(map(float, points[k])) for k in order]) or np.empty((0, dimension)),
-                              dimension)
+            added = as_points(refine() or np.empty((0, dimension)), dimension)
             refined_count = len(added)
             if refined_count == 0:
                 reason = STOP_EXHAUSTED

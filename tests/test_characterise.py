@@ -109,7 +109,7 @@ def sample_synthetic_hold(simulated: list) -> sampler.SampleResult:
         sampler.candidates(grid, grid, "constraint"), sampler.start_design(grid, grid, "constraint"), simulate,
         sampler.constraint_bound, sampler.space_for("constraint"),
         excluded=sampler.excluded_points(grid, grid, "constraint"),
-        refine=lambda worst: sampler.pool_refinement(grid, grid, worst))
+        refine=lambda: sampler.pool_refinement(grid, grid), refine_count=sampler.REFINE_COUNT)
 
 
 def synthetic_errors(sample: sampler.SampleResult, points) -> list[float]:

@@ -99,8 +99,10 @@ def sample_setup(bound=constraint_bound, **options):
 
 
 def sample_shifted(first=KIT_SLEWS, second=KIT_SLEWS, bound=constraint_bound, **options):
+    """The shifted setup sampled as the characteriser samples one side state."""
     options.setdefault("excluded", excluded_points(first, second, "constraint"))
     options.setdefault("refine", Refiner(first, second))
+    options.setdefault("refine_count", REFINE_COUNT)
     return adaptive_sample(candidates(first, second, "constraint"),
                            start_design(first, second, "constraint"),
                            options.pop("simulate", simulator(shifted_setup)), bound,
@@ -115,11 +117,11 @@ class Refiner:
         self.points = points
         self.calls: list[list[tuple]] = []
 
-    def __call__(self, worst):
-        self.calls.append(list(worst))
+    def __call__(self):
+        self.calls.append(len(self.calls) + 1)
         if self.points is not None:
             return list(self.points)
-        return pool_refinement(self.first, self.second, worst)
+        return pool_refinement(self.first, self.second)
 
 
 class Dominance:
@@ -287,7 +289,7 @@ def test_excluded_points_are_never_candidates(first, second):
 def test_excluded_points_are_never_refinement_points(first, second):
     fine = grid_points(by_hand(first), by_hand(second))
     excluded = excluded_points(first, second, "constraint")
-    every = pool_refinement(first, second, sorted(fine), count=10**6)
+    every = pool_refinement(first, second)
     assert len(set(every)) == len(every)
     assert not set(every) & fine
     assert not [point for point in every if near(point, excluded)]
@@ -302,38 +304,22 @@ def test_wide_grid_offgrid_points_are_quarter_points():
     assert same_points(outside, [(0.02, 0.08), (2.4, 2.4)])
     assert all(near(point, quarter_points(WIDE_1, WIDE_2)) for point in outside)
 
-    # (0.02, 0.08) is the diagonal quarter point below (0.04, 0.16), so it is skipped
-    around = pool_refinement(WIDE_1, WIDE_2, [(0.04, 0.16)])
-    assert len(around) == 7
-    assert not near((0.02, 0.08), around)
-
-
-def test_pool_refinement_follows_the_worst_order():
-    middle, top = float(np.sqrt(0.01 * 0.5)), float(np.sqrt(0.5 * 1.5))
-    centre, corner = (0.5, 0.5), (0.01, 0.01)
-    below, above = np.sqrt(0.5 * middle), np.sqrt(0.5 * top)
-    assert same_points(pool_refinement(KIT_SLEWS, KIT_SLEWS, [centre, corner], count=3),
-                       [(below, 0.5), (above, 0.5), (0.5, below)])
-    low = np.sqrt(0.01 * middle)
-    assert same_points(pool_refinement(KIT_SLEWS, KIT_SLEWS, [corner, centre], count=3),
-                       [(low, 0.01), (0.01, low), (low, low)])
+    # Both are quarter points, so the grown pool leaves them out
+    assert not [point for point in outside if near(point, pool_refinement(WIDE_1, WIDE_2))]
 
 
 def test_pool_refinement_count():
-    worst = candidates(KIT_SLEWS, KIT_SLEWS, "constraint")
-    assert len(pool_refinement(KIT_SLEWS, KIT_SLEWS, worst)) == REFINE_COUNT
-    assert len(pool_refinement(KIT_SLEWS, KIT_SLEWS, worst, count=REFINE_COUNT + 1)) == REFINE_COUNT + 1
-
-    # A corner has three neighbours, and a point off the refined grid has none
-    assert len(pool_refinement(KIT_SLEWS, KIT_SLEWS, [(0.01, 0.01)])) == 3
-    assert pool_refinement(KIT_SLEWS, KIT_SLEWS, [(0.02, 0.01), (0.3, 0.3)]) == []
+    # 9 by 9 lines less the 5 by 5 of the refined grid; the off-grid points of the kit grid are no
+    # quarter points. On the wide grid, 13 by 17 lines less 7 by 9, and two off-grid quarter points.
+    assert len(pool_refinement(KIT_SLEWS, KIT_SLEWS)) == 81 - 25
+    assert len(pool_refinement(WIDE_1, WIDE_2)) == 13 * 17 - 7 * 9 - 2
 
 
 def test_pool_refinement_rejects_bad_input():
     with pytest.raises(SamplerError, match="unknown table kind"):
-        pool_refinement(KIT_SLEWS, KIT_SLEWS, [(0.5, 0.5)], kind="power")
+        pool_refinement(KIT_SLEWS, KIT_SLEWS, kind="power")
     with pytest.raises(SamplerError, match="not strictly increasing"):
-        pool_refinement([0.01, 1.5, 0.5], KIT_SLEWS, [(0.5, 0.5)])
+        pool_refinement([0.01, 1.5, 0.5], KIT_SLEWS)
     with pytest.raises(SamplerError, match="at least three"):
         excluded_points([0.01, 1.5], KIT_SLEWS, "constraint")
 
@@ -554,41 +540,42 @@ def test_sampler_refuses_an_excluded_refinement():
 def test_sampling_never_simulates_an_excluded_point(first, second):
     result = sample_shifted(first, second, bound=scaled(constraint_bound, 1e-6))
     pool = len(candidates(first, second, "constraint"))
-    assert result.stop_reason == STOP_EXHAUSTED
-    assert result.refined == REFINE_COUNT
-    assert result.simulated == result.candidates == pool + REFINE_COUNT
+    assert result.stop_reason == STOP_LIMIT
+    assert result.refined == len(pool_refinement(first, second))
+    assert result.simulated == pool + REFINE_COUNT
+    assert result.candidates == pool + result.refined
     excluded = excluded_points(first, second, "constraint")
     assert not [point for point in result.points.tolist() if near(point, excluded)]
 
 
 # POOL REFINEMENT
 
-def test_exhausted_pool_is_refined_once(tight):
+def test_exhausted_pool_grows_once(tight):
     result, refiner, order = tight
-    assert len(refiner.calls) == 1
-    assert result.stop_reason == STOP_EXHAUSTED
-    assert result.refined == REFINE_COUNT
-    assert result.simulated == result.candidates == 22 + REFINE_COUNT
-    added = pool_refinement(KIT_SLEWS, KIT_SLEWS, refiner.calls[0])
-    assert set(map(tuple, result.points[22:].tolist())) == set(added)
+    assert refiner.calls == [1]
+    assert result.stop_reason == STOP_LIMIT
+    added = pool_refinement(KIT_SLEWS, KIT_SLEWS)
+    assert result.refined == len(added) == 56
+    assert result.candidates == 22 + 56
+    assert result.simulated == 22 + REFINE_COUNT
+    assert set(map(tuple, result.points[22:].tolist())) <= set(added)
     assert order == [tuple(point) for point in result.points.tolist()]
 
 
-def test_refinement_starts_from_the_worst_leave_one_out_points(tight):
-    _, refiner, order = tight
-    worst = refiner.calls[0]
+def test_grown_pool_is_sampled_by_predicted_error(tight):
+    result, _, order = tight
     sampled = order[:22]
-    assert sorted(worst) == sorted(sampled)
-
-    # The same fit again gives each point its leave-one-out error, largest first
     values = [shifted_setup(point)["setup_rising"] for point in sampled]
+
+    # The fit of the 22 points again, as the sampler made it, ranks the grown pool by its GP spread
     pool = candidates(KIT_SLEWS, KIT_SLEWS, "constraint")
     spaces = [space.spanning(pool) for space in space_for("constraint")]
     again = fit_best(sampled, values, spaces, bound=lambda array: np.full(len(array), 0.005e-6))
-    error = dict(zip(sampled, np.abs(again.winner_loo.residuals)))
-    ordered = [error[point] for point in worst]
-    assert ordered == sorted(ordered, reverse=True)
-    assert ordered[0] > ordered[-1]
+    added = pool_refinement(KIT_SLEWS, KIT_SLEWS)
+    _, spread = again.predict(added, model="gp")
+    first = [added[k] for k in rank(spread, BATCH)]
+    assert spread[rank(spread, 1)[0]] > spread[rank(-spread, 1)[0]]
+    assert order[22:22 + BATCH] == first
 
 
 def test_refinement_that_adds_nothing_ends_the_sampling():
@@ -621,12 +608,31 @@ def test_refinement_points_are_sampled_before_the_pool_ends_again():
     assert set(map(tuple, result.points[22:].tolist())) == set(extra)
 
 
-def test_point_limit_holds_after_refinement():
+@pytest.mark.parametrize("max_points, simulated", [(24, 24), (22 + REFINE_COUNT + 1, 22 + REFINE_COUNT)])
+def test_the_lesser_limit_holds_after_refinement(max_points, simulated):
     refiner = Refiner()
-    result = sample_shifted(bound=scaled(constraint_bound, 1e-6), refine=refiner, max_points=24)
+    result = sample_shifted(bound=scaled(constraint_bound, 1e-6), refine=refiner, max_points=max_points)
     assert result.stop_reason == STOP_LIMIT
     assert len(refiner.calls) == 1
-    assert result.simulated == 24 and result.candidates == 22 + REFINE_COUNT
+    assert result.simulated == simulated and result.candidates == 22 + 56
+
+
+@pytest.mark.parametrize("count", [1, 2])
+def test_refine_count_bounds_the_points_after_the_pool_grows(count):
+    result = sample_shifted(bound=scaled(constraint_bound, 1e-6), refine_count=count)
+    assert result.stop_reason == STOP_LIMIT
+    assert result.simulated == 22 + count
+
+
+def test_without_refine_count_the_grown_pool_runs_out():
+    result = sample_shifted(bound=scaled(constraint_bound, 1e-6), refine_count=None, batch=22)
+    assert result.stop_reason == STOP_EXHAUSTED
+    assert result.simulated == result.candidates == 22 + 56
+
+
+def test_refine_count_below_one_is_refused():
+    with pytest.raises(SamplerError, match="refine_count"):
+        sample_shifted(refine_count=0)
 
 
 # DOMINATED SIDES
@@ -653,7 +659,7 @@ def test_side_never_dominated_samples_as_without(tight):
     alone, _, _ = tight
     dominance = Dominance(since=None)
     result = sample_shifted(bound=scaled(constraint_bound, 1e-6), dominated=dominance)
-    assert result.stop_reason == STOP_EXHAUSTED
+    assert result.stop_reason == STOP_LIMIT
     assert np.array_equal(result.points, alone.points)
     assert len(dominance.calls) == result.rounds - 1
 
