@@ -12,7 +12,7 @@ from nodeshift.cells import load_cell
 PROJECT = Path(__file__).parents[1]
 TT = "tt_025C_1v80"
 PREFIX = "sky130_fd_sc_hd__"
-LISTED = pending_key("sdlclkp_2", TT, "GATE<-CLK:hold_rising")  # the committed tree's one arc row
+LISTED = pending_key("sdlclkp_2", TT, "GATE<-CLK:hold_rising")  # a row that each test adds with its miss
 
 
 @pytest.fixture
@@ -77,16 +77,16 @@ def test_committed_tree_passes(monkeypatch):
     monkeypatch.chdir(PROJECT)
     result = invoke()
     assert result.exit_code == 0, result.stdout + result.stderr
-    assert "6 Liberty files and 40 arcs read under lib" in result.stdout
-    assert "1 arc rows" in result.stdout
+    assert "6 Liberty files and 41 arcs read under lib" in result.stdout
+    assert "0 arc rows" in result.stdout
     assert "ss_100C_1v60, ff_n40C_1v95" in result.stdout
 
 
-def test_committed_row_names_an_arc_its_file_lacks(tree):
+def test_committed_tree_has_every_arc_and_no_arc_row(tree):
     found = check(tree)
     assert found.problems() == 0
     assert found.files == len(BUILT_CELLS)
-    assert found.rows == 1
+    assert found.rows == 0
     assert found.absent_corners == ["ss_100C_1v60", "ff_n40C_1v95"]
 
 
@@ -112,7 +112,10 @@ def test_removed_arc_with_row_passes(tree):
     assert invoke().exit_code == 0
 
 
-def test_committed_miss_without_its_row_fails(tree):
+def test_miss_whose_row_is_dropped_fails(tree):
+    drop_arc(library(tree, "sdlclkp_2"), "GATE", "hold_rising")
+    add_row(tree, LISTED)
+    assert check(tree).problems() == 0
     drop_row(tree, LISTED)
     found = check(tree)
     assert found.unlisted == [f"sdlclkp_2 {TT} GATE<-CLK:hold_rising: not in {library(tree, 'sdlclkp_2')}"]
@@ -171,6 +174,7 @@ def test_row_naming_nothing_that_exists_fails(tree, key, reason):
 
 
 def test_row_for_a_file_removed_by_its_cell_fails(tree):
+    add_row(tree, LISTED)
     library(tree, "sdlclkp_2").unlink()
     found = check(tree)
     assert found.missing_files == [f"sdlclkp_2 {TT}: {library(tree, 'sdlclkp_2')}"]

@@ -47,10 +47,7 @@ FLOP_CONSTRAINTS = {
 }
 
 # Rows that the committed files still miss, run and reported, which fail CI once they pass
-MISSES: dict[str, str] = {
-    "sedfxtp_1 DE hold fall between the refined lines":
-        "written -335.3 ps against -341.6 ps bisected, 6.3 ps above the worst side with a bound of 5 ps",
-}
+MISSES: dict[str, str] = {}
 
 
 def listed(names):

@@ -2,7 +2,7 @@
 
 nodeshift characterises the sequential cells of sky130_fd_sc_hd from their layout. Magic extracts each cell from the kit's `.mag`, ngspice simulates the extracted netlist with the combined sky130 model library, and a surrogate model fitted to a sparse set of runs is sampled on the kit's own index grids. The timing view is one Liberty file per cell and corner. The test view, a defect dictionary per cell with the detecting sequences, the supply current and the delay shift of every bridge and open, is built from the same extraction. Every number in both views comes from our own ngspice runs.
 
-The cells built so far are the six of the specification: the scan flip-flops sdfxtp_1 and sedfxtp_1, the flip-flop with reset dfrtp_4, the latch dlxtp_1 and the clock gates dlclkp_1 and sdlclkp_2 (all sky130_fd_sc_hd). `lib/` holds them at tt_025C_1v80. They are characterised at ss_100C_1v60 and ff_n40C_1v95 too, and those grids are committed, but both corners are left out of `lib/`, because signoff puts their median error against the kit's tables over 10% (12.9% and 14.8%, `signoff run signoff/seq_library.toml` at 7c07afc on a tree that held both, in `reports/characterisation.md`). `reports/kit_offset.md` (`python benchmarks/kit_offset.py` at 453dc2b) shows much of that gap on a plain kit inverter. An arc that missed its bound is left out of its file and stands on `signoff/pending` with its measured error, and so does the rest of the specification (the defect dictionary among it).
+The cells built so far are the six of the specification: the scan flip-flops sdfxtp_1 and sedfxtp_1, the flip-flop with reset dfrtp_4, the latch dlxtp_1 and the clock gates dlclkp_1 and sdlclkp_2 (all sky130_fd_sc_hd). `lib/` holds them at tt_025C_1v80. They are characterised at ss_100C_1v60 and ff_n40C_1v95 too, and those grids are committed, but both corners are left out of `lib/`, because signoff puts their median error against the kit's tables over 10% (12.9% and 14.8%, `signoff run signoff/seq_library.toml` at f8ce6ce on a tree that held both, in `reports/characterisation.md`). `reports/kit_offset.md` (`python benchmarks/kit_offset.py` at 453dc2b) shows much of that gap on a plain kit inverter. An arc that missed its bound is left out of its file and stands on `signoff/pending` with its measured error, and so does the rest of the specification (the defect dictionary among it).
 
 ## Requirements
 
@@ -29,7 +29,7 @@ The Liberty files are written to `build/lib/CORNER/`, and each corner's wall tim
 | module | tables |
 |---|---|
 | `nodeshift/delays.py` | cell_rise, cell_fall, rise_transition and fall_transition of every delay arc, one sampled surface per side state, the slowest written, and internal power in the state slowest at the grid centre |
-| `nodeshift/constraint_tables.py` | setup, hold, recovery and removal, one sampled surface per side state, the worst written, and a clock gate's trials each after a CLK pulse with the enables at their levels |
+| `nodeshift/constraint_tables.py` | setup, hold, recovery and removal, one sampled surface per side state, the worst written, and a clock gate's trials each after a CLK pulse with the enables at their levels; a side whose refined grid runs out before the stop rule holds samples up to 16 more points of that grid refined once more, by predicted error |
 | `nodeshift/pulses.py` | min_pulse_width of clock and enable pins, and of a clear's asserting pulse |
 | `nodeshift/pins.py` | pin capacitance, input energy and leakage |
 
