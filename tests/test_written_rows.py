@@ -7,7 +7,7 @@ from nodeshift import tables
 from nodeshift.bench import GAP, START, Drive
 from nodeshift.cells import load_cell
 from nodeshift.constraint_tables import ConstraintTables, constraint_sides
-from nodeshift.context import TAIL, CellContext, kit_tables
+from nodeshift.context import TAIL, CellContext, delay_tables, kit_tables
 from nodeshift.delays import DelayTables
 from nodeshift.extract import extract_cell
 from nodeshift.holdout import constraint_bound, delay_bound
@@ -149,9 +149,10 @@ def test_written_flop_constraint_against_direct_runs(extracted, name):
     found = entry["tables"][row["table"]]
     value = float(tables.bilinear(found["index_1"], found["index_2"], found["values"], *row["point"]))
 
+    # The relaxed reference is timed from the committed delay tables, as in the run that wrote them
     context = CellContext(cell, kit, views[row["cell"]], service, log=lambda *args: None)
     written = read_written(PROJECT / "lib" / CORNER / f"{cell.name}.lib")
-    context.delay_entries = [item for item in written["timing"] if "cell_rise" in item["tables"]]
+    context.delay_entries = [item for item in written["timing"] if delay_tables(item)]
     parts = ConstraintTables(context)
     arc = next(arc for arc in cell.constraints if arc.pin == row["pin"] and arc.related_pin == row["related_pin"])
     kind, edge = row["timing_type"], row["table"].split("_")[0]
@@ -159,8 +160,8 @@ def test_written_flop_constraint_against_direct_runs(extracted, name):
     span = parts.other_span(kind, grid["index_1"], grid["index_2"])
     values = {}
     for side in constraint_sides(cell, arc):
-        found = parts.bisect_point(arc, kind, edge, side, *row["point"], span, predicted=value * 1e-9)
-        values[str(side)] = found["value"] * 1e9
+        bisected = parts.bisect_point(arc, kind, edge, side, *row["point"], span, predicted=value * 1e-9)
+        values[str(side)] = bisected["value"] * 1e9
 
     simulated = max(values.values())
     error = abs(value - simulated)
