@@ -193,8 +193,8 @@ def pool_refinement(index_1, index_2, kind: str = "constraint") -> list[Point]:
     finer_1, finer_2 = refine(first, AXES[kind][0]), refine(second, AXES[kind][1])
     excluded = as_points(excluded_points(index_1, index_2, kind), 2)
     grid = {(float(x), float(y)) for x in first for y in second}
-    return [(float(x), float(y)) for x in finer_1 for y in finer_2
-            if (float(x), float(y)) not in grid and not near_any((float(x), float(y)), excluded)]
+    finer = [(float(x), float(y)) for x in finer_1 for y in finer_2]
+    return [point for point in finer if point not in grid and not near_any(point, excluded)]
 
 
 def near_any(point: Point, others: np.ndarray, tolerance: float = 1e-6) -> bool:

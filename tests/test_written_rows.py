@@ -65,20 +65,34 @@ def extracted(tmp_path_factory):
 
 
 def written_entry(row):
-    """The row's cell, its kit at CORNER and the committed timing group of the row's arc."""
+    """The row's cell, its kit at CORNER, the committed file's timing groups and that of the row's arc."""
     cell = load_cell(row["cell"], PROJECT / "cells")
     kit = read_kit(CORNER, [cell.name])
-    written = read_written(PROJECT / "lib" / CORNER / f"{cell.name}.lib")
-    entry = next(entry for entry in written["timing"] if entry["pin"] == row["pin"]
+    timing = read_written(PROJECT / "lib" / CORNER / f"{cell.name}.lib")["timing"]
+    entry = next(entry for entry in timing if entry["pin"] == row["pin"]
                  and entry["related_pin"] == row["related_pin"] and entry["timing_type"] == row["timing_type"])
-    return cell, kit, entry
+    return cell, kit, timing, entry
+
+
+def written_constraint(row):
+    """written_entry() with the row's table interpolated at its point (ns)."""
+    cell, kit, timing, entry = written_entry(row)
+    found = entry["tables"][row["table"]]
+    return cell, kit, timing, float(tables.bilinear(found["index_1"], found["index_2"], found["values"],
+                                                    *row["point"]))
+
+
+def check_constraint(value, simulated, detail=""):
+    bound = constraint_bound(simulated)
+    assert abs(value - simulated) <= bound, \
+        f"written {value * 1e3:.1f} ps, simulated {simulated * 1e3:.1f} ps{detail}, bound {bound * 1e3:.1f} ps"
 
 
 @pytest.mark.parametrize("name", listed(ROWS))
 def test_written_value_against_a_direct_run(extracted, name):
     row = ROWS[name]
     views, service = extracted
-    cell, kit, entry = written_entry(row)
+    cell, kit, _, entry = written_entry(row)
     arc = next(arc for arc in cell.delays if arc.pin == row["pin"] and arc.related_pin == row["related_pin"]
                and arc.timing_type == row["timing_type"])
 
@@ -125,34 +139,25 @@ def gate_trial_job(context, row, offset):
 def test_written_constraint_against_a_direct_run(extracted, name):
     row = CONSTRAINTS[name]
     views, service = extracted
-    cell, kit, entry = written_entry(row)
-    found = entry["tables"][row["table"]]
-    value = float(tables.bilinear(found["index_1"], found["index_2"], found["values"], *row["point"]))
-
+    cell, kit, _, value = written_constraint(row)
     context = CellContext(cell, kit, views[row["cell"]], service, log=lambda *args: None)
 
     def trial(offset):
         result = context.run_one(gate_trial_job(context, row, offset))
         return rules.Trial(result["passed"], result["figures"], result["reason"])
 
-    simulated = rules.bisect_from_prediction(trial, value * 1e-9).value * 1e9
-    error = abs(value - simulated)
-    bound = constraint_bound(simulated)
-    assert error <= bound, f"written {value * 1e3:.1f} ps, simulated {simulated * 1e3:.1f} ps, bound {bound * 1e3:.1f} ps"
+    check_constraint(value, rules.bisect_from_prediction(trial, value * 1e-9).value * 1e9)
 
 
 @pytest.mark.parametrize("name", listed(FLOP_CONSTRAINTS))
 def test_written_flop_constraint_against_direct_runs(extracted, name):
     row = FLOP_CONSTRAINTS[name]
     views, service = extracted
-    cell, kit, entry = written_entry(row)
-    found = entry["tables"][row["table"]]
-    value = float(tables.bilinear(found["index_1"], found["index_2"], found["values"], *row["point"]))
+    cell, kit, timing, value = written_constraint(row)
 
     # The relaxed reference is timed from the committed delay tables, as in the run that wrote them
     context = CellContext(cell, kit, views[row["cell"]], service, log=lambda *args: None)
-    written = read_written(PROJECT / "lib" / CORNER / f"{cell.name}.lib")
-    context.delay_entries = [item for item in written["timing"] if delay_tables(item)]
+    context.delay_entries = [item for item in timing if delay_tables(item)]
     parts = ConstraintTables(context)
     arc = next(arc for arc in cell.constraints if arc.pin == row["pin"] and arc.related_pin == row["related_pin"])
     kind, edge = row["timing_type"], row["table"].split("_")[0]
@@ -163,9 +168,5 @@ def test_written_flop_constraint_against_direct_runs(extracted, name):
         bisected = parts.bisect_point(arc, kind, edge, side, *row["point"], span, predicted=value * 1e-9)
         values[str(side)] = bisected["value"] * 1e9
 
-    simulated = max(values.values())
-    error = abs(value - simulated)
-    bound = constraint_bound(simulated)
     sides = ", ".join(f"{side}: {figure * 1e3:.1f} ps" for side, figure in values.items())
-    assert error <= bound, f"written {value * 1e3:.1f} ps, worst side {simulated * 1e3:.1f} ps ({sides}), " \
-                           f"bound {bound * 1e3:.1f} ps"
+    check_constraint(value, max(values.values()), f" in the worst side ({sides})")
