@@ -73,7 +73,9 @@ class PinTables(TableKind):
         drives, ready = bench.prepare(values, slew, load)
 
         # Floating internal nodes discharge for microseconds, so the state is held for 10 us with
-        # gear integration and long steps, and the power is read over the last microsecond
+        # gear integration and long steps, and the power is read over the last microsecond. The deck keeps
+        # ngspice's default gmin (1e-12 S), whose junction current is part of the reading and several times
+        # the devices' own in dlxtp_1.
         stop = ready + LEAKAGE_HOLD
         output = self.context.output()
         q = logic.output_values(cell, values, logic.hold(cell, values))[output]

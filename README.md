@@ -31,7 +31,9 @@ The Liberty files are written to `build/lib/CORNER/`, and each corner's wall tim
 | `nodeshift/delays.py` | cell_rise, cell_fall, rise_transition and fall_transition of every delay arc, one sampled surface per side state, the slowest written, and internal power in the state slowest at the grid centre |
 | `nodeshift/constraint_tables.py` | setup, hold, recovery and removal, one sampled surface per side state, the worst written, and a clock gate's trials each after a CLK pulse with the enables at their levels; a side whose refined grid runs out before the stop rule holds samples up to 16 more points of that grid refined once more, by predicted error |
 | `nodeshift/pulses.py` | min_pulse_width of clock and enable pins, and of a clear's asserting pulse |
-| `nodeshift/pins.py` | pin capacitance, input energy and leakage |
+| `nodeshift/pins.py` | pin capacitance, input energy and leakage. Pin capacitance is the charge of a full swing at the middle slew of the kit's power index, in the first state in which the pin does not move the output, with the other inputs low where that serves. Where that state deselects the pin, the selected pin draws more (sedfxtp_1 D is taken with DE low, 1.44 fF rising and 1.48 fF falling in `lib/`, whose tt_025C_1v80 fits are `nodeshift run --corner tt_025C_1v80 --workers 3 --regrid` at f8ce6ce). Leakage is simulated at ngspice's default `gmin` (1e-12 S), so leakage_power includes the simulator's own current and overstates the devices' leakage (see the IDDQ note under Defect dictionary): dlxtp_1 reads 34 to 40 pW in `lib/`, where its defect-free IDDQ at `gmin` 1e-15 in the dictionary is 3.2 to 6.9 pA (5.8 to 12.4 pW at 1.8 V, `nodeshift dictionary --workers 2 dlxtp_1` at 59e49ee) |
+
+Constraint trials load the output with the smallest load of the kit's delay grid (0.0005 pF in all six cells at all three corners). A flip-flop trial stores its value with a CLK pulse at the kit's fastest slew (0.01 ns) and sets the other inputs at least two gaps (2 ns) ahead of the timed CLK edge. For setup and recovery the constrained pin takes its level before the edge with them. For hold and removal it takes that level one gap (1 ns) later and holds it for at least one gap before it moves, so these values include that settling. A check with another load or input history runs another trial and can read other values.
 
 The trial rules and bisection are in `nodeshift/constraints.py`, the decks in `nodeshift/bench.py`. The command line (`nodeshift/cli.py`) is the top of the package, and no module imports it.
 
@@ -60,7 +62,7 @@ The report opens with the full run: each corner's wall time, transients and deck
 
 ## Defect dictionary
 
-`nodeshift dictionary CELL...` writes the cell-aware defect dictionary of dlxtp_1, sdfxtp_1, dlclkp_1 and sdlclkp_2 at tt_025C_1v80 into `dictionary/CORNER/CELL.csv` and `.json`, which are committed. The defects come from the RC view and its sites file (`nodeshift extract`): a 1 ohm bridge between the two fragments of every coupled net pair, and an open at every resistor, which is replaced by 1e15 ohm and simulated twice with its floating fragment started low and high by `.ic`. The input sequences (`nodeshift/sequences.py`) are taken from the cell description and its logic model. The full set is exhaustive over the stored state and the other inputs, strobes in both clock phases and changes the inputs while the clock is high. In a clock gate the stored state is the enable latch's, each enable vector (GATE, and SCE for sdlclkp_2) is applied while CLK is low, and GCLK is strobed with CLK high and with CLK low. The enables then change while CLK is high, where the latch must hold, so a defect that leaves it open shows on GCLK. The stuck-at set is chosen from it greedily to detect every single stuck-at fault on the cell's pins.
+`nodeshift dictionary CELL...` writes the cell-aware defect dictionary of dlxtp_1, sdfxtp_1, dlclkp_1 and sdlclkp_2 at tt_025C_1v80 into `dictionary/CORNER/CELL.csv` and `.json`, which are committed. The defects come from the RC view and its sites file (`nodeshift extract`): a 1 ohm bridge between the two fragments of every coupled net pair, and an open at every resistor, which is replaced by 1e15 ohm and simulated twice with its floating fragment started low and high by `.ic`. An open that leaves a transistor gate undriven reads levels that follow the simulator's integration of its charge, so its detecting set holds for the dictionary's own deck. The input sequences (`nodeshift/sequences.py`) are taken from the cell description and its logic model. The full set is exhaustive over the stored state and the other inputs, strobes in both clock phases and changes the inputs while the clock is high. In a clock gate the stored state is the enable latch's, each enable vector (GATE, and SCE for sdlclkp_2) is applied while CLK is low, and GCLK is strobed with CLK high and with CLK low. The enables then change while CLK is high, where the latch must hold, so a defect that leaves it open shows on GCLK. The stuck-at set is chosen from it greedily to detect every single stuck-at fault on the cell's pins.
 
 The sequences run back to back in one transient. Each strobe ends a static hold of 100 us, and the output is read there (1 above 0.7 VDD, 0 below 0.3 VDD, X between), while IDDQ is averaged over the last 20 us from every source at VDD (VPWR, VPB and each input held high). The deck runs at `gmin` and `abstol` of 1e-15, because at ngspice's defaults the simulator's own current was three quarters of the defect-free IDDQ, and at a charge tolerance (`chgtol`) of 1e-16 C, because ngspice's default let a floating fragment of 1 fF take millivolts of step error. It takes a time point every microsecond inside the IDDQ window, and each load has a 1e15 ohm leak, so that an output cut off by an open keeps a DC path. Defects are simulated eight copies to a deck, each copy with its own sources, and copy 0 of every batch is the defect-free cell. Every copy starts from the defect-free operating point by `.nodeset` (an open's floating fragment from its `.ic`), so that a batch and a lone run start alike. A run whose operating point needs source stepping after failed gmin stepping is refused before its transient, the defects of such a batch run alone, and a lone run that is refused stands as unsimulated.
 
@@ -89,7 +91,7 @@ Playback compares the detecting set and the moving strobes exactly, and IDDQ wit
 | dlclkp_1 | CLK to GCLK, GCLK rising and falling | GATE to CLK rising, enabling (GATE rising) and disabling (GATE falling) |
 | sdlclkp_2 | CLK to GCLK, GCLK rising and falling | GATE to CLK rising with SCE low and SCE to CLK rising with GATE low, each enabling and disabling |
 
-The shift decks (`nodeshift/decks/shifts.sp.j2`) hold up to eight copies with the dictionary's simulator options, the defect-free cell as copy 0, and each copy has its own data source. A flip-flop deck loads 0, times a rising D against a CLK rise, loads 1 and times a falling D. A latch deck times GATE to Q in both directions, with D moved a whole slot ahead, then a rising and a falling D against GATE falling. A clock-gate deck pulses CLK with every enable low, then for each enable in turn times an enabling edge against a CLK rise and a disabling edge against a later one, each enable moving no earlier than a slot after the CLK fall before it. Every trial after the first follows a CLK pulse of its own, with the enables as the last edge left them, because a trial's GCLK delay depended on whether GCLK had pulsed in the cycle before, which made the SCE setups of sdlclkp_2 depend on the search path of the GATE edges. CLK to GCLK falling is timed at the CLK fall after GATE's enabling edge. The clock-gate rules are the Liberty's: the enabling trial passes where GCLK gives a full pulse within the pushout of its relaxed CLK to GCLK delay, and the disabling trial where GCLK stays within 10% of VDD of ground for the whole CLK high phase. A disabling edge times no output edge, so it has no relaxed delay and its search starts at once from the defect-free setup. The delay of each copy is its relaxed delay, with the data edge at the defect-free distance first and then at its own (both ramps and three of its own delays, at least 3 ns), doubled until the pair agrees within 1 ps, up to 12 ns. The setup is found by the Liberty's pass rule (10% pushout of the relaxed delay) and bisection, searching outward from the defect-free setup, and every copy of every batch runs its next trial in the same round of decks. The first runs of the defect-free cell alone set each timed edge's bound to ten times its delay. An output that has not crossed 50% within it is recorded as too slow to measure, with the bound, a setup that fails at 12 ns is recorded as longer than that (an outward step past 12 ns runs the trial at 12 ns), and any other search that does not bracket is an error of the row, named with its reason. The control copy of every batch must time its edges within 0.5 ps of the defect-free cell alone, or nothing is written. The step of the shift decks is that of the constraint decks of the same cell kind. An open is started at its own value by `.ic` as in the dictionary, except where its fragment holds a port (a supply net that stays whole through another path), which no source leaves floating: there the copy starts from its operating point alone, because an `.ic` against the port's source stalled the first time step (dlxtp_1 O_R16_H in `nodeshift dictionary shifts dlxtp_1` at commit 583fc4b).
+The shift decks (`nodeshift/decks/shifts.sp.j2`) hold up to eight copies with the dictionary's simulator options, the defect-free cell as copy 0, and each copy has its own data source. A flip-flop deck loads 0, times a rising D against a CLK rise, loads 1 and times a falling D. A latch deck times GATE to Q in both directions, with D moved a whole slot ahead, then a rising and a falling D against GATE falling. A clock-gate deck pulses CLK with every enable low, then for each enable in turn times an enabling edge against a CLK rise and a disabling edge against a later one, each enable moving no earlier than a slot after the CLK fall before it. Every trial after the first follows a CLK pulse of its own, with the enables as the last edge left them, because a trial's GCLK delay depended on whether GCLK had pulsed in the cycle before, which made the SCE setups of sdlclkp_2 depend on the search path of the GATE edges. CLK to GCLK falling is timed at the CLK fall after GATE's enabling edge. The clock-gate rules are the Liberty's: the enabling trial passes where GCLK gives a full pulse within the pushout of its relaxed CLK to GCLK delay, and the disabling trial where GCLK stays within 10% of VDD of ground for the whole CLK high phase. A disabling edge times no output edge, so it has no relaxed delay and its search starts at once from the defect-free setup. The delay of each copy is its relaxed delay, with the data edge at the defect-free distance first and then at its own (both ramps and three of its own delays, at least 3 ns), doubled until the pair agrees within 1 ps, up to 12 ns. Where no pair agrees by 12 ns, the delay of the last pair's farther run (24 ns from a 3 ns start) is written with a note that gives every pair, as for dlclkp_1 O_R41_L and O_R41_H CLK_GCLK_rise (371.9, 337.1, 311.2 and 291.4 ps at 3, 6, 12 and 24 ns, `nodeshift dictionary shifts --workers 6 dlclkp_1` at 7feb205). Such a shift depends on the data distance and is not the defect's alone. The setup is found by the Liberty's pass rule (10% pushout of the relaxed delay) and bisection, searching outward from the defect-free setup, and every copy of every batch runs its next trial in the same round of decks. The first runs of the defect-free cell alone set each timed edge's bound to ten times its delay. An output that has not crossed 50% within it is recorded as too slow to measure, with the bound, a setup that fails at 12 ns is recorded as longer than that (an outward step past 12 ns runs the trial at 12 ns), and any other search that does not bracket is an error of the row, named with its reason. The control copy of every batch must time its edges within 0.5 ps of the defect-free cell alone, or nothing is written. The step of the shift decks is that of the constraint decks of the same cell kind. An open is started at its own value by `.ic` as in the dictionary, except where its fragment holds a port (a supply net that stays whole through another path), which no source leaves floating: there the copy starts from its operating point alone, because an `.ic` against the port's source stalled the first time step (dlxtp_1 O_R16_H in `nodeshift dictionary shifts dlxtp_1` at commit 583fc4b). An open's fragment drifts from its start value as the deck runs, so an open's shift holds for this deck's timeline.
 
 Playback runs the shifts of each named working entry alone, with the stored decks and search starts, in the same rounds as the defect-free cell alone, and compares them with the entry within 2 ps or 5% of the shift, the larger. The defect-free figures must agree with the stored ones within the same bound. `dictionary/playback.toml` names under `shifts` the working entries of the CI list whose shifts CI plays back.
 
