@@ -110,15 +110,15 @@ def sample_shifted(first=KIT_SLEWS, second=KIT_SLEWS, bound=constraint_bound, **
 
 
 class Refiner:
-    """refine() callback that records its calls and returns pool_refinement() or fixed points."""
+    """refine() callback that counts its calls and returns pool_refinement() or fixed points."""
 
     def __init__(self, first=KIT_SLEWS, second=KIT_SLEWS, points=None):
         self.first, self.second = first, second
         self.points = points
-        self.calls: list[list[tuple]] = []
+        self.calls = 0
 
     def __call__(self):
-        self.calls.append(len(self.calls) + 1)
+        self.calls += 1
         if self.points is not None:
             return list(self.points)
         return pool_refinement(self.first, self.second)
@@ -402,7 +402,7 @@ def test_constraint_surface_bending_in_the_fit_warp():
     result = sample_shifted(refine=refiner)
     assert result.stop_reason == STOP_CONVERGED
     assert result.simulated < len(candidates(KIT_SLEWS, KIT_SLEWS, "constraint"))
-    assert refiner.calls == [] and result.refined == 0 and result.candidates == 22
+    assert refiner.calls == 0 and result.refined == 0 and result.candidates == 22
     assert result.values["setup_rising"].min() < 0.0 < result.values["setup_rising"].max()
 
     unseen = excluded_points(KIT_SLEWS, KIT_SLEWS, "constraint")
@@ -552,7 +552,7 @@ def test_sampling_never_simulates_an_excluded_point(first, second):
 
 def test_exhausted_pool_grows_once(tight):
     result, refiner, order = tight
-    assert refiner.calls == [1]
+    assert refiner.calls == 1
     assert result.stop_reason == STOP_LIMIT
     added = pool_refinement(KIT_SLEWS, KIT_SLEWS)
     assert result.refined == len(added) == 56
@@ -581,7 +581,7 @@ def test_grown_pool_is_sampled_by_predicted_error(tight):
 def test_refinement_that_adds_nothing_ends_the_sampling():
     refiner = Refiner(points=[])
     result = sample_shifted(bound=scaled(constraint_bound, 1e-6), refine=refiner, batch=22)
-    assert len(refiner.calls) == 1
+    assert refiner.calls == 1
     assert result.stop_reason == STOP_EXHAUSTED
     assert result.refined == 0 and result.simulated == result.candidates == 22
 
@@ -594,7 +594,7 @@ def test_refinement_that_adds_nothing_on_one_axis():
     refiner = Refiner(points=[])
     result = adaptive_sample(pool, pool[:5], simulator(wavy), scaled(constraint_bound, 1e-6),
                              Space(("log",)), refine=refiner)
-    assert len(refiner.calls) == 1
+    assert refiner.calls == 1
     assert result.stop_reason == STOP_EXHAUSTED and result.simulated == 7
 
 
@@ -602,7 +602,7 @@ def test_refinement_points_are_sampled_before_the_pool_ends_again():
     extra = [(0.01, float(np.sqrt(0.01 * np.sqrt(0.005)))), (0.5, float(np.sqrt(0.5 * np.sqrt(0.75))))]
     refiner = Refiner(points=extra)
     result = sample_shifted(bound=scaled(constraint_bound, 1e-6), refine=refiner, batch=22)
-    assert len(refiner.calls) == 1
+    assert refiner.calls == 1
     assert result.stop_reason == STOP_EXHAUSTED
     assert result.refined == 2 and result.simulated == result.candidates == 24
     assert set(map(tuple, result.points[22:].tolist())) == set(extra)
@@ -613,7 +613,7 @@ def test_the_lesser_limit_holds_after_refinement(max_points, simulated):
     refiner = Refiner()
     result = sample_shifted(bound=scaled(constraint_bound, 1e-6), refine=refiner, max_points=max_points)
     assert result.stop_reason == STOP_LIMIT
-    assert len(refiner.calls) == 1
+    assert refiner.calls == 1
     assert result.simulated == simulated and result.candidates == 22 + 56
 
 
@@ -676,4 +676,4 @@ def test_dominated_side_is_never_refined():
     dominance = Dominance(when=lambda fits: len(fits["setup_rising"].points) == 22)
     result = sample_shifted(bound=scaled(constraint_bound, 1e-6), refine=refiner, dominated=dominance)
     assert result.stop_reason == STOP_DOMINATED
-    assert result.simulated == 22 and refiner.calls == []
+    assert result.simulated == 22 and refiner.calls == 0

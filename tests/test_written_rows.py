@@ -82,6 +82,12 @@ def written_constraint(row):
                                                     *row["point"]))
 
 
+def row_context(extracted, row, cell, kit):
+    """A characterising context of the row's cell on its extracted C view."""
+    views, service = extracted
+    return CellContext(cell, kit, views[row["cell"]], service, log=lambda *args: None)
+
+
 def check_constraint(value, simulated, detail=""):
     bound = constraint_bound(simulated)
     assert abs(value - simulated) <= bound, \
@@ -91,12 +97,11 @@ def check_constraint(value, simulated, detail=""):
 @pytest.mark.parametrize("name", listed(ROWS))
 def test_written_value_against_a_direct_run(extracted, name):
     row = ROWS[name]
-    views, service = extracted
     cell, kit, _, entry = written_entry(row)
     arc = next(arc for arc in cell.delays if arc.pin == row["pin"] and arc.related_pin == row["related_pin"]
                and arc.timing_type == row["timing_type"])
 
-    context = CellContext(cell, kit, views[row["cell"]], service, log=lambda *args: None)
+    context = row_context(extracted, row, cell, kit)
     states = {"rise": None, "fall": None, row["edge"]: row["state"]}
     job = DelayTables(context).delay_job(arc, row["slew"], row["load"], states["rise"], states["fall"])
     result = context.run_one(job)[row["edge"]]
@@ -138,9 +143,8 @@ def gate_trial_job(context, row, offset):
 @pytest.mark.parametrize("name", listed(CONSTRAINTS))
 def test_written_constraint_against_a_direct_run(extracted, name):
     row = CONSTRAINTS[name]
-    views, service = extracted
     cell, kit, _, value = written_constraint(row)
-    context = CellContext(cell, kit, views[row["cell"]], service, log=lambda *args: None)
+    context = row_context(extracted, row, cell, kit)
 
     def trial(offset):
         result = context.run_one(gate_trial_job(context, row, offset))
@@ -152,11 +156,10 @@ def test_written_constraint_against_a_direct_run(extracted, name):
 @pytest.mark.parametrize("name", listed(FLOP_CONSTRAINTS))
 def test_written_flop_constraint_against_direct_runs(extracted, name):
     row = FLOP_CONSTRAINTS[name]
-    views, service = extracted
     cell, kit, timing, value = written_constraint(row)
 
     # The relaxed reference is timed from the committed delay tables, as in the run that wrote them
-    context = CellContext(cell, kit, views[row["cell"]], service, log=lambda *args: None)
+    context = row_context(extracted, row, cell, kit)
     context.delay_entries = [item for item in timing if delay_tables(item)]
     parts = ConstraintTables(context)
     arc = next(arc for arc in cell.constraints if arc.pin == row["pin"] and arc.related_pin == row["related_pin"])

@@ -53,4 +53,4 @@ The estimate of 472 s leaves out the holdout bisections, the pulse-width, capaci
 
 ## Rebuild
 
-The committed Liberty files of tt_025C_1v80 were written by `nodeshift run --corner tt_025C_1v80 --workers 3 --regrid` and `nodeshift liberty --corner tt_025C_1v80 --committed` at commit f8ce6ce in a clean work tree. dlclkp_1 was characterised again and its holdout points bisected again from the run cache by `nodeshift characterise --corner tt_025C_1v80 --workers 4 --regrid dlclkp_1` and `nodeshift holdout --corner tt_025C_1v80 --workers 4 dlclkp_1` at the same commit, because its grid file had been restored by hand to the committed one and no longer matched the run's holdout; its tables are unchanged. Since 5d0b55b a side state whose refined pool runs out before the stop rule holds samples up to 16 points of that pool refined once more, by predicted error, so every constraint table with such a side moved, by up to +7.8 ps (sedfxtp_1 D hold_rising fall_constraint) and -7.1 ps (sdfxtp_1 SCD hold_rising fall_constraint). sdlclkp_2 carries its GATE hold again. All grid files at the three corners were decided anew by those runs, which moved dfrtp_4's RESET_B to Q clear tables onto a new grid too (cell_fall by up to -4.7 ps), though delay sampling did not change. CI rebuilds sdfxtp_1 and dlxtp_1 with 2 workers from the committed grids, and signoff's `[[rebuilt]]` check compares both with these files.
+The committed Liberty files of tt_025C_1v80 were written by `nodeshift run --corner tt_025C_1v80 --workers 3 --regrid` and `nodeshift liberty --corner tt_025C_1v80 --committed` at commit f8ce6ce in a clean work tree. dlclkp_1 was characterised again and its holdout points bisected again from the run cache by `nodeshift characterise --corner tt_025C_1v80 --workers 4 --regrid dlclkp_1` and `nodeshift holdout --corner tt_025C_1v80 --workers 4 dlclkp_1` at the same commit, because its grid file had been replaced by the committed one after the run and no longer matched the run's holdout; its tables are unchanged. Since 5d0b55b a side state whose refined pool runs out before the stop rule holds samples up to 16 points of that pool refined once more, by predicted error, so every constraint table with such a side moved, by up to +7.8 ps (sedfxtp_1 D hold_rising fall_constraint) and -7.1 ps (sdfxtp_1 SCD hold_rising fall_constraint). sdlclkp_2 carries its GATE hold again. All grid files at the three corners were decided anew by those runs, which moved dfrtp_4's RESET_B to Q clear tables onto a new grid too (cell_fall by up to -4.7 ps), though delay sampling did not change. CI rebuilds sdfxtp_1 and dlxtp_1 with 2 workers from the committed grids, and signoff's `[[rebuilt]]` check compares both with these files.
